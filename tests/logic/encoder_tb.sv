@@ -1,0 +1,362 @@
+`timescale 1ns / 1ps
+
+module encoder_tb;
+
+    localparam real PERIOD = 5.0;
+    localparam real DECIDE = 1.2;
+    localparam real SETTLE = 0.2;
+
+    logic        clk = 1'b0;
+    logic        clk_run = 1'b1;
+    logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
+    logic        cal_en = 1'b0;
+    logic [15:0] q = '0;
+    logic [3:0]  ptr_in = 4'd0;
+    logic [3:0]  dout;
+    logic [15:0] cal;
+    logic [15:0] nbr;
+
+    flash_logic dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .pd     (pd),
+        .cal_en (cal_en),
+        .q      (q),
+        .ptr_in (ptr_in),
+        .dout   (dout),
+        .cal    (cal),
+        .nbr    (nbr)
+    );
+
+    int checks = 0;
+    int failures = 0;
+    bit reset_seen = 0;
+
+    // clock, stopped low while clk_run is low as clkdrv does in power-down
+    always begin
+        #(PERIOD / 2);
+        if (clk_run || clk) clk = ~clk;
+    end
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // Icarus 13 reports a concatenation wider than 32 bits as unknown, so each output is tested alone.
+    function automatic bit unknown_output();
+        return $isunknown(dout) || $isunknown(cal) || $isunknown(nbr);
+    endfunction
+
+    // reference encoder
+    function automatic int reference_code(input logic [15:0] decisions, input int calibrating);
+        int thermometer[-1:15];
+        int k;
+        int votes;
+        int ones;
+
+        k = 0;
+        for (int i = 0; i < 16; i++)
+            if (i != calibrating) begin
+                thermometer[k] = decisions[i];
+                k++;
+            end
+        thermometer[-1] = 1;
+        thermometer[15] = 0;
+
+        ones = 0;
+        for (int j = 0; j < 15; j++) begin
+            votes = thermometer[j - 1] + thermometer[j] + thermometer[j + 1];
+            if (votes >= 2) ones++;
+        end
+        return ones;
+    endfunction
+
+    // decisions of an input above `code` thresholds
+    function automatic logic [15:0] decisions_for(input int code, input int calibrating,
+                                                  input logic offset_sign, input int bubble);
+        logic [15:0] decisions;
+        logic        above;
+        int          threshold;
+
+        for (int i = 0; i < 16; i++) begin
+            if (i == calibrating) begin
+                decisions[i] = offset_sign;
+            end else begin
+                threshold = (i < calibrating) ? i : i - 1;
+                above = threshold < code;
+                if (threshold == bubble) above = ~above;
+                decisions[i] = above;
+            end
+        end
+        return decisions;
+    endfunction
+
+    // model state
+    int          model_ptr = 15;
+    int          release_edges = 0;
+    bit          eval_valid = 0;
+    int          eval_ptr = 15;
+    int          eval_intended = -1;
+    bit          pending_valid = 0;
+    logic [15:0] pending_q = '0;
+    int          pending_ptr = 15;
+    int          pending_intended = -1;
+    int          last_expected = 0;
+
+    function automatic bit model_flag();
+        return pd || !rst_n || release_edges < 2;
+    endfunction
+
+    always @(negedge rst_n) begin
+        model_ptr = 15;
+        release_edges = 0;
+        eval_valid = 0;
+        pending_valid = 0;
+        last_expected = 0;
+    end
+
+    always @(posedge pd) release_edges = 0;
+
+    // rising edge: capture and stability check
+    always @(posedge clk) begin
+        if (pd || !rst_n) release_edges = 0;
+        else if (release_edges < 2) release_edges++;
+
+        pending_valid = eval_valid;
+        pending_q = q;
+        pending_ptr = eval_ptr;
+        pending_intended = eval_intended;
+        eval_valid = rst_n;
+        eval_ptr = model_ptr;
+        eval_intended = -1;
+
+        #SETTLE;
+        if (reset_seen) begin
+            check(!unknown_output(), "unknown output after rising edge");
+            check(dout === (model_flag() ? 4'd0 : 4'(last_expected)),
+                  $sformatf("dout %0d changed away from %0d at a rising edge", dout, last_expected));
+        end
+    end
+
+    // falling edge: pointer load and dout check
+    always @(negedge clk) begin
+        bit flag_at_edge;
+        int expected;
+        int code;
+
+        flag_at_edge = model_flag();
+        if (rst_n && cal_en && !flag_at_edge) model_ptr = ptr_in;
+
+        expected = 0;
+        if (!flag_at_edge) begin
+            if (!pending_valid) begin
+                failures++;
+                $display("FAIL %.1f ns: bench expects a code with no evaluation since reset", $realtime);
+            end
+            code = reference_code(pending_q, pending_ptr);
+            if (pending_intended >= 0)
+                check(code == pending_intended,
+                      $sformatf("reference gives %0d for intended code %0d (q %h, c %0d)",
+                                code, pending_intended, pending_q, pending_ptr));
+            expected = code;
+        end
+
+        #SETTLE;
+        if (model_flag()) expected = 0;
+        last_expected = expected;
+        if (reset_seen) begin
+            check(!unknown_output(), "unknown output after falling edge");
+            check(dout === 4'(expected),
+                  $sformatf("dout %0d, expected %0d (q %h, c %0d, flag %0d)",
+                            dout, expected, pending_q, pending_ptr, model_flag()));
+            for (int i = 0; i < 16; i++) begin
+                check(cal[i] === (i == model_ptr), $sformatf("cal[%0d] with pointer %0d", i, model_ptr));
+                check(nbr[i] === (i > model_ptr), $sformatf("nbr[%0d] with pointer %0d", i, model_ptr));
+            end
+        end
+    end
+
+    // A lone flipped bit next to the transition, or one apart from it, shifts the code by
+    // one under a three-input majority, so only bubbles two or more thresholds away count.
+    function automatic bit removable(input int code, input int bubble);
+        return bubble >= 0 && (bubble <= code - 3 || bubble >= code + 2);
+    endfunction
+
+    // one evaluation with a known code
+    task automatic step(input int code, input int bubble = -1);
+        @(posedge clk);
+        #DECIDE;
+        q = decisions_for(code, eval_ptr, 1'($urandom_range(1)), bubble);
+        eval_intended = code;
+    endtask
+
+    // one evaluation with arbitrary decisions
+    task automatic step_raw(input logic [15:0] decisions);
+        @(posedge clk);
+        #DECIDE;
+        q = decisions;
+    endtask
+
+    task automatic set_pointer(input int value, input bit enable = 1'b1);
+        ptr_in = 4'(value);
+        cal_en = enable;
+    endtask
+
+    task automatic power_down(input real rise_phase, input real fall_phase, input int cycles,
+                              input bit stop_clock);
+        @(posedge clk);
+        #(rise_phase);
+        pd = 1'b1;
+        #0.05;
+        check(dout === 4'd0, $sformatf("dout %0d just after pd rose at phase %.2f", dout, rise_phase));
+        if (stop_clock) begin
+            @(negedge clk);
+            clk_run = 1'b0;
+            #(cycles * PERIOD);
+            check(dout === 4'd0, "dout not 0 with the clock stopped in power-down");
+            pd = 1'b0;
+            #(fall_phase);
+            clk_run = 1'b1;
+        end else begin
+            repeat (cycles) step($urandom_range(15));
+            @(posedge clk);
+            #(fall_phase);
+            pd = 1'b0;
+        end
+    endtask
+
+    int unequal[] = '{13, 2, 2, 13, 0, 15, 15, 0, 7, 8, 8, 7, 1, 14, 14, 1};
+    real phases[] = '{0.3, 1.0, 2.0, 2.6, 3.4, 4.6};
+
+    initial begin
+        int code;
+        int bubble;
+
+        // reset with outputs known
+        #0.5;
+        rst_n = 1'b0;
+        #2.6;
+        reset_seen = 1;
+        check(!unknown_output(), "unknown output in reset");
+        check(dout === 4'd0 && cal === 16'h8000 && nbr === 16'h0000, "reset values");
+        #(2 * PERIOD);
+        rst_n = 1'b1;
+
+        // pointer held at 15 while cal_en is low
+        set_pointer(3, 1'b0);
+        for (int code = 0; code < 16; code++) step(code);
+        for (int code = 15; code >= 0; code--) step(code);
+
+        // wrap from 15 to 0 with decisions in flight
+        step(12);
+        set_pointer(0);
+        step(3);
+        step(9);
+        set_pointer(1);
+        step(14);
+        set_pointer(15);
+        step(1);
+        set_pointer(0);
+        step(15);
+        step(0);
+
+        // every pointer value held, every code, both offset signs
+        for (int p = 0; p < 16; p++) begin
+            set_pointer(p);
+            step(p);
+            for (int code = 0; code < 16; code++) step(code);
+        end
+
+        // pointer stepping every cycle, wrapping
+        for (int cycle = 0; cycle < 40; cycle++) begin
+            set_pointer((cycle + 9) % 16);
+            step(unequal[cycle % 16]);
+        end
+
+        // unequal codes in both orders at several pointers
+        foreach (phases[k]) begin
+            set_pointer((5 * k + 2) % 16);
+            foreach (unequal[n]) step(unequal[n]);
+        end
+
+        // single bubbles that the majority removes
+        for (int p = 0; p < 16; p += 3) begin
+            set_pointer(p);
+            for (int code = 0; code < 16; code++)
+                for (int bubble = 0; bubble < 15; bubble++)
+                    if (removable(code, bubble)) begin
+                        step(code, bubble);
+                        set_pointer((p + bubble) % 16);
+                    end
+        end
+
+        // power-down entry and release at several phases
+        set_pointer(15);
+        foreach (phases[k]) begin
+            step(11);
+            power_down(phases[k], phases[(k + 3) % phases.size()], 3 + k, 1'b0);
+            for (int n = 0; n < 5; n++) step((4 * n + k) % 16);
+        end
+        foreach (phases[k]) begin
+            step(6);
+            power_down(phases[k], phases[(k + 1) % phases.size()], 4, 1'b1);
+            for (int n = 0; n < 5; n++) step((3 * n + k) % 16);
+        end
+
+        // pointer ignored while powered down
+        set_pointer(4);
+        step(10);
+        step(10);
+        @(posedge clk);
+        #0.7;
+        pd = 1'b1;
+        set_pointer(9);
+        repeat (3) step(5);
+        pd = 1'b0;
+        repeat (4) step(5);
+
+        // arbitrary decisions with random pointers
+        for (int n = 0; n < 3000; n++) begin
+            if ($urandom_range(3) == 0) set_pointer($urandom_range(15), 1'($urandom_range(1)));
+            if ($urandom_range(1)) step_raw(16'($urandom));
+            else begin
+                code = $urandom_range(15);
+                bubble = $urandom_range(14);
+                step(code, removable(code, bubble) ? bubble : -1);
+            end
+        end
+
+        // reset in the middle of operation
+        foreach (phases[k]) begin
+            set_pointer(k);
+            repeat (3) step(9);
+            @(posedge clk);
+            #(phases[k]);
+            rst_n = 1'b0;
+            #0.05;
+            check(dout === 4'd0 && cal === 16'h8000 && nbr === 16'h0000,
+                  $sformatf("outputs just after reset at phase %.2f", phases[k]));
+            #(PERIOD + phases[(k + 2) % phases.size()]);
+            rst_n = 1'b1;
+            repeat (6) step(13);
+        end
+
+        repeat (3) @(posedge clk);
+        if (failures == 0) $display("%0d checks passed", checks);
+        else $display("FAIL %0d of %0d checks failed", failures, checks);
+        $finish;
+    end
+
+    // watchdog in simulated time
+    initial begin
+        #2ms;
+        $display("FAIL simulation did not finish");
+        $finish;
+    end
+
+endmodule
