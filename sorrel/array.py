@@ -1,0 +1,167 @@
+import sys
+import time
+from pathlib import Path
+
+from . import bench
+from .bench import COMMON, COMPARATORS, PERIOD, REFN, REFP, ROOT
+from .search import bits
+from .spice import Session, SimulationError
+
+CONTROL_OHMS = 200
+INPUT_OHMS = 50
+READ_AFTER_RISE = 2.6e-9
+LATE_READ = 4.8e-9
+
+
+def trim_nodes(k):
+    return [f"sign{k}"] + [f"mag{k}_{b}" for b in range(4, -1, -1)]
+
+
+def array_ports():
+    ports = ["avdd", "vss", "refp", "refn", "clk", "pd", "clk_dig"]
+    ports += [node for k in range(COMPARATORS) for node in (f"inp{k}", f"inn{k}")]
+    ports += [f"cal{k}" for k in range(COMPARATORS)] + [f"nbr{k}" for k in range(COMPARATORS)]
+    ports += [node for k in range(COMPARATORS) for node in trim_nodes(k)]
+    ports += [f"q{k}" for k in range(COMPARATORS)]
+    return ports
+
+
+def array_deck(corner, stop_cycles):
+    """flash_array with a source a pin: every slice searched and bisected on its own input."""
+    vdd = corner.vdd
+    kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
+    lines = [f"* flash_array bench at {corner.name}"]
+    lines += bench.includes(corner, [kit, ROOT / "spice/flash_array.spice"])
+    lines += ["vavdd avdd 0 {vdd}", "vvss vss 0 0"]
+    lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
+    lines += bench.clock_source("vclk", "clk", vdd)
+    lines += bench.driven("pd", "pd", 0, CONTROL_OHMS)
+    for k in range(COMPARATORS):
+        lines += bench.driven(f"inp{k}", f"inp{k}", COMMON, INPUT_OHMS) + bench.driven(f"inn{k}", f"inn{k}", COMMON, INPUT_OHMS)
+        lines += bench.driven(f"cal{k}", f"cal{k}", 0, CONTROL_OHMS) + bench.driven(f"nbr{k}", f"nbr{k}", 0, CONTROL_OHMS)
+        lines += [line for node in trim_nodes(k) for line in bench.driven(node, node, 0, CONTROL_OHMS)]
+        lines.append(f"xload{k} q{k} vss vss avdd avdd qload{k} sky130_fd_sc_hd__buf_1")
+    lines.append("xclkload clk_dig vss vss avdd avdd clk_dig_load sky130_fd_sc_hd__buf_1")
+    lines.append("xarray " + " ".join(array_ports()) + " flash_array")
+    lines.append(".save " + " ".join(f"v(q{k})" for k in range(COMPARATORS)))
+    lines.append(".option klu")
+    lines.append(f".tran 200p {bench.FIRST_RISE + stop_cycles * PERIOD:.4e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class ArrayBench:
+    """A running flash_array: controls and inputs are altered in precharge, decisions read after the falling edge."""
+
+    def __init__(self, corner, stop_cycles):
+        self.corner = corner
+        deck = array_deck(corner, stop_cycles)
+        (Path(corner.folder) / "array.sp").write_text(deck)
+        started = time.monotonic()
+        self.session = Session(deck, log=Path(corner.folder) / "array.log")
+        self.clock = time.monotonic()
+        print(f"# flash_array loaded in {self.clock - started:.0f} s", file=sys.stderr, flush=True)
+        self.cycle = -1
+        self.levels = {}
+        self.late = False
+
+    def set(self, node, value):
+        if self.levels.get(node) != value:
+            self.session.alter(f"v{node}", value)
+            self.levels[node] = value
+
+    def set_logic(self, node, level):
+        self.set(node, self.corner.vdd if level else 0.0)
+
+    def set_trims(self, codes):
+        for k, code in enumerate(codes):
+            for node, level in zip(trim_nodes(k), bits(code)):
+                self.set_logic(node, level)
+
+    def set_selects(self, cal, nbr):
+        for k in range(COMPARATORS):
+            self.set_logic(f"cal{k}", cal[k])
+            self.set_logic(f"nbr{k}", nbr[k])
+
+    def set_input(self, k, differential):
+        self.set(f"inp{k}", COMMON + differential / 2)
+        self.set(f"inn{k}", COMMON - differential / 2)
+
+    def step(self):
+        """One clock cycle with the values set now; returns the sixteen decisions.
+
+        Decisions still resolving after the falling edge are read again late in precharge, and the
+        evaluation after such a late read is skipped, because its inputs changed too close to it.
+        """
+        self.cycle += 2 if self.late else 1
+        start = bench.FIRST_RISE + self.cycle * PERIOD
+        self.session.run_until(start + READ_AFTER_RISE)
+        now = time.monotonic()
+        print(f"# cycle {self.cycle} after {now - self.clock:.1f} s", file=sys.stderr, flush=True)
+        self.clock = now
+        levels = self.levels_of_q()
+        self.late = not all(self.rail(level) for level in levels)
+        if self.late:
+            self.session.run_until(start + LATE_READ)
+            levels = self.levels_of_q()
+        undecided = [k for k, level in enumerate(levels) if not self.rail(level)]
+        if undecided:
+            raise SimulationError(f"comparators {undecided} undecided at cycle {self.cycle}")
+        return [int(level > self.corner.vdd / 2) for level in levels]
+
+    def levels_of_q(self):
+        return [self.session.value(f"q{k}") for k in range(COMPARATORS)]
+
+    def rail(self, level):
+        return abs(level - self.corner.vdd / 2) > 0.3 * self.corner.vdd
+
+    def close(self):
+        self.session.close()
+
+
+def parallel_search(array):
+    """Every comparator searched at once on its own tap pair; returns the sixteen trim words."""
+    from .search import TrimSearch
+
+    array.set_selects([1] * COMPARATORS, [0] * COMPARATORS)
+    array.set_trims([0] * COMPARATORS)
+    array.step()
+    states = [TrimSearch() for _ in range(COMPARATORS)]
+    while not all(state.done for state in states):
+        array.set_trims([state.code for state in states])
+        for state, decision in zip(states, array.step()):
+            state.feed(decision)
+    return [state.code for state in states]
+
+
+def parallel_bisect(array, pointer, window, steps):
+    """Transition of every serving comparator under the pointer, all bisected at once.
+
+    Returns {comparator: differential input at its transition}.
+    """
+    cal, nbr = bench.selects(pointer)
+    array.set_selects(cal, nbr)
+    serving = {k: bench.served_threshold(k, pointer) for k in range(COMPARATORS) if bench.served_threshold(k, pointer) is not None}
+    low = {k: bench.ideal_threshold(j) - window for k, j in serving.items()}
+    high = {k: bench.ideal_threshold(j) + window for k, j in serving.items()}
+    for k in serving:
+        array.set_input(k, low[k])
+    array.step()
+    below = array.step()
+    for k in serving:
+        array.set_input(k, high[k])
+    above = array.step()
+    outside = [k for k in serving if below[k] != 0 or above[k] != 1]
+    if outside:
+        raise SimulationError(f"transitions of comparators {outside} lie outside +-{window * 1e3:.0f} mV of ideal")
+    for _ in range(steps):
+        middle = {k: 0.5 * (low[k] + high[k]) for k in serving}
+        for k in serving:
+            array.set_input(k, middle[k])
+        decided = array.step()
+        for k in serving:
+            if decided[k]:
+                high[k] = middle[k]
+            else:
+                low[k] = middle[k]
+    return {k: 0.5 * (low[k] + high[k]) for k in serving}

@@ -1,0 +1,108 @@
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 5e-9
+EDGE = 100e-12
+FIRST_RISE = 2.5e-9
+COMPARATORS = 16
+THRESHOLDS = 15
+LSB = 0.05
+COMMON = 1.0
+REFP, REFN = 1.2, 0.8
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    dvdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(key)]
+        if missing:
+            raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return cls(os.environ["SIGNOFF_CORNER"], vdd, float(os.environ.get("SIGNOFF_DVDD", vdd)), float(os.environ["SIGNOFF_TEMP"]),
+                   os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]))
+
+
+def ideal_threshold(j):
+    return (j - 7) * LSB
+
+
+def own_threshold(comparator):
+    return min(comparator, THRESHOLDS - 1)
+
+
+def served_threshold(comparator, pointer):
+    """Threshold that a comparator serves under pointer c, or None while it is calibrated."""
+    if comparator == pointer:
+        return None
+    return comparator if comparator < pointer else comparator - 1
+
+
+def selects(pointer):
+    cal = [int(i == pointer) for i in range(COMPARATORS)]
+    nbr = [int(i > pointer) for i in range(COMPARATORS)]
+    return cal, nbr
+
+
+def kit_cells(names, folder):
+    """The kit's transistor netlists of the named standard cells, written to one file in the run folder."""
+    text = KIT_CELLS.read_text()
+    parts = []
+    for name in names:
+        start = text.find(f".subckt {name} ")
+        end = text.find(".ends", start)
+        if start < 0 or end < 0:
+            raise BenchError(f"{name} is not in {KIT_CELLS}")
+        parts.append(text[start:end] + ".ends\n")
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def includes(corner, extra=()):
+    """Header, cells and the project's hand-written levels, as .include lines."""
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{path}"' for path in extra]
+    return lines
+
+
+def clock_source(name, node, vdd, delay=FIRST_RISE):
+    return [f"{name} {node}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"r{name} {node}_src {node} 50"]
+
+
+def driven(name, node, value, resistance):
+    """A DC bench source that reaches its node through a real source resistance."""
+    return [f"v{name} {node}_src 0 dc {value:.6g}", f"r{name} {node}_src {node} {resistance}"]
+
+
+def rise_time(cycle):
+    return FIRST_RISE + cycle * PERIOD + EDGE / 2
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)

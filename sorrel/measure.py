@@ -1,0 +1,171 @@
+import math
+
+import numpy as np
+
+LEVELS = 16
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _codes(codes):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise MeasurementError("no codes")
+    if not np.all(np.isfinite(codes.astype(float))) or np.any(codes != np.round(codes)):
+        raise MeasurementError("codes must be whole numbers")
+    codes = codes.astype(int)
+    if codes.min() < 0 or codes.max() >= LEVELS:
+        raise MeasurementError(f"code out of 0..{LEVELS - 1}")
+    return codes
+
+
+def code_errors(codes):
+    """Codes missing from a rising full-scale ramp plus steps where the code falls."""
+    codes = _codes(codes)
+    missing = LEVELS - len(set(codes.tolist()))
+    reversals = int(np.sum(np.diff(codes) < 0))
+    return missing + reversals
+
+
+def code_table(codes):
+    """(code, first index, run length) for each run of equal codes."""
+    codes = _codes(codes)
+    runs, start = [], 0
+    for index in range(1, codes.size + 1):
+        if index == codes.size or codes[index] != codes[start]:
+            runs.append((int(codes[start]), start, index - start))
+            start = index
+    return runs
+
+
+def transitions(levels, codes):
+    """Input level of each code transition 1..15 in a record of a rising ramp.
+
+    Transition k lies halfway between the last sample below code k and the first sample at or above it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = _codes(codes)
+    if levels.shape != codes.shape:
+        raise MeasurementError("levels and codes differ in length")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("levels must rise")
+    found = []
+    for k in range(1, LEVELS):
+        above = np.nonzero(codes >= k)[0]
+        if above.size == 0 or above[0] == 0:
+            raise MeasurementError(f"transition {k} is not inside the record")
+        found.append(0.5 * (levels[above[0] - 1] + levels[above[0]]))
+    return np.array(found)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign, and its index."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("no finite errors")
+    index = int(np.argmax(np.abs(errors)))
+    return float(errors[index]), index
+
+
+def inl_dnl(thresholds):
+    """End-point INL and DNL of a row of rising transition levels, in LSB of the fitted step."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.size < 3 or not np.all(np.isfinite(thresholds)):
+        raise MeasurementError("at least three finite transitions are needed")
+    step = (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
+    if step <= 0:
+        raise MeasurementError("transitions do not rise")
+    dnl = np.diff(thresholds) / step - 1
+    inl = (thresholds - thresholds[0]) / step - np.arange(thresholds.size)
+    return inl, dnl
+
+
+def bisect(decide, low, high, resolution):
+    """Threshold of decide(level) -> 0 or 1 between low (0) and high (1) to within resolution."""
+    if not high > low or resolution <= 0:
+        raise MeasurementError("bad bisection interval")
+    if decide(low) != 0 or decide(high) != 1:
+        raise MeasurementError(f"the threshold is not between {low} and {high}")
+    steps = math.ceil(math.log2((high - low) / resolution))
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def spectrum_sfdr(samples, cycles=None, guard=3):
+    """SFDR in dB of a record: the fundamental against the largest other bin, Blackman-Harris window.
+
+    cycles, where given, is the coherent signal bin; otherwise the largest bin above DC is taken.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 64 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("at least 64 finite samples are needed")
+    n = samples.size
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n)
+              - 0.01168 * np.cos(6 * np.pi * k / n))
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    power[: guard + 1] = 0
+    signal = int(np.argmax(power)) if cycles is None else int(cycles)
+    if not guard < signal < power.size - 1:
+        raise MeasurementError("no signal bin in the spectrum")
+    low, high = max(signal - guard, 0), min(signal + guard + 1, power.size)
+    fundamental = power[low:high].sum()
+    rest = power.copy()
+    rest[low:high] = 0
+    spurs = [rest[max(b - guard, 0):b + guard + 1].sum() for b in range(guard + 1, rest.size)]
+    spur = max(spurs)
+    if fundamental <= 0:
+        raise MeasurementError("the record holds no signal")
+    if spur <= 0:
+        return math.inf
+    return 10 * math.log10(fundamental / spur)
+
+
+
+def window_average(time, values, start, stop):
+    """Time average of a sampled waveform between start and stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasurementError("time and values differ in shape")
+    if not stop > start or np.any(np.diff(time) < 0) or not np.all(np.isfinite(values)):
+        raise MeasurementError("bad averaging window or waveform")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError("the waveform does not cover the averaging window")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def worst_residual(codes, thresholds, span, resolution):
+    """Largest offset left by the trim search over untrimmed offsets within +-span.
+
+    codes are the signed trim codes at which thresholds were bisected; the code 0 threshold is the
+    untrimmed one. The search of sorrel.search runs on the measured shift of each code, so a step that
+    falls or a reach short of span shows up as a residual, not as an error.
+    """
+    from .search import FULL, TrimSearch, signed
+
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, dtype=float)
+    if sorted(codes) != list(range(-FULL, FULL + 1)) or thresholds.shape != (len(codes),):
+        raise MeasurementError(f"need one threshold for each code -{FULL}..{FULL}")
+    if not np.all(np.isfinite(thresholds)) or not span > 0 or not resolution > 0:
+        raise MeasurementError("bad thresholds, span or resolution")
+    shift = {code: level - thresholds[codes.index(0)] for code, level in zip(codes, thresholds)}
+    worst = 0.0
+    for offset in np.arange(-span, span + resolution / 2, resolution):
+        state = TrimSearch()
+        while not state.done:
+            state.feed(int(offset + shift[signed(state.code)] < 0))
+        residual = offset + shift[signed(state.code)]
+        worst = max(worst, abs(residual))
+    return worst

@@ -1,0 +1,192 @@
+import math
+
+import numpy as np
+import pytest
+
+from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, inl_dnl, spectrum_sfdr,
+                            transitions, window_average, worst, worst_residual)
+
+
+def ideal_record(offsets=None, points=3201):
+    levels = np.linspace(-0.4, 0.4, points)
+    edges = (np.arange(15) - 7) * 0.05 + (0 if offsets is None else np.asarray(offsets))
+    codes = np.searchsorted(edges, levels, side="right")
+    return levels, codes
+
+
+def test_code_errors_clean_ramp():
+    _, codes = ideal_record()
+    assert code_errors(codes) == 0
+
+
+def test_code_errors_counts_missing_and_reversed():
+    _, codes = ideal_record()
+    dropped = np.where(codes == 9, 8, codes)
+    assert code_errors(dropped) == 1
+    swapped = codes.copy()
+    index = np.nonzero(codes == 5)[0][0]
+    swapped[index] = 4
+    swapped[index - 1] = 5
+    assert code_errors(swapped) == 1
+
+
+def test_code_errors_rejects_garbage():
+    with pytest.raises(MeasurementError):
+        code_errors([])
+    with pytest.raises(MeasurementError):
+        code_errors([0, 3, 16])
+    with pytest.raises(MeasurementError):
+        code_errors([0, 1.5, 2])
+
+
+def test_code_table_runs():
+    assert code_table([0, 0, 1, 1, 1, 3]) == [(0, 0, 2), (1, 2, 3), (3, 5, 1)]
+
+
+def test_transitions_known_levels():
+    offsets = np.zeros(15)
+    offsets[3] = 0.012
+    offsets[11] = -0.020
+    levels, codes = ideal_record(offsets)
+    found = transitions(levels, codes)
+    expected = (np.arange(15) - 7) * 0.05 + offsets
+    assert np.max(np.abs(found - expected)) < 0.5 * (levels[1] - levels[0]) + 1e-12
+    assert found[3] == pytest.approx(-0.2 + 0.012, abs=3e-4)
+
+
+def test_transitions_fail_on_bad_records():
+    levels, codes = ideal_record()
+    with pytest.raises(MeasurementError):
+        transitions(levels[:-1], codes)
+    with pytest.raises(MeasurementError):
+        transitions(levels[::-1], codes)
+    with pytest.raises(MeasurementError):
+        transitions(levels, np.minimum(codes, 14))
+    garbled = levels.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        transitions(garbled, codes)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst([0.1, -0.3, 0.2]) == (-0.3, 1)
+    assert worst([0.2, -0.3, 0.1][::-1]) == (-0.3, 1)
+    assert worst([0.25, -0.05]) == (0.25, 0)
+    assert worst([-0.05, 0.25]) == (0.25, 1)
+    with pytest.raises(MeasurementError):
+        worst([])
+    with pytest.raises(MeasurementError):
+        worst([0.1, math.nan])
+
+
+def test_inl_dnl_known_bow():
+    thresholds = np.arange(15) * 0.05
+    thresholds[7] += 0.01
+    inl, dnl = inl_dnl(thresholds)
+    assert inl[7] == pytest.approx(0.2)
+    assert inl[0] == 0 and inl[-1] == pytest.approx(0)
+    assert dnl[6] == pytest.approx(0.2)
+    assert dnl[7] == pytest.approx(-0.2)
+
+
+def test_inl_dnl_gain_and_offset_removed():
+    inl, dnl = inl_dnl(0.3 + 1.1 * np.arange(15) * 0.05)
+    assert np.max(np.abs(inl)) < 1e-12 and np.max(np.abs(dnl)) < 1e-12
+
+
+def test_inl_dnl_rejects_bad_rows():
+    with pytest.raises(MeasurementError):
+        inl_dnl([0.1, 0.2])
+    with pytest.raises(MeasurementError):
+        inl_dnl(np.arange(15)[::-1])
+    with pytest.raises(MeasurementError):
+        inl_dnl([0.0, math.nan, 0.2, 0.3])
+
+
+def test_bisect_finds_threshold_and_edge_direction():
+    found = bisect(lambda level: int(level > 0.0123), -0.1, 0.1, 1e-5)
+    assert found == pytest.approx(0.0123, abs=1e-5)
+    with pytest.raises(MeasurementError):
+        bisect(lambda level: int(level < 0.0123), -0.1, 0.1, 1e-5)
+    with pytest.raises(MeasurementError):
+        bisect(lambda level: 1, -0.1, 0.1, 1e-5)
+
+
+def quantized_sine(amplitude, cycles, n=4096):
+    t = np.arange(n)
+    return np.round(amplitude * np.sin(2 * np.pi * cycles * t / n))
+
+
+def test_sfdr_of_pure_tone_with_known_spur():
+    n, cycles = 4096, 401
+    t = np.arange(n)
+    signal = np.sin(2 * np.pi * cycles * t / n) + 0.01 * np.sin(2 * np.pi * 3 * cycles * t / n)
+    assert spectrum_sfdr(signal) == pytest.approx(40.0, abs=0.2)
+    assert spectrum_sfdr(signal, cycles=cycles) == pytest.approx(40.0, abs=0.2)
+    louder = np.sin(2 * np.pi * cycles * t / n) + 0.02 * np.sin(2 * np.pi * 5 * cycles * t / n % (2 * np.pi))
+    assert spectrum_sfdr(louder) == pytest.approx(34.0, abs=0.3)
+
+
+def test_sfdr_four_bit_quantizer_is_near_theory():
+    sfdr = spectrum_sfdr(quantized_sine(7.5, 1999, 16384))
+    assert 28 < sfdr < 40
+
+
+def test_sfdr_rejects_bad_records():
+    with pytest.raises(MeasurementError):
+        spectrum_sfdr(np.zeros(10))
+    with pytest.raises(MeasurementError):
+        spectrum_sfdr(np.zeros(4096))
+    bad = np.sin(np.arange(4096.0))
+    bad[5] = math.inf
+    with pytest.raises(MeasurementError):
+        spectrum_sfdr(bad)
+
+
+def test_window_average_known_waveforms():
+    time = np.linspace(0, 10e-9, 1001)
+    assert window_average(time, np.full_like(time, 2.5e-6), 2e-9, 8e-9) == pytest.approx(2.5e-6)
+    ramp = time * 1e9
+    assert window_average(time, ramp, 2e-9, 8e-9) == pytest.approx(5.0)
+    assert window_average(time, ramp, 0, 4e-9) == pytest.approx(2.0)
+    square = np.where(time < 5e-9, 1.0, 0.0)
+    assert window_average(time, square, 0, 10e-9) == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_average_rejects_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        window_average(time, time[:-1], 0, 5e-9)
+    with pytest.raises(MeasurementError):
+        window_average(time, time, 5e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        window_average(time, time, 0, 20e-9)
+    garbled = time.copy()
+    garbled[3] = math.nan
+    with pytest.raises(MeasurementError):
+        window_average(time, garbled, 0, 5e-9)
+
+
+CODES = list(range(-31, 32))
+
+
+def test_worst_residual_uniform_steps():
+    assert worst_residual(CODES, [3.0 * c for c in CODES], 80.0, 0.05) == pytest.approx(3.0, abs=0.06)
+    assert worst_residual(CODES[::-1], [3.0 * c for c in CODES[::-1]], 80.0, 0.05) == pytest.approx(3.0, abs=0.06)
+
+
+def test_worst_residual_short_reach_and_wide_carry():
+    assert worst_residual(CODES, [2.0 * c for c in CODES], 80.0, 0.05) == pytest.approx(80.0 - 62.0, abs=0.06)
+    carry = [3.0 * c + (4.5 if c >= 16 else 0.0) - (4.5 if c <= -16 else 0.0) for c in CODES]
+    assert worst_residual(CODES, carry, 80.0, 0.05) == pytest.approx(7.5, abs=0.06)
+
+
+def test_worst_residual_swapped_sign_is_large():
+    assert worst_residual(CODES, [-3.0 * c for c in CODES], 80.0, 0.05) > 80.0
+
+
+def test_worst_residual_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        worst_residual(CODES[:-1], [0.0] * 62, 80.0, 0.05)
+    with pytest.raises(MeasurementError):
+        worst_residual(CODES, [math.nan] * 63, 80.0, 0.05)

@@ -1,0 +1,64 @@
+import math
+import subprocess
+import sys
+import textwrap
+
+import pytest
+
+SCRIPT = textwrap.dedent('''
+    import sys
+    from sorrel.spice import Session, SimulationError
+    deck = """* rc step
+    v1 a 0 dc 0
+    r1 a b 1k
+    c1 b 0 1n
+    .tran 10n 100u
+    .end
+    """
+    session = Session(deck)
+    session.run_until(1e-6, overshoot=20e-9)
+    print("before", session.value("b"))
+    print("reached", session.time)
+    session.alter("v1", 1.0)
+    session.run_until(2e-6, overshoot=20e-9)
+    print("after", session.value("b"))
+    session.alter("v1", 0.0)
+    session.run_until(3e-6, overshoot=20e-9)
+    print("down", session.value("b"))
+    try:
+        session.vector("nowhere")
+    except SimulationError:
+        print("missing vector refused")
+    try:
+        session.run_until(2.5e-6)
+    except SimulationError:
+        print("backwards refused")
+''')
+
+BROKEN = textwrap.dedent('''
+    from sorrel.spice import Session, SimulationError
+    try:
+        Session("* broken\\nx1 a b nosuchcell\\n.tran 1n 10n\\n.end\\n").run_until(5e-9)
+    except SimulationError as error:
+        print("refused", error)
+''')
+
+
+def run(script):
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" ", 1) for line in done.stdout.strip().split("\n"))
+
+
+def test_session_continues_transient_after_alter():
+    said = run(SCRIPT)
+    assert abs(float(said["before"])) < 1e-6
+    assert 1e-6 <= float(said["reached"]) <= 1.02e-6
+    assert float(said["after"]) == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert float(said["down"]) == pytest.approx((1 - math.exp(-1)) * math.exp(-1), abs=0.01)
+    assert "missing" in said and "backwards" in said
+
+
+def test_session_refuses_broken_deck():
+    said = run(BROKEN)
+    assert "refused" in said
