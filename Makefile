@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+PYTHON := .venv/bin/python
+CELLS := slice ladder clkdrv
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+export TMPDIR := /tmp
+
+.PHONY: all netlists logic venv test ramp signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+
+logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
+
+build/logic/flash_cosim.vvp: rtl/flash_logic.sv rtl/flash_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/flash_logic.v: rtl/flash_logic.sv logic/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+venv: .venv/done
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
+	@touch $@
+
+test: venv all
+	$(PYTHON) -m pytest -q
+
+ramp: venv all
+	signoff sim signoff/flash.toml ramp --corner tt
+	@mkdir -p build/ramp
+	cp build/signoff/flash/spec/ramp/tt/ramp.png build/ramp/transfer.png
+	@echo "transfer curve: build/ramp/transfer.png"
+
+signoff: venv all
+	signoff run signoff/flash.toml
+
+clean:
+	rm -rf build

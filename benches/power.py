@@ -1,0 +1,56 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sorrel import bench, logic, top
+from sorrel.measure import MeasurementError, window_average
+from sorrel.search import word
+from sorrel.spice import SimulationError
+
+CYCLES = 60
+AVERAGE_FROM = 10
+SINE_PERIOD_CYCLES = 20
+AMPLITUDE = 0.35
+POINTER = [(10, 0), (20, 1), (30, 2), (40, 3), (50, 4)]
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    times = np.linspace(0, bench.rise_time(CYCLES), 20 * CYCLES)
+    inputs = [(t, AMPLITUDE * math.sin(2 * math.pi * t / (SINE_PERIOD_CYCLES * bench.PERIOD))) for t in times]
+    pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
+    saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
+    trims = [word(0, 0)] * bench.COMPARATORS
+    deck = top.flash4_deck(corner, CYCLES, inputs, pointer, trims, saves=saves, title="power at 200 MS/s", vcd=True)
+    vectors = top.run_flash4(corner, deck, "power")
+    start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(CYCLES - 1)
+
+    def delivered_mw(source, volts):
+        power = -top.waveform(vectors, f"i({source})") * volts
+        return 1e3 * window_average(vectors["time"], power, start, stop)
+
+    parts = {
+        "avdd_mw": delivered_mw("vavdd", corner.vdd),
+        "dvdd_mw": delivered_mw("vdvdd", corner.dvdd),
+        "references_mw": delivered_mw("vrefp", bench.REFP) + delivered_mw("vrefn", bench.REFN),
+        "clock_pin_mw": delivered_mw("vclk", top.waveform(vectors, "v(clk_src)")),
+    }
+    vcd = corner.folder / "flash_logic.vcd"
+    if not vcd.exists():
+        raise bench.BenchError("the co-simulation wrote no flash_logic.vcd")
+    parts["logic_mw"], _ = logic.figures(corner.name, corner.folder, vcd)
+    (corner.folder / "power.json").write_text(json.dumps(parts))
+    print("# " + ", ".join(f"{key} {value:.4f}" for key, value in parts.items()), file=sys.stderr)
+    bench.figure("total_mw", sum(parts.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, bench.BenchError) as error:
+        bench.fail(str(error))

@@ -1,0 +1,65 @@
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sorrel import bench, top
+from sorrel.array import ArrayBench, parallel_search
+from sorrel.measure import MeasurementError, code_errors, code_table
+from sorrel.search import signed
+from sorrel.spice import SimulationError
+
+CYCLES = 104
+RAMP_START, RAMP_END = 4, 100
+SPAN = 0.42
+POINTER = [(40, 0), (70, 1)]
+
+
+def plot(folder, levels, codes):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.step([level * 1e3 for level in levels], codes, where="post", color="tab:blue")
+    for j in range(bench.THRESHOLDS):
+        axes.axvline(bench.ideal_threshold(j) * 1e3, color="0.85", lw=0.6, zorder=0)
+    axes.set_xlabel("differential input at the sampling edge (mV)")
+    axes.set_ylabel("dout")
+    axes.set_yticks(range(0, 16, 3))
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "ramp.png")
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    array = ArrayBench(corner, stop_cycles=16)
+    try:
+        trims = parallel_search(array)
+    finally:
+        array.close()
+
+    start, end = bench.rise_time(RAMP_START), bench.rise_time(RAMP_END)
+    inputs = [(0.0, -SPAN), (start, -SPAN), (end, SPAN)]
+    pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
+    deck = top.flash4_deck(corner, CYCLES, inputs, pointer, trims, title="slow full-scale ramp")
+    vectors = top.run_flash4(corner, deck, "ramp")
+
+    # dout of the decision sampled at rising edge n is read just before rising edge n + 2
+    samples = list(range(RAMP_START, CYCLES - 2))
+    codes = top.codes_at(vectors, [bench.rise_time(n + 2) - 0.3e-9 for n in samples], corner.dvdd)
+    levels = [-SPAN + 2 * SPAN * (n - RAMP_START) / (RAMP_END - RAMP_START) if n < RAMP_END else SPAN for n in samples]
+    table = code_table(codes)
+    (corner.folder / "ramp.json").write_text(json.dumps({"trims": [signed(code) for code in trims], "levels": levels, "codes": codes}))
+    for code, first, length in table:
+        print(f"# code {code:2d} from {levels[first] * 1e3:+7.1f} mV for {length} cycles", file=sys.stderr)
+    plot(corner.folder, levels, codes)
+    bench.figure("code_errors", code_errors(codes))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, bench.BenchError) as error:
+        bench.fail(str(error))
