@@ -1,0 +1,126 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix. Figures are
+from the schematic in ngspice unless the entry says otherwise. Entries marked open are also in
+``signoff/pending``.
+
+Slice
+-----
+
+Trim unit far too strong
+   A minimum nfet_01v8 (0.42/0.15 um) as the trim unit moved the threshold by 25 mV a step. Its gate
+   capacitance is about 2 % of the latch node, and the threshold moves by roughly 1.1 V times
+   dC/C. Each bit is now a pair of plates (A on when the bit is enabled, B on when it is disabled)
+   whose width difference sets the weight, so the node always carries one inverted device a bit.
+
+Offset at code 0 changed with the sign bit
+   The threshold at magnitude 0 sat at +18.7 or -18.7 mV depending on the sign. The plates were
+   driven from NAND gates with one or two PMOS on depending on the sign, and the plates of disabled
+   units were kicked by the falling latch node. Every plate is now driven by an inverter after the
+   decode, and code 0 sits within 0.1 mV of itself for either sign at tt.
+
+Carry errors in the trim
+   Bit 3 was 14 % heavy at tt and bit 4 light at ss_cold because the plate drivers did not scale
+   with the plate capacitance. The driver NMOS is now twice the A plate width. Bit 4 still gave a
+   4.1 mV carry at ff_hot against a 2.9 mV unit, so its extra width was scaled by 0.965.
+
+Decision memory
+   After a decision of one sign, a +1 mV input failed to flip the next decision. The latch NMOS
+   source nodes floated in precharge and charged in subthreshold to a level set by the previous
+   decision, and N1 and N2 recovered slowly at ss_cold. Both source nodes are now precharged by PMOS
+   and the N1/N2 precharge devices were widened. The source precharge cut the trim reach at ss_cold
+   from 74 to 51 mV.
+
+Offset sigma 32.5 to 38 mV
+   The first slice had inputs of 3.0/0.15 um and still missed the 20 mV bound. The latch NMOS and
+   clocked switch start the evaluation in saturation above triode inputs with a small drain voltage,
+   so their threshold errors reach the input multiplied by 2.4 and 1.9 (sensitivity runs at tt).
+   Latch NMOS 6/0.3 um, switch 12/0.15 um and inputs 4.5/0.15 um gave 16.9 mV over the 20 seeds of
+   the offset bench.
+
+Trim step spread across corners (open)
+   The threshold shift of a capacitor on N1 or N2 scales with the overdrive of the triode inputs
+   (1.0 V common mode minus Vt), so ss_cold gave about 0.4 times the ff_hot step, while the 2.6 to
+   5.0 mV window needs at least 0.52. Attempts, each with its figures in the slice notes:
+
+   1. Plate sizing in the first slice: ss_cold reach 51 mV against 126 mV at ff_hot.
+   2. Inputs that take more of the drain voltage (larger latch NMOS and switch): reach ratio from
+      0.40 to 0.58 between ss_cold and ff_hot.
+   3. Vt-dependent compensation plates biased from a diode-connected NMOS: the bias first tracked the
+      wrong way (0.85 V at ss_cold, 0.96 V at ff_hot); a wide diode and a long PMOS source reached a
+      ratio of 0.75, but the plates were partly on at ss_cold and cut its reach by 31 %, with
+      irregular steps. Not adopted.
+   4. Every weight scaled to bring ss_cold to 80 mV, with the ff_hot steps evened.
+
+Selector settling after a cal change (open)
+   When cal changes, the In gate node of the slice moves by about 0.4 V, and its charge kicks the tap,
+   which recovers through the ladder's Thevenin resistance and 1 pF (about 1.5 ns). At ss_cold the
+   gate node is still 1.5 to 2.0 mV from its final value at the next rising edge, against 0.1 mV.
+
+Ladder and clock driver
+-----------------------
+
+Power-down current of clkdrv
+   clkdrv drew 0.73 uA at ff_hot in power-down with the clock running. pfet_01v8 leaks about
+   57 nA per um of width there, against 95 pA/um for pfet_01v8_hvt. Every clkdrv PMOS and the ladder's
+   pd buffer PMOS are hvt, which gives 44 nA and 0.19 nA.
+
+Clock pulse cut short by a single-phase latch
+   A single TSPC latch open while clk is low cut a clks pulse to 0.38 ns at ff_hot when pd rose
+   0.1 ns before a rising edge. Its clocked PMOS closes only once clk passes avdd minus |Vtp|, while
+   the NAND passes clk from about mid-supply. The gate is now a master-slave pair with a slow enable
+   inverter, and pd edges at six phases in both directions gave only whole pulses.
+
+Slow clock edges with hvt drivers
+   The clks rising edge was 379 ps at tt after the change to hvt PMOS. The driver chain was
+   rescaled, giving 92 ps at tt and 136 ps at ss_cold, still above the 100 ps aim (open).
+
+BSIM4 fatal error at ff_hot
+   An nfet_01v8 of W 6 um with nf = 2 or 3 stopped the ff_hot transient with negative u0 and Pclm.
+   The device is drawn with one finger.
+
+Logic and co-simulation
+-----------------------
+
+d_cosim hung at t = 0
+   The Icarus shim of d_cosim uses 32-bit masks and loops forever when a bit of a wider port changes.
+   The 36 outputs of the wrapper are split into a 4-bit and a 32-bit port.
+
+Every output unknown in the encoder testbench
+   Icarus 13's $isunknown returns 1 for a concatenation wider than 32 bits. Each output is tested
+   on its own.
+
+Synthesis check failed on every output
+   Yosys read the Liberty cells as black boxes with unknown pin directions, so check -assert saw
+   undriven outputs. The Liberty is read with -lib first.
+
+Benches and measurement
+-----------------------
+
+Threshold moved with the time step
+   A bisected slice threshold came out at 14.9, 16.5, 13.3, 13.5 and 13.5 mV with maximum steps of
+   100, 40, 20, 10 and 5 ps at the default reltol. Every simulation now runs with reltol = 1e-4, which
+   gave 13.53 mV from 20 to 200 ps.
+
+Trim bench swapped the sign
+   The first trim bench ordered its codes from sign 1 magnitude 31 to sign 0 magnitude 31, so every
+   step fell. Sign 1 raises the threshold, and the codes now run from sign 0 magnitude 31 up.
+
+Decisions still resolving at the read
+   Near the threshold a bisection trial takes longer than the evaluation phase, and q was read at
+   0.609 V. Such a decision is now read again late in precharge, and the evaluation after it is
+   skipped because its inputs changed too close to it.
+
+Transient ran past its stop
+   A 'stop when time = t' condition was stepped over once, and the transient ran to its end. The
+   session driver now stops at the first point after t and checks the point it reached.
+
+libngspice took 270 s to load the array
+   The shared library does not read .spiceinit, so the kit's models loaded without ngbehavior=hsa.
+   The session driver runs the .spiceinit lines first, and the array loads in about 11 s.
+
+Array run time
+   One 5 ns cycle of flash_array took 48 s with the default sparse solver, against the plan's 3.8 s.
+   The slice has 174 MOS, so the array has about 2800. KLU and a 200 ps maximum step at reltol = 1e-4
+   bring it to about 9 to 15 s a cycle.
