@@ -10,10 +10,10 @@ from sorrel.measure import MeasurementError, code_errors, code_table
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
-CYCLES = 104
-RAMP_START, RAMP_END = 4, 100
+CYCLES = 88
+RAMP_START, RAMP_END = 4, 84
 SPAN = 0.42
-POINTER = [(40, 0), (70, 1)]
+POINTER = [(30, 0), (56, 1)]
 
 
 def plot(folder, levels, codes):

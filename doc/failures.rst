@@ -39,19 +39,47 @@ Offset sigma 32.5 to 38 mV
    Latch NMOS 6/0.3 um, switch 12/0.15 um and inputs 4.5/0.15 um gave 16.9 mV over the 20 seeds of
    the offset bench.
 
-Trim step spread across corners (open)
+Trim step spread across corners
    The threshold shift of a capacitor on N1 or N2 scales with the overdrive of the triode inputs
    (1.0 V common mode minus Vt), so ss_cold gave about 0.4 times the ff_hot step, while the 2.6 to
-   5.0 mV window needs at least 0.52. Attempts, each with its figures in the slice notes:
+   5.0 mV window needs at least 0.52. Four attempts were made:
 
    1. Plate sizing in the first slice: ss_cold reach 51 mV against 126 mV at ff_hot.
    2. Inputs that take more of the drain voltage (larger latch NMOS and switch): reach ratio from
       0.40 to 0.58 between ss_cold and ff_hot.
    3. Vt-dependent compensation plates biased from a diode-connected NMOS: the bias first tracked the
-      wrong way (0.85 V at ss_cold, 0.96 V at ff_hot); a wide diode and a long PMOS source reached a
+      wrong way (0.85 V at ss_cold, 0.96 V at ff_hot). A wide diode and a long PMOS source reached a
       ratio of 0.75, but the plates were partly on at ss_cold and cut its reach by 31 %, with
-      irregular steps. Not adopted.
-   4. Every weight scaled to bring ss_cold to 80 mV, with the ff_hot steps evened.
+      irregular steps. A fixed PMOS capacitor on both nodes lowered the step at both corners by the
+      same factor. Neither was adopted.
+   4. Every weight scaled by about 1.45. With arrays on one node only the ff_hot step then fell by
+      about 20 % from code 0 to code 31, because each enabled plate adds to the node capacitance
+      that the step is divided by, and the first step reached 4.9 mV before ss_cold reached 80 mV.
+      Each bit now moves capacitance from one node to the other (plates on both nodes, switched in
+      opposite sense), so the total node capacitance does not depend on the code and the ff_hot steps
+      stay within 4 % across the range. Pure binary weights then gave carries of up to 6.0 mV at
+      ff_hot against a 4.3 mV step, so bits 1 to 4 are 1.3 to 4.5 % under binary. The trim bench
+      gave a residual of 4.01, 3.46 and 4.72 mV at tt, ss_cold and ff_hot, with the ss_cold reach at
+      80.1 mV.
+
+Carries fell with weak plate drivers
+   With 0.42 um plate drivers the 15 to 16 carry fell by 2.8 mV at ss_cold and 5.4 mV at ff_hot,
+   because the kicked plates were not held. The drivers stay at twice the width of the plates they
+   drive.
+
+Power-down leakage of the slice
+   The power-down bench drew 14.1 uA at ff_hot against 5 uA, 12.9 uA of it from avdd. In power-down
+   the slices sit in precharge, and every pfet_01v8 that is off with the supply across it leaks
+   about 57 nA per um of width there, so a slice drew 777 nA. The control inverters, decode gates
+   and plate drivers now use pfet_01v8_hvt (about 0.1 nA/um, widened for the same drive at
+   ss_cold), and the fed-back PMOS of the SR latch are split into 0.42 um fingers, which leak about
+   9 nA/um against 50 nA/um for one wide device. A slice now draws 29 nA at ff_hot.
+
+SR latch held at mid-supply with hvt PMOS
+   With pfet_01v8_hvt as the fed-back PMOS of the NOR SR latch, the NOR gates had almost no gain
+   near mid-supply at ss_cold. The simulation started the latch there and a balanced first decision
+   left q at 0.72 V past the late read. Those two PMOS stay pfet_01v8, in narrow fingers. A longer
+   channel (0.2 um) leaked as little but resolved in 10 ns instead of 5.5 ns.
 
 Selector settling after a cal change (open)
    When cal changes, the In gate node of the slice moves by about 0.4 V, and its charge kicks the tap,
@@ -110,7 +138,16 @@ Trim bench swapped the sign
 Decisions still resolving at the read
    Near the threshold a bisection trial takes longer than the evaluation phase, and q was read at
    0.609 V. Such a decision is now read again late in precharge, and the evaluation after it is
-   skipped because its inputs changed too close to it.
+   skipped because its inputs changed too close to it. At ss_cold three comparators with no
+   mismatch, searched with their inputs exactly on their taps, were still between the rails at
+   the late read of the first cycle and stopped the ramp bench. The first two cycles of a search are
+   now settling cycles, and a q still between the rails at the late read is taken as a capturing
+   flop would take it.
+
+History in the quick trim decks
+   On the second slice, a deck that bisected each code from a fresh start gave a 2.06 mV step from
+   code 0 to 1 at ss_cold, where the trim bench, which runs on from code to code, gave 2.73 mV.
+   Reaches agreed within 0.5 mV. Only the trim bench's figures are used.
 
 Transient ran past its stop
    A 'stop when time = t' condition was stepped over once, and the transient ran to its end. The

@@ -83,6 +83,29 @@ Vt), so it is about 1.8 times larger at ff_hot than at ss_cold. The weights
 are therefore set by two corners: the widest step at ff_hot must stay under
 5 mV and code 31 must reach 80 mV at ss_cold.
 
+Power-down
+----------
+
+In power-down clk is held low, so the latch stays in precharge and only
+leakage flows. Every static gate whose output is low has its PMOS off with
+the full supply across it, and pfet_01v8 at L 0.15 um leaks about 57 nA per
+um at ff_hot. The gates that only switch between decisions (control
+inverters, sign and magnitude decode, plate drivers) therefore use
+pfet_01v8_hvt, which leaks about 0.1 nA per um there. It gives 64 % of the
+drive of pfet_01v8 at ss_cold, so the control inverters (1.26 um) and the
+plate drivers (1.32 um) are made wide enough to match 0.84 um of pfet_01v8.
+The precharge and latch PMOS are either on or have no voltage across them
+while clk is low, and keep pfet_01v8.
+
+The SR latch must keep pfet_01v8. With pfet_01v8_hvt the NOR gates have
+almost no gain near mid-supply at ss_cold, so a latch that starts there
+stays there, and the trim testbench read q at 0.72 V after its first
+decision. The PMOS whose gate is fed back from the other output is instead
+made of 0.42 um fingers, which leak about 9 nA per um at ff_hot in the kit's
+model against about 50 nA per um for one wide device, and keep 86 % of its
+drive at ss_cold. The output inverters are 0.42 um wide already and leak 3.7
+nA each.
+
 Ports
 -----
 
@@ -107,8 +130,9 @@ mag0    input     trim magnitude, least significant bit
 q       output    1 when v(inp) - v(inn) exceeds the selected reference difference
 ======= ========= =============================================================
 
-Every control pin drives one minimum inverter inside the slice, and a second
-inverter gives the other polarity.
+Every control pin drives one inverter inside the slice (nfet_01v8 0.42 um,
+pfet_01v8_hvt 1.26 um), and a second inverter of the same size gives the
+other polarity.
 
 Devices
 -------
@@ -132,13 +156,20 @@ MNDRV*_k            nfet_01v8 2 x (W(A) +     holds the A and D plates at 0 agai
                     0.42) / 0.15              kick
 MNEN*_k             nfet_01v8 2 x (W(C) +     holds the B and C plates at 0 against the
                     0.42) / 0.15              kick
-MPDRV*_k MPEN*_k    pfet_01v8 0.84 / 0.15     plate to avdd, not timing critical
-MNDEC MPDEC         0.42 / 0.15               sign and magnitude decode (NAND2)
+MPDRV*_k MPEN*_k    pfet_01v8_hvt 1.32 / 0.15 plate to avdd, low leakage, drive of
+                                              0.84 um pfet_01v8 at ss_cold
+MNDEC*              nfet_01v8 0.42 / 0.15     sign and magnitude decode (NAND2)
+MPDEC*              pfet_01v8_hvt 0.42 / 0.15 low leakage
+control inverters   nfet_01v8 0.42 / 0.15,    low leakage, drive of 0.84 um pfet_01v8
+                    pfet_01v8_hvt 1.26 / 0.15 at ss_cold
 TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries 1 V at ss_cold
                     pfet_01v8_lvt 2.0 / 0.35
 MNOUT MPOUT         1.0 and 0.42 / 0.15       trips late in the common dip of N1 and N2
 NOR latch           NMOS 0.42 and 0.65,       q drives one buf_1 input
-                    PMOS 1.68 and 2.0 / 0.15
+                    PMOS at set and reset
+                    1.68 and 2.0 / 0.15
+MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
+                    0.42 / 0.15 (m)           narrow fingers leak less
 =================== ========================= =============================================
 
 Every MOS carries junction areas and perimeters. Wire estimates of 2 fF sit
@@ -160,16 +191,34 @@ untrimmed offset within 80 mV.
 =========================================== ========= ========= ========= ========
 Figure                                      tt        ss_cold   ff_hot    Target
 =========================================== ========= ========= ========= ========
-trim figure (residual_mv)                   4.01 mV   3.46 mV   4.72 mV   5.0 mV
-trim step, widest                           4.02 mV   3.46 mV   4.79 mV
-trim step, narrowest                        3.69 mV   1.54 mV   4.49 mV   > 0
-trim reach at code -31 / +31                119.9 mV  80.1 mV   142.1 mV  80 mV
+trim figure (residual_mv)                   3.96 mV   3.69 mV   4.61 mV   5.0 mV
+trim step, widest                           4.00 mV   3.69 mV   4.77 mV
+trim step, narrowest                        3.67 mV   1.39 mV   4.43 mV   > 0
+trim reach at code -31 / +31                118.9 mV  80.0 mV   140.8 mV  80 mV
 threshold at code 0                         0.03 mV   -0.01 mV  0.05 mV
-decision time, 1 mV, code 31 either sign    1.08 ns   1.67 ns   0.75 ns   2.0 ns
+decision time, 1 mV, code 31 either sign    1.09 ns   1.68 ns   0.76 ns   2.0 ns
 =========================================== ========= ========= ========= ========
 
-Every step rose at every corner. The widest ff_hot step is 1.04 times the
-mean step at that corner.
+Every step rose at every corner. The widest ff_hot step is 1.05 times the
+mean step at that corner. The reach at ss_cold is 80.0 mV with no margin.
+
+The supply current in power-down was taken from a transient of the slice
+alone, with clk held at 0 V through 50 ohm, the inputs and the four tap pins
+at 1.0 V, the control pins driven directly, and q loaded by a
+sky130_fd_sc_hd__buf_1. The figure is the mean of the avdd current from 20
+to 40 ns. The SR latch settles in either state, which is given with each
+figure.
+
+=============================================== ============ ============ ============
+Control pins                                    tt           ss_cold      ff_hot
+=============================================== ============ ============ ============
+all at 0                                        0.42 nA, q 0 0.19 nA, q 1 28.7 nA, q 0
+all at 1                                        0.37 nA, q 1 0.20 nA, q 1 29.0 nA, q 0
+cal 0, nbr 1, sign 1, magnitude 10110                                     25.1 nA, q 1
+=============================================== ============ ============ ============
+
+Sixteen slices draw at most 0.47 uA at ff_hot. With pfet_01v8 in every
+static gate one slice drew 777 nA there.
 
 The offset testbench (benches/offset.py, 20 seeds of tt_mm) gave an
 untrimmed offset sigma of 16.9 mV with single-node trim arrays of the same
@@ -183,7 +232,7 @@ Open items
 
 The following are not met or not run on this schematic:
 
-* The decision time at ss_cold is 1.67 ns, under the 2.0 ns limit but over
+* The decision time at ss_cold is 1.68 ns, under the 2.0 ns limit but over
   the 1.5 ns design value.
 * The supply current at 200 MHz has not been measured with these arrays. The plates are static, so only the latch nodes, which carry
   about 12 fF more each, add switching current.
@@ -191,3 +240,5 @@ The following are not met or not run on this schematic:
   the selects switched 50 ps after the falling edge, a change into the
   calibrating state on the threshold 0 and 14 pairs left the In pair 1.5 to
   2.0 mV from its settled value at the next rising edge, against 0.1 mV.
+  That run used pfet_01v8 control inverters and was not repeated with the
+  pfet_01v8_hvt ones, which have about the same drive at ss_cold.
