@@ -1,5 +1,7 @@
 import json
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -32,13 +34,19 @@ def plot(folder, levels, codes):
     figure.savefig(Path(folder) / "ramp.png")
 
 
-def main():
-    corner = bench.Corner.from_environment()
+def search(corner):
     array = ArrayBench(corner, stop_cycles=16)
     try:
-        trims = parallel_search(array)
+        return parallel_search(array)
     finally:
         array.close()
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    # libngspice keeps the array's 2.3 GB after the session ends, so the search runs in its own process
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        trims = pool.submit(search, corner).result()
 
     start, end = bench.rise_time(RAMP_START), bench.rise_time(RAMP_END)
     inputs = [(0.0, -SPAN), (start, -SPAN), (end, SPAN)]

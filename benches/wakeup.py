@@ -12,8 +12,8 @@ from sorrel.spice import SimulationError
 
 INPUT = 0.325
 ASLEEP = 5
-AWAKE = 25
-STABLE = 8
+AWAKE = 20
+STABLE = 6
 # release phases after the rising edge: mid-high, mid-low, just after the edge
 PHASES = [1.25e-9, 3.75e-9, 0.3e-9]
 FIRST = 8

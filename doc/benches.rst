@@ -66,7 +66,8 @@ Bench list
    * - wakeup
      - flash4
      - DC input at +325 mV (code 14); power-down for 5 cycles and release three times, mid-high,
-       mid-low and 0.3 ns after the rising edge, with 25 cycles after each release
+       mid-low and 0.3 ns after the rising edge, with 20 cycles after each release and the code
+       required to hold for the last 6
      - cycles: from release to the first code equal to the settled code that stays
    * - pd
      - flash4, OpenSTA

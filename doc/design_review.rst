@@ -58,7 +58,8 @@ Cases S1 and S2 came from a second reading of the plan after the first cut had s
      - moderate
      - Each selector node must settle to 0.1 mV in the precharge time left after the select path, at
        ss_cold on the threshold 0 and 14 pairs.
-     - slice characterisation at ss_cold (doc/slice.rst); transitions bench at ss_cold
+     - selector settling runs of the slice at ss_cold (doc/slice.rst), which still miss after a cal
+       change and are listed in signoff/pending; transitions bench at ss_cold
    * - R8
      - A receiver ahead of the power-down gate keeps switching in power-down, about 1.9 uA at ff_hot.
      - serious

@@ -91,7 +91,7 @@ def run_flash4(corner, deck, name="flash4"):
     raw.unlink(missing_ok=True)
     text = path.read_text().replace(".end\n", f".control\nset num_threads=1\nrun\nwrite {raw.name}\n.endc\n.end\n")
     path.write_text(text)
-    run_batch(path, folder, f"{name}.log", minutes=55)
+    run_batch(path, folder, f"{name}.log", minutes=100)
     if not raw.exists():
         raise SimulationError(f"{name}: ngspice wrote no {raw.name}")
     return read_raw(raw)

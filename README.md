@@ -19,7 +19,22 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (xschem leaf cells under the hand-written levels, kit
+devices with junction areas and estimated wire loads), simulated in ngspice with the logic
+co-simulated in Icarus where the circuit is flash4. No block is drawn yet, so no figure comes from
+an extracted layout, and the real-number model is not built yet. The figures come from the CI run
+named under the table; `signoff/pending` lists what is open.
+
+FIGURES
+
+Figures that are not rows of the specification:
+
+| Figure | Value | Run |
+|---|---|---|
+| untrimmed offset sigma (stretch, at most 20 mV) | OFFSET | offset bench, 20 fixed-seed samples, tt |
+| trim reach at code 31 | 118.9 / 80.0 / 140.8 mV at tt / ss_cold / ff_hot | trim bench on the final slice (doc/slice.rst) |
+| slice leakage, clk low | 0.42 nA at tt, 29 nA at ff_hot | transient of one slice (doc/slice.rst) |
+| flash_array run time | about 9 to 15 s of ngspice a 5 ns cycle, 11 s to load, 2.3 GB | transitions bench |
 
 ## Use
 
