@@ -27,6 +27,13 @@ named under the table; `signoff/pending` lists what is open.
 
 FIGURES
 
+![transfer curve at tt](doc/transfer_tt.png)
+
+The transfer curve above was written by `benches/ramp.py` in a `signoff sim` run of the ramp bench at
+tt on 2026-12-19 (schematic, logic co-simulated): trim codes from the parallel search on
+flash_array, then flash4 with a slow ramp and the pointer crossing the wrap from 15 to 0. The same
+run at ss_cold and ff_hot also gave every code in order.
+
 Figures that are not rows of the specification:
 
 | Figure | Value | Run |
