@@ -25,7 +25,20 @@ co-simulated in Icarus where the circuit is flash4. No block is drawn yet, so no
 an extracted layout, and the real-number model is not built yet. The figures come from the CI run
 named under the table; `signoff/pending` lists what is open.
 
-FIGURES
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, function: codes missing or out of order on a slow ramp (flash4, logic co-simulated) | 0 | 0 | 0 | 0 | met on the schematic |
+| residual_offset: offset left after trim for offsets within +-80 mV | 5 mV | 3.96 | 3.69 | 4.61 | met on the schematic; slice not drawn |
+| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.07 | 1.68 | 0.75 | met on the schematic; slice not drawn |
+| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.14 | 0.15 | 0.17 | met on the schematic |
+| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.14 | 0.12 | 0.12 | met on the schematic |
+| wakeup: power-down release to the settled code | 100 cycles | 4 | 4 | 4 | met on the schematic |
+| pd_current: transistors plus the logic's library leakage | 5 uA | 0.84 | 0.85 | 2.33 | met on the schematic |
+| power at 200 MS/s | 3.0 mW | 2.37 | | | met on the schematic (tt only, as the specification states) |
+| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | pending: parts not built |
+
+The figures come from the CI run (`.ci/run` on a clean clone of commit f7a9adb, 2026-12-19),
+schematic, with the worst sample where a row has samples.
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
@@ -38,10 +51,19 @@ Figures that are not rows of the specification:
 
 | Figure | Value | Run |
 |---|---|---|
-| untrimmed offset sigma (stretch, at most 20 mV) | OFFSET | offset bench, 20 fixed-seed samples, tt |
+| untrimmed offset sigma (stretch, at most 20 mV) | 16.6 mV (-21.6 to +29.7 mV) | CI run above, offset bench, 20 fixed-seed samples, tt |
 | trim reach at code 31 | 118.9 / 80.0 / 140.8 mV at tt / ss_cold / ff_hot | trim bench on the final slice (doc/slice.rst) |
 | slice leakage, clk low | 0.42 nA at tt, 29 nA at ff_hot | transient of one slice (doc/slice.rst) |
+| power at tt, by supply | avdd 1.64 mW (slices, clock driver), logic 0.71 mW, references 0.02 mW, dvdd boundary cells 0.003 mW | CI run above, power bench; logic from OpenSTA on the synthesised netlist with the co-simulation's activity |
 | flash_array run time | about 9 to 15 s of ngspice a 5 ns cycle, 11 s to load, 2.3 GB | transitions bench |
+
+## CI
+
+`.ci/run` took 74 minutes (4418 s) on a clean clone with 8 cores and 23 GB (the run named above), against the plan's
+35 minutes. The array has about 2800 MOS rather than the planned 1600, a flash_array cycle takes 9 to
+15 s of ngspice and a flash4 cycle with the co-simulation about 25 s, so the ramp and wake-up runs
+take 40 to 45 minutes each. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives
+signoff one job for each 3 GB of memory (7 here).
 
 ## Use
 
