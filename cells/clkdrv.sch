@@ -99,7 +99,7 @@ C {lab_pin.sym} 1220 130 0 0 {name=l57 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1220 190 0 0 {name=l58 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 1180 160 0 0 {name=l59 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1220 160 0 0 {name=l60 sig_type=std_logic lab=avdd}
-T {drives D1 at a fanout of 3} 1240 140 0 0 0.2 0.2 {}
+T {drives D1 at a fanout of 6} 1240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 160 0 0 {name=MPG2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l61 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1420 190 0 0 {name=l62 sig_type=std_logic lab=clkg_b}
@@ -118,46 +118,46 @@ C {lab_pin.sym} 180 320 0 0 {name=l70 sig_type=std_logic lab=clk_enable}
 C {lab_pin.sym} 220 350 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {stacked, so as wide as the PMOS} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 320 0 0 {name=MPD1 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.06444 nrs=0.06444 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 320 0 0 {name=MPD1 L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l73 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 420 350 0 0 {name=l74 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 380 320 0 0 {name=l75 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 420 320 0 0 {name=l76 sig_type=std_logic lab=avdd}
-T {taper of 4} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {taper of 6} 440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l77 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 580 320 0 0 {name=l78 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 620 350 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 320 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 320 0 0 {name=MPD2 L=0.15 W=18 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.01611 nrs=0.01611 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 320 0 0 {name=MPD2 L=0.15 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l81 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 820 350 0 0 {name=l82 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 780 320 0 0 {name=l83 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 820 320 0 0 {name=l84 sig_type=std_logic lab=avdd}
-T {taper of 4 into the two outputs} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MND2 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {taper of 5 into the two outputs} 840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MND2 L=0.15 W=18 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0.01611 nrs=0.01611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 0 {name=l85 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 980 320 0 0 {name=l86 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 1020 350 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 320 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=MPD3 L=0.15 W=72 nf=4 mult=1 ad=10.44 as=15.66 pd=73.16 ps=109.7 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=MPD3 L=0.15 W=288 nf=16 mult=1 ad=41.76 as=46.98 pd=292.6 ps=329.2 nrd=0.001007 nrs=0.001007 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l89 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1220 350 0 0 {name=l90 sig_type=std_logic lab=clks}
 C {lab_pin.sym} 1180 320 0 0 {name=l91 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1220 320 0 0 {name=l92 sig_type=std_logic lab=avdd}
-T {16 slices and the clock wire, about 320 fF} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MND3 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 slices at 40 fF and 80 fF of wire, edge under 100 ps at ss_cold} 1240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MND3 L=0.15 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 0 {name=l93 sig_type=std_logic lab=clks}
 C {lab_pin.sym} 1380 320 0 0 {name=l94 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1420 350 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MPD4 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.06444 nrs=0.06444 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MPD4 L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l97 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 510 0 0 {name=l98 sig_type=std_logic lab=clk_dig}
 C {lab_pin.sym} -20 480 0 0 {name=l99 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 20 480 0 0 {name=l100 sig_type=std_logic lab=avdd}
-T {one buf_1 input and its wire} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MND4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one buf_1 input and its wire, edge under 100 ps at ss_cold} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MND4 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l101 sig_type=std_logic lab=clk_dig}
 C {lab_pin.sym} 180 480 0 0 {name=l102 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 220 510 0 0 {name=l103 sig_type=std_logic lab=vss}
