@@ -6,7 +6,7 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic venv test ramp signoff clean
+.PHONY: all netlists logic venv test ramp signoff crossed clean
 
 all: netlists logic
 
@@ -46,6 +46,11 @@ ramp: venv all
 
 signoff: venv all
 	signoff run signoff/flash.toml
+
+# block benches at corners that cross process, supply, temperature and passives, outside CI
+crossed: venv all
+	@mkdir -p build/crossed
+	signoff sim -j 3 --out build/crossed benches/crossed.toml decision clock ladder | tee build/crossed/crossed.log
 
 clean:
 	rm -rf build
