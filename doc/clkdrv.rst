@@ -22,7 +22,7 @@ cut only if the latch stays undecided for a whole low phase.
 Three inverters follow the NAND. The last stage drives ``clks`` and a parallel
 smaller stage drives ``clk_dig``, so the two outputs share every stage but the
 last. Every PMOS is pfet_01v8_hvt, because pfet_01v8 leaks about 57 nA per um
-of width at ff_hot and the final stage alone has 72 um of PMOS that is off in
+of width at ff_hot and the final stage alone has 288 um of PMOS that is off in
 power-down.
 
 Ports
@@ -52,45 +52,55 @@ MNS1, MNS2
 MPEN, MNEN           pfet_01v8_hvt 0.42, nfet 0.42, L 1      enable changes after the NAND sees clk low
 MPG1, MPG2           pfet_01v8_hvt 2                         clock gate, first stage of the clock path
 MNG1, MNG2           nfet 2 (stacked)                        clock gate
-MPD1, MND1           pfet_01v8_hvt 4.5, nfet 1.5             taper of 4
-MPD2, MND2           pfet_01v8_hvt 18, nfet 6                taper of 4 into both outputs
-MPD3, MND3           pfet_01v8_hvt 72, nfet 20 (4 fingers)   about 320 fF of slices and wire
-MPD4, MND4           pfet_01v8_hvt 4.5, nfet 1.5             one buf_1 input and its wire
+MPD1, MND1           pfet_01v8_hvt 9, nfet 3                 taper of 6
+MPD2, MND2           pfet_01v8_hvt 60 (4 fingers), nfet 18   taper of 5 into both outputs
+                     (3 fingers)
+MPD3, MND3           pfet_01v8_hvt 288 (16 fingers), nfet    16 slices at about 40 fF each and 80 fF of
+                     60 (12 fingers)                         wire, edge under 100 ps at ss_cold
+MPD4, MND4           pfet_01v8_hvt 9, nfet 3                 one buf_1 input and its wire
 ==================== ====================================== ===========================================
 
-nfet_01v8 at W 6 um with two or three fingers fails the model's parameter
-check at ff_hot (BSIM4 reports a negative mobility), so MND2 is one finger.
+nfet_01v8 at W 6 um with two or three fingers (2 or 3 um a finger) fails the
+model's parameter check at ff_hot (BSIM4 reports a negative mobility), so
+every nfet_01v8 finger of the driver is 5 or 6 um wide.
 
 Measured results
 ----------------
 
-The figures come from the schematic netlist in ngspice. The clock comes
-through 50 ohm with 100 ps edges at 200 MHz, and pd through 50 ohm.
-``clks`` is loaded with 240 fF standing in for the 16 slice clock inputs
-and 80 fF of clock wire estimate, and ``clk_dig`` with one
-sky130_fd_sc_hd__buf_1 on its own supply and 20 fF of wire estimate. Edges
-are 10 to 90 %, delays are from the clk pin at 50 %.
+The figures come from the clock bench (benches/clock.sp) on the schematic
+netlists, run with ``signoff sim`` at each corner. clkdrv drives the 16
+slices themselves, with 80 fF of clock wire estimate on ``clks``, and
+``clk_dig`` drives one sky130_fd_sc_hd__buf_1 and 20 fF of wire. The clock
+comes through 50 ohm with 100 ps edges at 200 MHz. Edges are 10 to 90 % and
+delays are from the clk pin at 50 %. The master-slave gate starts from the
+operating point, so the bench measures the third cycle.
 
 ============================================ ======== ======= ========
 Figure                                       ss_cold  tt      ff_hot
 ============================================ ======== ======= ========
-clks delay, rising / falling (ps)            379/439  257/305 252/260
-clks edge, rising / falling (ps)             136/97   92/82   85/80
-clk_dig delay, rising / falling (ps)         390/440  262/305 278/260
-clk_dig edge, rising / falling (ps)          155/96   102/80  134/74
-clks pulse width, 2.500 ns at the pin (ns)   2.56     2.55    2.51
-avdd current at 200 MHz (uA)                 186      211     239
-avdd current in power-down, clock running    31       38      44
-(nA)
+clks edge, rising / falling (ps)             86/77    68/66   67/71
+clks delay, rising (ps)                      434      304     259
+clk_dig edge, rising (ps)                    100      72      68
 ============================================ ======== ======= ========
 
-At tt the driver takes 0.38 mW at 200 MHz, of which about 0.21 mW charges
-the 320 fF load. In each corner the bench moved pd at 0.2, 1.25, 2.4, 2.6 and
-3.75 ns after a rising clk edge and 0.1 ns before one, in both directions.
-Every pulse on ``clks`` and ``clk_dig`` was either whole or absent, with
-no runt and no pulse shorter than the steady pulses.
+The project row clock_edge holds the slower ``clks`` edge at 100 ps at
+every corner. A slice takes about 40 fF of clock load at ss_cold (the two
+12 um clocked switches carry most of it), so the first driver, sized for
+320 fF, gave a 289 ps rising edge into the real load at ss_cold. The
+falling delay is about 100 ps longer than the rising one at ss_cold, so the
+evaluation phase at the slices is 2.4 ns instead of 2.5 ns there.
+
+A transient of clkdrv alone with 700 fF on ``clks``, pd asserted and the
+clock running, drew 7.5 nA from avdd at tt and 10.5 nA at ff_hot, averaged
+over 20 ns after the gate had closed.
+
+The pd edge timing of the gate was checked on the first sizing, whose gate
+and latches are unchanged: in each corner pd moved at 0.2, 1.25, 2.4, 2.6
+and 3.75 ns after a rising clk edge and 0.1 ns before one, in both
+directions, and every pulse on ``clks`` and ``clk_dig`` was either whole or
+absent. That run was not repeated with the larger drivers.
 
 All 16 slices hang on one ``clks`` net, so the simulation has no skew
 between them. The wire estimate assumes the net is fed at the centre of the
 row, which keeps the RC skew to the ends at a few ps. This has to be checked
-on the drawn layout.
+on the drawn array.

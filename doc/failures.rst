@@ -102,7 +102,14 @@ Clock pulse cut short by a single-phase latch
 
 Slow clock edges with hvt drivers
    The clks rising edge was 379 ps at tt after the change to hvt PMOS. The driver chain was
-   rescaled, giving 92 ps at tt and 136 ps at ss_cold, still above the 100 ps aim (open).
+   rescaled, giving 92 ps at tt and 136 ps at ss_cold into a 320 fF load.
+
+Clock driver sized for a quarter of its load
+   clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF of clock load at ss_cold,
+   most of it the gates of the two 12 um clocked switches. Driving the sixteen real slices and 80 fF
+   of wire, the clks rising edge was 289 ps at ss_cold. The last two stages were widened about four
+   and three times (final PMOS 288 um, NMOS 60 um), and the clock bench now drives the real slices:
+   86 ps at ss_cold.
 
 BSIM4 fatal error at ff_hot
    An nfet_01v8 of W 6 um with nf = 2 or 3 stopped the ff_hot transient with negative u0 and Pclm.
