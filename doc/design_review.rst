@@ -3,7 +3,9 @@ Design review
 
 The plan of flash4 was reviewed before design work by readers who had no part in it and saw only the
 requirements and the plan. Each finding below came with a failing case and changed the plan as shown.
-Cases S1 and S2 came from a second reading of the plan after the first cut had started.
+Cases S1 and S2 came from a second reading of the plan after the first cut had started. Cases C1 to
+C10 came from a reading of the first cut, its netlists and its re-measured figures, and P1 to P5 from
+a reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,97 @@ Cases S1 and S2 came from a second reading of the plan after the first cut had s
        input inverter and selector settling time at that corner, and set the co-simulation's bridge
        delays from the routed path.
      - not yet: the logic flow (listed in signoff/pending)
+   * - C1
+     - The trim bench saw only the threshold 7 pair. At the threshold 0 and 14 pairs the first cut
+       left up to 6.6 mV (ff_hot), with steps to 9.4 mV and reach of -160.9 / +108.6 mV at ss_cold,
+       because the 0.825 V input conducts in saturation close to its threshold. The widest-to-narrowest
+       step ratio over pairs and corners was about 2.5 against the 1.94 the step window allows.
+     - serious
+     - The trim bench bisects at the threshold 0, 7 and 14 pairs on the real ladder and reports the
+       worst. The input sensitivity at the outer pairs is to be recovered in the circuit.
+     - COVER_C1
+   * - C2
+     - The trim reach at ss_cold was 79.9 mV, and each fF on N1 or N2 costs about 1.6 mV of reach, so
+       the extracted slice would lose the range.
+     - serious
+     - The schematic is designed for at least 88 mV of reach and at most 4.5 mV of step at every pair
+       and corner.
+     - COVER_C2
+   * - C3
+     - A threshold found after a 0 and one found after a 1 differed by up to 1.41 mV at ss_cold,
+       because the latch regenerated too slowly to write the SR latch within about 1 mV.
+     - serious
+     - Latch PMOS of pfet_01v8_lvt, memory at most 0.5 mV at the threshold 0 pair at ss_cold;
+       bisections preset the opposite decision until then.
+     - COVER_C3
+   * - C4
+     - clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF, so the clock edge
+       into the real load was 289 ps at ss_cold.
+     - moderate
+     - Last two stages widened; the clock bench drives the sixteen real slices and the wire.
+     - clock bench (project row clock_edge, 100 ps), three corners
+   * - C5
+     - power and pd_current were shown met without the sequencer and the trim registers, which both
+       rows include.
+     - moderate
+     - The README states what the figures leave out until the logic is complete.
+     - not yet: power and pd benches with the routed logic
+   * - C6
+     - cal and nbr were decoded from the pointer register, so they could glitch at the wrap, and the
+       bridges drove the slices with no kit cell or wire.
+     - serious
+     - Selects and trims straight from flops, each through a transistor-level kit buffer and a wire
+       estimate.
+     - not yet: comes with the sequencer and the co-simulation bench
+   * - C7
+     - The edge that captures decision n also starts decision n+1, and the fastest ff_hot decision may
+       change q soon after it.
+     - serious
+     - The fastest decision is measured for the hold constraint of the logic flow.
+     - COVER_C7
+   * - C8
+     - No noise estimate existed for a search that takes one decision a trial.
+     - moderate
+     - Input-referred noise estimated from .noise, labelled as an estimate, entered in the budgets.
+     - COVER_C8
+   * - C9
+     - The pd bench averaged while the taps still discharged through refn.
+     - moderate
+     - Current taken after the ladder has settled, with the window stated in the bench.
+     - COVER_C9
+   * - C10
+     - The sign-off cost about 420 CPU-minutes, over three hours on a 2-core machine.
+     - serious
+     - At most 150 CPU-minutes with the drawn slice, 200 with the model and logic, at most 20 a run,
+       faults included.
+     - COVER_C10
+   * - P1
+     - Costed at the planned cycle counts, with each planted fault rerunning its row, the benches came
+       to over 400 CPU-minutes against 200.
+     - serious
+     - Every run costed as cycles times the measured cost of a cycle; a faulted bench fails early.
+     - CPU table in doc/benches.rst
+   * - P2
+     - A 100-cycle ramp and a three-pair trim run each passed a 15-minute cap.
+     - serious
+     - Cap of 20 CPU-minutes a run; ramp shortened; bisections bracketed.
+     - CPU table in doc/benches.rst
+   * - P3
+     - Scaling the trim unit to the widest pair and corner leaves threshold 7 short of 80 mV, because
+       the pair ratio exceeds the 1.94 that the step window allows.
+     - serious
+     - The trim bench judges the codes that offsets within +-80 mV reach; the gain lost at the outer
+       pairs is recovered in the circuit.
+     - COVER_C1
+   * - P4
+     - A co-simulation window of comparators 15, 0 and 1 cannot see a write select with two pointer
+       bits exchanged.
+     - serious
+     - code_mismatches also counts a whole rotation of the SystemVerilog sequencer against the Python
+       search on the model.
+     - not yet: comes with the sequencer and the model
+   * - P5
+     - The INL budget sums to 9.5 of 10 mV, so 0.9 to 1.4 mV of decision memory passes the limit.
+     - serious
+     - Memory removed at its cause to at most 0.5 mV.
+     - COVER_C3
