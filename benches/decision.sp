@@ -1,9 +1,9 @@
-slice decision time at 1 mV overdrive with the full trim array
-.param vdd=1.8
+slice decision time at 1 mV overdrive with the full trim array, threshold 0 pair
 
 * supply and clock
+* the 150 ps ramp is no faster than the edge the clock driver gives sixteen slices
 vavdd avdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+vclk clk_src 0 pulse(0 {vdd} 1n 150p 150p 2.35n 5n)
 rclk clk_src clk 50
 
 * signal, a preset level for the first decision and the trial level after 4 ns
@@ -12,16 +12,14 @@ vinn inn_src 0 pwl(0 1.0 4n 1.0 4.1n 1.0)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* threshold 7 pair behind the ladder's Thevenin resistance
-vtap tap_src 0 1.0
-rownp tap_src ownp 1.5k
-rownn tap_src ownn 1.5k
-rnbrp tap_src nbrp 1.5k
-rnbrn tap_src nbrn 1.5k
-xcownp ownp 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-xcownn ownn 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-xcnbrp nbrp 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-xcnbrn nbrn 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+* taps 1 and 15 behind the ladder's Thevenin resistance, one segment against fifteen (470 ohm);
+* the segment is res_high_po 2.85 x 3.15 um, so 2.875 um of the same width gives 15/16 of it
+vtap1 tap1_src 0 0.825
+vtap15 tap15_src 0 1.175
+xrtap1 tap1_src tap1 0 sky130_fd_pr__res_high_po_2p85 L=2.875 mult=1
+xrtap15 tap15_src tap15 0 sky130_fd_pr__res_high_po_2p85 L=2.875 mult=1
+xctap1 tap1 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xctap15 tap15 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * selects and trim code at logic levels, magnitude 31
 vcal cal 0 0
@@ -33,7 +31,8 @@ vmag2 mag2 0 {vdd}
 vmag1 mag1 0 {vdd}
 vmag0 mag0 0 {vdd}
 
-xdut avdd 0 clk inp inn ownp ownn nbrp nbrn cal nbr sign mag4 mag3 mag2 mag1 mag0 q slice
+* slice 0 of the array, own and neighbour pair both on taps 1 and 15
+xdut avdd 0 clk inp inn tap1 tap15 tap1 tap15 cal nbr sign mag4 mag3 mag2 mag1 mag0 q slice
 xload q 0 0 avdd avdd q_buf sky130_fd_sc_hd__buf_1
 
 .control
@@ -44,18 +43,21 @@ save v(clk) v(q) v(avdd)
 * results live in the const plot, since every run's plot is destroyed
 let failed = 0
 let worst = 0
+let fastest = 1
+let memory = 0
 let pass = 0
+let ideal = -0.35
 
 * sign 1 first, then sign 0
 while pass lt 2
 
-  * each polarity is bisected after a 50 mV preset the other way, the history
-  * its decision run will have, so that decision hysteresis does not eat the 1 mV
+  * each polarity is bisected after a 50 mV preset decision the other way, the history its
+  * 1 mV decision has; the two thresholds differ by the decision memory
   let polarity = 1
   while polarity gt -2
 
-    let low = -0.3
-    let high = 0.3
+    let low = ideal - 0.3
+    let high = ideal + 0.3
     let step = 0
     while step lt 16
       let trial = (low + high) / 2
@@ -79,42 +81,66 @@ while pass lt 2
     end
     let threshold = (low + high) / 2
     print threshold
-
-    * 1 mV beyond the threshold
-    let over = threshold + polarity * 0.001
-    let pre = threshold - polarity * 0.05
-    let p1 = 1.0 + pre / 2
-    let n1 = 1.0 - pre / 2
-    let p2 = 1.0 + over / 2
-    let n2 = 1.0 - over / 2
-    alter @vinp[pwl] = [ 0 $&p1 4n $&p1 4.1n $&p2 ]
-    alter @vinn[pwl] = [ 0 $&n1 4n $&n1 4.1n $&n2 ]
-    tran 20p 8.5n
-    let half = v(avdd)[0] / 2
-    let tclk = -1
-    let tq = -1
-    meas tran tclk when v(clk)=$&half rise=2
     if polarity gt 0
-      meas tran tq when v(q)=$&half rise=1 td=6n
+      let after_zero = threshold
     else
-      meas tran tq when v(q)=$&half fall=1 td=6n
+      let after_one = threshold
     end
-    let found = (tclk gt 0) and (tq gt 0)
-    let tdecide = tq - tclk
-    set found = "$&found"
-    set tdecide = "$&tdecide"
-    setplot const
-    destroy all
-    echo decision $&polarity mV: $tdecide s
-    if $found lt 1
-      let failed = 1
-    end
-    if $tdecide gt worst
-      let worst = $tdecide
+
+    * 1 mV and 400 mV (full scale) beyond the threshold
+    let level = 0
+    while level lt 2
+      if level eq 0
+        let over = threshold + polarity * 0.001
+      else
+        let over = threshold + polarity * 0.4
+      end
+      let pre = threshold - polarity * 0.05
+      let p1 = 1.0 + pre / 2
+      let n1 = 1.0 - pre / 2
+      let p2 = 1.0 + over / 2
+      let n2 = 1.0 - over / 2
+      alter @vinp[pwl] = [ 0 $&p1 4n $&p1 4.1n $&p2 ]
+      alter @vinn[pwl] = [ 0 $&n1 4n $&n1 4.1n $&n2 ]
+      tran 20p 8.5n
+      let half = v(avdd)[0] / 2
+      let tclk = -1
+      let tq = -1
+      meas tran tclk when v(clk)=$&half rise=2
+      if polarity gt 0
+        meas tran tq when v(q)=$&half rise=1 td=6n
+      else
+        meas tran tq when v(q)=$&half fall=1 td=6n
+      end
+      let found = (tclk gt 0) and (tq gt 0)
+      let tdecide = tq - tclk
+      set found = "$&found"
+      set tdecide = "$&tdecide"
+      setplot const
+      destroy all
+      if $found lt 1
+        let failed = 1
+      end
+      if level eq 0
+        echo decision $&polarity at 1 mV: $tdecide s
+        if $tdecide gt worst
+          let worst = $tdecide
+        end
+      else
+        echo decision $&polarity at full scale: $tdecide s
+        if $tdecide lt fastest
+          let fastest = $tdecide
+        end
+      end
+      let level = level + 1
     end
     let polarity = polarity - 2
   end
 
+  let gap = abs(after_zero - after_one)
+  if gap gt memory
+    let memory = gap
+  end
   alter vsign dc = 0
   let pass = pass + 1
 end
@@ -124,7 +150,11 @@ if failed gt 0
   quit 1
 end
 let t_decide_ns = worst * 1e9
+let t_fastest_ns = fastest * 1e9
+let memory_mv = memory * 1e3
 print t_decide_ns
+print t_fastest_ns
+print memory_mv
 quit 0
 .endc
 

@@ -169,3 +169,100 @@ def worst_residual(codes, thresholds, span, resolution):
         residual = offset + shift[signed(state.code)]
         worst = max(worst, abs(residual))
     return worst
+
+
+def threshold_search(low, high, resolution, expansions=4):
+    """Bisection of the level at which a decision turns from 0 to 1, as a generator.
+
+    It yields trial levels and is sent their decisions, and returns the threshold. The ends of the bracket
+    are only tried when the bisection hugs one of them; a threshold outside is followed by moving the
+    bracket by its width, at most expansions times each way.
+    """
+    if not high > low or not resolution > 0:
+        raise MeasurementError("bad bisection interval")
+    width = high - low
+    steps = math.ceil(math.log2(width / resolution) - 1e-9)
+    for _ in range(expansions + 1):
+        bottom, top = low, high
+        for _ in range(steps):
+            middle = 0.5 * (bottom + top)
+            decision = yield middle
+            if decision not in (0, 1):
+                raise MeasurementError(f"decision {decision!r} is not 0 or 1")
+            if decision:
+                top = middle
+            else:
+                bottom = middle
+        if top == high and not (yield high):
+            low, high = high, high + width
+        elif bottom == low and (yield low):
+            low, high = low - width, low
+        else:
+            return 0.5 * (bottom + top)
+    raise MeasurementError(f"no threshold within {expansions} bracket widths of the start")
+
+
+def lockstep(searches, decide_all, idle=0.0):
+    """Run one generator search for each channel, one trial of every channel a call of decide_all(levels).
+
+    A channel whose search has ended is given its last level (idle before its first). Returns the values
+    that the searches returned.
+    """
+    results = [None] * len(searches)
+    requests = []
+    for index, search in enumerate(searches):
+        try:
+            requests.append(next(search))
+        except StopIteration as stop:
+            results[index] = stop.value
+            requests.append(None)
+    last = [idle] * len(searches)
+    while any(request is not None for request in requests):
+        for index, request in enumerate(requests):
+            if request is not None:
+                last[index] = request
+        decisions = decide_all(list(last))
+        if len(decisions) != len(searches):
+            raise MeasurementError(f"{len(decisions)} decisions for {len(searches)} channels")
+        for index, search in enumerate(searches):
+            if requests[index] is None:
+                continue
+            try:
+                requests[index] = search.send(decisions[index])
+            except StopIteration as stop:
+                results[index] = stop.value
+                requests[index] = None
+    return results
+
+
+def trim_steps(codes, thresholds):
+    """Threshold shift between each signed code and the next, in the units of thresholds."""
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes != list(range(codes[0], codes[0] + len(codes))) or thresholds.shape != (len(codes),) or len(codes) < 2:
+        raise MeasurementError("codes must be consecutive, one threshold each")
+    if not np.all(np.isfinite(thresholds)):
+        raise MeasurementError("thresholds must be finite")
+    return np.diff(thresholds)
+
+
+def reached_codes(codes, thresholds, span):
+    """Signed codes that the trim search ends on for some untrimmed offset within +-span.
+
+    An offset o is trimmed by the code whose shift brings o nearest to or just past zero, so these are the
+    codes up to the first whose shift covers span, on each side.
+    """
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, dtype=float)
+    if 0 not in codes or thresholds.shape != (len(codes),):
+        raise MeasurementError("need the code 0 threshold and one threshold a code")
+    zero = thresholds[codes.index(0)]
+    reached = [0]
+    for side in (1, -1):
+        code = side
+        while code in codes:
+            reached.append(code)
+            if side * (thresholds[codes.index(code)] - zero) >= span:
+                break
+            code += side
+    return sorted(reached)

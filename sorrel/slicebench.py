@@ -2,43 +2,65 @@ import sys
 from pathlib import Path
 
 from . import bench
-from .bench import COMMON, PERIOD
+from .bench import COMMON, PERIOD, REFN, REFP
 from .search import bits
 from .spice import Session, SimulationError
 
-TAP_OHMS = 2000
-TAP_FARADS_W = 22
+CLOCK_EDGE = 150e-12
 READ_AFTER_RISE = 2.6e-9
 LATE_READ = 4.8e-9
+CONTROLS = ("cal", "nbr", "sign", "mag4", "mag3", "mag2", "mag1", "mag0")
+
+# own and neighbour taps of the slice serving each threshold, as flash_array wires them
+PAIR_TAPS = {
+    0: ("tap1", "tap15", "tap1", "tap15"),
+    7: ("tap8", "tap8", "tap7", "tap9"),
+    14: ("tap15", "tap1", "tap14", "tap2"),
+}
 
 
-def slice_deck(corner, stop_cycles):
-    """One slice serving threshold 7, its tap pins on the ladder's Thevenin resistance and decoupling."""
-    vdd = corner.vdd
+def pair_deck(corner, pairs, stop_cycles):
+    """One slice for each threshold pair, each on a ladder of its own, serving its own threshold."""
     kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
-    lines = [f"* slice bench at {corner.name}"] + bench.includes(corner, [kit])
-    lines += ["vavdd avdd 0 {vdd}", "vvss vss 0 0"]
-    lines += bench.clock_source("vclk", "clk", vdd)
-    lines += bench.driven("inp", "inp", COMMON, 50) + bench.driven("inn", "inn", COMMON, 50)
-    for tap in ("ownp", "ownn", "nbrp", "nbrn"):
-        lines += bench.driven(tap, tap, COMMON, TAP_OHMS)
-        lines.append(f"xc{tap} {tap} vss sky130_fd_pr__cap_mim_m3_1 w={TAP_FARADS_W} l={TAP_FARADS_W} m=1")
-    for node in ("cal", "nbr", "sign", "mag4", "mag3", "mag2", "mag1", "mag0"):
-        lines += bench.driven(node, node, 0, 200)
-    lines.append("xdut avdd vss clk inp inn ownp ownn nbrp nbrn cal nbr sign mag4 mag3 mag2 mag1 mag0 q slice")
-    lines.append("xload q vss vss avdd avdd qload sky130_fd_sc_hd__buf_1")
-    lines.append(".save v(q)")
+    lines = [f"* slice pairs {' '.join(map(str, pairs))} at {corner.name}"] + bench.includes(corner, [kit])
+    lines += ["vavdd avdd 0 {vdd}", "vvss vss 0 0", f"vrefp refp_src 0 {REFP}", f"vrefn refn_src 0 {REFN}", "vpd pd 0 0"]
+    lines.append(f"vclk clk_src 0 pulse(0 {{vdd}} {bench.FIRST_RISE:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                 f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
+    taps = " ".join(f"tap{k}_{{p}}" for k in range(1, 16))
+    for pair in pairs:
+        own_p, own_n, nbr_p, nbr_n = (f"{tap}_{pair}" for tap in PAIR_TAPS[pair])
+        lines += [f"rrefp{pair} refp_src refp_{pair} 10", f"rrefn{pair} refn_src refn_{pair} 10",
+                  f"xladder{pair} avdd vss refp_{pair} refn_{pair} pd {taps.format(p=pair)} ladder",
+                  f"rclk{pair} clk_src clk_{pair} 50"]
+        lines += bench.driven(f"inp{pair}", f"inp_{pair}", COMMON, 50) + bench.driven(f"inn{pair}", f"inn_{pair}", COMMON, 50)
+        for node in CONTROLS:
+            lines += bench.driven(f"{node}{pair}", f"{node}_{pair}", 0, 200)
+        lines.append(f"xslice{pair} avdd vss clk_{pair} inp_{pair} inn_{pair} {own_p} {own_n} {nbr_p} {nbr_n} "
+                     + " ".join(f"{node}_{pair}" for node in CONTROLS) + f" q_{pair} slice")
+        lines.append(f"xload{pair} q_{pair} vss vss avdd avdd qload_{pair} sky130_fd_sc_hd__buf_1")
+    lines.append(".save " + " ".join(f"v(q_{pair})" for pair in pairs))
     lines.append(f".tran 200p {bench.FIRST_RISE + stop_cycles * PERIOD:.4e}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-class SliceBench:
-    def __init__(self, corner, stop_cycles):
+def ideal(pair):
+    """Differential threshold of a pair in volts: tap j+1 against tap 15-j, 25 mV a tap."""
+    return bench.ideal_threshold(pair)
+
+
+class PairBench:
+    """Slices at several threshold pairs clocked together, one decision of each a cycle.
+
+    Levels are given against the ideal threshold of each pair, in volts.
+    """
+
+    def __init__(self, corner, pairs, stop_cycles, name="pairs"):
         self.corner = corner
-        deck = slice_deck(corner, stop_cycles)
-        (Path(corner.folder) / "slice.sp").write_text(deck)
-        self.session = Session(deck, log=Path(corner.folder) / "slice.log")
+        self.pairs = list(pairs)
+        deck = pair_deck(corner, self.pairs, stop_cycles)
+        (Path(corner.folder) / f"{name}.sp").write_text(deck)
+        self.session = Session(deck, log=Path(corner.folder) / f"{name}.log")
         self.cycle = -1
         self.levels = {}
         self.stop_cycles = stop_cycles
@@ -49,30 +71,40 @@ class SliceBench:
             self.session.alter(f"v{node}", value)
             self.levels[node] = value
 
-    def set_trim(self, code):
+    def set_trim(self, pair, code):
         for node, level in zip(("sign", "mag4", "mag3", "mag2", "mag1", "mag0"), bits(code)):
-            self.set(node, self.corner.vdd * level)
+            self.set(f"{node}{pair}", self.corner.vdd * level)
 
-    def decide(self, differential):
-        """Decision of the next evaluation with the input at the given differential level.
+    def set_select(self, pair, cal, nbr):
+        self.set(f"cal{pair}", self.corner.vdd * cal)
+        self.set(f"nbr{pair}", self.corner.vdd * nbr)
 
-        A decision still resolving after the falling edge is read again late in precharge. The input then
-        changes too close to the next evaluation, so that evaluation is skipped.
+    def decide(self, levels):
+        """Decisions of the next evaluation, one for each pair, with the inputs at the given levels.
+
+        A decision still resolving after the falling edge is read again late in precharge. The inputs then
+        change too close to the next evaluation, so that evaluation is skipped.
         """
-        self.set("inp", COMMON + differential / 2)
-        self.set("inn", COMMON - differential / 2)
+        if len(levels) != len(self.pairs):
+            raise SimulationError(f"{len(levels)} levels for {len(self.pairs)} pairs")
+        for pair, level in zip(self.pairs, levels):
+            differential = ideal(pair) + level
+            self.set(f"inp{pair}", COMMON + differential / 2)
+            self.set(f"inn{pair}", COMMON - differential / 2)
         self.cycle += 2 if self.late else 1
         if self.cycle >= self.stop_cycles:
             raise SimulationError(f"the slice bench ran out of its {self.stop_cycles} cycles")
         start = bench.FIRST_RISE + self.cycle * PERIOD
         self.session.run_until(start + READ_AFTER_RISE)
-        self.late = not self.rail(self.session.value("q"))
+        outputs = [self.session.value(f"q_{pair}") for pair in self.pairs]
+        self.late = not all(self.rail(level) for level in outputs)
         if self.late:
             self.session.run_until(start + LATE_READ)
-        level = self.session.value("q")
-        if not self.rail(level):
-            print(f"# still resolving at cycle {self.cycle}: q = {level:.3f} V, read against half the supply", file=sys.stderr)
-        return int(level > self.corner.vdd / 2)
+            outputs = [self.session.value(f"q_{pair}") for pair in self.pairs]
+        for pair, level in zip(self.pairs, outputs):
+            if not self.rail(level):
+                print(f"# pair {pair} still resolving at cycle {self.cycle}: q = {level:.3f} V", file=sys.stderr)
+        return [int(level > self.corner.vdd / 2) for level in outputs]
 
     def rail(self, level):
         return abs(level - self.corner.vdd / 2) > 0.3 * self.corner.vdd

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, inl_dnl, spectrum_sfdr,
+from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, inl_dnl, lockstep, reached_codes,
+                            spectrum_sfdr, threshold_search, trim_steps,
                             transitions, window_average, worst, worst_residual)
 
 
@@ -190,3 +191,77 @@ def test_worst_residual_rejects_bad_input():
         worst_residual(CODES[:-1], [0.0] * 62, 80.0, 0.05)
     with pytest.raises(MeasurementError):
         worst_residual(CODES, [math.nan] * 63, 80.0, 0.05)
+
+
+def run_search(search, decide):
+    level = next(search)
+    count = 1
+    try:
+        while True:
+            level = search.send(decide(level))
+            count += 1
+    except StopIteration as stop:
+        return stop.value, count
+
+
+@pytest.mark.parametrize("true", [0.0123, -0.0031, 0.0639, 0.0001])
+def test_threshold_search_finds_level_inside_bracket(true):
+    found, count = run_search(threshold_search(-0.064, 0.064, 5e-4), lambda level: int(level > true))
+    assert found == pytest.approx(true, abs=2.5e-4)
+    assert count <= 9
+
+
+@pytest.mark.parametrize("true", [0.15, -0.2])
+def test_threshold_search_follows_a_threshold_outside(true):
+    found, _ = run_search(threshold_search(0.0, 0.064, 5e-4), lambda level: int(level > true))
+    assert found == pytest.approx(true, abs=3e-4)
+
+
+def test_threshold_search_fails_on_reversed_or_absent_edge():
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4, expansions=3), lambda level: int(level < 0.005))
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4, expansions=3), lambda level: 1)
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4), lambda level: 0.5)
+    with pytest.raises(MeasurementError):
+        next(threshold_search(0.01, 0.0, 1e-4))
+
+
+def test_lockstep_runs_channels_of_unequal_length():
+    truths = [0.002, -0.03, 0.05]
+    calls = []
+
+    def decide_all(levels):
+        calls.append(list(levels))
+        return [int(level > truth) for level, truth in zip(levels, truths)]
+
+    searches = [threshold_search(-0.01, 0.01, 1e-4) for _ in truths]
+    found = lockstep(searches, decide_all)
+    assert found == pytest.approx(truths, abs=1e-4)
+    alone = [run_search(threshold_search(-0.01, 0.01, 1e-4), lambda level, truth=truth: int(level > truth))[1]
+             for truth in truths]
+    assert len(calls) == max(alone) and min(alone) < max(alone)
+    assert calls[-1][0] == calls[min(alone) - 1][0]
+
+
+def test_lockstep_rejects_wrong_decision_count():
+    with pytest.raises(MeasurementError):
+        lockstep([threshold_search(0, 1, 0.1)], lambda levels: [0, 1])
+
+
+def test_trim_steps_and_reached_codes():
+    codes = list(range(-31, 32))
+    step = np.where(np.arange(-31, 31) < 0, 5.0, 2.0)
+    thresholds = np.concatenate(([0.0], np.cumsum(step)))
+    thresholds -= thresholds[31]
+    assert trim_steps(codes, thresholds) == pytest.approx(step)
+    reached = reached_codes(codes, thresholds, 80.0)
+    assert reached[0] == -16 and reached[-1] == 31
+    assert reached_codes(codes[::-1], thresholds[::-1], 80.0) == reached
+    with pytest.raises(MeasurementError):
+        trim_steps([0, 2, 3], [0, 1, 2])
+    with pytest.raises(MeasurementError):
+        trim_steps(codes, thresholds[:-1])
+    with pytest.raises(MeasurementError):
+        reached_codes([1, 2, 3], [0, 1, 2], 80.0)
