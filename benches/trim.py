@@ -5,68 +5,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench
-from sorrel.measure import (MeasurementError, lockstep, reached_codes, threshold_search, trim_steps,
-                            worst_residual)
-from sorrel.search import FULL, TrimSearch, signed, word
+from sorrel.measure import (START_CODES, MeasurementError, decisions_of, lockstep, reached_codes, searched,
+                            sweep, trim_steps, worst_residual)
+from sorrel.search import FULL, signed, word
 from sorrel.slicebench import PairBench
 from sorrel.spice import SimulationError
 
 PAIRS = (0, 7, 14)
 RANGE_MV = 80.0
-BRACKET = 6.4e-3
-PREDICTED = 0.2e-3
-RESOLUTION = 5e-5
-START_CODES = 2
-
-
-def coded(code, search):
-    """A threshold search whose trials are all taken at one trim code."""
-    try:
-        level = next(search)
-        while True:
-            decision = yield code, level
-            level = search.send(decision)
-    except StopIteration as stop:
-        return stop.value
-
-
-def sweep():
-    """Threshold of every signed code, outward from code 0.
-
-    A code with one bit set is bracketed above its neighbour's threshold, and any other code is bracketed
-    around the sum of its bits' measured shifts. Returns the thresholds found and the first code that
-    moved the threshold the wrong way, if any.
-    """
-    levels = {0: (yield from coded(word(0, 0), threshold_search(-BRACKET, BRACKET, RESOLUTION)))}
-    wrong = None
-    for side in (1, -1):
-        for magnitude in range(1, FULL + 1):
-            code = side * magnitude
-            previous = levels[code - side]
-            rest = magnitude & (magnitude - 1)
-            if rest:
-                guess = levels[side * rest] + levels[side * (magnitude - rest)] - levels[0]
-                low, high = guess - PREDICTED, guess + PREDICTED
-            else:
-                low, high = (previous, previous + BRACKET) if side > 0 else (previous - BRACKET, previous)
-            level = yield from coded(word(int(side > 0), magnitude), threshold_search(low, high, RESOLUTION))
-            levels[code] = level
-            if side * (level - previous) <= 0:
-                wrong = wrong if wrong is not None else code
-                if magnitude <= START_CODES:
-                    return levels, code
-    return levels, wrong
-
-
-def searched(offset, zero):
-    """The trim search run with the decisions of a slice whose threshold lies offset beyond its own, then the
-    threshold at the code it ends on. Returns that code and the offset left."""
-    state = TrimSearch()
-    while not state.done:
-        decision = yield state.code, zero - offset
-        state.feed(decision)
-    level = yield from coded(state.code, threshold_search(zero - 0.2, zero + 0.2, 2e-4))
-    return state.code, offset + level - zero
 
 
 class Trials:
@@ -81,18 +27,6 @@ class Trials:
             self.bench.set_trim(pair, code)
         self.count += 1
         return self.bench.decide([level for _, level in trials])
-
-
-def decisions_of(search):
-    """Adapts a generator that yields (code, level) and wants decisions to lockstep, which sends the
-    decision alone; the code travels with the level."""
-    request = next(search)
-    try:
-        while True:
-            decision = yield request
-            request = search.send(decision)
-    except StopIteration as stop:
-        return stop.value
 
 
 def idle():

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .search import FULL, TrimSearch, signed, word
+
 LEVELS = 16
 
 
@@ -152,8 +154,6 @@ def worst_residual(codes, thresholds, span, resolution):
     untrimmed one. The search of sorrel.search runs on the measured shift of each code, so a step that
     falls or a reach short of span shows up as a residual, not as an error.
     """
-    from .search import FULL, TrimSearch, signed
-
     codes = [int(code) for code in codes]
     thresholds = np.asarray(thresholds, dtype=float)
     if sorted(codes) != list(range(-FULL, FULL + 1)) or thresholds.shape != (len(codes),):
@@ -175,16 +175,15 @@ def threshold_search(low, high, resolution, expansions=4):
     """Bisection of the level at which a decision turns from 0 to 1, as a generator.
 
     It yields trial levels and is sent their decisions, and returns the threshold. The ends of the bracket
-    are only tried when the bisection hugs one of them; a threshold outside is followed by moving the
-    bracket by its width, at most expansions times each way.
+    are only tried when the bisection hugs one of them. A threshold outside is followed by a bracket
+    beyond that end, twice as wide each time, at most expansions times.
     """
     if not high > low or not resolution > 0:
         raise MeasurementError("bad bisection interval")
-    width = high - low
-    steps = math.ceil(math.log2(width / resolution) - 1e-9)
     for _ in range(expansions + 1):
+        width = high - low
         bottom, top = low, high
-        for _ in range(steps):
+        for _ in range(math.ceil(math.log2(width / resolution) - 1e-9)):
             middle = 0.5 * (bottom + top)
             decision = yield middle
             if decision not in (0, 1):
@@ -194,12 +193,12 @@ def threshold_search(low, high, resolution, expansions=4):
             else:
                 bottom = middle
         if top == high and not (yield high):
-            low, high = high, high + width
+            low, high = high, high + 2 * width
         elif bottom == low and (yield low):
-            low, high = low - width, low
+            low, high = low - 2 * width, low
         else:
             return 0.5 * (bottom + top)
-    raise MeasurementError(f"no threshold within {expansions} bracket widths of the start")
+    raise MeasurementError(f"no threshold within {expansions} widened brackets of the start")
 
 
 def lockstep(searches, decide_all, idle=0.0):
@@ -266,3 +265,72 @@ def reached_codes(codes, thresholds, span):
                 break
             code += side
     return sorted(reached)
+
+
+# a code within this many of code 0 that moves the threshold the wrong way stops the sweep
+START_CODES = 2
+
+
+def coded(code, search):
+    """A threshold search whose trials are all taken at one trim code."""
+    try:
+        level = next(search)
+        while True:
+            decision = yield code, level
+            level = search.send(decision)
+    except StopIteration as stop:
+        return stop.value
+    except MeasurementError as error:
+        raise MeasurementError(f"code {signed(code):+d}: {error}") from error
+
+
+def sweep(bracket=6.4e-3, predicted=0.2e-3, resolution=5e-5):
+    """Threshold of every signed code, outward from code 0.
+
+    A code with one bit set is bracketed above its neighbour's threshold. Any other code is bracketed
+    around its neighbour's threshold plus the step measured at the last code with the same carry.
+    Returns the thresholds found and the first code that moved the threshold the wrong way, if any.
+    """
+    levels = {0: (yield from coded(word(0, 0), threshold_search(-bracket, bracket, resolution)))}
+    wrong = None
+    for side in (1, -1):
+        for magnitude in range(1, FULL + 1):
+            code = side * magnitude
+            previous = levels[code - side]
+            lowest = magnitude & -magnitude
+            if magnitude != lowest:
+                earlier = magnitude - 2 * lowest
+                guess = previous + levels[side * earlier] - levels[side * (earlier - 1)]
+                low, high = guess - predicted, guess + predicted
+            else:
+                low, high = (previous, previous + bracket) if side > 0 else (previous - bracket, previous)
+            level = yield from coded(word(int(side > 0), magnitude), threshold_search(low, high, resolution))
+            levels[code] = level
+            if side * (level - previous) <= 0:
+                wrong = wrong if wrong is not None else code
+                if magnitude <= START_CODES:
+                    return levels, code
+    return levels, wrong
+
+
+def searched(offset, zero, span=0.2, resolution=2e-4):
+    """The trim search run with the decisions of a slice whose threshold lies offset beyond its own, then the
+    threshold at the code it ends on. Returns that code and the offset left."""
+    state = TrimSearch()
+    while not state.done:
+        decision = yield state.code, zero - offset
+        state.feed(decision)
+    level = yield from coded(state.code, threshold_search(zero - span, zero + span, resolution))
+    return state.code, offset + level - zero
+
+
+def decisions_of(search):
+    """Adapts a generator that yields (code, level) and wants decisions to lockstep, which sends the
+    decision alone; the code travels with the level."""
+    request = next(search)
+    try:
+        while True:
+            decision = yield request
+            request = search.send(decision)
+    except StopIteration as stop:
+        return stop.value

@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, inl_dnl, lockstep, reached_codes,
-                            spectrum_sfdr, threshold_search, trim_steps,
-                            transitions, window_average, worst, worst_residual)
+from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, decisions_of, inl_dnl, lockstep,
+                            reached_codes, searched, spectrum_sfdr, sweep, threshold_search, transitions, trim_steps,
+                            window_average, worst, worst_residual)
+from sorrel.search import signed, word
 
 
 def ideal_record(offsets=None, points=3201):
@@ -265,3 +266,82 @@ def test_trim_steps_and_reached_codes():
         trim_steps(codes, thresholds[:-1])
     with pytest.raises(MeasurementError):
         reached_codes([1, 2, 3], [0, 1, 2], 80.0)
+
+
+def trimmed_slice(unit=3.2e-3, bend=0.3, swapped=False, falling_at=None):
+    """Threshold of a slice at each six-bit word: binary weights, a gain that grows away from zero."""
+    def threshold(code):
+        shift = unit * signed(code)
+        if swapped:
+            shift = -shift
+        if falling_at is not None and signed(code) == falling_at:
+            shift -= 1.5 * unit
+        return 1.2e-3 + shift * (1 + bend * abs(shift) / 0.1)
+    return threshold
+
+
+def run_coded(search, threshold):
+    count = 0
+    request = next(search)
+    try:
+        while True:
+            code, level = request
+            count += 1
+            request = search.send(int(level > threshold(code)))
+    except StopIteration as stop:
+        return stop.value, count
+
+
+def test_sweep_finds_every_code_with_few_trials():
+    threshold = trimmed_slice()
+    (levels, wrong), count = run_coded(sweep(), threshold)
+    assert wrong is None
+    assert sorted(levels) == list(range(-31, 32))
+    for code, level in levels.items():
+        assert level == pytest.approx(threshold(word(int(code > 0), abs(code))), abs=5e-5)
+    assert count < 63 * 6
+
+
+def test_sweep_stops_at_a_wrong_way_code_near_zero():
+    (levels, wrong), count = run_coded(sweep(), trimmed_slice(swapped=True))
+    assert wrong == 1
+    assert count < 40
+
+
+def test_sweep_reports_a_falling_code_further_out_and_goes_on():
+    threshold = trimmed_slice(falling_at=9)
+    (levels, wrong), _ = run_coded(sweep(), threshold)
+    assert wrong == 9
+    assert sorted(levels) == list(range(-31, 32))
+    assert levels[9] == pytest.approx(threshold(word(1, 9)), abs=5e-5)
+
+
+@pytest.mark.parametrize("offset", [-0.08, 0.08, 0.0131])
+def test_searched_leaves_what_the_trim_curve_says(offset):
+    threshold = trimmed_slice()
+    zero = threshold(word(0, 0))
+    (code, left), count = run_coded(searched(offset, zero), threshold)
+    shift = threshold(code) - zero
+    assert left == pytest.approx(offset + shift, abs=2e-4)
+    assert 0 <= left < 6e-3
+    assert count < 25
+
+
+def test_searched_on_a_swapped_slice_walks_away():
+    threshold = trimmed_slice(swapped=True)
+    (code, left), _ = run_coded(searched(-0.08, threshold(word(0, 0))), threshold)
+    assert signed(code) == 31 and left < -0.08
+
+
+def test_decisions_of_passes_decisions_and_result():
+    def inner():
+        first = yield "a"
+        second = yield "b"
+        return first, second
+
+    outer = decisions_of(inner())
+    assert next(outer) == "a"
+    assert outer.send(1) == "b"
+    with pytest.raises(StopIteration) as stop:
+        outer.send(0)
+    assert stop.value.value == (1, 0)
