@@ -4,10 +4,10 @@ Comparator slice
 The slice is a Lewis-Gray dynamic comparator with its own selector, offset
 trim and output latch. Two cross-coupled clocked inverters form the latch
 (nodes N1 and N2). The NMOS sources of the latch reach ground through a
-clocked NMOS switch and two nfet_01v8 input devices in triode on each side:
-In+ beside Ref- under N1, and In- beside Ref+ under N2. N1 falls when the
-conductance of (In+, Ref-) exceeds that of (In-, Ref+), that is when
-v(inp) - v(inn) exceeds v(Ref+) - v(Ref-).
+clocked NMOS switch and two nfet_01v8 input devices on each side: In+ beside
+Ref- under N1 (drain node x1), and In- beside Ref+ under N2 (drain node
+x2). N1 falls when the current of (In+, Ref-) exceeds that of (In-, Ref+),
+that is when v(inp) - v(inn) exceeds v(Ref+) - v(Ref-).
 
 While clk is low, N1, N2 and the latch NMOS sources are precharged to avdd
 and the clocked switches are open, so no current flows. The comparator
@@ -15,15 +15,44 @@ evaluates while clk is high. Inverters buffer N1 and N2 into a NOR SR latch,
 which holds q from the resolved decision through precharge and the next
 evaluation. q is 1 when N1 has fallen.
 
+Input devices
+-------------
+
+The four inputs are nfet_01v8 at minimum length, each a separate instance,
+with their width set by the kit's mismatch model. When the clocked switch
+closes, the precharged source node of the latch NMOS shares its charge with
+x1 and x2, and N1 and N2 separate while x1 and x2 are still at 0.15 to
+0.5 V. The inputs therefore decide in saturation, not in triode. At the
+threshold 0 and 14 pairs one gate of each side sits at 0.825 V, close to the
+threshold voltage of nfet_01v8 at ss_cold, and that device gives little
+transconductance. The input-referred effect of a trim capacitance then grows
+at the outer pairs, and more for the sign whose codes push that gate lower.
+
+Each pair of inputs sits in an isolated p-well (deep n-well at avdd) whose
+body is tied to the pair's own drain node, x1 for In+ and Ref-, x2 for In-
+and Ref+. During evaluation x1 and x2 forward-bias the body by their own
+voltage and lower the threshold of the inputs exactly while the decision
+forms. In precharge x1 and x2 return to 0 V through the inputs, so the body
+is unbiased between decisions and in power-down, and no bias circuit is
+needed. The source-to-body junction conducts only while x1 or x2 is up,
+within the evaluation.
+
+The clocked switches are 24 um wide. With 12 um switches the ratio of the
+widest to the narrowest trim step over the three pairs and corners was
+2.25 with the tied bodies, and 24 um brings it to 1.84 (48 um gave 1.29, at
+3.7 times the clock load of the first cut).
+
 The source nodes of the latch NMOS are precharged as well as N1 and N2.
 Without that precharge they charge in subthreshold to different levels
-depending on the previous decision, and the resulting hysteresis exceeded
-1 mV at ss_cold.
+depending on the previous decision. The precharge PMOS are 2 um wide,
+because with the 24 um switches a 0.42 um device left the source node short
+of avdd at ss_cold, and the threshold found after a 1 differed from the
+one found after a 0 by 2.2 to 3.1 mV.
 
-The latch NMOS and the clocked switches start each evaluation in saturation
-above the triode inputs, so their threshold errors reach the input with a
-gain of about 2. They are made wide (latch NMOS 6/0.3 um, switches
-12/0.15 um) so that the four inputs set most of the offset.
+The latch PMOS are pfet_01v8_lvt 1.0/0.35 um. At 1.62 V and -40 C a
+pfet_01v8 pair regenerated with a time constant of about 0.8 ns and left
+N1 and N2 only about 25 mV apart at the falling edge for inputs within 1 mV
+of the threshold, so the SR latch kept the previous decision.
 
 Selector
 --------
@@ -52,36 +81,46 @@ devices:
 ========= ===================== ================ ==========================
 Device    Gate                  Width (um)       Plate at 0 when the bit is
 ========= ===================== ================ ==========================
-A         N1                    0.42 + 0.245 w_k enabled
+A         N1                    0.42 + 0.1866 w_k enabled
 B         N1                    0.42             disabled
-C         N2                    0.42 + 0.245 w_k disabled
+C         N2                    0.42 + 0.1866 w_k disabled
 D         N2                    0.42             enabled
 ========= ===================== ================ ==========================
 
 The array for sign 0 is the mirror image with N1 and N2 exchanged. A device
 whose plate is at avdd is not inverted and adds little capacitance, so
-enabling a bit moves the gate capacitance of 0.245 w_k um from N2 to N1.
+enabling a bit moves the gate capacitance of 0.1866 w_k um from N2 to N1.
 N1 then falls later and the threshold rises. The sum of the N1 and N2
-capacitances does not change with the code. With an array on one node only,
-the enabled plates added to the capacitance that the step is divided by, and
-the step at ff_hot shrank by 20 % from code 0 to code 31.
+capacitances does not change with the code.
 
-The weights w_k are 1, 1.974, 3.9, 7.736 and 15.28 for bits 0 to 4. They lie
-1.3 to 4.5 % under the binary values because the wider bits gave carries
-that were too large at ff_hot, which is the corner with the widest step.
-A single minimum-size nfet_01v8 as the unit gave a step of 25 mV, because
-its whole gate capacitance is about 2 % of the latch node, so the width
-difference is used instead.
+The weights w_k are 1, 1.974, 3.9, 7.736 and 15.28 for bits 0 to 4, 1.3 to
+4.5 % under the binary values, which keeps every carry within the spread of
+the plain steps at both ss_cold and ff_hot. Widths are rounded to the
+5 nm grid (A and C: 0.605, 0.79, 1.15, 1.865 and 3.27 um).
 
 Each plate is driven by an inverter whose NMOS is twice the width of the
 devices on that plate, because the plate is kicked by the falling latch node
-and a weak driver changes the effective step. With 0.42 um drivers the
-carries of bits 3 and 4 fell.
+and a weak driver changes the effective step.
 
-The step scales with the overdrive of the triode input devices (1.0 V minus
-Vt), so it is about 1.8 times larger at ff_hot than at ss_cold. The weights
-are therefore set by two corners: the widest step at ff_hot must stay under
-5 mV and code 31 must reach 80 mV at ss_cold.
+The unit sets the step at every pair and corner at once, so it is chosen
+between two bounds. The widest step among the codes that offsets within
++-80 mV reach is at ff_hot, at the threshold 0 pair for sign 0 and the
+threshold 14 pair for sign 1, and must stay under 5 mV. The narrowest reach
+of code 31 is at ss_cold at the threshold 7 pair, and must stay over 80 mV.
+Full trim sweeps gave these ends:
+
+============ ===================== ==========================
+Unit (um)    Widest step, ff_hot   Reach, ss_cold, pair 7
+============ ===================== ==========================
+0.245        5.95 mV               98.7 mV
+0.2021       5.13 mV               86.1 mV
+0.1866       4.77 mV               81.1 mV
+============ ===================== ==========================
+
+The reach margin aimed at for the extracted slice (88 mV with steps of at
+most 4.5 mV) needs a ratio of the widest step to the narrowest mean step of
+1.58, and this slice has about 1.84, so the margin is not there (see Trim
+window below).
 
 Power-down
 ----------
@@ -141,15 +180,20 @@ Devices
 Device              Size (W / L in um)        Reason
 =================== ========================= =============================================
 MINP MINN MREFP     nfet_01v8 4.5 / 0.15      minimum L, W from the mismatch model
-MREFN                                         (6.4 mV each), separate instances
+MREFN                                         (6.4 mV each), separate instances; body on
+                                              the own drain (x1 or x2) in an isolated
+                                              p-well, so the threshold drops while the
+                                              decision forms
 MNL1 MNL2           nfet_01v8 6.0 / 0.3       refers to the input with a gain of about 2
-MPL1 MPL2           pfet_01v8 1.0 / 0.3       long L to limit latch offset
-MSW1 MSW2           nfet_01v8 12 / 0.15       refers to the input with a gain of about 2
+MPL1 MPL2           pfet_01v8_lvt 1.0 / 0.35  regenerates fast at ss_cold, no decision
+                                              memory
+MSW1 MSW2           nfet_01v8 24 / 0.15       evens the trim step over pairs and corners
 MPRE1 MPRE2         pfet_01v8 2.0 / 0.15      N1 and N2 settle within precharge at ss_cold
-MPRES1 MPRES2       pfet_01v8 0.42 / 0.15     precharge of the latch NMOS sources
-MTRIMA*_k           nfet_01v8 0.665, 0.904,   on when bit k is enabled
-MTRIMC*_k           1.375, 2.315, 4.164
-                    / 0.15                    on when bit k is disabled, opposite node
+MPRES1 MPRES2       pfet_01v8 2.0 / 0.15      source nodes settle within precharge at
+                                              ss_cold, no decision memory
+MTRIMA*_k           nfet_01v8 0.605, 0.79,    on when bit k is enabled
+MTRIMC*_k           1.15, 1.865, 3.27         on when bit k is disabled, opposite node
+                    / 0.15
 MTRIMB*_k           nfet_01v8 0.42 / 0.15     on when bit k is disabled
 MTRIMD*_k                                     on when bit k is enabled, opposite node
 MNDRV*_k            nfet_01v8 2 x (W(A) +     holds the A and D plates at 0 against the
@@ -173,72 +217,217 @@ MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
 =================== ========================= =============================================
 
 Every MOS carries junction areas and perimeters. Wire estimates of 2 fF sit
-on N1, N2 and the four gate nodes, and 3 fF on q.
+on N1, N2 and the four gate nodes, and 3 fF on q. The deep n-well of the two
+input p-wells is tied to avdd in the layout. Its junction capacitance on x1
+and x2 is not in the schematic and comes in with extraction.
+
+Trim window
+-----------
+
+Each fF on N1 or N2 costs about 1.6 mV of reach at ss_cold, so the
+schematic was aimed at 88 mV of reach for code 31 of each sign, and at most
+4.5 mV for every step (carries included) among the codes that offsets within
++-80 mV reach, at the threshold 0, 7 and 14 pairs and every corner. With
+steps of even size that needs a ratio of the widest step to the narrowest
+mean step of at most 4.5 / (88 / 31) = 1.58. Scaling the trim unit moves
+both ends together, so only a change in the circuit can close the ratio.
+Three changes were measured, each on top of the one before unless stated.
+Reaches below come from thresholds bisected at codes 0, +-15, +-16 and +-31
+on the three pairs at once, and the ratio compares the largest mean step of
+any pair and sign with the smallest.
+
+============================== =========== =========== =========== ========
+Circuit                        ss_cold     ss_cold     ff_hot      Ratio
+                               pair 7      pair 0/14   pair 0/14
+                               reach       reach       reach
+============================== =========== =========== =========== ========
+first cut with lvt latch PMOS  80.4        110.6 /     not run     2.16 at
+(trim bench)                               173.3                   ss_cold
+bodies on own drains,          142.2       162.3 /     225.0 /     2.25
+12 um switches                             247.4       319.9
+and 24 um switches             100.9       114.3 /     153.3 /     1.84
+                                           140.9       185.2
+bodies on own drains,          95.3        97.9 /      110.1 /     1.29
+48 um switches                             102.1       123.0
+============================== =========== =========== =========== ========
+
+At tt the first cut gave reaches of 122.8 mV at pair 7 and 141.8 / 214.4 mV
+at pair 0 (ratio 1.74 at one corner), and the tied bodies alone 200.2 and
+205.9 / 300.4 mV (1.50).
+
+The 48 um switches meet the window, but each slice then loads the clock
+with 155 fF instead of 42 fF (charge of the rising edge at tt), and its
+avdd power rises from 82 to 126 uW at 200 MHz. Over sixteen slices that is
+about 1.9 mW more against the 3.0 mW power limit. The slice keeps 24 um
+switches, with a clock load of 82 fF, and meets the 5 mV residual limit on
+the schematic at every corner but not the margin for extraction. A 32 um
+switch, measured with the 2 um precharge PMOS below, gave a ratio of 1.72
+at 106 fF.
+
+The 24 um and 48 um rows were measured with the first cut's 0.42 um
+precharge PMOS. Those left the latch NMOS source nodes short of avdd at
+ss_cold with the wider switches, which made the threshold depend
+on the previous decision (2.2 to 3.1 mV with 24 um, 34 to 42 mV with
+48 um, at the threshold 0 pair with code 31). Precharge PMOS of 2 um bring
+that to 0.3 mV or less in both cases. The 48 um reaches are therefore only
+indicative, since their bisections carried that memory.
 
 Results
 -------
 
-All figures are from the schematic netlist in ngspice. The decision time
-comes from the decision testbench (benches/decision.sp) with q loaded by a
-sky130_fd_sc_hd__buf_1 and the taps behind 1.5 kohm with 1 pF of
-cap_mim_m3_1. Each threshold is bisected after a 50 mV preset decision the
-other way, which is the history its 1 mV decision run has. The trim figures
-come from the trim testbench (benches/trim.py), which bisects the threshold
-at every signed code from -31 to +31 in one continuous run. Its figure
-(residual_mv) is the largest offset that the trim search leaves for any
-untrimmed offset within 80 mV.
+Every figure below is from the schematic netlist (no layout is drawn yet)
+in ngspice, run on 2026-12-20. The trim figures at tt, the decision and
+offset figures come from ``signoff sim`` runs of the benches named. The trim
+figures at ss_cold and ff_hot come from runs of benches/trim.py with the
+same corner headers outside ``signoff``. The other figures come from single
+decks of the slice run for this page.
 
-=========================================== ========= ========= ========= ========
-Figure                                      tt        ss_cold   ff_hot    Target
-=========================================== ========= ========= ========= ========
-trim figure (residual_mv)                   3.96 mV   3.69 mV   4.61 mV   5.0 mV
-trim step, widest                           4.00 mV   3.69 mV   4.77 mV
-trim step, narrowest                        3.67 mV   1.39 mV   4.43 mV   > 0
-trim reach at code -31 / +31                118.9 mV  80.0 mV   140.8 mV  80 mV
-threshold at code 0                         0.03 mV   -0.01 mV  0.05 mV
-decision time, 1 mV, code 31 either sign    1.09 ns   1.68 ns   0.76 ns   2.0 ns
-=========================================== ========= ========= ========= ========
+The trim bench (benches/trim.py) places one slice on each of the threshold
+0, 7 and 14 pairs, each behind its own ladder cell, and bisects the
+threshold of every signed code on the three at once. The residual is the
+largest offset that the trim search leaves for untrimmed offsets within
++-80 mV. The steps shown are those among the codes that such offsets reach.
+Every step rose at every pair and corner.
 
-Every step rose at every corner. The widest ff_hot step is 1.05 times the
-mean step at that corner. The reach at ss_cold is 80.0 mV with no margin.
+======= ==== ============= ================= ============= ===========
+Corner  Pair Code 0 (mV)   Reach -31 / +31   Steps (mV)    Residual
+                           (mV)                            (mV)
+======= ==== ============= ================= ============= ===========
+tt      0    +1.28         -130.1 / +114.1   3.32 to 4.43  4.27
+tt      7    +0.03         -109.1 / +109.1   3.23 to 3.67  3.65
+tt      14   -1.28         -114.1 / +130.1   3.38 to 4.33  4.30
+ss_cold 0    +1.28         -109.5 / +94.1    2.30 to 4.23  3.92
+ss_cold 7    -0.03         -81.2 / +81.1     2.08 to 2.90  2.90
+ss_cold 14   -1.28         -94.1 / +109.3    2.27 to 3.80  3.77
+ff_hot  0    +1.53         -145.5 / +125.6   3.87 to 4.77  4.67
+ff_hot  7    +0.03         -113.5 / +113.5   3.42 to 3.85  3.80
+ff_hot  14   -1.48         -125.5 / +145.4   3.77 to 4.77  4.77
+======= ==== ============= ================= ============= ===========
 
-The supply current in power-down was taken from a transient of the slice
+The residual figure is 4.30 mV at tt, 3.92 mV at ss_cold and 4.77 mV at
+ff_hot. The reach at ss_cold leaves about 1 mV over 80 mV at the threshold
+7 pair, so about 0.7 fF of extracted load on N1 or N2 will take it under.
+
+The decision bench (benches/decision.sp) holds the slice of the threshold 0
+pair with its taps behind res_high_po of 15/16 of a ladder segment and 1 pF
+of cap_mim_m3_1, a clock ramp of 150 ps through 50 ohm, and q loaded by a
+sky130_fd_sc_hd__buf_1. Each polarity is bisected after a 50 mV decision the
+other way, and the two thresholds differ by the decision memory. The
+fastest decision is taken with the input 400 mV beyond the threshold, for
+the hold check of the logic.
+
+=================================================== ======== ======== ========
+Figure                                              tt       ss_cold  ff_hot
+=================================================== ======== ======== ========
+decision time, 1 mV beyond, code 31 of either sign  0.716 ns 1.183 ns 0.517 ns
+fastest decision, 400 mV beyond                     0.298 ns 0.412 ns 0.237 ns
+decision memory, threshold after a 0 against a 1    0.000 mV 0.320 mV 0.000 mV
+=================================================== ======== ======== ========
+
+The memory at ss_cold is 0.009 mV with sign 1 and 0.320 mV with sign 0.
+
+The offset bench (benches/offset.py, 20 fixed-seed samples at tt on the
+threshold 7 pair) gave an untrimmed offset sigma of 15.26 mV, with samples
+from -27.2 to +35.2 mV.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is an estimate. The
+slice is held at the end of its integration: clk high, inputs balanced at
+the threshold 7 pair, code 0, and N1 and N2 held at avdd - 0.3 V by
+sources, so that the latch cannot regenerate and the inputs sit at the
+operating point they decide in (x1 at 0.17 to 0.31 V). A .noise analysis
+(Sparse solver, KLU off) of the difference of the two holding currents,
+referred to the differential input, gives a white floor between 100 MHz and
+1 GHz. That density is integrated over a bandwidth of 1/(2 T), where T is
+the time from the clock edge at 50 % to N1 reaching avdd - 0.3 V in a
+transient with a balanced input.
+
+======================================= ========= ========= =========
+Estimate                                tt        ss_cold   ff_hot
+======================================= ========= ========= =========
+input-referred density (white part)     21.8 nV/  21.6 nV/  18.5 nV/
+                                        rtHz      rtHz      rtHz
+integration time T                      58 ps     91 ps     40 ps
+input-referred noise, rms (estimate)    2.0 mV    1.6 mV    2.1 mV
+======================================= ========= ========= =========
+
+The selector gates and tap resistances are in the estimate with the input
+devices and the latch. Taking the density as white over 1/(2 T) ignores the
+filtering of the gate nodes' own capacitance, so the figure is likely
+pessimistic.
+
+Selector settling
+-----------------
+
+The select was switched 50 ps after the falling edge ended, through
+200 ohm with a 100 ps edge, with the taps of the threshold 0 or 14 pair
+behind their Thevenin resistance and 1 pF, and the input at full scale
+(+-400 mV). At the next rising edge the In gate nodes at ss_cold were within
+these distances of their values five cycles later:
+
+=============================== ========= =========
+Change                          In+       In-
+=============================== ========= =========
+pair 0 into calibration, +400   0.46 mV   0.21 mV
+pair 0 into calibration, -400   0.06 mV   0.02 mV
+pair 0 out of calibration, +400 0.00 mV   0.26 mV
+pair 0 out of calibration, -400 0.08 mV   0.00 mV
+=============================== ========= =========
+
+The threshold 14 pair gives the mirror image. The worst node is 0.46 mV
+from its final value against the 0.1 mV aimed at, so the first decision of
+a comparator after its select changes should be kept out of the code.
+
+Supply current
+--------------
+
+In power-down the supply current was taken from a transient of the slice
 alone, with clk held at 0 V through 50 ohm, the inputs and the four tap pins
 at 1.0 V, the control pins driven directly, and q loaded by a
 sky130_fd_sc_hd__buf_1. The figure is the mean of the avdd current from 20
-to 40 ns. The SR latch settles in either state, which is given with each
-figure.
+to 40 ns.
 
 =============================================== ============ ============ ============
 Control pins                                    tt           ss_cold      ff_hot
 =============================================== ============ ============ ============
-all at 0                                        0.42 nA, q 0 0.19 nA, q 1 28.7 nA, q 0
-all at 1                                        0.37 nA, q 1 0.20 nA, q 1 29.0 nA, q 0
-cal 0, nbr 1, sign 1, magnitude 10110                                     25.1 nA, q 1
+all at 0                                        0.35 nA, q 0 0.17 nA, q 1 24.9 nA, q 1
+all at 1                                        0.34 nA, q 1 0.18 nA, q 1 25.3 nA, q 1
+cal 0, nbr 1, sign 1, magnitude 10110           0.49 nA, q 0 0.17 nA, q 1 29.0 nA, q 0
 =============================================== ============ ============ ============
 
-Sixteen slices draw at most 0.47 uA at ff_hot. With pfet_01v8 in every
-static gate one slice drew 777 nA there.
+Running at 200 MHz at tt with a 1 mV input, one slice takes 82 fF of clock
+charge per rising edge (42 fF with 12 um switches) and 92.6 uW from avdd
+(81.9 uW before). Over sixteen slices that adds about 0.6 mW to the power
+at tt, clock driver loss not included.
 
-The offset testbench (benches/offset.py, 20 seeds of tt_mm) gave an
-untrimmed offset sigma of 16.9 mV with single-node trim arrays of the same
-latch, inputs and switches. It was not rerun on the arrays above. A deck
-that bisects the code-0 threshold of 20 tt_mm seeds gave a sigma
-of 10.75 mV with these arrays and 10.73 mV with the single-node arrays,
-and no seed moved by more than 2.4 mV.
+Bench cost
+----------
+
+=========== ====================================== ===========================
+Bench       Run                                    Cycles, CPU a run
+=========== ====================================== ===========================
+trim        three pairs, 63 codes each             285 to 331 cycles, 780 to
+                                                   1000 s
+decision    four bisections of 16 trials, four     about 72 transients of
+            decisions, a transient of 8.5 ns each  8.5 ns, 100 s
+offset      one bisection, 13 trials               20 samples in 147 s
+=========== ====================================== ===========================
+
+A trim cycle of three slices on three ladders costs 2.4 to 3.2 s of CPU in
+a libngspice session on this machine. A code with one bit set takes about
+seven trials and any other code about four. Under the planted sign fault
+the bench stops after the first wrong code and runs the trim search for
+offsets of -80 and +80 mV instead.
 
 Open items
 ----------
 
-The following are not met or not run on this schematic:
-
-* The decision time at ss_cold is 1.68 ns, under the 2.0 ns limit but over
-  the 1.5 ns design value.
-* The supply current at 200 MHz has not been measured with these arrays. The plates are static, so only the latch nodes, which carry
-  about 12 fF more each, add switching current.
-* The selector settling misses its target at ss_cold. In a transient with
-  the selects switched 50 ps after the falling edge, a change into the
-  calibrating state on the threshold 0 and 14 pairs left the In pair 1.5 to
-  2.0 mV from its settled value at the next rising edge, against 0.1 mV.
-  That run used pfet_01v8 control inverters and was not repeated with the
-  pfet_01v8_hvt ones, which have about the same drive at ss_cold.
+* The reach margin for extraction (88 mV, steps of at most 4.5 mV) is not
+  met. Three circuit changes were measured (see Trim window). The one that
+  meets it, 48 um clocked switches, costs about 1.9 mW of power at tt.
+* The deep n-well and p-well capacitance of x1 and x2 is not in the
+  schematic.
+* A trim run costs 13 to 17 CPU-minutes, against a few minutes aimed at.
+* The selector settles to 0.46 mV at ss_cold, not 0.1 mV.
