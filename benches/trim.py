@@ -35,10 +35,12 @@ def idle():
 
 def main():
     corner = bench.Corner.from_environment()
-    cycles = 2 * len(PAIRS) * (2 * FULL + 1) * 10
+    cycles = (2 * FULL + 1) * 10
     slice_bench = PairBench(corner, PAIRS, stop_cycles=cycles, name="trim")
     trials = Trials(slice_bench)
     try:
+        # trials follow each other without a preset decision, since the threshold after a 0 and after a 1
+        # differ by under 0.5 mV (decision bench)
         for pair in PAIRS:
             slice_bench.set_select(pair, 0, 0)
         results = lockstep([decisions_of(sweep()) for _ in PAIRS], trials, idle())
