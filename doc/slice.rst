@@ -325,6 +325,9 @@ decision memory, threshold after a 0 against a 1    0.000 mV 0.320 mV 0.000 mV
 =================================================== ======== ======== ========
 
 The memory at ss_cold is 0.009 mV with sign 1 and 0.320 mV with sign 0.
+With code 0 (a copy of the deck with the magnitude pins at 0, run once at
+ss_cold) it is 0.04 mV. The trim bench therefore takes its trials one after
+the other without a preset decision.
 
 The offset bench (benches/offset.py, 20 fixed-seed samples at tt on the
 threshold 7 pair) gave an untrimmed offset sigma of 15.26 mV, with samples
@@ -410,8 +413,8 @@ Bench       Run                                    Cycles, CPU a run
 =========== ====================================== ===========================
 trim        three pairs, 63 codes each             285 to 331 cycles, 780 to
                                                    1000 s
-decision    four bisections of 16 trials, four     about 72 transients of
-            decisions, a transient of 8.5 ns each  8.5 ns, 100 s
+decision    four bisections of 16 trials and eight     72 transients of 8.5 ns,
+            timed decisions, a transient each      about 100 s
 offset      one bisection, 13 trials               20 samples in 147 s
 =========== ====================================== ===========================
 
@@ -419,7 +422,8 @@ A trim cycle of three slices on three ladders costs 2.4 to 3.2 s of CPU in
 a libngspice session on this machine. A code with one bit set takes about
 seven trials and any other code about four. Under the planted sign fault
 the bench stops after the first wrong code and runs the trim search for
-offsets of -80 and +80 mV instead.
+offsets of -80 and +80 mV instead. At tt that took 58 cycles and 156 s and
+printed a residual of 210.6 mV.
 
 Open items
 ----------
