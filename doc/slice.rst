@@ -413,7 +413,7 @@ Bench       Run                                    Cycles, CPU a run
 =========== ====================================== ===========================
 trim        three pairs, 63 codes each             285 to 331 cycles, 780 to
                                                    1000 s
-decision    four bisections of 16 trials and eight     72 transients of 8.5 ns,
+decision    four bisections of 16 trials and eight 72 transients of 8.5 ns,
             timed decisions, a transient each      about 100 s
 offset      one bisection, 13 trials               20 samples in 147 s
 =========== ====================================== ===========================
