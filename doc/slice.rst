@@ -78,14 +78,14 @@ capacitors with their gates on the latch nodes and their source and drain
 (the plate) driven by the decode. Bit k of the array for sign 1 holds four
 devices:
 
-========= ===================== ================ ==========================
-Device    Gate                  Width (um)       Plate at 0 when the bit is
-========= ===================== ================ ==========================
-A         N1                    0.42 + 0.1866 w_k enabled
-B         N1                    0.42             disabled
-C         N2                    0.42 + 0.1866 w_k disabled
-D         N2                    0.42             enabled
-========= ===================== ================ ==========================
+========= ===================== ================== ==========================
+Device    Gate                  Width (um)         Plate at 0 when the bit is
+========= ===================== ================== ==========================
+A         N1                    0.42 + 0.1866 w_k  enabled
+B         N1                    0.42               disabled
+C         N2                    0.42 + 0.1866 w_k  disabled
+D         N2                    0.42               enabled
+========= ===================== ================== ==========================
 
 The array for sign 0 is the mirror image with N1 and N2 exchanged. A device
 whose plate is at avdd is not inverted and adds little capacitance, so
