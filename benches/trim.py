@@ -1,45 +1,88 @@
 import json
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench
-from sorrel.measure import MeasurementError, bisect, worst_residual
-from sorrel.search import FULL, word
-from sorrel.slicebench import SliceBench
+from sorrel.measure import (START_CODES, MeasurementError, decisions_of, lockstep, reached_codes, searched,
+                            sweep, trim_steps, worst_residual)
+from sorrel.search import FULL, signed, word
+from sorrel.slicebench import PairBench
 from sorrel.spice import SimulationError
 
+PAIRS = (0, 7, 14)
 RANGE_MV = 80.0
-WINDOW = 0.16
-RESOLUTION = 2e-5
+
+
+class Trials:
+    """Sends each pair's (code, level) trial to the bench, and passes a decision back with its code."""
+
+    def __init__(self, slice_bench):
+        self.bench = slice_bench
+        self.count = 0
+
+    def __call__(self, trials):
+        for pair, (code, _) in zip(self.bench.pairs, trials):
+            self.bench.set_trim(pair, code)
+        self.count += 1
+        return self.bench.decide([level for _, level in trials])
+
+
+def idle():
+    return word(0, 0), 0.0
 
 
 def main():
     corner = bench.Corner.from_environment()
-    codes = [word(0 if m < 0 else 1, abs(m)) for m in range(-FULL, FULL + 1)]
-    steps = math.ceil(math.log2(2 * WINDOW / RESOLUTION)) + 2
-    slice_bench = SliceBench(corner, stop_cycles=3 * len(codes) * steps // 2 + 8)
-    thresholds = []
+    cycles = (2 * FULL + 1) * 10
+    slice_bench = PairBench(corner, PAIRS, stop_cycles=cycles, name="trim")
+    trials = Trials(slice_bench)
     try:
-        slice_bench.decide(0.0)
-        for code in codes:
-            slice_bench.set_trim(code)
-            slice_bench.decide(0.0)
-            thresholds.append(bisect(slice_bench.decide, -WINDOW, WINDOW, RESOLUTION) * 1e3)
+        # trials follow each other without a preset decision, since the threshold after a 0 and after a 1
+        # differ by under 0.5 mV (decision bench)
+        for pair in PAIRS:
+            slice_bench.set_select(pair, 0, 0)
+        results = lockstep([decisions_of(sweep()) for _ in PAIRS], trials, idle())
+        wrong = [(pair, code) for pair, (_, code) in zip(PAIRS, results) if code is not None]
+        early = [(pair, code) for pair, code in wrong if abs(code) <= START_CODES]
+        if early:
+            residuals = []
+            for sign in (-1, 1):
+                searches = [decisions_of(searched(sign * RANGE_MV * 1e-3, levels[0])) for levels, _ in results]
+                residuals += lockstep(searches, trials, idle())
     finally:
         slice_bench.close()
+    print(f"# {trials.count} trials, {slice_bench.cycle + 1} cycles", file=sys.stderr)
 
-    # magnitude m on sign 0 is trim -m, so the list runs from -31 to +31
-    signed_codes = list(range(-FULL, FULL + 1))
-    widths = [high - low for low, high in zip(thresholds, thresholds[1:])]
-    (corner.folder / "trim.json").write_text(json.dumps({"codes": signed_codes, "threshold_mv": thresholds}))
-    falling = [signed_codes[k + 1] for k, width in enumerate(widths) if width <= 0]
-    zero = thresholds[FULL]
-    print(f"# widest step {max(widths):.3f} mV, narrowest {min(widths):.3f} mV, "
-          f"reach {thresholds[0] - zero:+.1f} / {thresholds[-1] - zero:+.1f} mV, falling at {falling or 'no code'}", file=sys.stderr)
-    bench.figure("residual_mv", worst_residual(signed_codes, thresholds, RANGE_MV, 0.05))
+    if early:
+        for pair, code in early:
+            print(f"# pair {pair}: code {code:+d} moved the threshold the wrong way; sweep stopped", file=sys.stderr)
+        for (sign, pair), (code, left) in zip([(s, p) for s in (-1, 1) for p in PAIRS], residuals):
+            print(f"# pair {pair}: search from {sign * RANGE_MV:+.0f} mV ended at code {signed(code):+d}, "
+                  f"leaving {left * 1e3:+.2f} mV", file=sys.stderr)
+        bench.figure("residual_mv", max(abs(left) for _, left in residuals) * 1e3)
+        return
+
+    worst = 0.0
+    record = {}
+    for pair, (levels, _) in zip(PAIRS, results):
+        codes = sorted(levels)
+        thresholds = [levels[code] * 1e3 for code in codes]
+        steps = trim_steps(codes, thresholds)
+        judged = reached_codes(codes, thresholds, RANGE_MV)
+        judged_steps = [steps[code + FULL - 1] for code in judged if code > codes[0]]
+        residual = worst_residual(codes, thresholds, RANGE_MV, 0.05)
+        zero = thresholds[FULL]
+        record[pair] = {"codes": codes, "threshold_mv": thresholds, "residual_mv": residual}
+        print(f"# pair {pair}: code 0 at {zero:+.2f} mV, reach {thresholds[0] - zero:+.1f} / {thresholds[-1] - zero:+.1f} mV, "
+              f"judged codes {judged[0]:+d}..{judged[-1]:+d}, steps {min(judged_steps):.2f} to {max(judged_steps):.2f} mV "
+              f"(all codes {min(steps):.2f} to {max(steps):.2f}), residual {residual:.2f} mV", file=sys.stderr)
+        worst = max(worst, residual)
+    (corner.folder / "trim.json").write_text(json.dumps(record))
+    bench.figure("residual_mv", worst)
+    if wrong:
+        raise MeasurementError("the threshold falls at " + ", ".join(f"code {code:+d} of pair {pair}" for pair, code in wrong))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .search import FULL, TrimSearch, signed, word
+
 LEVELS = 16
 
 
@@ -152,8 +154,6 @@ def worst_residual(codes, thresholds, span, resolution):
     untrimmed one. The search of sorrel.search runs on the measured shift of each code, so a step that
     falls or a reach short of span shows up as a residual, not as an error.
     """
-    from .search import FULL, TrimSearch, signed
-
     codes = [int(code) for code in codes]
     thresholds = np.asarray(thresholds, dtype=float)
     if sorted(codes) != list(range(-FULL, FULL + 1)) or thresholds.shape != (len(codes),):
@@ -169,3 +169,168 @@ def worst_residual(codes, thresholds, span, resolution):
         residual = offset + shift[signed(state.code)]
         worst = max(worst, abs(residual))
     return worst
+
+
+def threshold_search(low, high, resolution, expansions=4):
+    """Bisection of the level at which a decision turns from 0 to 1, as a generator.
+
+    It yields trial levels and is sent their decisions, and returns the threshold. The ends of the bracket
+    are only tried when the bisection hugs one of them. A threshold outside is followed by a bracket
+    beyond that end, twice as wide each time, at most expansions times.
+    """
+    if not high > low or not resolution > 0:
+        raise MeasurementError("bad bisection interval")
+    for _ in range(expansions + 1):
+        width = high - low
+        bottom, top = low, high
+        for _ in range(math.ceil(math.log2(width / resolution) - 1e-9)):
+            middle = 0.5 * (bottom + top)
+            decision = yield middle
+            if decision not in (0, 1):
+                raise MeasurementError(f"decision {decision!r} is not 0 or 1")
+            if decision:
+                top = middle
+            else:
+                bottom = middle
+        if top == high and not (yield high):
+            low, high = high, high + 2 * width
+        elif bottom == low and (yield low):
+            low, high = low - 2 * width, low
+        else:
+            return 0.5 * (bottom + top)
+    raise MeasurementError(f"no threshold within {expansions} widened brackets of the start")
+
+
+def lockstep(searches, decide_all, idle=0.0):
+    """Run one generator search for each channel, one trial of every channel a call of decide_all(levels).
+
+    A channel whose search has ended is given its last level (idle before its first). Returns the values
+    that the searches returned.
+    """
+    results = [None] * len(searches)
+    requests = []
+    for index, search in enumerate(searches):
+        try:
+            requests.append(next(search))
+        except StopIteration as stop:
+            results[index] = stop.value
+            requests.append(None)
+    last = [idle] * len(searches)
+    while any(request is not None for request in requests):
+        for index, request in enumerate(requests):
+            if request is not None:
+                last[index] = request
+        decisions = decide_all(list(last))
+        if len(decisions) != len(searches):
+            raise MeasurementError(f"{len(decisions)} decisions for {len(searches)} channels")
+        for index, search in enumerate(searches):
+            if requests[index] is None:
+                continue
+            try:
+                requests[index] = search.send(decisions[index])
+            except StopIteration as stop:
+                results[index] = stop.value
+                requests[index] = None
+    return results
+
+
+def trim_steps(codes, thresholds):
+    """Threshold shift between each signed code and the next, in the units of thresholds."""
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes != list(range(codes[0], codes[0] + len(codes))) or thresholds.shape != (len(codes),) or len(codes) < 2:
+        raise MeasurementError("codes must be consecutive, one threshold each")
+    if not np.all(np.isfinite(thresholds)):
+        raise MeasurementError("thresholds must be finite")
+    return np.diff(thresholds)
+
+
+def reached_codes(codes, thresholds, span):
+    """Signed codes that the trim search ends on for some untrimmed offset within +-span.
+
+    An offset o is trimmed by the code whose shift brings o nearest to or just past zero, so these are the
+    codes up to the first whose shift covers span, on each side.
+    """
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, dtype=float)
+    if 0 not in codes or thresholds.shape != (len(codes),):
+        raise MeasurementError("need the code 0 threshold and one threshold a code")
+    zero = thresholds[codes.index(0)]
+    reached = [0]
+    for side in (1, -1):
+        code = side
+        while code in codes:
+            reached.append(code)
+            if side * (thresholds[codes.index(code)] - zero) >= span:
+                break
+            code += side
+    return sorted(reached)
+
+
+# a code within this many of code 0 that moves the threshold the wrong way stops the sweep
+START_CODES = 2
+
+
+def coded(code, search):
+    """A threshold search whose trials are all taken at one trim code."""
+    try:
+        level = next(search)
+        while True:
+            decision = yield code, level
+            level = search.send(decision)
+    except StopIteration as stop:
+        return stop.value
+    except MeasurementError as error:
+        raise MeasurementError(f"code {signed(code):+d}: {error}") from error
+
+
+def sweep(bracket=6.4e-3, predicted=0.2e-3, resolution=5e-5):
+    """Threshold of every signed code, outward from code 0.
+
+    A code with one bit set is bracketed above its neighbour's threshold. Any other code is bracketed
+    around its neighbour's threshold plus the step measured at the last code with the same carry.
+    Returns the thresholds found and the first code that moved the threshold the wrong way, if any.
+    """
+    levels = {0: (yield from coded(word(0, 0), threshold_search(-bracket, bracket, resolution)))}
+    wrong = None
+    for side in (1, -1):
+        for magnitude in range(1, FULL + 1):
+            code = side * magnitude
+            previous = levels[code - side]
+            lowest = magnitude & -magnitude
+            if magnitude != lowest:
+                earlier = magnitude - 2 * lowest
+                guess = previous + levels[side * earlier] - levels[side * (earlier - 1)]
+                low, high = guess - predicted, guess + predicted
+            else:
+                low, high = (previous, previous + bracket) if side > 0 else (previous - bracket, previous)
+            level = yield from coded(word(int(side > 0), magnitude), threshold_search(low, high, resolution))
+            levels[code] = level
+            if side * (level - previous) <= 0:
+                wrong = wrong if wrong is not None else code
+                if magnitude <= START_CODES:
+                    return levels, code
+    return levels, wrong
+
+
+def searched(offset, zero, span=0.2, resolution=2e-4):
+    """The trim search run with the decisions of a slice whose threshold lies offset beyond its own, then the
+    threshold at the code it ends on. Returns that code and the offset left."""
+    state = TrimSearch()
+    while not state.done:
+        decision = yield state.code, zero - offset
+        state.feed(decision)
+    level = yield from coded(state.code, threshold_search(zero - span, zero + span, resolution))
+    return state.code, offset + level - zero
+
+
+def decisions_of(search):
+    """Adapts a generator that yields (code, level) and wants decisions to lockstep, which sends the
+    decision alone; the code travels with the level."""
+    request = next(search)
+    try:
+        while True:
+            decision = yield request
+            request = search.send(decision)
+    except StopIteration as stop:
+        return stop.value

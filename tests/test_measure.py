@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, inl_dnl, spectrum_sfdr,
-                            transitions, window_average, worst, worst_residual)
+from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, decisions_of, inl_dnl, lockstep,
+                            reached_codes, searched, spectrum_sfdr, sweep, threshold_search, transitions, trim_steps,
+                            window_average, worst, worst_residual)
+from sorrel.search import signed, word
 
 
 def ideal_record(offsets=None, points=3201):
@@ -190,3 +192,156 @@ def test_worst_residual_rejects_bad_input():
         worst_residual(CODES[:-1], [0.0] * 62, 80.0, 0.05)
     with pytest.raises(MeasurementError):
         worst_residual(CODES, [math.nan] * 63, 80.0, 0.05)
+
+
+def run_search(search, decide):
+    level = next(search)
+    count = 1
+    try:
+        while True:
+            level = search.send(decide(level))
+            count += 1
+    except StopIteration as stop:
+        return stop.value, count
+
+
+@pytest.mark.parametrize("true", [0.0123, -0.0031, 0.0639, 0.0001])
+def test_threshold_search_finds_level_inside_bracket(true):
+    found, count = run_search(threshold_search(-0.064, 0.064, 5e-4), lambda level: int(level > true))
+    assert found == pytest.approx(true, abs=2.5e-4)
+    assert count <= 9
+
+
+@pytest.mark.parametrize("true", [0.15, -0.2])
+def test_threshold_search_follows_a_threshold_outside(true):
+    found, _ = run_search(threshold_search(0.0, 0.064, 5e-4), lambda level: int(level > true))
+    assert found == pytest.approx(true, abs=3e-4)
+
+
+def test_threshold_search_fails_on_reversed_or_absent_edge():
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4, expansions=3), lambda level: int(level < 0.005))
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4, expansions=3), lambda level: 1)
+    with pytest.raises(MeasurementError):
+        run_search(threshold_search(0.0, 0.01, 1e-4), lambda level: 0.5)
+    with pytest.raises(MeasurementError):
+        next(threshold_search(0.01, 0.0, 1e-4))
+
+
+def test_lockstep_runs_channels_of_unequal_length():
+    truths = [0.002, -0.03, 0.05]
+    calls = []
+
+    def decide_all(levels):
+        calls.append(list(levels))
+        return [int(level > truth) for level, truth in zip(levels, truths)]
+
+    searches = [threshold_search(-0.01, 0.01, 1e-4) for _ in truths]
+    found = lockstep(searches, decide_all)
+    assert found == pytest.approx(truths, abs=1e-4)
+    alone = [run_search(threshold_search(-0.01, 0.01, 1e-4), lambda level, truth=truth: int(level > truth))[1]
+             for truth in truths]
+    assert len(calls) == max(alone) and min(alone) < max(alone)
+    assert calls[-1][0] == calls[min(alone) - 1][0]
+
+
+def test_lockstep_rejects_wrong_decision_count():
+    with pytest.raises(MeasurementError):
+        lockstep([threshold_search(0, 1, 0.1)], lambda levels: [0, 1])
+
+
+def test_trim_steps_and_reached_codes():
+    codes = list(range(-31, 32))
+    step = np.where(np.arange(-31, 31) < 0, 5.0, 2.0)
+    thresholds = np.concatenate(([0.0], np.cumsum(step)))
+    thresholds -= thresholds[31]
+    assert trim_steps(codes, thresholds) == pytest.approx(step)
+    reached = reached_codes(codes, thresholds, 80.0)
+    assert reached[0] == -16 and reached[-1] == 31
+    assert reached_codes(codes[::-1], thresholds[::-1], 80.0) == reached
+    with pytest.raises(MeasurementError):
+        trim_steps([0, 2, 3], [0, 1, 2])
+    with pytest.raises(MeasurementError):
+        trim_steps(codes, thresholds[:-1])
+    with pytest.raises(MeasurementError):
+        reached_codes([1, 2, 3], [0, 1, 2], 80.0)
+
+
+def trimmed_slice(unit=3.2e-3, bend=0.3, swapped=False, falling_at=None):
+    """Threshold of a slice at each six-bit word: binary weights, a gain that grows away from zero."""
+    def threshold(code):
+        shift = unit * signed(code)
+        if swapped:
+            shift = -shift
+        if falling_at is not None and signed(code) == falling_at:
+            shift -= 1.5 * unit
+        return 1.2e-3 + shift * (1 + bend * abs(shift) / 0.1)
+    return threshold
+
+
+def run_coded(search, threshold):
+    count = 0
+    request = next(search)
+    try:
+        while True:
+            code, level = request
+            count += 1
+            request = search.send(int(level > threshold(code)))
+    except StopIteration as stop:
+        return stop.value, count
+
+
+def test_sweep_finds_every_code_with_few_trials():
+    threshold = trimmed_slice()
+    (levels, wrong), count = run_coded(sweep(), threshold)
+    assert wrong is None
+    assert sorted(levels) == list(range(-31, 32))
+    for code, level in levels.items():
+        assert level == pytest.approx(threshold(word(int(code > 0), abs(code))), abs=5e-5)
+    assert count < 63 * 6
+
+
+def test_sweep_stops_at_a_wrong_way_code_near_zero():
+    (levels, wrong), count = run_coded(sweep(), trimmed_slice(swapped=True))
+    assert wrong == 1
+    assert count < 40
+
+
+def test_sweep_reports_a_falling_code_further_out_and_goes_on():
+    threshold = trimmed_slice(falling_at=9)
+    (levels, wrong), _ = run_coded(sweep(), threshold)
+    assert wrong == 9
+    assert sorted(levels) == list(range(-31, 32))
+    assert levels[9] == pytest.approx(threshold(word(1, 9)), abs=5e-5)
+
+
+@pytest.mark.parametrize("offset", [-0.08, 0.08, 0.0131])
+def test_searched_leaves_what_the_trim_curve_says(offset):
+    threshold = trimmed_slice()
+    zero = threshold(word(0, 0))
+    (code, left), count = run_coded(searched(offset, zero), threshold)
+    shift = threshold(code) - zero
+    assert left == pytest.approx(offset + shift, abs=2e-4)
+    assert 0 <= left < 6e-3
+    assert count < 25
+
+
+def test_searched_on_a_swapped_slice_walks_away():
+    threshold = trimmed_slice(swapped=True)
+    (code, left), _ = run_coded(searched(-0.08, threshold(word(0, 0))), threshold)
+    assert signed(code) == 31 and left < -0.08
+
+
+def test_decisions_of_passes_decisions_and_result():
+    def inner():
+        first = yield "a"
+        second = yield "b"
+        return first, second
+
+    outer = decisions_of(inner())
+    assert next(outer) == "a"
+    assert outer.send(1) == "b"
+    with pytest.raises(StopIteration) as stop:
+        outer.send(0)
+    assert stop.value.value == (1, 0)
