@@ -83,8 +83,54 @@ SR latch held at mid-supply with hvt PMOS
 
 Selector settling after a cal change (open)
    When cal changes, the In gate node of the slice moves by about 0.4 V, and its charge kicks the tap,
-   which recovers through the ladder's Thevenin resistance and 1 pF (about 1.5 ns). At ss_cold the
-   gate node is still 1.5 to 2.0 mV from its final value at the next rising edge, against 0.1 mV.
+   which recovers through the ladder's Thevenin resistance and 1 pF (about 1.5 ns). With the first
+   slice the gate node was still 1.5 to 2.0 mV from its final value at the next rising edge at
+   ss_cold, and with the present slice 0.46 mV on the threshold 0 and 14 pairs at full-scale input,
+   against 0.1 mV. The first decision of a comparator returning to service has to be kept out of the
+   code by the logic.
+
+Trim step set by the input devices at the outer pairs
+   The trim bench at the threshold 0, 7 and 14 pairs on real ladders left 5.77 mV at ss_cold with the
+   first slice, because the 0.825 V input conducts in saturation close to its threshold. Three
+   attempts were recorded on the schematic, judged by the ratio of the widest to the narrowest mean
+   step over pairs and corners, which must stay under about 1.6 to leave room for the extracted
+   wiring:
+
+   1. Input bodies tied to their own drains (forward body bias in isolated p-wells), 12 um switches:
+      reach 142.2 mV at ss_cold on the threshold 7 pair, ratio 2.25.
+   2. The same with 24 um clocked switches: reach 100.9 mV before the unit was rescaled, ratio 1.84.
+      Kept, with the trim unit rescaled from 0.245 to 0.1866 um. The residual is 4.77 mV at worst
+      (ff_hot, threshold 14 pair) and the reach at ss_cold on the threshold 7 pair 81.1 mV.
+   3. 48 um switches: ratio 1.29, but the clock load rose to 155 fF a slice (about 1.9 mW more at
+      200 MHz), which the power limit cannot carry. Not kept.
+
+Decision memory with wider switches
+   With 24 um clocked switches the 0.42 um precharge of the latch sources could not refill the
+   larger source node at ss_cold, and the memory came back at 2.2 to 3.1 mV (34 to 42 mV with 48 um
+   switches). The source precharge PMOS are now 2 um, which gives 0.32 mV at the threshold 0 pair.
+
+Trim bracket ran out
+   The trim bench brackets each code from its neighbours. Predicting a code as a sum of bit shifts
+   was off by several mV at the outer pairs, and a bracket that moved by only its own 0.4 mV width
+   stopped with no threshold inside four widths at ss_cold and ff_hot. Each code is now predicted
+   from its neighbour plus the step at the last code with the same carry, and the bracket doubles
+   on every widening.
+
+Trim reach not proportional to the unit
+   The reach scaled with about the 0.7th power of the trim unit, so a first rescale from 0.245 to
+   0.2021 um left the reach short and a second to 0.1866 um was needed.
+
+Full-scale decision found no event
+   The fastest decision was taken at a fixed full-scale input, which lay inside the code 31
+   threshold's reach at -400 mV. The full-scale level is now taken 400 mV beyond the threshold.
+
+Noise analysis at the balanced point
+   A .noise analysis at the latch's balanced operating point left the input drains at 10 mV, which
+   says nothing of the evaluation. N1 and N2 are held at avdd - 0.3 V for the estimate instead.
+
+Device bypass moved thresholds
+   ``.option bypass=1`` saved 15 % of the CPU time of a slice run but moved bisected thresholds by
+   up to 0.2 mV, so it is not used.
 
 Ladder and clock driver
 -----------------------
