@@ -94,59 +94,59 @@ C {lab_pin.sym} 1020 190 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 160 0 0 {name=l55 sig_type=std_logic lab=pd_sync}
 C {lab_pin.sym} 1020 160 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {long, as MPEN} 1040 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 160 0 0 {name=MPG1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 160 0 0 {name=MPG1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l57 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1220 190 0 0 {name=l58 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 1180 160 0 0 {name=l59 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1220 160 0 0 {name=l60 sig_type=std_logic lab=avdd}
-T {drives D1 at a fanout of 6} 1240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 160 0 0 {name=MPG2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {drives D1 at a fanout of 5} 1240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 160 0 0 {name=MPG2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l61 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1420 190 0 0 {name=l62 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 1380 160 0 0 {name=l63 sig_type=std_logic lab=clk_enable}
 C {lab_pin.sym} 1420 160 0 0 {name=l64 sig_type=std_logic lab=avdd}
 T {matches MPG1} 1440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNG1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNG1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l65 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} -20 320 0 0 {name=l66 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 350 0 0 {name=l67 sig_type=std_logic lab=gate_mid}
 C {lab_pin.sym} 20 320 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {stacked, so as wide as the PMOS} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MNG2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MNG2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l69 sig_type=std_logic lab=gate_mid}
 C {lab_pin.sym} 180 320 0 0 {name=l70 sig_type=std_logic lab=clk_enable}
 C {lab_pin.sym} 220 350 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {stacked, so as wide as the PMOS} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 320 0 0 {name=MPD1 L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 320 0 0 {name=MPD1 L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l73 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 420 350 0 0 {name=l74 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 380 320 0 0 {name=l75 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 420 320 0 0 {name=l76 sig_type=std_logic lab=avdd}
-T {taper of 6} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {taper of 8 into D2 and D4} 440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l77 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 580 320 0 0 {name=l78 sig_type=std_logic lab=clkg_b}
 C {lab_pin.sym} 620 350 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 320 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 320 0 0 {name=MPD2 L=0.15 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 320 0 0 {name=MPD2 L=0.15 W=112 nf=8 mult=1 ad=16.24 as=20.3 pd=114.3 ps=142.9 nrd=0.002589 nrs=0.002589 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l81 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 820 350 0 0 {name=l82 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 780 320 0 0 {name=l83 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 820 320 0 0 {name=l84 sig_type=std_logic lab=avdd}
-T {taper of 5 into the two outputs} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MND2 L=0.15 W=18 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0.01611 nrs=0.01611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {taper of 5 into the last stage} 840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MND2 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 0 {name=l85 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 980 320 0 0 {name=l86 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 1020 350 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 320 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=MPD3 L=0.15 W=288 nf=16 mult=1 ad=41.76 as=46.98 pd=292.6 ps=329.2 nrd=0.001007 nrs=0.001007 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=MPD3 L=0.15 W=560 nf=32 mult=1 ad=81.2 as=86.27 pd=569.3 ps=604.9 nrd=0.0005179 nrs=0.0005179 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l89 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1220 350 0 0 {name=l90 sig_type=std_logic lab=clks}
 C {lab_pin.sym} 1180 320 0 0 {name=l91 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1220 320 0 0 {name=l92 sig_type=std_logic lab=avdd}
-T {16 slices at 40 fF and 80 fF of wire, edge under 100 ps at ss_cold} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MND3 L=0.15 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 slices at 82 fF and 80 fF of wire, edge under 100 ps at ss_cold} 1240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MND3 L=0.15 W=120 nf=24 mult=1 ad=17.4 as=18.85 pd=127.0 ps=137.5 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 0 {name=l93 sig_type=std_logic lab=clks}
 C {lab_pin.sym} 1380 320 0 0 {name=l94 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1420 350 0 0 {name=l95 sig_type=std_logic lab=vss}

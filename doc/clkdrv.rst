@@ -22,7 +22,7 @@ cut only if the latch stays undecided for a whole low phase.
 Three inverters follow the NAND. The last stage drives ``clks`` and a parallel
 smaller stage drives ``clk_dig``, so the two outputs share every stage but the
 last. Every PMOS is pfet_01v8_hvt, because pfet_01v8 leaks about 57 nA per um
-of width at ff_hot and the final stage alone has 288 um of PMOS that is off in
+of width at ff_hot and the final stage alone has 560 um of PMOS that is off in
 power-down.
 
 Ports
@@ -50,13 +50,13 @@ MNM4, MPM1, MPM2
 MPS1 to MPS4,        pfet_01v8_hvt 0.84, nfet 0.42           slave latch, stacked PMOS
 MNS1, MNS2
 MPEN, MNEN           pfet_01v8_hvt 0.42, nfet 0.42, L 1      enable changes after the NAND sees clk low
-MPG1, MPG2           pfet_01v8_hvt 2                         clock gate, first stage of the clock path
-MNG1, MNG2           nfet 2 (stacked)                        clock gate
-MPD1, MND1           pfet_01v8_hvt 9, nfet 3                 taper of 6
-MPD2, MND2           pfet_01v8_hvt 60 (4 fingers), nfet 18   taper of 5 into both outputs
-                     (3 fingers)
-MPD3, MND3           pfet_01v8_hvt 288 (16 fingers), nfet    16 slices at about 40 fF each and 80 fF of
-                     60 (12 fingers)                         wire, edge under 100 ps at ss_cold
+MPG1, MPG2           pfet_01v8_hvt 4                         clock gate, first stage of the clock path
+MNG1, MNG2           nfet 4 (stacked)                        clock gate
+MPD1, MND1           pfet_01v8_hvt 16 (2 fingers), nfet 5    taper of 5
+MPD2, MND2           pfet_01v8_hvt 112 (8 fingers), nfet 36  taper of 8 into both outputs
+                     (6 fingers)
+MPD3, MND3           pfet_01v8_hvt 560 (32 fingers), nfet    16 slices at about 82 fF each and 80 fF of
+                     120 (24 fingers)                        wire, edge under 100 ps at ss_cold
 MPD4, MND4           pfet_01v8_hvt 9, nfet 3                 one buf_1 input and its wire
 ==================== ====================================== ===========================================
 
@@ -78,21 +78,22 @@ operating point, so the bench measures the third cycle.
 ============================================ ======== ======= ========
 Figure                                       ss_cold  tt      ff_hot
 ============================================ ======== ======= ========
-clks edge, rising / falling (ps)             86/77    68/66   67/71
-clks delay, rising (ps)                      434      304     259
+clks edge, rising / falling (ps)             84/76    67/66   66/72
+clks delay, rising (ps)                      426      297     253
 clk_dig edge, rising (ps)                    100      72      68
 ============================================ ======== ======= ========
 
 The project row clock_edge holds the slower ``clks`` edge at 100 ps at
-every corner. A slice takes about 40 fF of clock load at ss_cold (the two
-12 um clocked switches carry most of it), so the first driver, sized for
-320 fF, gave a 289 ps rising edge into the real load at ss_cold. The
-falling delay is about 100 ps longer than the rising one at ss_cold, so the
-evaluation phase at the slices is 2.4 ns instead of 2.5 ns there.
+every corner. A slice takes about 82 fF of clock load, most of it the gates
+of its two 24 um clocked switches. The first driver was sized for 320 fF in
+all and gave a 289 ps rising edge into sixteen slices of half that load at
+ss_cold. The falling delay is about 100 ps longer than the rising one at
+ss_cold, so the evaluation phase at the slices is 2.4 ns instead of 2.5 ns
+there.
 
 A transient of clkdrv alone with 700 fF on ``clks``, pd asserted and the
-clock running, drew 7.5 nA from avdd at tt and 10.5 nA at ff_hot, averaged
-over 20 ns after the gate had closed.
+clock running, drew 6.3 nA from avdd at ff_hot, averaged over 20 ns after
+the gate had closed (a deck outside the benches, on the present sizes).
 
 The pd edge timing of the gate was checked on the first sizing, whose gate
 and latches are unchanged: in each corner pd moved at 0.2, 1.25, 2.4, 2.6

@@ -153,9 +153,11 @@ Slow clock edges with hvt drivers
 Clock driver sized for a quarter of its load
    clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF of clock load at ss_cold,
    most of it the gates of the two 12 um clocked switches. Driving the sixteen real slices and 80 fF
-   of wire, the clks rising edge was 289 ps at ss_cold. The last two stages were widened about four
-   and three times (final PMOS 288 um, NMOS 60 um), and the clock bench now drives the real slices:
-   86 ps at ss_cold.
+   of wire, the clks rising edge was 289 ps at ss_cold. The last stages were widened (final PMOS
+   288 um, NMOS 60 um), giving 86 ps. The slice's clocked switches then doubled to 24 um and its
+   clock load to about 82 fF, which took the edge to 147 ps at ss_cold, and every stage was widened
+   again (final PMOS 560 um, NMOS 120 um): 84 ps at ss_cold. The clock bench drives the sixteen real
+   slices.
 
 BSIM4 fatal error at ff_hot
    An nfet_01v8 of W 6 um with nf = 2 or 3 stopped the ff_hot transient with negative u0 and Pclm.
