@@ -1,16 +1,18 @@
-import os
 import re
+import sys
 from pathlib import Path
 
 from . import bench
 from .array import trim_nodes
 from .bench import COMPARATORS, PERIOD, REFN, REFP, ROOT
 from .search import bits
+from .measure import MeasurementError, window_average
 from .spice import SimulationError, read_raw, run_batch
 
 LEVELS_SPICE = ["spice/flash_array.spice", "spice/flash_core.spice", "spice/flash4_analog.spice"]
 KIT = ["sky130_fd_sc_hd__buf_1"]
 IMAGE = ROOT / "build/logic/flash_cosim.vvp"
+XTRTOL = 7
 
 
 def flash4_ports():
@@ -55,8 +57,13 @@ def logic_steps(changes, vdd, initial):
     return points
 
 
-def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False):
-    """flash4 with co-simulated logic. inputs is a list of (time, differential) points."""
+def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
+                xtrtol=XTRTOL, pd_initial=0, sine=None):
+    """flash4 with co-simulated logic.
+
+    inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
+    frequency) and replaces them.
+    """
     vdd, dvdd = corner.vdd, corner.dvdd
     kit = bench.kit_cells(KIT, corner.folder)
     lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd))
@@ -65,9 +72,15 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     lines += bench.clock_source("vclk", "clk", dvdd)
     lines += [f"vrst rst_n_src 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, dvdd)])}", "rrst rst_n_src rst_n 50"]
     lines += bench.driven("calen", "cal_en", dvdd, 50)
-    lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, 0))}", "rpd pd_src pd 50"]
-    lines += [f"vinp inp_src 0 {pwl([(t, bench.COMMON + d / 2) for t, d in inputs])}", "rinp inp_src inp 50"]
-    lines += [f"vinn inn_src 0 {pwl([(t, bench.COMMON - d / 2) for t, d in inputs])}", "rinn inn_src inn 50"]
+    lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, pd_initial))}", "rpd pd_src pd 50"]
+    if sine:
+        # a sine source sets no breakpoints, where a fine PWL would force time points every few hundred ps
+        amplitude, frequency = sine
+        lines += [f"vinp inp_src 0 sin({bench.COMMON} {amplitude / 2:.6g} {frequency:.6g})", "rinp inp_src inp 50"]
+        lines += [f"vinn inn_src 0 sin({bench.COMMON} {-amplitude / 2:.6g} {frequency:.6g})", "rinn inn_src inn 50"]
+    else:
+        lines += [f"vinp inp_src 0 {pwl([(t, bench.COMMON + d / 2) for t, d in inputs])}", "rinp inp_src inp 50"]
+        lines += [f"vinn inn_src 0 {pwl([(t, bench.COMMON - d / 2) for t, d in inputs])}", "rinn inn_src inn 50"]
     for bit in range(4):
         changes = [(time, (pointer >> bit) & 1) for time, pointer in pointer_changes]
         lines += [f"vptr{bit} ptr{bit}_src 0 {pwl(logic_steps(changes, dvdd, (15 >> bit) & 1))}", f"rptr{bit} ptr{bit}_src ptr{bit} 50"]
@@ -78,23 +91,38 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     lines += [f"cdout{b} dout{b} vss 5f" for b in range(4)]
     lines.append(".save " + " ".join([f"v(dout{b})" for b in range(4)] + list(saves)))
     lines.append(".option klu")
+    if xtrtol:
+        # ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present, which
+        # doubles the time points of the transistors; the codes were checked with and without it
+        lines.append(f".option xtrtol={xtrtol}")
     lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_flash4(corner, deck, name="flash4"):
+def run_flash4(corner, deck, name="flash4", minutes=25):
     folder = Path(corner.folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    text = path.read_text().replace(".end\n", f".control\nset num_threads=1\nrun\nwrite {raw.name}\n.endc\n.end\n")
+    text = path.read_text().replace(".end\n", f".control\nset num_threads=1\nrun\nwrite {raw.name}\nrusage all\n.endc\n.end\n")
     path.write_text(text)
-    run_batch(path, folder, f"{name}.log", minutes=100)
+    log = run_batch(path, folder, f"{name}.log", minutes=minutes)
     if not raw.exists():
         raise SimulationError(f"{name}: ngspice wrote no {raw.name}")
+    usage = analysis_usage(log)
+    print(f"# {name}: {usage['seconds']:.1f} s of transient analysis, {usage['points']} time points", file=sys.stderr, flush=True)
     return read_raw(raw)
+
+
+def analysis_usage(log):
+    """Transient analysis time (s) and accepted time points from the 'rusage all' lines of a log."""
+    seconds = re.findall(r"(?m)^Transient analysis time = (\S+)", log)
+    points = re.findall(r"(?m)^Accepted timepoints = (\d+)", log)
+    if not seconds or not points:
+        raise SimulationError("the log holds no transient analysis time")
+    return {"seconds": float(seconds[-1]), "points": int(points[-1])}
 
 
 def codes_at(vectors, times, vdd):
@@ -124,3 +152,36 @@ def waveform(vectors, name):
     if key not in vectors:
         raise SimulationError(f"no vector {name} in the raw file")
     return vectors[key]
+
+
+def wakeup_cycles(codes, stable, held=0):
+    """Settled code of a record read once a cycle after a release, and the index of its first read.
+
+    The settled code is the one of the last stable reads; the first read counted is the earliest one
+    from which the code stays equal to it. A record that ends still moving, or that settles to the
+    code held in power-down, fails.
+    """
+    codes = [int(code) for code in codes]
+    if stable < 2 or len(codes) < stable:
+        raise MeasurementError(f"{len(codes)} reads cannot show a code held for {stable}")
+    settled = codes[-1]
+    if any(code != settled for code in codes[-stable:]):
+        raise MeasurementError(f"no code held over the last {stable} reads: {codes}")
+    if settled == held:
+        raise MeasurementError(f"the record settles to {held}, the code held in power-down, so the release can't be seen")
+    first = len(codes) - stable
+    while first > 0 and codes[first - 1] == settled:
+        first -= 1
+    if first == 0:
+        raise MeasurementError(f"the first read already holds the settled code, so the power-down was not seen: {codes}")
+    return settled, first
+
+
+def settled_average(time, current, start, stop, absolute=50e-9, share=0.02):
+    """Average of a current over a window whose two halves must agree, to absolute plus a share of it."""
+    middle = 0.5 * (start + stop)
+    whole = window_average(time, current, start, stop)
+    first, second = window_average(time, current, start, middle), window_average(time, current, middle, stop)
+    if abs(first - second) > absolute + share * abs(whole):
+        raise MeasurementError(f"the current is still moving: {first * 1e6:.4f} uA, then {second * 1e6:.4f} uA")
+    return whole

@@ -1,0 +1,80 @@
+import pytest
+
+from sorrel.measure import MeasurementError
+from sorrel.spice import SimulationError
+from sorrel.top import analysis_usage, settled_average, wakeup_cycles
+
+
+def test_wakeup_counts_from_the_first_read_that_stays():
+    assert wakeup_cycles([0, 0, 15, 15, 14, 14, 14, 14, 14], 4) == (14, 4)
+    # a code that passes the settled one on its way does not count
+    assert wakeup_cycles([0, 14, 15, 14, 14, 14, 14], 4) == (14, 3)
+    assert wakeup_cycles([0, 0, 0, 3, 3, 3, 3, 3, 3, 3], 4) == (3, 3)
+
+
+def test_wakeup_fails_on_a_record_still_moving():
+    with pytest.raises(MeasurementError, match="no code held"):
+        wakeup_cycles([0, 15, 15, 15, 14, 14, 14], 4)
+
+
+def test_wakeup_fails_when_the_release_is_not_seen():
+    with pytest.raises(MeasurementError, match="held in power-down"):
+        wakeup_cycles([0, 0, 0, 0, 0, 0], 4)
+    with pytest.raises(MeasurementError, match="not seen"):
+        wakeup_cycles([14, 14, 14, 14, 14], 4)
+
+
+def test_wakeup_fails_on_a_short_record():
+    with pytest.raises(MeasurementError):
+        wakeup_cycles([0, 14, 14], 4)
+    with pytest.raises(MeasurementError):
+        wakeup_cycles([], 4)
+
+
+LOG = """Total iterations = 20251
+Transient iterations = 20248
+Transient timepoints = 10125
+Accepted timepoints = 10125
+Rejected timepoints = 0
+Total analysis time (seconds) = 0.0710752
+Transient analysis time = 123.5
+"""
+
+
+def test_analysis_usage_reads_rusage_lines():
+    assert analysis_usage(LOG) == {"seconds": 123.5, "points": 10125}
+
+
+def test_analysis_usage_fails_without_rusage():
+    with pytest.raises(SimulationError):
+        analysis_usage("Total iterations = 20251\n")
+    with pytest.raises(SimulationError):
+        analysis_usage(LOG.replace("Accepted timepoints", "Accepted points"))
+
+
+def test_settled_average_of_a_steady_current_with_clock_spikes():
+    import numpy as np
+
+    time = np.linspace(0, 100e-9, 20001)
+    spikes = 2e-6 * (np.mod(time, 5e-9) < 0.2e-9)
+    average = settled_average(time, -1e-6 + spikes, 20e-9, 70e-9)
+    assert average == pytest.approx(-1e-6 + 2e-6 * 0.2 / 5, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_average_fails_while_the_current_moves(sign):
+    import numpy as np
+
+    time = np.linspace(0, 400e-9, 4001)
+    current = 1e-6 + sign * 1.07e-6 * np.exp(-time / 55e-9)
+    with pytest.raises(MeasurementError, match="still moving"):
+        settled_average(time, current, 50e-9, 100e-9)
+    assert settled_average(time, current, 340e-9, 390e-9) == pytest.approx(1e-6, rel=0.01)
+
+
+def test_settled_average_fails_outside_the_waveform():
+    import numpy as np
+
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        settled_average(time, np.ones(101), 90e-9, 120e-9)
