@@ -10,17 +10,20 @@ from sorrel.measure import MeasurementError, inl_dnl, worst
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
-WINDOW = 0.04
-STEPS = 10
+# Levels are found to 0.5 mV (0.01 LSB), a small part of the 0.3 and 0.2 LSB limits. The search
+# leaves each comparator at or up to one trim step above its own pair, so that bracket is narrower;
+# on the neighbour pair it spans the 15 mV limit on both sides. A bracket that misses is moved.
+RESOLUTION = 0.5e-3
+BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 
 
 def main():
     corner = bench.Corner.from_environment()
-    array = ArrayBench(corner, stop_cycles=60)
+    array = ArrayBench(corner, stop_cycles=100)
     try:
         codes = parallel_search(array)
         array.set_trims(codes)
-        found = {pointer: parallel_bisect(array, pointer, WINDOW, STEPS) for pointer in (15, 0)}
+        found = {pointer: parallel_bisect(array, pointer, *BRACKETS[pointer], RESOLUTION) for pointer in (15, 0)}
     finally:
         array.close()
 

@@ -1,3 +1,4 @@
+import math
 import sys
 import time
 from pathlib import Path
@@ -143,34 +144,89 @@ def parallel_search(array):
     return [state.code for state in states]
 
 
-def parallel_bisect(array, pointer, window, steps):
+def parallel_bisect(array, pointer, below, above, resolution, widenings=2):
     """Transition of every serving comparator under the pointer, all bisected at once.
 
-    Returns {comparator: differential input at its transition}.
+    Each comparator starts from the bracket ideal - below to ideal + above. An end of the bracket is
+    only tried once the bisection has left it untouched, and a transition found outside moves the
+    bracket by its width, at most widenings times. Returns {comparator: differential input at its
+    transition}.
     """
     cal, nbr = bench.selects(pointer)
     array.set_selects(cal, nbr)
     serving = {k: bench.served_threshold(k, pointer) for k in range(COMPARATORS) if bench.served_threshold(k, pointer) is not None}
-    low = {k: bench.ideal_threshold(j) - window for k, j in serving.items()}
-    high = {k: bench.ideal_threshold(j) + window for k, j in serving.items()}
-    for k in serving:
-        array.set_input(k, low[k])
+    width = below + above
+    if not width > 0 or resolution <= 0:
+        raise SimulationError("bad bisection bracket")
+    steps = max(1, math.ceil(math.log2(width / resolution)))
+    brackets = {k: Bracket(bench.ideal_threshold(j) - below, bench.ideal_threshold(j) + above) for k, j in serving.items()}
     array.settle()
-    below = array.step()
-    for k in serving:
-        array.set_input(k, high[k])
-    above = array.step()
-    outside = [k for k in serving if below[k] != 0 or above[k] != 1]
-    if outside:
-        raise SimulationError(f"transitions of comparators {outside} lie outside +-{window * 1e3:.0f} mV of ideal")
-    for _ in range(steps):
-        middle = {k: 0.5 * (low[k] + high[k]) for k in serving}
-        for k in serving:
-            array.set_input(k, middle[k])
+
+    def decide(levels):
+        for k, level in levels.items():
+            array.set_input(k, level)
         decided = array.step()
-        for k in serving:
-            if decided[k]:
-                high[k] = middle[k]
-            else:
-                low[k] = middle[k]
-    return {k: 0.5 * (low[k] + high[k]) for k in serving}
+        return {k: decided[k] for k in levels}
+
+    pending = set(serving)
+    for _ in range(widenings + 1):
+        for _ in range(steps):
+            middles = {k: brackets[k].middle for k in pending}
+            for k, decision in decide(middles).items():
+                brackets[k].narrow(decision)
+        ends = {k: brackets[k].unchecked_end for k in pending if brackets[k].unchecked_end is not None}
+        pending = set()
+        if ends:
+            for k, decision in decide(ends).items():
+                if brackets[k].check_end(decision):
+                    continue
+                brackets[k].widen(width)
+                pending.add(k)
+        if not pending:
+            return {k: brackets[k].middle for k in serving}
+    far = ", ".join(f"{k} ({brackets[k].low * 1e3:+.1f} to {brackets[k].high * 1e3:+.1f} mV)" for k in sorted(pending))
+    raise SimulationError(f"transitions of comparators {far} not found within {widenings} widenings of the bracket")
+
+
+class Bracket:
+    """Bisection bracket of one transition: decision 0 at low, 1 at high, each end either tried or not."""
+
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+        self.low_known = self.high_known = False
+
+    @property
+    def middle(self):
+        return 0.5 * (self.low + self.high)
+
+    def narrow(self, decision):
+        if decision:
+            self.high, self.high_known = self.middle, True
+        else:
+            self.low, self.low_known = self.middle, True
+
+    @property
+    def unchecked_end(self):
+        """The end still to be tried; the bisection moves one end each step, so at most one is left."""
+        if not self.low_known:
+            return self.low
+        if not self.high_known:
+            return self.high
+        return None
+
+    def check_end(self, decision):
+        """Record the decision at the unchecked end; False if the transition lies beyond it."""
+        if not self.low_known:
+            self.low_known = decision == 0
+            return self.low_known
+        self.high_known = decision == 1
+        return self.high_known
+
+    def widen(self, width):
+        """Move the bracket by width past the end that failed its check."""
+        if not self.low_known:
+            self.low, self.high = self.low - width, self.low
+            self.low_known, self.high_known = False, True
+        else:
+            self.low, self.high = self.high, self.high + width
+            self.low_known, self.high_known = True, False
