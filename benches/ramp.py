@@ -12,10 +12,12 @@ from sorrel.measure import MeasurementError, code_errors, code_table
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
-CYCLES = 88
-RAMP_START, RAMP_END = 4, 84
-SPAN = 0.42
-POINTER = [(30, 0), (56, 1)]
+# 20 mV a cycle (2.5 samples a code); the wrap from 15 to 0 falls near code 2 and an ordinary
+# handover near code 8
+RAMP_START, RAMP_END = 3, 43
+SPAN = 0.40
+CYCLES = RAMP_END + 2
+POINTER = [(9, 0), (25, 1)]
 
 
 def plot(folder, levels, codes):
@@ -55,7 +57,7 @@ def main():
     vectors = top.run_flash4(corner, deck, "ramp")
 
     # dout of the decision sampled at rising edge n is read just before rising edge n + 2
-    samples = list(range(RAMP_START, CYCLES - 2))
+    samples = list(range(RAMP_START, RAMP_END + 1))
     codes = top.codes_at(vectors, [bench.rise_time(n + 2) - 0.3e-9 for n in samples], corner.dvdd)
     levels = [-SPAN + 2 * SPAN * (n - RAMP_START) / (RAMP_END - RAMP_START) if n < RAMP_END else SPAN for n in samples]
     table = code_table(codes)
