@@ -151,7 +151,10 @@ def run_batch(deck, folder, log_name="run.log", minutes=30):
         path.write_text(deck)
     log = folder / log_name
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        try:
+            done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice ran past its {minutes} minutes on {path.name}") from None
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if ERROR.search(line) and "warning" not in line.lower()]
     if done.returncode != 0 or bad:

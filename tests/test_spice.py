@@ -62,3 +62,11 @@ def test_session_continues_transient_after_alter():
 def test_session_refuses_broken_deck():
     said = run(BROKEN)
     assert "refused" in said
+
+
+def test_batch_run_past_its_time_fails(tmp_path):
+    from sorrel.spice import SimulationError, run_batch
+
+    deck = "* long rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 1m\n.print tran v(b)\n.end\n"
+    with pytest.raises(SimulationError, match="ran past"):
+        run_batch(deck, tmp_path, minutes=0.02)
