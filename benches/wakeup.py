@@ -11,45 +11,54 @@ from sorrel.search import word
 from sorrel.spice import SimulationError
 
 INPUT = 0.325
-ASLEEP = 5
-AWAKE = 20
-STABLE = 6
-# release phases after the rising edge: mid-high, mid-low, just after the edge
-PHASES = [1.25e-9, 3.75e-9, 0.3e-9]
-FIRST = 8
+# release phases after the rising edge: mid-low, mid-high, just after the edge; the first release,
+# from the fully discharged ladder, has the phase that gave the longest wake-up at tt
+PHASES = [3.75e-9, 1.25e-9, 0.3e-9]
+# The deck starts in power-down, so the taps are fully discharged to refn at the first release. With
+# the refp end open they discharge with a time constant of about 55 ns at tt, and the later
+# power-downs of 12 cycles leave about a third of the ladder's charge. Power-down cycles cost about a
+# quarter of an awake cycle. Each release is followed by 12 awake cycles, enough for a wake-up of 8.
+FIRST_RELEASE = 3
+ASLEEP = 12
+AWAKE = 12
+STABLE = 4
+
+
+def schedule():
+    """pd edges and, for each release, its time and the rising edge it precedes."""
+    changes, releases, cycle = [], [], FIRST_RELEASE
+    for index, phase in enumerate(PHASES):
+        if index:
+            changes.append((bench.rise_time(cycle) + phase, 1))
+            cycle += ASLEEP
+        release = bench.rise_time(cycle) + phase
+        changes.append((release, 0))
+        releases.append((cycle, release))
+        cycle += AWAKE
+    return changes, releases, cycle + 1
 
 
 def main():
     corner = bench.Corner.from_environment()
-    windows, pd_changes, cycle = [], [], FIRST
-    for phase in PHASES:
-        down = bench.rise_time(cycle) + phase
-        release = bench.rise_time(cycle + ASLEEP) + phase
-        pd_changes += [(down, 1), (release, 0)]
-        windows.append((cycle + ASLEEP, release))
-        cycle += ASLEEP + AWAKE
-    cycles = cycle + 1
+    pd_changes, releases, cycles = schedule()
     trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release")
+    deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release",
+                           pd_initial=1)
     vectors = top.run_flash4(corner, deck, "wakeup")
 
     results = []
-    for start, release in windows:
+    for start, release in releases:
         reads = [bench.rise_time(start + k) - 0.3e-9 for k in range(1, AWAKE + 1)]
         codes = top.codes_at(vectors, reads, corner.dvdd)
-        settled = codes[-1]
-        if any(code != settled for code in codes[-STABLE:]):
-            raise MeasurementError(f"no settled code in the last {STABLE} cycles after the release at {release:.4e} s: {codes}")
-        if settled == 0:
-            raise MeasurementError("the settled code is 0, the code held in power-down, so wake-up can't be seen")
-        first = len(codes) - STABLE
-        while first > 0 and codes[first - 1] == settled:
-            first -= 1
+        settled, first = top.wakeup_cycles(codes, STABLE, held=0)
         count = math.ceil((reads[first] - release) / bench.PERIOD)
         results.append({"release_s": release, "settled": settled, "cycles": count, "codes": codes})
     (corner.folder / "wakeup.json").write_text(json.dumps(results))
     for result in results:
-        print(f"# release at {result['release_s'] * 1e9:.2f} ns: code {result['settled']} after {result['cycles']} cycles", file=sys.stderr)
+        print(f"# release at {result['release_s'] * 1e9:.2f} ns: code {result['settled']} after {result['cycles']} cycles, "
+              f"codes {result['codes']}", file=sys.stderr)
+    if len({result["settled"] for result in results}) != 1:
+        raise MeasurementError("the releases settled to different codes: " + ", ".join(str(result["settled"]) for result in results))
     bench.figure("cycles", max(result["cycles"] for result in results))
 
 
