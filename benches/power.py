@@ -1,9 +1,6 @@
 import json
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -12,23 +9,24 @@ from sorrel.measure import MeasurementError, window_average
 from sorrel.search import word
 from sorrel.spice import SimulationError
 
-CYCLES = 60
-AVERAGE_FROM = 10
+# one whole period of the sine, with the pointer stepping every 10 cycles (the wrap, then an
+# ordinary handover), where the sequencer steps every 14
 SINE_PERIOD_CYCLES = 20
 AMPLITUDE = 0.35
-POINTER = [(10, 0), (20, 1), (30, 2), (40, 3), (50, 4)]
+AVERAGE_FROM = 6
+CYCLES = AVERAGE_FROM + SINE_PERIOD_CYCLES + 1
+POINTER = [(10, 0), (20, 1)]
 
 
 def main():
     corner = bench.Corner.from_environment()
-    times = np.linspace(0, bench.rise_time(CYCLES), 20 * CYCLES)
-    inputs = [(t, AMPLITUDE * math.sin(2 * math.pi * t / (SINE_PERIOD_CYCLES * bench.PERIOD))) for t in times]
     pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
     saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
     trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, CYCLES, inputs, pointer, trims, saves=saves, title="power at 200 MS/s", vcd=True)
+    deck = top.flash4_deck(corner, CYCLES, [], pointer, trims, saves=saves, title="power at 200 MS/s", vcd=True,
+                           sine=(AMPLITUDE, 1 / (SINE_PERIOD_CYCLES * bench.PERIOD)))
     vectors = top.run_flash4(corner, deck, "power")
-    start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(CYCLES - 1)
+    start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + SINE_PERIOD_CYCLES)
 
     def delivered_mw(source, volts):
         power = -top.waveform(vectors, f"i({source})") * volts
