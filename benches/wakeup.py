@@ -16,8 +16,8 @@ INPUT = 0.325
 PHASES = [3.75e-9, 1.25e-9, 0.3e-9]
 # The deck starts in power-down, so the taps are fully discharged to refn at the first release. With
 # the refp end open they discharge with a time constant of about 55 ns at tt, and the later
-# power-downs of 12 cycles leave about a third of the ladder's charge. Power-down cycles cost about a
-# quarter of an awake cycle. Each release is followed by 12 awake cycles, enough for a wake-up of 8.
+# power-downs of 12 cycles leave about a third of the ladder's charge. Power-down cycles cost a
+# fifth of an awake cycle. Each release is followed by 12 awake cycles, enough for a wake-up of 8.
 FIRST_RELEASE = 3
 ASLEEP = 12
 AWAKE = 12
@@ -42,8 +42,10 @@ def main():
     corner = bench.Corner.from_environment()
     pd_changes, releases, cycles = schedule()
     trims = [word(0, 0)] * bench.COMPARATORS
+    # With xtrtol=7 the pd edge made the Icarus shim report time reversals even at tt, so this deck
+    # keeps the trtol of 1 that ngspice sets for XSPICE devices
     deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release",
-                           pd_initial=1)
+                           pd_initial=1, xtrtol=None)
     vectors = top.run_flash4(corner, deck, "wakeup")
 
     results = []
