@@ -17,7 +17,7 @@ PHASES = [3.75e-9, 1.25e-9, 0.3e-9]
 # The deck starts in power-down, so the taps are fully discharged to refn at the first release. With
 # the refp end open they discharge with a time constant of about 55 ns at tt, and the later
 # power-downs of 12 cycles leave about a third of the ladder's charge. Power-down cycles cost a
-# fifth of an awake cycle. Each release is followed by 12 awake cycles, enough for a wake-up of 8.
+# fraction of an awake cycle. Each release is followed by 12 awake cycles, enough for a wake-up of 8.
 FIRST_RELEASE = 3
 ASLEEP = 12
 AWAKE = 12
@@ -46,7 +46,7 @@ def main():
     # keeps the trtol of 1 that ngspice sets for XSPICE devices
     deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release",
                            pd_initial=1, xtrtol=None)
-    vectors = top.run_flash4(corner, deck, "wakeup")
+    vectors = top.run_flash4(corner, deck, "wakeup", minutes=29)
 
     results = []
     for start, release in releases:
