@@ -17,8 +17,11 @@ driven through 200 ohm into the slice's own input inverters. Every q output is l
 sky130_fd_sc_hd__buf_1 input. On a lone slice the tap pins sit behind 2 kohm with 1 pF of
 cap_mim_m3_1, close to the ladder's Thevenin resistance at its middle.
 
-Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU. The
-searches keep one libngspice session for the whole run and continue the transient between steps.
+Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU.
+The flash4 decks also set ``xtrtol=7`` (see below), and the logic's input bridge has a 100 ps
+delay. The searches keep one libngspice session for the whole run and continue the transient
+between steps. A flash4 run ends with ngspice's ``rusage all``, and the bench log gives its transient
+analysis time and time points.
 Inputs and controls change just after the falling edge. A decision is read 2.6 ns after the rising
 edge, and one still resolving then is read again 4.8 ns after the edge, with the next evaluation
 skipped. A comparator whose inputs are exactly at its threshold can hold its latch near half the
@@ -54,29 +57,163 @@ Bench list
      - t_decide_ns: clock edge at 50 % to q at 50 %, worst of four
    * - transitions
      - flash_array, a source on every slice input
-     - the sixteen trim searches in parallel (7 cycles), then every serving comparator bisected to
-       0.08 mV within 40 mV of ideal with the pointer at 15 and at 0 (about 28 cycles)
-     - error_lsb: worst distance from ideal; inl_lsb: end-point INL of each rotation state
+     - the sixteen trim searches in parallel (2 settling cycles and 6 decisions), then every serving
+       comparator bisected with the pointer at 15 and at 0, each state after one settling cycle.
+       The bracket is 6 mV below to 10 mV above ideal at pointer 15, where the search has just left
+       each comparator at or one step above its own pair, and 16 mV either side at pointer 0, and
+       the bisection stops at 0.5 mV (5 and 6 steps). An end of the bracket is tried only when no
+       step moved it, and a transition found outside moves the bracket by its width, at most twice,
+       before the bench fails. About 20 cycles in all.
+     - error_lsb: worst distance from ideal; inl_lsb: end-point INL of each rotation state. The
+       level of each transition is known to 0.25 mV (0.005 LSB).
    * - ramp
      - flash_array for the search, then flash4 with the logic co-simulated
-     - trim codes from the parallel search; a ramp from -420 to +420 mV over 80 cycles with the
-       pointer pins at 15, then 0 from cycle 30 and 1 from cycle 56, so the wrap happens during the
-       ramp; dout read before each rising edge
+     - trim codes from the parallel search; a ramp from -400 to +400 mV at 20 mV a cycle (2.5
+       samples a code) from cycle 3 to cycle 43, 45 cycles in all, with the pointer pins at 15, then
+       0 from cycle 9 (the wrap, near code 2) and 1 from cycle 25 (near code 8); dout read before
+       each rising edge
      - code_errors: codes missing plus steps where the code falls
    * - wakeup
      - flash4
-     - DC input at +325 mV (code 14); power-down for 5 cycles and release three times, mid-high,
-       mid-low and 0.3 ns after the rising edge, with 20 cycles after each release and the code
-       required to hold for the last 6
+     - DC input at +325 mV (code 14). The deck starts in power-down, so the first release comes from
+       a fully discharged ladder. Three releases, mid-low, mid-high and 0.3 ns after the rising edge,
+       each followed by 12 awake cycles, with 12 power-down cycles between them, 64 cycles in all.
+       Each record must hold its code for its last 4 reads, show 0 at its first read, and every
+       release must settle to the same code.
      - cycles: from release to the first code equal to the settled code that stays
    * - pd
      - flash4, OpenSTA
-     - power-down from cycle 4 with the clock running; supply current averaged over cycles 12 to 19,
-       plus the synthesised logic's library leakage at the corner's Liberty view
+     - power-down from cycle 4 with the clock running. The supply current is averaged from 250 ns
+       after pd (cycle 55) over 6 cycles, once the taps have discharged through refn, and the two
+       halves of the window must agree within 0.05 uA. The synthesised logic's library leakage at
+       the corner's Liberty view is added.
      - current_ua
    * - power
      - flash4, OpenSTA
-     - 60 cycles, a 10 MHz sine of 350 mV amplitude, the pointer stepping every 10 cycles; power of
-       avdd, dvdd, the references and the clock pin over cycles 10 to 59, plus the logic's power
-       from OpenSTA with the switching activity of the co-simulation
+     - 27 cycles, a 10 MHz sine of 350 mV amplitude from a sine source, the pointer stepping at
+       cycles 10 and 20 (the wrap, then an ordinary handover); power of avdd, dvdd, the references
+       and the clock pin over one sine period (cycles 6 to 26), plus the logic's power from OpenSTA
+       with the switching activity of the co-simulation
      - total_mw
+
+Co-simulation time step
+-----------------------
+
+When a circuit holds any XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit,
+which about doubles the time points of a flash4 run. The ramp and power decks set ``xtrtol=7`` to
+keep the default. The ramp bench at tt (schematic) gave the same trim codes and the same 41 codes
+with and without it, and the dout edges of the two runs agree within 9 ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 14 32
+
+   * - Run (ramp bench, tt)
+     - trtol
+     - Transient analysis
+     - Time points
+     - Result
+   * - 10 ps input bridge
+     - 1
+     - 1240.0 s
+     - 12727
+     - code_errors = 0, 1353 CPU-s for the run
+   * - 10 ps input bridge
+     - 7
+     - 678.6 s
+     - 6372
+     - the same codes, 801 CPU-s for the run
+   * - 100 ps input bridge
+     - 7
+     - 738.7 s
+     - 6401
+     - the same codes, 891 CPU-s for the run
+
+The codes read were 0 0 0 1 1 1 2 2 3 3 3 4 4 5 5 5 6 6 7 7 8 8 8 9 9 10 10 10 11 11 12 12 12 13 13 14
+14 14 15 15 15, with trim codes +1 on comparators 0 to 6 and +0 on the others.
+
+A larger trtol lets ngspice reject a step after the co-simulated logic has run to its end, and the
+Icarus shim of d_cosim then reports a time reversal (two lines each), which fails the run. With a
+10 ps input bridge this happened at ss_cold about 0.5 ns after falling clock edges, where clk_dig
+reaches the logic (4 times in the first 13 cycles of the ramp, 6 times in the first 13 cycles of a
+24-cycle test deck, once in the pd bench). It also happened on the pd edge (once in the pd bench at
+ss_cold, and once in the wake-up bench at tt with the 100 ps bridge). The logic's input bridge now
+has 100 ps, roughly a wire and a clock tree, and with it the 24-cycle test deck and the whole ramp at
+ss_cold ran without one. The wake-up and pd benches, whose decks switch pd, keep trtol = 1. The
+wake-up bench at tt gave 5, 4 and 4 cycles with the same codes in both runs (722 s of transient
+analysis with xtrtol=7, a run that the reversal fails, against 1351 s with trtol = 1).
+
+Run time
+--------
+
+A run costs its cycles times the CPU time of a cycle. The measured costs of a 5 ns cycle at tt on
+the schematic are about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7
+(18.4 at ss_cold), 28 CPU-s for flash4 awake with trtol = 1, and 4 to 6 CPU-s for flash4 in
+power-down. Loading flash_array takes about 15 s. The runs below were made on an 8-core machine
+shared with other simulations, with ``/usr/bin/time`` around the bench command and the environment
+that ``signoff`` gives it, on the schematic (slice of 168 MOS). Rows without a run of their own are
+costed from the first-cut figures, as marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 14 10 26
+
+   * - Bench
+     - Corners x samples
+     - Cycles (first cut)
+     - CPU-min a run
+     - Total
+     - Source of the figure
+   * - ramp
+     - 3 x 1
+     - 8 flash_array, 45 flash4 (88)
+     - 14.9 tt, 16.4 ss_cold
+     - 46.2
+     - runs at tt and ss_cold, code_errors = 0 at both; ff_hot taken as tt
+   * - transitions
+     - 3 x 3
+     - about 20 flash_array (about 40)
+     - 5.4
+     - 48.2
+     - run at tt without mismatch, error_lsb = 0.145, inl_lsb = 0.068; other corners taken as tt
+   * - wakeup
+     - 3 x 1
+     - 64 flash4, 36 awake (84)
+     - 22.7
+     - 68.1
+     - run at tt, cycles = 5; other corners taken as tt
+   * - pd
+     - 3 x 1
+     - 67 flash4, 5 awake (20)
+     - 8.4 tt, 9.3 ss_cold
+     - 27.0
+     - runs at tt (current_ua = 0.0205) and ss_cold (10 ps input bridge); ff_hot taken as ss_cold
+   * - power
+     - tt
+     - 27 flash4 (60)
+     - 8.8
+     - 8.8
+     - run at tt, total_mw = 2.296
+   * - trim
+     - 3 x 1, and 3 reruns under the planted fault
+     - first cut
+     - 5.7
+     - 34.2
+     - first cut, not measured here
+   * - offset, decision
+     - 20 x 1, 3 x 1
+     - first cut
+     - small
+     - 4.4
+     - first cut, the remainder of its 420 CPU-minutes
+   * - all
+     -
+     -
+     -
+     - 236.9
+     -
+
+The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 237 CPU-minutes
+against 420 for the first cut, still above the 150 it must meet, and the wake-up run (22.7 CPU-min
+at tt) is above the 20 minutes a run may take. With xtrtol=7 in the wake-up and pd decks the total
+would be about 195, but those decks then fail on the shim's time reversals.
