@@ -29,9 +29,7 @@ def main():
     pd_changes = [(bench.rise_time(ASLEEP_FROM) + 3.75e-9, 1)]
     saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "v(refn)", TAP]
     trims = [word(0, 0)] * bench.COMPARATORS
-    # with xtrtol=7 the pd edge made the Icarus shim report time reversals at ss_cold
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current",
-                           xtrtol=None)
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current")
     vectors = top.run_flash4(corner, deck, "pd")
     start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + AVERAGE_CYCLES)
 

@@ -54,7 +54,7 @@ def main():
     inputs = [(0.0, -SPAN), (start, -SPAN), (end, SPAN)]
     pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
     deck = top.flash4_deck(corner, CYCLES, inputs, pointer, trims, title="slow full-scale ramp")
-    vectors = top.run_flash4(corner, deck, "ramp")
+    vectors = top.run_flash4(corner, deck, "ramp", minutes=29)
 
     # dout of the decision sampled at rising edge n is read just before rising edge n + 2
     samples = list(range(RAMP_START, RAMP_END + 1))

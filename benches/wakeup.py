@@ -42,10 +42,8 @@ def main():
     corner = bench.Corner.from_environment()
     pd_changes, releases, cycles = schedule()
     trims = [word(0, 0)] * bench.COMPARATORS
-    # With xtrtol=7 the pd edge made the Icarus shim report time reversals even at tt, so this deck
-    # keeps the trtol of 1 that ngspice sets for XSPICE devices
     deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release",
-                           pd_initial=1, xtrtol=None)
+                           pd_initial=1)
     vectors = top.run_flash4(corner, deck, "wakeup", minutes=29)
 
     results = []

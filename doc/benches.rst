@@ -18,8 +18,8 @@ sky130_fd_sc_hd__buf_1 input. On a lone slice the tap pins sit behind 2 kohm wit
 cap_mim_m3_1, close to the ladder's Thevenin resistance at its middle.
 
 Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU.
-The flash4 decks also set ``xtrtol=7`` (see below), and the logic's input bridge has a 100 ps
-delay. The searches keep one libngspice session for the whole run and continue the transient
+In every flash4 deck the logic's input bridge has a 100 ps delay, and trtol stays at the 1 that
+ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole run and continue the transient
 between steps. A flash4 run ends with ngspice's ``rusage all``, and the bench log gives its transient
 analysis time and time points.
 Inputs and controls change just after the falling edge. A decision is read 2.6 ns after the rising
@@ -100,9 +100,9 @@ Co-simulation time step
 -----------------------
 
 When a circuit holds any XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit,
-which about doubles the time points of a flash4 run. The ramp and power decks set ``xtrtol=7`` to
-keep the default. The ramp bench at tt (schematic) gave the same trim codes and the same 41 codes
-with and without it, and the dout edges of the two runs agree within 9 ps:
+which about doubles the time points of a flash4 run. ``xtrtol=7`` keeps the default, and the ramp
+bench at tt (schematic) gave the same trim codes and the same 41 codes with and without it, with
+the dout edges of the two runs within 9 ps of each other:
 
 .. list-table::
    :header-rows: 1
@@ -130,29 +130,31 @@ with and without it, and the dout edges of the two runs agree within 9 ps:
      - the same codes, 891 CPU-s for the run
 
 The codes read were 0 0 0 1 1 1 2 2 3 3 3 4 4 5 5 5 6 6 7 7 8 8 8 9 9 10 10 10 11 11 12 12 12 13 13 14
-14 14 15 15 15, with trim codes +1 on comparators 0 to 6 and +0 on the others.
+14 14 15 15 15, with trim codes +1 on comparators 0 to 6 and +0 on the others. The wake-up bench at
+tt gave 5, 4 and 4 cycles with the same codes with xtrtol=7 (722 s of transient analysis) and
+without it (1351 s).
 
-A larger trtol lets ngspice reject a step after the co-simulated logic has run to its end, and the
-Icarus shim of d_cosim then reports a time reversal (two lines each), which fails the run. With a
-10 ps input bridge this happened at ss_cold about 0.5 ns after falling clock edges, where clk_dig
-reaches the logic (4 times in the first 13 cycles of the ramp, 6 times in the first 13 cycles of a
-24-cycle test deck, once in the pd bench). It also happened on the pd edge (once in the pd bench at
-ss_cold, and once in the wake-up bench at tt with the 100 ps bridge). The logic's input bridge now
-has 100 ps, roughly a wire and a clock tree, and with it the 24-cycle test deck and the whole ramp at
-ss_cold ran without one. The wake-up and pd benches, whose decks switch pd, keep trtol = 1. The
-wake-up bench at tt gave 5, 4 and 4 cycles with the same codes in both runs (722 s of transient
-analysis with xtrtol=7, a run that the reversal fails, against 1351 s with trtol = 1).
+The option is nevertheless left off. A larger trtol lets ngspice reject a step after the
+co-simulated logic has run to its end, and the Icarus shim of d_cosim then reports a time reversal
+(two lines each), which fails the run. With a 10 ps input bridge this happened at ss_cold about
+0.5 ns after falling clock edges, where clk_dig reaches the logic (4 times in the first 13 cycles
+of the ramp, 6 times in the first 13 cycles of a 24-cycle test deck, once in the pd bench), and on
+the pd edge (once in the pd bench at ss_cold). With a 100 ps input bridge the test deck and the
+whole ramp at ss_cold ran without one, but the wake-up bench at tt had one on a pd edge and the ramp
+at ff_hot one on a falling clock edge in its seventh cycle. Without xtrtol no run showed a
+reversal. The 100 ps bridge was kept: it is closer to a wire and a clock tree than 10 ps, it delays
+every logic input alike, and the ramp codes at tt were the same with both.
 
 Run time
 --------
 
 A run costs its cycles times the CPU time of a cycle. The measured costs of a 5 ns cycle at tt on
-the schematic are about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7
-(18.4 at ss_cold), 28 CPU-s for flash4 awake with trtol = 1, and 4 to 6 CPU-s for flash4 in
-power-down. Loading flash_array takes about 15 s. The runs below were made on an 8-core machine
-shared with other simulations, with ``/usr/bin/time`` around the bench command and the environment
-that ``signoff`` gives it, on the schematic (slice of 168 MOS). Rows without a run of their own are
-costed from the first-cut figures, as marked.
+the schematic are about 15 CPU-s for flash_array, 28 CPU-s for flash4 awake (15 to 19 with
+xtrtol=7), and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about 15 s. The runs
+below were made on an 8-core machine shared with other simulations, with ``/usr/bin/time`` around
+the bench command and the environment that ``signoff`` gives it, on the schematic (slice of 168
+MOS). Where a run had xtrtol=7 or another corner, the figure is scaled and marked so, and rows
+without a run of their own are costed from the first-cut figures.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +169,10 @@ costed from the first-cut figures, as marked.
    * - ramp
      - 3 x 1
      - 8 flash_array, 45 flash4 (88)
-     - 14.9 tt, 16.4 ss_cold
-     - 46.2
-     - runs at tt and ss_cold, code_errors = 0 at both; ff_hot taken as tt
+     - 22.6 tt
+     - 70.1
+     - run at tt, code_errors = 0 (10 ps bridge); ss_cold scaled from its xtrtol=7 run (16.4
+       against 14.9 at tt) to 24.9, ff_hot taken as tt
    * - transitions
      - 3 x 3
      - about 20 flash_array (about 40)
@@ -187,13 +190,13 @@ costed from the first-cut figures, as marked.
      - 67 flash4, 5 awake (20)
      - 8.4 tt, 9.3 ss_cold
      - 27.0
-     - runs at tt (current_ua = 0.0205) and ss_cold (10 ps input bridge); ff_hot taken as ss_cold
+     - runs at tt (current_ua = 0.0205) and ss_cold (10 ps bridge); ff_hot taken as ss_cold
    * - power
      - tt
      - 27 flash4 (60)
-     - 8.8
-     - 8.8
-     - run at tt, total_mw = 2.296
+     - 16
+     - 16
+     - run at tt with xtrtol=7 (8.8, total_mw = 2.296), scaled by the ramp's ratio of 1.83
    * - trim
      - 3 x 1, and 3 reruns under the planted fault
      - first cut
@@ -210,10 +213,10 @@ costed from the first-cut figures, as marked.
      -
      -
      -
-     - 236.9
+     - 268
      -
 
-The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 237 CPU-minutes
-against 420 for the first cut, still above the 150 it must meet, and the wake-up run (22.7 CPU-min
-at tt) is above the 20 minutes a run may take. With xtrtol=7 in the wake-up and pd decks the total
-would be about 195, but those decks then fail on the shim's time reversals.
+The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 268 CPU-minutes
+against 420 for the first cut, well above the 150 it must meet, and the ramp and wake-up runs (22.6
+and 22.7 CPU-min at tt) are above the 20 minutes a run may take. With xtrtol=7 the total would be
+about 195.

@@ -12,7 +12,6 @@ from .spice import SimulationError, read_raw, run_batch
 LEVELS_SPICE = ["spice/flash_array.spice", "spice/flash_core.spice", "spice/flash4_analog.spice"]
 KIT = ["sky130_fd_sc_hd__buf_1"]
 IMAGE = ROOT / "build/logic/flash_cosim.vvp"
-XTRTOL = 7
 
 
 def flash4_ports():
@@ -58,7 +57,7 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=XTRTOL, pd_initial=0, sine=None):
+                xtrtol=None, pd_initial=0, sine=None):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
@@ -93,7 +92,8 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     lines.append(".option klu")
     if xtrtol:
         # ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present, which
-        # doubles the time points of the transistors; the codes were checked with and without it
+        # doubles the time points of the transistors. A larger value lets it reject steps after the
+        # logic has run past them, so it is left off (see doc/benches.rst).
         lines.append(f".option xtrtol={xtrtol}")
     lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
     lines.append(".end")

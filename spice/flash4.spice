@@ -68,9 +68,7 @@ alogic_out [logic_dout3 logic_dout2 logic_dout1 logic_dout0 logic_cal15 logic_ca
 + cal4 cal3 cal2 cal1 cal0 nbr15 nbr14 nbr13 nbr12 nbr11 nbr10 nbr9 nbr8 nbr7 nbr6 nbr5
 + nbr4 nbr3 nbr2 nbr1 nbr0] logic_out
 
-* The logic sees every input 100 ps after its boundary cell switches, about a wire and a clock tree.
-* With 10 ps and xtrtol=7 the Icarus shim reported time reversals at ss_cold: ngspice rejected the
-* analog step holding a clk_dig edge after the logic had already run past it.
+* the logic sees every input 100 ps after its boundary cell switches, about a wire and a clock tree
 .model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
 .model logic_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/flash_cosim.vvp"] delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
