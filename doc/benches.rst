@@ -176,9 +176,10 @@ without a run of their own are costed from the first-cut figures.
    * - transitions
      - 3 x 3
      - about 20 flash_array (about 40)
-     - 5.4
-     - 48.2
-     - run at tt without mismatch, error_lsb = 0.145, inl_lsb = 0.068; other corners taken as tt
+     - 5.4 tt, 6.8 ss_cold
+     - 52.8
+     - runs without mismatch at tt (error_lsb = 0.145, inl_lsb = 0.068) and ss_cold (0.135,
+       0.061); ff_hot taken as tt
    * - wakeup
      - 3 x 1
      - 64 flash4, 36 awake (84)
@@ -213,10 +214,10 @@ without a run of their own are costed from the first-cut figures.
      -
      -
      -
-     - 268
+     - 273
      -
 
-The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 268 CPU-minutes
+The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 273 CPU-minutes
 against 420 for the first cut, well above the 150 it must meet, and the ramp and wake-up runs (22.6
 and 22.7 CPU-min at tt) are above the 20 minutes a run may take. With xtrtol=7 the total would be
-about 195.
+about 200.
