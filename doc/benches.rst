@@ -19,9 +19,10 @@ cap_mim_m3_1, close to the ladder's Thevenin resistance at its middle.
 
 Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU.
 In every flash4 deck the logic's input bridge has a 100 ps delay, and trtol stays at the 1 that
-ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole run and continue the transient
-between steps. A flash4 run ends with ngspice's ``rusage all``, and the bench log gives its transient
-analysis time and time points.
+ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole
+run and continue the transient between steps. A flash4 run ends with ngspice's ``rusage all``, and
+the bench log gives its transient analysis time and time points.
+
 Inputs and controls change just after the falling edge. A decision is read 2.6 ns after the rising
 edge, and one still resolving then is read again 4.8 ns after the edge, with the next evaluation
 skipped. A comparator whose inputs are exactly at its threshold can hold its latch near half the
