@@ -49,8 +49,7 @@ signoff: venv all
 
 # block benches at corners that cross process, supply, temperature and passives, outside CI
 crossed: venv all
-	@mkdir -p build/crossed
-	signoff sim -j 3 --out build/crossed benches/crossed.toml decision clock ladder | tee build/crossed/crossed.log
+	signoff sim -j 3 --out build/crossed benches/crossed.toml decision clock ladder | tee build/crossed.log
 
 clean:
 	rm -rf build

@@ -42,20 +42,39 @@ Bench list
      - Run
      - Figure
    * - trim
-     - slice
-     - threshold 7 pair; the threshold is bisected to 20 uV at every signed code from -31 to +31
-       (about 1100 cycles); the trim search is then run on the measured thresholds for untrimmed
-       offsets from -80 to +80 mV in 0.05 mV steps
-     - residual_mv: the largest offset left
+     - three slices, each on a ladder of its own
+     - one slice on each of the threshold 0, 7 and 14 pairs, serving its own threshold, bisected in
+       lockstep. Every signed code from -31 to +31 is bisected to about 0.05 mV inside a bracket
+       predicted from its neighbour code's threshold, about 300 cycles in all. A code that moves the
+       threshold the wrong way among the first codes stops the sweep, and the trim search is then
+       run on the slices from -80 and +80 mV.
+     - residual_mv: the widest step among the codes that offsets within +-80 mV reach, or the part
+       of 80 mV that code 31 leaves, worst of the three pairs; under a wrong-way code, the offset
+       that the search leaves
    * - offset
-     - slice
-     - threshold at code +0, bisected to 20 uV, one value a mismatch sample
+     - slice on a ladder, threshold 7 pair
+     - threshold at code +0, one value a mismatch sample
      - untrimmed_mv
    * - decision
-     - slice
-     - threshold bisected at sign 1 and sign 0 with magnitude 31, then the input 1 mV beyond it in
-       both directions
-     - t_decide_ns: clock edge at 50 % to q at 50 %, worst of four
+     - slice, taps 1 and 15 each behind a res_high_po resistor of 15/16 of a ladder segment and
+       1 pF, clock through 50 ohm with a 150 ps ramp
+     - threshold bisected at sign 1 and sign 0 with magnitude 31, each after a preset decision the
+       other way, then the input 1 mV beyond it in both directions, and 400 mV beyond it for the
+       fastest decision; the threshold is also bisected after a preset of each sign at the threshold
+       0 pair
+     - t_decide_ns: clock pin at 50 % to q at 50 %, worst of four; t_fastest_ns; memory_mv: the
+       threshold after a 0 less the threshold after a 1
+   * - clock
+     - clkdrv into the sixteen slices and 80 fF of wire, clk_dig into a buf_1 and 20 fF
+     - 16 ns, edges taken in the third cycle, since the gate's latches start from the operating
+       point
+     - clks_edge_ps: the slower 10 to 90 % edge of clks
+   * - ladder
+     - ladder with 20 fF on each tap
+     - power-down until 20 ns, then 380 ns released
+     - settle_ns: both threshold 0 and threshold 6 within 2.5 mV of their end values; threshold
+       errors and power-down currents are printed. It has no row in signoff/flash.toml and serves
+       the crossed corners.
    * - transitions
      - flash_array, a source on every slice input
      - the sixteen trim searches in parallel (2 settling cycles and 6 decisions), then every serving
