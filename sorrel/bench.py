@@ -1,4 +1,6 @@
+import atexit
 import os
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,10 +38,22 @@ class Corner:
         missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(key)]
         if missing:
             raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
+        atexit.register(report_cpu)
         vdd = float(os.environ["SIGNOFF_VDD"])
         return cls(os.environ["SIGNOFF_CORNER"], vdd, float(os.environ.get("SIGNOFF_DVDD", vdd)), float(os.environ["SIGNOFF_TEMP"]),
                    os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                    Path(os.environ["SIGNOFF_NETLIST"]))
+
+
+def cpu_seconds():
+    """CPU time of this process and of the finished processes it started, libngspice included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_cpu():
+    print(f"# cpu {cpu_seconds():.1f} s", file=sys.stderr, flush=True)
 
 
 def ideal_threshold(j):

@@ -70,3 +70,15 @@ def test_batch_run_past_its_time_fails(tmp_path):
     deck = "* long rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 1m\n.print tran v(b)\n.end\n"
     with pytest.raises(SimulationError, match="ran past"):
         run_batch(deck, tmp_path, minutes=0.02)
+
+
+def test_cpu_seconds_counts_finished_children():
+    import subprocess
+    import sys
+
+    from sorrel.bench import cpu_seconds
+
+    before = cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"], check=True)
+    spent = cpu_seconds() - before
+    assert 0.3 < spent < 2.0
