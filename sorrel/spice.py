@@ -2,6 +2,7 @@ import ctypes
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,32 @@ LIBRARY = os.environ.get("SORREL_LIBNGSPICE", "/usr/local/lib/libngspice.so")
 ERROR = re.compile(r"(?i)\berror\b|singular matrix|timestep too small|no such vector|could not find|unknown (sub)?circuit|aborted")
 
 
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+
+# largest co-simulation time reversal taken as harmless: a tenth of the logic's 100 ps input bridge
+LARGEST_REVERSAL = 20e-12
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def split_reversals(lines):
+    """Error lines less the small co-simulation time reversals, and the sizes of those in seconds.
+
+    The Icarus shim of d_cosim reports a reversal when ngspice rejects a time step after the logic has
+    run past it. The logic then waits for the analog time to catch up, so its events come late by the
+    reversal. A reversal above LARGEST_REVERSAL, or one whose line can't be read, stays an error.
+    """
+    kept, sizes = [], []
+    for line in lines:
+        found = REVERSAL.search(line)
+        size = float(found.group(1)) - float(found.group(2)) if found else None
+        if size is not None and 0 < size <= LARGEST_REVERSAL:
+            sizes.append(size)
+        else:
+            kept.append(line)
+    return kept, sizes
 
 
 class _VectorInfo(ctypes.Structure):
@@ -157,6 +182,9 @@ def run_batch(deck, folder, log_name="run.log", minutes=30):
             raise SimulationError(f"ngspice ran past its {minutes} minutes on {path.name}") from None
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if ERROR.search(line) and "warning" not in line.lower()]
+    bad, reversals = split_reversals(bad)
+    if reversals:
+        print(f"# {len(reversals)} co-simulation time reversals, the largest {max(reversals) * 1e12:.1f} ps", file=sys.stderr)
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice exited {done.returncode}: " + " | ".join(bad[:5]))
     return text

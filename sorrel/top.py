@@ -57,7 +57,7 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=None, pd_initial=0, sine=None):
+                xtrtol=7, pd_initial=0, sine=None):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
@@ -92,8 +92,8 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     lines.append(".option klu")
     if xtrtol:
         # ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present, which
-        # doubles the time points of the transistors. A larger value lets it reject steps after the
-        # logic has run past them, so it is left off (see doc/benches.rst).
+        # doubles the time points of the transistors. With 7 it rejects more steps after the logic
+        # has run past them, and run_batch accepts the shim's reversals of up to 20 ps.
         lines.append(f".option xtrtol={xtrtol}")
     lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
     lines.append(".end")

@@ -82,3 +82,18 @@ def test_cpu_seconds_counts_finished_children():
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"], check=True)
     spent = cpu_seconds() - before
     assert 0.3 < spent < 2.0
+
+
+def test_small_time_reversals_are_counted_and_large_ones_stay():
+    from sorrel.spice import split_reversals
+
+    lines = ["Error: time reversal (6.0535e-08->6.053195009e-08) in Icarus Shim VPI!",
+             "Error: time reversal (1.05532e-07->1.055297973e-07) in Icarus Shim VPI!",
+             "Error: time reversal (6.0535e-08->6.0500e-08) in Icarus Shim VPI!",
+             "Error: time reversal (6.0500e-08->6.0535e-08) in Icarus Shim VPI!",
+             "Error: time reversal (garbled) in Icarus Shim VPI!",
+             "Error: singular matrix"]
+    kept, sizes = split_reversals(lines)
+    assert [round(size * 1e12, 2) for size in sizes] == [3.05, 2.2]
+    assert kept == lines[2:]
+    assert split_reversals([]) == ([], [])
