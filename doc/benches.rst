@@ -154,15 +154,16 @@ The codes read were 0 0 0 1 1 1 2 2 3 3 3 4 4 5 5 5 6 6 7 7 8 8 8 9 9 10 10 10 1
 tt gave 5, 4 and 4 cycles with the same codes with xtrtol=7 (722 s of transient analysis) and
 without it (1351 s).
 
-The option is nevertheless left off. A larger trtol lets ngspice reject a step after the
-co-simulated logic has run to its end, and the Icarus shim of d_cosim then reports a time reversal
-(two lines each), which fails the run. With a 10 ps input bridge this happened at ss_cold about
-0.5 ns after falling clock edges, where clk_dig reaches the logic (4 times in the first 13 cycles
-of the ramp, 6 times in the first 13 cycles of a 24-cycle test deck, once in the pd bench), and on
-the pd edge (once in the pd bench at ss_cold). With a 100 ps input bridge the test deck and the
-whole ramp at ss_cold ran without one, but the wake-up bench at tt had one on a pd edge and the ramp
-at ff_hot one on a falling clock edge in its seventh cycle. Without xtrtol no run showed a
-reversal. The 100 ps bridge was kept: it is closer to a wire and a clock tree than 10 ps, it delays
+A larger trtol lets ngspice reject a step after the co-simulated logic has run past it. The Icarus
+shim of d_cosim then prints a time reversal as an error line and holds the logic until the analog
+time catches up, so the logic's events come late by the size of the reversal. With a 10 ps input
+bridge this happened at ss_cold about 0.5 ns after falling clock edges, where clk_dig reaches the
+logic, and on pd edges. With the present slice and clock driver the power bench at tt showed it
+with trtol = 1 as well. Every reversal seen in these runs was between 1.1 and 12.0 ps (the largest in the wake-up bench at
+ss_cold).
+The benches therefore run with xtrtol=7, and the batch runner accepts reversals of up to 50 ps,
+counts them in the bench's log, and still fails a run on a larger one or on a line it can't read.
+The 100 ps input bridge was kept: it is closer to a wire and a clock tree than 10 ps, it delays
 every logic input alike, and the ramp codes at tt were the same with both.
 
 Run time

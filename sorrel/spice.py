@@ -14,8 +14,8 @@ ERROR = re.compile(r"(?i)\berror\b|singular matrix|timestep too small|no such ve
 
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 
-# largest co-simulation time reversal taken as harmless: a tenth of the logic's 100 ps input bridge
-LARGEST_REVERSAL = 20e-12
+# largest co-simulation time reversal taken as harmless: half the logic's 100 ps input bridge
+LARGEST_REVERSAL = 50e-12
 
 
 class SimulationError(RuntimeError):

@@ -93,7 +93,7 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     if xtrtol:
         # ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present, which
         # doubles the time points of the transistors. With 7 it rejects more steps after the logic
-        # has run past them, and run_batch accepts the shim's reversals of up to 20 ps.
+        # has run past them, and run_batch accepts the shim's reversals of up to 50 ps.
         lines.append(f".option xtrtol={xtrtol}")
     lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
     lines.append(".end")

@@ -89,7 +89,7 @@ def test_small_time_reversals_are_counted_and_large_ones_stay():
 
     lines = ["Error: time reversal (6.0535e-08->6.053195009e-08) in Icarus Shim VPI!",
              "Error: time reversal (1.05532e-07->1.055297973e-07) in Icarus Shim VPI!",
-             "Error: time reversal (6.0535e-08->6.0500e-08) in Icarus Shim VPI!",
+             "Error: time reversal (6.0535e-08->6.0475e-08) in Icarus Shim VPI!",
              "Error: time reversal (6.0500e-08->6.0535e-08) in Icarus Shim VPI!",
              "Error: time reversal (garbled) in Icarus Shim VPI!",
              "Error: singular matrix"]
