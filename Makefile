@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 PYTHON := .venv/bin/python
 CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic venv test ramp signoff clean
+.PHONY: all netlists logic layout venv test ramp signoff clean
 
 all: netlists logic
 
@@ -17,6 +18,14 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl build/xschem/slice.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -3 build/layout/slice.log; exit 1; }
+	@grep '^slice:' build/layout/slice.log
 
 logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
 

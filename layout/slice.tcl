@@ -1,0 +1,639 @@
+set netlist_path build/xschem/slice.spice
+set gds_path build/layout/slice.gds
+
+# floorplan, bottom row first
+# Each row is {kind max_finger_um entries} and each channel above it lists its
+# metal3 track lines from the bottom. Entries left of | are drawn mirrored. An
+# instance named several times is split into that many equal parts.
+set rows {
+    {p 2.0 {tap MPCALB gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap | tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap MPNBRB tap}}
+    {n 2.3 {tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap}}
+    {n 3.0 {MNQBB MNQBA MNCALB tap MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 tap MNNBRB MNQA MNQB}}
+    {p 2.0 {MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB}}
+    {n 2.2 {tap MTRIMA1_4 MTRIMC1_4 MTRIMB1_4 MTRIMD1_4 tap MTRIMA1_3 MTRIMC1_3 MTRIMB1_3 MTRIMD1_3 MTRIMA1_2 MTRIMC1_2 MTRIMB1_2 MTRIMD1_2 tap MTRIMA1_1 MTRIMC1_1 MTRIMB1_1 MTRIMD1_1 MTRIMA1_0 MTRIMC1_0 MTRIMB1_0 MTRIMD1_0 tap |
+            tap MTRIMD2_0 MTRIMB2_0 MTRIMC2_0 MTRIMA2_0 MTRIMD2_1 MTRIMB2_1 MTRIMC2_1 MTRIMA2_1 tap MTRIMD2_2 MTRIMB2_2 MTRIMC2_2 MTRIMA2_2 MTRIMD2_3 MTRIMB2_3 MTRIMC2_3 MTRIMA2_3 tap MTRIMD2_4 MTRIMB2_4 MTRIMC2_4 MTRIMA2_4 tap}}
+    {n 2.4 {tap MNDRV1_4 MNEN1_4 MNDEC1_4A MNDEC1_4B tap MNDRV1_3 MNEN1_3 MNDEC1_3A MNDEC1_3B MNDRV1_2 MNEN1_2 MNDEC1_2A MNDEC1_2B tap MNDRV1_1 MNEN1_1 MNDEC1_1A MNDEC1_1B MNDRV1_0 MNEN1_0 MNDEC1_0A MNDEC1_0B tap MNSIGNB |
+            tap MNDEC2_0B MNDEC2_0A MNEN2_0 MNDRV2_0 MNDEC2_1B MNDEC2_1A MNEN2_1 MNDRV2_1 tap MNDEC2_2B MNDEC2_2A MNEN2_2 MNDRV2_2 MNDEC2_3B MNDEC2_3A MNEN2_3 MNDRV2_3 tap MNDEC2_4B MNDEC2_4A MNEN2_4 MNDRV2_4 tap}}
+    {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDEC1_4A MPDEC1_4B MPDRV1_3 MPEN1_3 MPDEC1_3A MPDEC1_3B tap MPDRV1_2 MPEN1_2 MPDEC1_2A MPDEC1_2B MPDRV1_1 MPEN1_1 MPDEC1_1A MPDEC1_1B tap MPDRV1_0 MPEN1_0 MPDEC1_0A MPDEC1_0B MPSIGNB |
+            tap MPDEC2_0B MPDEC2_0A MPEN2_0 MPDRV2_0 tap MPDEC2_1B MPDEC2_1A MPEN2_1 MPDRV2_1 MPDEC2_2B MPDEC2_2A MPEN2_2 MPDRV2_2 tap MPDEC2_3B MPDEC2_3A MPEN2_3 MPDRV2_3 MPDEC2_4B MPDEC2_4A MPEN2_4 MPDRV2_4 tap}}
+}
+set channels {
+    {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
+    {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
+    {vss {s1 s2} {x1 x2} clk {n1< n2>} {n2< n1>} {set reset} q q_b {cal nbr} {cal_b nbr_b}}
+    {avdd {s1 s2} clk {n1< n2>} {n2< n1>} n1 n2 {set reset} {qb_mid q_mid} q q_b}
+    {vss {n1< n2>} {n2< n1>}
+        {trim_a1_0 trim_a1_1 trim_a1_2 trim_a1_3 trim_a1_4 trim_a2_0 trim_a2_1 trim_a2_2 trim_a2_3 trim_a2_4}
+        {trim_b1_0 trim_b1_1 trim_b1_2 trim_b1_3 trim_b1_4 trim_b2_0 trim_b2_1 trim_b2_2 trim_b2_3 trim_b2_4}}
+    {vss {trim_a1_0 trim_a2_0} {trim_b1_0 trim_b2_0} {trim_a1_1 trim_a2_1} {trim_b1_1 trim_b2_1}
+        {trim_a1_2 trim_a2_2} {trim_b1_2 trim_b2_2} {trim_a1_3 trim_a2_3} {trim_b1_3 trim_b2_3}
+        {trim_a1_4 trim_a2_4} {trim_b1_4 trim_b2_4}
+        {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
+        {dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
+        sign sign_b mag0 mag1 mag2 mag3 mag4}
+    {avdd {trim_a1_0 trim_a2_0} {trim_b1_0 trim_b2_0} {trim_a1_1 trim_a2_1} {trim_b1_1 trim_b2_1}
+        {trim_a1_2 trim_a2_2} {trim_b1_2 trim_b2_2} {trim_a1_3 trim_a2_3} {trim_b1_3 trim_b2_3}
+        {trim_a1_4 trim_a2_4} {trim_b1_4 trim_b2_4}
+        {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
+        sign sign_b mag0 mag1 mag2 mag3 mag4}
+}
+
+# metal4 trunks join the tracks of a net, at a position or at an instance's terminal
+set trunks {
+    {avdd -30} {avdd 30} {vss -29} {vss 29}
+    {n2 -6.4} {n1 -3.4} {n1 6.4} {n2 3.4}
+    {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
+    {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
+    {set -7.2} {s1 -4.2} {clk -2.6} {x1 -1.8}
+    {reset 7.2} {s2 4.2} {clk 2.6} {x2 1.8}
+    {q_b -11.4} {q 11.4}
+}
+foreach bit {0 1 2 3 4} {
+    lappend trunks [list trim_a1_$bit MTRIMA1_$bit] [list trim_a2_$bit MTRIMA2_$bit@last]
+    lappend trunks [list trim_b1_$bit MTRIMC1_$bit] [list trim_b2_$bit MTRIMC2_$bit@last]
+}
+foreach bit {0 1 2 3 4} {
+    lappend trunks [list dec1_$bit MNEN1_$bit] [list dec2_$bit MNEN2_$bit]
+    lappend trunks [list mag$bit MPDEC1_${bit}B]
+}
+lappend trunks {sign MNSIGNB-0.5} {sign_b MNSIGNB+0.5}
+set max_width 80.0
+
+# drawing rules in um
+set grid 0.005
+set track_pitch 0.66
+set via1_rise 0.30
+set riser_offset 0.45
+set device_margin 0.24
+set tap_margin 0.35
+set gap_width 1.0
+
+proc fail {message} {
+    error "slice layout: $message"
+}
+
+proc units {um} {
+    return [expr {int(round($um / $::grid))}]
+}
+
+proc paint_box {type x1 y1 x2 y2} {
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    paint $type
+}
+
+# netlist
+proc read_netlist {path} {
+    if {![file exists $path]} {fail "no netlist $path"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set devices [dict create]
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            if {[lindex $words 1] eq "slice"} {
+                set inside 1
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {$key eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} continue
+        if {[string index $key 0] ne "x"} {fail "element not drawn: $line"}
+        set name [string range [lindex $words 0] 1 end]
+        set model [lindex $words 5]
+        if {![regsub {^sky130_fd_pr__} $model {} model]} {fail "$name: model $model"}
+        set values [dict create]
+        foreach param {W L m nf} {
+            if {![regexp "\\s$param=(\[0-9.eE+-\]+)" $line -> value]} {fail "$name: no $param"}
+            dict set values $param $value
+        }
+        dict set devices $name [dict create model $model \
+            d [lindex $words 1] g [lindex $words 2] s [lindex $words 3] b [lindex $words 4] \
+            w [expr {[dict get $values W] / [dict get $values nf]}] l [dict get $values L] \
+            count [expr {[dict get $values nf] * [dict get $values m]}]]
+    }
+    if {[llength $ports] == 0} {fail "no .subckt slice in $path"}
+    return [list $ports $devices]
+}
+
+# device kind and gate pad distance
+proc model_kind {model} {
+    switch -- $model {
+        nfet_01v8 - nfet_01v8_lvt {return n}
+        pfet_01v8 - pfet_01v8_lvt - pfet_01v8_hvt {return p}
+    }
+    fail "model $model has no generator here"
+}
+
+proc gate_pad_distance {kind} {
+    return [expr {$kind eq "n" ? 0.275 : 0.32}]
+}
+
+# finger pitch as the generator draws it, with half the effective length on the grid
+proc finger_pitch {l nf} {
+    set effective $l
+    if {$nf > 1 && $l < 0.185} {set effective 0.185}
+    set half [expr {ceil($effective / 2.0 / $::grid - 1e-6) * $::grid}]
+    return [expr {2.0 * $half + 0.29}]
+}
+
+# generated cells, one for each size
+proc device_cell {model w l nf} {
+    set key "$model/$w/$l/$nf"
+    if {[info exists ::cells($key)]} {return $::cells($key)}
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 min_allc 0]
+    set ::cells($key) $name
+    return $name
+}
+
+proc probe {x y} {
+    box values [expr {[units $x] - 1}] [expr {[units $y] - 1}] [expr {[units $x] + 1}] [units $y]
+    select area
+    set found [lindex [what -list] 0]
+    select clear
+    return $found
+}
+
+# The generator centres the cell on its bounding box, which moves the device
+# off the origin when only one poly contact is drawn. The offset is measured
+# from the top of the first drain strip, and every terminal is then checked.
+proc check_cell {cell kind w nf pitch} {
+    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    pushstack $cell
+    set x0 [expr {-$nf / 2.0 * $pitch}]
+    set top ""
+    for {set step 0} {$step < 80} {incr step} {
+        set y [expr {$w / 2.0 + 0.2 - $step * $::grid}]
+        if {[lsearch [probe $x0 $y] metal1] >= 0} {
+            set top $y
+            break
+        }
+    }
+    if {$top eq ""} {
+        popstack
+        fail "$cell: no drain strip found"
+    }
+    set shift [expr {round(($top - $w / 2.0) / $::grid) * $::grid}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {($k - $nf / 2.0) * $pitch}]
+        if {[lsearch [probe $x $shift] $contact] < 0} {
+            popstack
+            fail "$cell: no $contact at column $k"
+        }
+    }
+    set y [expr {$shift - $w / 2.0 - [gate_pad_distance $kind]}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
+        if {[lsearch [probe $x $y] polycont] < 0} {
+            popstack
+            fail "$cell: no poly contact under gate $k"
+        }
+    }
+    popstack
+    return $shift
+}
+
+proc via1 {x y} {
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_box m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    box values [units [expr {$x - 0.14}]] [units [expr {$y - 0.14}]] [units [expr {$x + 0.14}]] [units [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [units [expr {$x - 0.16}]] [units [expr {$y - 0.16}]] [units [expr {$x + 0.16}]] [units [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# a tap column of height h under the row line
+proc tap_column {kind x top h} {
+    set bottom [expr {$top - $h + 0.12}]
+    set upper [expr {$top - 0.12}]
+    box values [units [expr {$x - 0.085}]] [units $bottom] [units [expr {$x + 0.085}]] [units $upper]
+    if {$kind eq "n"} {
+        sky130::subconn_draw
+    } else {
+        paint nsc
+        paint_box li [expr {$x - 0.085}] [expr {$bottom - 0.08}] [expr {$x + 0.085}] [expr {$upper + 0.08}]
+        paint_box nsd [expr {$x - 0.085}] [expr {$bottom - 0.12}] [expr {$x + 0.085}] [expr {$upper + 0.12}]
+    }
+    box values [units [expr {$x - 0.085}]] [units $bottom] [units [expr {$x + 0.085}]] [units $upper]
+    sky130::mcon_draw vert
+}
+
+# placement of one row: returns a list of parts with their geometry
+proc plan_row {index row devices} {
+    lassign $row kind max_w entries
+    set occurrences [dict create]
+    foreach entry $entries {
+        if {[dict exists $devices $entry]} {dict incr occurrences $entry}
+    }
+    set parts {}
+    set x 0.0
+    set mirrored 1
+    set row_w 0.42
+    foreach entry $entries {
+        if {$entry eq "|"} {
+            set mirrored 0
+            set ::row_axis($index) [expr {$x + 0.3}]
+            set x [expr {$x + 0.6}]
+            continue
+        }
+        if {$entry eq "gap"} {
+            set x [expr {$x + $::gap_width}]
+            continue
+        }
+        if {$entry eq "tap"} {
+            set x [expr {$x + $::tap_margin}]
+            lappend parts [dict create type tap x $x]
+            set x [expr {$x + $::tap_margin}]
+            continue
+        }
+        set dummy 0
+        if {[regexp {^dummy:(.+)$} $entry -> like]} {
+            set dummy 1
+            set name $like
+            set parts_of [dict get $occurrences $like]
+        } else {
+            set name $entry
+            if {![dict exists $devices $name]} {fail "row $index: $name is not in the netlist"}
+            set parts_of [dict get $occurrences $name]
+        }
+        set device [dict get $devices $name]
+        set model [dict get $device model]
+        if {[model_kind $model] ne $kind} {fail "row $index: $name is not $kind"}
+        set w [dict get $device w]
+        set split [expr {int(ceil($w / $max_w - 1e-9))}]
+        set fingers [expr {[dict get $device count] * $split}]
+        if {$fingers % $parts_of != 0} {fail "$name: $fingers fingers in $parts_of parts"}
+        set nf [expr {$fingers / $parts_of}]
+        set finger_w [expr {round($w / $split / 0.01) * 0.01}]
+        if {abs($finger_w * $split - $w) > 0.01 * $w} {fail "$name: finger width $finger_w off by over 1 %"}
+        if {$finger_w < 0.42} {fail "$name: finger width $finger_w under 0.42"}
+        set l [dict get $device l]
+        set pitch [finger_pitch $l $nf]
+        set half [expr {$nf * $pitch / 2.0}]
+        set x [expr {$x + $::device_margin}]
+        if {$mirrored} {set x [expr {$x + $::riser_offset}]}
+        set center [expr {$x + $half}]
+        set x [expr {$x + 2.0 * $half + $::device_margin}]
+        if {!$mirrored} {set x [expr {$x + $::riser_offset}]}
+        if {$dummy} {set name "dummy:$name"}
+        lappend parts [dict create type device name $name model $model w $finger_w l $l nf $nf \
+            pitch $pitch center $center mirrored $mirrored kind $kind]
+        if {$finger_w > $row_w} {set row_w $finger_w}
+    }
+    set ::row_width($index) $x
+    set ::row_finger($index) $row_w
+    return $parts
+}
+
+# terminal nets of a part, columns from the left
+proc part_terminals {part devices} {
+    set name [dict get $part name]
+    set nf [dict get $part nf]
+    if {[string match dummy:* $name]} {
+        set device [dict get $devices [string range $name 6 end]]
+        set net_s [expr {[dict get $part kind] eq "n" ? "vss" : "avdd"}]
+        set net_d $net_s
+        set net_g $net_s
+    } else {
+        set device [dict get $devices $name]
+        set net_s [dict get $device s]
+        set net_d [dict get $device d]
+        set net_g [dict get $device g]
+    }
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set from_left [expr {[dict get $part mirrored] ? $nf - $k : $k}]
+        lappend columns [expr {$from_left % 2 == 0 ? $net_s : $net_d}]
+    }
+    return [list $columns $net_g]
+}
+
+proc trunk_x {spec net pins} {
+    if {[string is double -strict $spec]} {return $spec}
+    if {![regexp {^([A-Za-z0-9_]+)(@last)?([+-][0-9.]+)?$} $spec -> instance last offset]} {fail "trunk $net at $spec"}
+    if {$offset eq ""} {set offset 0}
+    set found {}
+    foreach pin $pins {
+        lassign $pin row pin_net x y owner
+        if {$owner eq $instance && $pin_net eq $net} {lappend found $x}
+    }
+    if {[llength $found] == 0} {fail "trunk $net: $instance has no terminal on $net"}
+    set x [lindex $found [expr {$last eq "" ? 0 : "end"}]]
+    return [expr {$x + $offset}]
+}
+
+proc side_ok {side x} {
+    return [expr {$side eq "both" || ($side eq "left" && $x < 0) || ($side eq "right" && $x > 0)}]
+}
+
+proc find_group {key} {
+    upvar 1 group group
+    while {$group($key) ne $key} {set key $group($key)}
+    return $key
+}
+
+proc draw {} {
+    lassign [read_netlist $::netlist_path] ports devices
+    dict for {name device} $devices {
+        set kind [model_kind [dict get $device model]]
+        set body [expr {$kind eq "n" ? "vss" : "avdd"}]
+        if {[dict get $device b] ne $body} {fail "$name: body on [dict get $device b]"}
+    }
+
+    snap internal
+    load slice
+    box values 0 0 0 0
+
+    # plan rows and check that each device is drawn exactly once
+    set plans {}
+    set placed [dict create]
+    set index 0
+    foreach row $::rows {
+        set parts [plan_row $index $row $devices]
+        foreach part $parts {
+            if {[dict get $part type] eq "device" && ![string match dummy:* [dict get $part name]]} {
+                dict set placed [dict get $part name] 1
+            }
+        }
+        if {$::row_width($index) > $::max_width} {
+            fail "row $index is [format %.2f $::row_width($index)] um wide, over $::max_width um"
+        }
+        lappend plans $parts
+        incr index
+    }
+    set missing {}
+    foreach name [dict keys $devices] {
+        if {![dict exists $placed $name]} {lappend missing $name}
+    }
+    if {[llength $missing] > 0} {fail "not in the floorplan: $missing"}
+    if {[llength $::channels] != [llength $::rows]} {fail "[llength $::rows] rows but [llength $::channels] channels"}
+
+    # stack rows and channels
+    set pins {}
+    set line_y [dict create]
+    set top 0.0
+    set previous_top_line ""
+    set wells {}
+    set index 0
+    foreach parts $plans row $::rows channel $::channels {
+        set kind [lindex $row 0]
+        set row_w $::row_finger($index)
+        set pad [gate_pad_distance $kind]
+        if {$previous_top_line eq ""} {
+            set top [expr {$row_w + $pad + 0.5}]
+        } else {
+            set top [expr {$previous_top_line + 0.19 + 0.3 + $row_w + $pad + 0.2}]
+        }
+        set shift [expr {-$::row_axis($index)}]
+        set low_x 1e9
+        set high_x -1e9
+        foreach part $parts {
+            set x [expr {[dict get $part [expr {[dict get $part type] eq "tap" ? "x" : "center"}]] + $shift}]
+            if {[dict get $part type] eq "tap"} {
+                tap_column $kind $x $top $row_w
+                paint_box m1 [expr {$x - 0.115}] [expr {$top - 0.2}] [expr {$x + 0.115}] [expr {$top + $::via1_rise}]
+                via1 $x [expr {$top + $::via1_rise}]
+                lappend pins [list $index [expr {$kind eq "n" ? "vss" : "avdd"}] $x [expr {$top + $::via1_rise}] tap]
+                set low_x [expr {min($low_x, $x - 0.3)}]
+                set high_x [expr {max($high_x, $x + 0.3)}]
+                continue
+            }
+            set name [dict get $part name]
+            set model [dict get $part model]
+            set w [dict get $part w]
+            set nf [dict get $part nf]
+            set pitch [dict get $part pitch]
+            set cell [device_cell $model $w [dict get $part l] $nf]
+            if {![info exists ::shift($cell)]} {
+                set ::shift($cell) [check_cell $cell $kind $w $nf $pitch]
+            }
+            set center_y [expr {$top - $w / 2.0 - $::shift($cell)}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [units $x] [units $center_y]
+            set owner [regsub {^dummy:} $name {}]
+            lassign [part_terminals $part $devices] columns net_g
+            set half [expr {$nf * $pitch / 2.0}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set column_x [expr {$x + ($k - $nf / 2.0) * $pitch}]
+                paint_box m1 [expr {$column_x - 0.115}] [expr {$top - 0.2}] [expr {$column_x + 0.115}] [expr {$top + $::via1_rise}]
+                via1 $column_x [expr {$top + $::via1_rise}]
+                lappend pins [list $index [lindex $columns $k] $column_x [expr {$top + $::via1_rise}] $owner]
+            }
+            set pad_y [expr {$top - $w - $pad}]
+            set first_gate [expr {$x - $half + $pitch / 2.0}]
+            set last_gate [expr {$x + $half - $pitch / 2.0}]
+            set riser [expr {[dict get $part mirrored] ? $x - $half - $::riser_offset : $x + $half + $::riser_offset}]
+            if {$nf > 1} {
+                paint_box poly [expr {$first_gate - 0.165}] [expr {$pad_y - 0.165}] [expr {$last_gate + 0.165}] [expr {$pad_y + 0.165}]
+                paint_box li [expr {$first_gate - 0.165}] [expr {$pad_y - 0.085}] [expr {$last_gate + 0.165}] [expr {$pad_y + 0.085}]
+            }
+            paint_box m1 [expr {min($first_gate - 0.145, $riser)}] [expr {$pad_y - 0.115}] [expr {max($last_gate + 0.145, $riser)}] [expr {$pad_y + 0.115}]
+            via1 $riser $pad_y
+            lappend pins [list $index $net_g $riser $pad_y $owner]
+            set low_x [expr {min($low_x, $x - $half - 0.8)}]
+            set high_x [expr {max($high_x, $x + $half + 0.8)}]
+        }
+        if {$kind eq "p"} {
+            lappend wells [list $low_x [expr {$top - $row_w - $pad - 0.4}] $high_x [expr {$top + 0.35}]]
+        }
+
+        # channel lines above the row
+        set base [expr {$top + 0.85}]
+        set line 0
+        foreach nets $channel {
+            foreach entry $nets {
+                set side both
+                if {[regexp {^(.+)([<>])$} $entry -> net mark]} {
+                    set side [expr {$mark eq "<" ? "left" : "right"}]
+                } else {
+                    set net $entry
+                }
+                dict lappend line_y $net [list $index [expr {$base + $line * $::track_pitch}] $side]
+            }
+            incr line
+        }
+        if {$line == 0} {fail "channel $index has no track"}
+        set previous_top_line [expr {$base + ($line - 1) * $::track_pitch}]
+        set ::row_top($index) $top
+        incr index
+    }
+    foreach well $wells {
+        paint_box nwell {*}$well
+    }
+
+    # trunks on metal4
+    if {[info exists ::env(SLICE_PINS)]} {
+        set handle [open $::env(SLICE_PINS) w]
+        foreach pin $pins {puts $handle $pin}
+        close $handle
+    }
+    set trunk_list {}
+    foreach trunk $::trunks {
+        lassign $trunk net spec
+        if {![dict exists $line_y $net]} {fail "trunk $net has no track"}
+        set x [trunk_x $spec $net $pins]
+        set ys {}
+        foreach entry [dict get $line_y $net] {
+            if {[side_ok [lindex $entry 2] $x]} {lappend ys [lindex $entry 1]}
+        }
+        if {[llength $ys] < 2} {fail "trunk $net at $spec meets fewer than two tracks"}
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+
+        # a trunk that lands too close to an earlier one moves aside by up to 3 um
+        set wanted $x
+        set x ""
+        for {set step 0} {$step <= 60 && $x eq ""} {incr step} {
+            set candidate [expr {$wanted + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+            set free 1
+            foreach other $trunk_list {
+                lassign $other other_net other_x other_y1 other_y2
+                if {abs($other_x - $candidate) < 0.799 && $other_y1 < $y2 + 0.8 && $y1 < $other_y2 + 0.8} {set free 0}
+            }
+            if {$free} {set x $candidate}
+        }
+        if {$x eq ""} {fail "no room for the $net trunk near [format %.2f $wanted]"}
+        lappend trunk_list [list $net $x $y1 $y2]
+    }
+
+    # stubs from every terminal to its track
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin index net x y owner
+        set track_y ""
+        set track_side ""
+        if {[dict exists $line_y $net]} {
+            foreach entry [dict get $line_y $net] {
+                lassign $entry line_index line_y_value side
+                if {$line_index != $index || ![side_ok $side $x]} continue
+                if {$track_y eq "" || $track_side eq "both"} {
+                    set track_y $line_y_value
+                    set track_side $side
+                }
+            }
+        }
+        if {$track_y eq ""} {fail "$owner: net $net has no track in channel $index"}
+        paint_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $track_y
+        via2 $x $track_y
+        dict lappend spans "$index $track_y $net" $x
+    }
+    set links {}
+    foreach trunk $trunk_list {
+        lassign $trunk net x y1 y2
+        set met {}
+        foreach entry [dict get $line_y $net] {
+            lassign $entry index y side
+            if {![side_ok $side $x] || $y < $y1 || $y > $y2} continue
+            via3 $x $y
+            dict lappend spans "$index $y $net" $x
+            lappend met "$index $y $net"
+        }
+        lappend links $met
+        paint_box m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    }
+
+    # every piece of a net must be joined to the rest through the trunks
+    foreach key [dict keys $spans] {set group($key) $key}
+    foreach met $links {
+        set root [find_group [lindex $met 0]]
+        foreach key [lrange $met 1 end] {set group([find_group $key]) $root}
+    }
+    set roots [dict create]
+    foreach key [dict keys $spans] {
+        dict set roots [lindex $key 2] [find_group $key] 1
+    }
+    dict for {net found} $roots {
+        if {[dict size $found] > 1} {fail "$net is drawn in [dict size $found] unconnected pieces"}
+    }
+    dict for {net entries} $line_y {
+        foreach entry $entries {
+            if {![dict exists $spans "[lindex $entry 0] [lindex $entry 1] $net"]} {
+                fail "$net has an unused track in channel [lindex $entry 0]"
+            }
+        }
+    }
+
+    # tracks, with nets that share a line kept apart
+    set extents [dict create]
+    dict for {key xs} $spans {
+        lassign $key index y net
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.21}]
+        if {$x2 - $x1 < 0.75} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.375}]
+            set x2 [expr {$middle + 0.375}]
+        }
+        if {[dict exists $extents "$index $y"]} {
+            foreach other [dict get $extents "$index $y"] {
+                lassign $other other_net other_x1 other_x2
+                if {$x1 < $other_x2 + 0.35 && $other_x1 < $x2 + 0.35} {
+                    fail "channel $index: $net and $other_net overlap on one line"
+                }
+            }
+        }
+        dict lappend extents "$index $y" [list $net $x1 $x2]
+        paint_box m3 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    }
+
+    # port labels, on the trunk where there is one
+    set number 0
+    foreach port $ports {
+        incr number
+        set done 0
+        foreach trunk $trunk_list {
+            lassign $trunk net x y1 y2
+            if {$net eq $port && !$done} {
+                set y [expr {($y1 + $y2) / 2.0}]
+                box values [units $x] [units $y] [units $x] [units $y]
+                label $port center metal4
+                set done 1
+            }
+        }
+        if {!$done} {
+            dict for {key xs} $spans {
+                lassign $key index y net
+                if {$net eq $port && !$done} {
+                    set x [tcl::mathfunc::min {*}$xs]
+                    box values [units $x] [units $y] [units $x] [units $y]
+                    label $port center metal3
+                    set done 1
+                }
+            }
+        }
+        if {!$done} {fail "port $port is not drawn"}
+        port make $number
+    }
+
+    select top cell
+    set bbox [box values]
+    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $::grid}]
+    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $::grid}]
+    puts [format "slice: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+    file mkdir [file dirname $::gds_path]
+    gds write $::gds_path
+}
+
+if {[catch draw message]} {
+    puts stderr $message
+    exit 1
+}
+quit -noprompt
