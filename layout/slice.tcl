@@ -10,8 +10,8 @@ set rows {
     {n 2.3 {tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap}}
     {n 3.0 {MNQBB MNQBA MNCALB tap MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 tap MNNBRB MNQA MNQB}}
     {p 2.0 {MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB}}
-    {n 2.2 {tap MTRIMA1_4 MTRIMC1_4 MTRIMB1_4 MTRIMD1_4 tap MTRIMA1_3 MTRIMC1_3 MTRIMB1_3 MTRIMD1_3 MTRIMA1_2 MTRIMC1_2 MTRIMB1_2 MTRIMD1_2 tap MTRIMA1_1 MTRIMC1_1 MTRIMB1_1 MTRIMD1_1 MTRIMA1_0 MTRIMC1_0 MTRIMB1_0 MTRIMD1_0 tap |
-            tap MTRIMD2_0 MTRIMB2_0 MTRIMC2_0 MTRIMA2_0 MTRIMD2_1 MTRIMB2_1 MTRIMC2_1 MTRIMA2_1 tap MTRIMD2_2 MTRIMB2_2 MTRIMC2_2 MTRIMA2_2 MTRIMD2_3 MTRIMB2_3 MTRIMC2_3 MTRIMA2_3 tap MTRIMD2_4 MTRIMB2_4 MTRIMC2_4 MTRIMA2_4 tap}}
+    {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
+            tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
     {n 2.4 {tap MNDRV1_4 MNEN1_4 MNDEC1_4A MNDEC1_4B tap MNDRV1_3 MNEN1_3 MNDEC1_3A MNDEC1_3B MNDRV1_2 MNEN1_2 MNDEC1_2A MNDEC1_2B tap MNDRV1_1 MNEN1_1 MNDEC1_1A MNDEC1_1B MNDRV1_0 MNEN1_0 MNDEC1_0A MNDEC1_0B tap MNSIGNB |
             tap MNDEC2_0B MNDEC2_0A MNEN2_0 MNDRV2_0 MNDEC2_1B MNDEC2_1A MNEN2_1 MNDRV2_1 tap MNDEC2_2B MNDEC2_2A MNEN2_2 MNDRV2_2 MNDEC2_3B MNDEC2_3A MNEN2_3 MNDRV2_3 tap MNDEC2_4B MNDEC2_4A MNEN2_4 MNDRV2_4 tap}}
     {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDEC1_4A MPDEC1_4B MPDRV1_3 MPEN1_3 MPDEC1_3A MPDEC1_3B tap MPDRV1_2 MPEN1_2 MPDEC1_2A MPDEC1_2B MPDRV1_1 MPEN1_1 MPDEC1_1A MPDEC1_1B tap MPDRV1_0 MPEN1_0 MPDEC1_0A MPDEC1_0B MPSIGNB |
@@ -21,10 +21,10 @@ set channels {
     {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss {s1 s2} {x1 x2} clk {n1< n2>} {n2< n1>} {set reset} q q_b {cal nbr} {cal_b nbr_b}}
-    {avdd {s1 s2} clk {n1< n2>} {n2< n1>} n1 n2 {set reset} {qb_mid q_mid} q q_b}
-    {vss {n1< n2>} {n2< n1>}
-        {trim_a1_0 trim_a1_1 trim_a1_2 trim_a1_3 trim_a1_4 trim_a2_0 trim_a2_1 trim_a2_2 trim_a2_3 trim_a2_4}
-        {trim_b1_0 trim_b1_1 trim_b1_2 trim_b1_3 trim_b1_4 trim_b2_0 trim_b2_1 trim_b2_2 trim_b2_3 trim_b2_4}}
+    {avdd {s1 s2} clk {set reset} {qb_mid q_mid} q q_b n1 n2 {n2< n1>} {n1< n2>}}
+    {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
+        trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
+        trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
     {vss {trim_a1_0 trim_a2_0} {trim_b1_0 trim_b2_0} {trim_a1_1 trim_a2_1} {trim_b1_1 trim_b2_1}
         {trim_a1_2 trim_a2_2} {trim_b1_2 trim_b2_2} {trim_a1_3 trim_a2_3} {trim_b1_3 trim_b2_3}
         {trim_a1_4 trim_a2_4} {trim_b1_4 trim_b2_4}
@@ -50,7 +50,7 @@ set trunks {
 }
 foreach bit {0 1 2 3 4} {
     lappend trunks [list trim_a1_$bit MTRIMA1_$bit] [list trim_a2_$bit MTRIMA2_$bit@last]
-    lappend trunks [list trim_b1_$bit MTRIMC1_$bit] [list trim_b2_$bit MTRIMC2_$bit@last]
+    lappend trunks [list trim_b1_$bit MTRIMB1_$bit] [list trim_b2_$bit MTRIMB2_$bit@last]
 }
 foreach bit {0 1 2 3 4} {
     lappend trunks [list dec1_$bit MNEN1_$bit] [list dec2_$bit MNEN2_$bit]
@@ -66,6 +66,7 @@ set via1_rise 0.30
 set riser_offset 0.45
 set device_margin 0.24
 set tap_margin 0.35
+set down_margin 0.3
 set gap_width 1.0
 
 proc fail {message} {
@@ -239,6 +240,7 @@ proc tap_column {kind x top h} {
 # placement of one row: returns a list of parts with their geometry
 proc plan_row {index row devices} {
     lassign $row kind max_w entries
+    set down [expr {[lindex $row 3] eq "down"}]
     set occurrences [dict create]
     foreach entry $entries {
         if {[dict exists $devices $entry]} {dict incr occurrences $entry}
@@ -288,11 +290,17 @@ proc plan_row {index row devices} {
         set l [dict get $device l]
         set pitch [finger_pitch $l $nf]
         set half [expr {$nf * $pitch / 2.0}]
-        set x [expr {$x + $::device_margin}]
-        if {$mirrored} {set x [expr {$x + $::riser_offset}]}
-        set center [expr {$x + $half}]
-        set x [expr {$x + 2.0 * $half + $::device_margin}]
-        if {!$mirrored} {set x [expr {$x + $::riser_offset}]}
+        if {$down} {
+            set x [expr {$x + $::down_margin}]
+            set center [expr {$x + $half}]
+            set x [expr {$x + 2.0 * $half + $::down_margin}]
+        } else {
+            set x [expr {$x + $::device_margin}]
+            if {$mirrored} {set x [expr {$x + $::riser_offset}]}
+            set center [expr {$x + $half}]
+            set x [expr {$x + 2.0 * $half + $::device_margin}]
+            if {!$mirrored} {set x [expr {$x + $::riser_offset}]}
+        }
         if {$dummy} {set name "dummy:$name"}
         lappend parts [dict create type device name $name model $model w $finger_w l $l nf $nf \
             pitch $pitch center $center mirrored $mirrored kind $kind]
@@ -411,7 +419,7 @@ proc draw {} {
                 tap_column $kind $x $top $row_w
                 paint_box m1 [expr {$x - 0.115}] [expr {$top - 0.2}] [expr {$x + 0.115}] [expr {$top + $::via1_rise}]
                 via1 $x [expr {$top + $::via1_rise}]
-                lappend pins [list $index [expr {$kind eq "n" ? "vss" : "avdd"}] $x [expr {$top + $::via1_rise}] tap]
+                lappend pins [list $index [expr {$kind eq "n" ? "vss" : "avdd"}] $x [expr {$top + $::via1_rise}] tap up]
                 set low_x [expr {min($low_x, $x - 0.3)}]
                 set high_x [expr {max($high_x, $x + 0.3)}]
                 continue
@@ -425,7 +433,9 @@ proc draw {} {
             if {![info exists ::shift($cell)]} {
                 set ::shift($cell) [check_cell $cell $kind $w $nf $pitch]
             }
-            set center_y [expr {$top - $w / 2.0 - $::shift($cell)}]
+            set down [expr {[lindex $row 3] eq "down"}]
+            set device_top [expr {$down ? $top - $row_w + $w : $top}]
+            set center_y [expr {$device_top - $w / 2.0 - $::shift($cell)}]
             box values 0 0 0 0
             getcell $cell child 0 0 parent [units $x] [units $center_y]
             set owner [regsub {^dummy:} $name {}]
@@ -433,21 +443,31 @@ proc draw {} {
             set half [expr {$nf * $pitch / 2.0}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set column_x [expr {$x + ($k - $nf / 2.0) * $pitch}]
-                paint_box m1 [expr {$column_x - 0.115}] [expr {$top - 0.2}] [expr {$column_x + 0.115}] [expr {$top + $::via1_rise}]
-                via1 $column_x [expr {$top + $::via1_rise}]
-                lappend pins [list $index [lindex $columns $k] $column_x [expr {$top + $::via1_rise}] $owner]
+                paint_box m1 [expr {$column_x - 0.115}] [expr {$device_top - 0.2}] [expr {$column_x + 0.115}] [expr {$device_top + $::via1_rise}]
+                via1 $column_x [expr {$device_top + $::via1_rise}]
+                lappend pins [list $index [lindex $columns $k] $column_x [expr {$device_top + $::via1_rise}] $owner up]
             }
-            set pad_y [expr {$top - $w - $pad}]
+            set pad_y [expr {$device_top - $w - $pad}]
             set first_gate [expr {$x - $half + $pitch / 2.0}]
             set last_gate [expr {$x + $half - $pitch / 2.0}]
             set riser [expr {[dict get $part mirrored] ? $x - $half - $::riser_offset : $x + $half + $::riser_offset}]
+
+            # a gate taken down needs no riser beside the device, and its via sits
+            # low enough on the gate bar to clear the drain strips above it
+            if {$down} {set riser $x}
             if {$nf > 1} {
                 paint_box poly [expr {$first_gate - 0.165}] [expr {$pad_y - 0.165}] [expr {$last_gate + 0.165}] [expr {$pad_y + 0.165}]
                 paint_box li [expr {$first_gate - 0.165}] [expr {$pad_y - 0.085}] [expr {$last_gate + 0.165}] [expr {$pad_y + 0.085}]
             }
             paint_box m1 [expr {min($first_gate - 0.145, $riser)}] [expr {$pad_y - 0.115}] [expr {max($last_gate + 0.145, $riser)}] [expr {$pad_y + 0.115}]
-            via1 $riser $pad_y
-            lappend pins [list $index $net_g $riser $pad_y $owner]
+            set via_y [expr {$down ? $pad_y - 0.06 : $pad_y}]
+            via1 $riser $via_y
+            if {$down} {
+                if {$index == 0} {fail "row 0 has no channel below"}
+                lappend pins [list [expr {$index - 1}] $net_g $riser $via_y $owner down]
+            } else {
+                lappend pins [list $index $net_g $riser $pad_y $owner up]
+            }
             set low_x [expr {min($low_x, $x - $half - 0.8)}]
             set high_x [expr {max($high_x, $x + $half + 0.8)}]
         }
@@ -516,8 +536,10 @@ proc draw {} {
 
     # stubs from every terminal to its track
     set spans [dict create]
+    set stubs {}
+    set landings [dict create]
     foreach pin $pins {
-        lassign $pin index net x y owner
+        lassign $pin index net x y owner direction
         set track_y ""
         set track_side ""
         if {[dict exists $line_y $net]} {
@@ -531,10 +553,41 @@ proc draw {} {
             }
         }
         if {$track_y eq ""} {fail "$owner: net $net has no track in channel $index"}
-        paint_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $track_y
-        via2 $x $track_y
+        paint_box m2 [expr {$x - 0.1}] [expr {min($y, $track_y)}] [expr {$x + 0.1}] [expr {max($y, $track_y)}]
+
+        # stubs of one net that land close together share one via
+        set shared ""
+        if {[dict exists $landings "$index $track_y"]} {
+            foreach landing [dict get $landings "$index $track_y"] {
+                lassign $landing other_x other_net
+                if {abs($other_x - $x) < 0.5} {
+                    if {$other_net ne $net} {fail "$owner: $net lands beside $other_net in channel $index"}
+                    set shared $other_x
+                }
+            }
+        }
+        if {$shared eq ""} {
+            via2 $x $track_y
+            dict lappend landings "$index $track_y" [list $x $net]
+        } else {
+            paint_box m2 [expr {min($x, $shared) - 0.14}] [expr {$track_y - 0.19}] [expr {max($x, $shared) + 0.14}] [expr {$track_y + 0.19}]
+        }
+        lappend stubs [list $index $net $x $track_y $direction $owner]
         dict lappend spans "$index $track_y $net" $x
     }
+    # a gate stub coming down into a channel must stay above the stubs rising into it
+    foreach down $stubs {
+        lassign $down index net x y direction owner
+        if {$direction ne "down"} continue
+        foreach up $stubs {
+            lassign $up up_index up_net up_x up_y up_direction up_owner
+            if {$up_direction ne "up" || $up_index != $index || $up_net eq $net} continue
+            if {abs($up_x - $x) < 0.5 && $up_y > $y - 0.6} {
+                fail "gate of $owner comes down onto the $up_net stub of $up_owner"
+            }
+        }
+    }
+
     set links {}
     foreach trunk $trunk_list {
         lassign $trunk net x y1 y2
