@@ -12,7 +12,7 @@ set rows {
     {p 2.0 {MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
             tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
-    {n 2.4 {tap MNDRV1_4 MNEN1_4 MNDEC1_4A MNDEC1_4B tap MNDRV1_3 MNEN1_3 MNDEC1_3A MNDEC1_3B MNDRV1_2 MNEN1_2 MNDEC1_2A MNDEC1_2B tap MNDRV1_1 MNEN1_1 MNDEC1_1A MNDEC1_1B MNDRV1_0 MNEN1_0 MNDEC1_0A MNDEC1_0B tap MNSIGNB |
+    {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDEC1_4A MNDEC1_4B tap MNDRV1_3 MNEN1_3 MNDEC1_3A MNDEC1_3B MNDRV1_2 MNEN1_2 MNDEC1_2A MNDEC1_2B tap MNDRV1_1 MNEN1_1 MNDEC1_1A MNDEC1_1B MNDRV1_0 MNEN1_0 MNDEC1_0A MNDEC1_0B tap MNSIGNB |
             tap MNDEC2_0B MNDEC2_0A MNEN2_0 MNDRV2_0 MNDEC2_1B MNDEC2_1A MNEN2_1 MNDRV2_1 tap MNDEC2_2B MNDEC2_2A MNEN2_2 MNDRV2_2 MNDEC2_3B MNDEC2_3A MNEN2_3 MNDRV2_3 tap MNDEC2_4B MNDEC2_4A MNEN2_4 MNDRV2_4 tap}}
     {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDEC1_4A MPDEC1_4B MPDRV1_3 MPEN1_3 MPDEC1_3A MPDEC1_3B tap MPDRV1_2 MPEN1_2 MPDEC1_2A MPDEC1_2B MPDRV1_1 MPEN1_1 MPDEC1_1A MPDEC1_1B tap MPDRV1_0 MPEN1_0 MPDEC1_0A MPDEC1_0B MPSIGNB |
             tap MPDEC2_0B MPDEC2_0A MPEN2_0 MPDRV2_0 tap MPDEC2_1B MPDEC2_1A MPEN2_1 MPDRV2_1 MPDEC2_2B MPDEC2_2A MPEN2_2 MPDRV2_2 tap MPDEC2_3B MPDEC2_3A MPEN2_3 MPDRV2_3 MPDEC2_4B MPDEC2_4A MPEN2_4 MPDRV2_4 tap}}
@@ -20,20 +20,18 @@ set rows {
 set channels {
     {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {vss {s1 s2} {x1 x2} clk {n1< n2>} {n2< n1>} {set reset} q q_b {cal nbr} {cal_b nbr_b}}
-    {avdd {s1 s2} clk {set reset} {qb_mid q_mid} q q_b n1 n2 {n2< n1>} {n1< n2>}}
+    {vss {n1< n2>} {s1 s2} {x1 x2} clk {set reset} q q_b {n2< n1>} {cal nbr} {cal_b nbr_b}}
+    {avdd {n2< n1>} {s1 s2} n1 clk {set reset} {qb_mid q_mid} q q_b n2 {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
-    {vss {trim_a1_0 trim_a2_0} {trim_b1_0 trim_b2_0} {trim_a1_1 trim_a2_1} {trim_b1_1 trim_b2_1}
-        {trim_a1_2 trim_a2_2} {trim_b1_2 trim_b2_2} {trim_a1_3 trim_a2_3} {trim_b1_3 trim_b2_3}
-        {trim_a1_4 trim_a2_4} {trim_b1_4 trim_b2_4}
+    {vss {trim_a1_0 trim_a2_0 trim_a1_1 trim_a2_1 trim_a1_2 trim_a2_2 trim_a1_3 trim_a2_3 trim_a1_4 trim_a2_4}
+        {trim_b1_0 trim_b2_0 trim_b1_1 trim_b2_1 trim_b1_2 trim_b2_2 trim_b1_3 trim_b2_3 trim_b1_4 trim_b2_4}
         {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
         {dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
         sign sign_b mag0 mag1 mag2 mag3 mag4}
-    {avdd {trim_a1_0 trim_a2_0} {trim_b1_0 trim_b2_0} {trim_a1_1 trim_a2_1} {trim_b1_1 trim_b2_1}
-        {trim_a1_2 trim_a2_2} {trim_b1_2 trim_b2_2} {trim_a1_3 trim_a2_3} {trim_b1_3 trim_b2_3}
-        {trim_a1_4 trim_a2_4} {trim_b1_4 trim_b2_4}
+    {avdd {trim_a1_0 trim_a2_0 trim_a1_1 trim_a2_1 trim_a1_2 trim_a2_2 trim_a1_3 trim_a2_3 trim_a1_4 trim_a2_4}
+        {trim_b1_0 trim_b2_0 trim_b1_1 trim_b2_1 trim_b1_2 trim_b2_2 trim_b1_3 trim_b2_3 trim_b1_4 trim_b2_4}
         {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
         sign sign_b mag0 mag1 mag2 mag3 mag4}
 }
@@ -48,9 +46,13 @@ set trunks {
     {reset 7.2} {s2 4.2} {clk 2.6} {x2 1.8}
     {q_b -11.4} {q 11.4}
 }
+# plate trunks: one from the N driver and one from the P driver, each meeting
+# only its own channel and the crossing line above the trim units
 foreach bit {0 1 2 3 4} {
-    lappend trunks [list trim_a1_$bit MTRIMA1_$bit] [list trim_a2_$bit MTRIMA2_$bit@last]
-    lappend trunks [list trim_b1_$bit MTRIMB1_$bit] [list trim_b2_$bit MTRIMB2_$bit@last]
+    foreach side {1 2} {
+        lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit {4 5}] [list trim_a${side}_$bit MPDRV${side}_$bit {4 6}]
+        lappend trunks [list trim_b${side}_$bit MNEN${side}_$bit {4 5}] [list trim_b${side}_$bit MPEN${side}_$bit {4 6}]
+    }
 }
 foreach bit {0 1 2 3 4} {
     lappend trunks [list dec1_$bit MNEN1_$bit] [list dec2_$bit MNEN2_$bit]
@@ -385,6 +387,7 @@ proc draw {} {
             fail "row $index is [format %.2f $::row_width($index)] um wide, over $::max_width um"
         }
         lappend plans $parts
+        puts [format "row %d: %.2f um wide" $index $::row_width($index)]
         incr index
     }
     set missing {}
@@ -492,6 +495,7 @@ proc draw {} {
         }
         if {$line == 0} {fail "channel $index has no track"}
         set previous_top_line [expr {$base + ($line - 1) * $::track_pitch}]
+        puts [format "channel %d: %d lines, %.2f to %.2f um" $index $line $top $previous_top_line]
         set ::row_top($index) $top
         incr index
     }
@@ -507,12 +511,14 @@ proc draw {} {
     }
     set trunk_list {}
     foreach trunk $::trunks {
-        lassign $trunk net spec
+        lassign $trunk net spec only
         if {![dict exists $line_y $net]} {fail "trunk $net has no track"}
         set x [trunk_x $spec $net $pins]
         set ys {}
         foreach entry [dict get $line_y $net] {
-            if {[side_ok [lindex $entry 2] $x]} {lappend ys [lindex $entry 1]}
+            if {[side_ok [lindex $entry 2] $x] && ($only eq "" || [lindex $entry 0] in $only)} {
+                lappend ys [lindex $entry 1]
+            }
         }
         if {[llength $ys] < 2} {fail "trunk $net at $spec meets fewer than two tracks"}
         set y1 [tcl::mathfunc::min {*}$ys]
@@ -531,7 +537,7 @@ proc draw {} {
             if {$free} {set x $candidate}
         }
         if {$x eq ""} {fail "no room for the $net trunk near [format %.2f $wanted]"}
-        lappend trunk_list [list $net $x $y1 $y2]
+        lappend trunk_list [list $net $x $y1 $y2 $only]
     }
 
     # stubs from every terminal to its track
@@ -590,11 +596,12 @@ proc draw {} {
 
     set links {}
     foreach trunk $trunk_list {
-        lassign $trunk net x y1 y2
+        lassign $trunk net x y1 y2 only
         set met {}
         foreach entry [dict get $line_y $net] {
             lassign $entry index y side
             if {![side_ok $side $x] || $y < $y1 || $y > $y2} continue
+            if {$only ne "" && $index ni $only} continue
             via3 $x $y
             dict lappend spans "$index $y $net" $x
             lappend met "$index $y $net"
