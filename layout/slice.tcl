@@ -8,57 +8,54 @@ set gds_path build/layout/slice.gds
 set rows {
     {p 2.0 {tap MPCALB gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap | tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap MPNBRB tap}}
     {n 2.3 {tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap}}
-    {n 3.0 {MNQBB MNQBA MNCALB tap MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 tap MNNBRB MNQA MNQB}}
-    {p 2.0 {MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB}}
+    {n 3.0 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap MNQBB MNQBA MNCALB tap MNOUT1 MNL1 MSW1 |
+            MSW2 MNL2 MNOUT2 tap MNNBRB MNQA MNQB tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B MNSIGNB tap}}
+    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A tap gap MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 |
+            MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB gap tap MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B MPSIGNB tap}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
             tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
-    {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDEC1_4A MNDEC1_4B tap MNDRV1_3 MNEN1_3 MNDEC1_3A MNDEC1_3B MNDRV1_2 MNEN1_2 MNDEC1_2A MNDEC1_2B tap MNDRV1_1 MNEN1_1 MNDEC1_1A MNDEC1_1B MNDRV1_0 MNEN1_0 MNDEC1_0A MNDEC1_0B tap MNSIGNB |
-            tap MNDEC2_0B MNDEC2_0A MNEN2_0 MNDRV2_0 MNDEC2_1B MNDEC2_1A MNEN2_1 MNDRV2_1 tap MNDEC2_2B MNDEC2_2A MNEN2_2 MNDRV2_2 MNDEC2_3B MNDEC2_3A MNEN2_3 MNDRV2_3 tap MNDEC2_4B MNDEC2_4A MNEN2_4 MNDRV2_4 tap}}
-    {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDEC1_4A MPDEC1_4B MPDRV1_3 MPEN1_3 MPDEC1_3A MPDEC1_3B tap MPDRV1_2 MPEN1_2 MPDEC1_2A MPDEC1_2B MPDRV1_1 MPEN1_1 MPDEC1_1A MPDEC1_1B tap MPDRV1_0 MPEN1_0 MPDEC1_0A MPDEC1_0B MPSIGNB |
-            tap MPDEC2_0B MPDEC2_0A MPEN2_0 MPDRV2_0 tap MPDEC2_1B MPDEC2_1A MPEN2_1 MPDRV2_1 MPDEC2_2B MPDEC2_2A MPEN2_2 MPDRV2_2 tap MPDEC2_3B MPDEC2_3A MPEN2_3 MPDRV2_3 MPDEC2_4B MPDEC2_4A MPEN2_4 MPDRV2_4 tap}}
+    {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDRV1_3 MNEN1_3 tap MNDRV1_2 MNEN1_2 MNDRV1_1 MNEN1_1 tap MNDRV1_0 MNEN1_0 tap |
+            tap MNEN2_0 MNDRV2_0 tap MNEN2_1 MNDRV2_1 MNEN2_2 MNDRV2_2 tap MNEN2_3 MNDRV2_3 MNEN2_4 MNDRV2_4 tap}}
+    {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDRV1_3 MPEN1_3 tap MPDRV1_2 MPEN1_2 MPDRV1_1 MPEN1_1 tap MPDRV1_0 MPEN1_0 tap |
+            tap MPEN2_0 MPDRV2_0 tap MPEN2_1 MPDRV2_1 MPEN2_2 MPDRV2_2 tap MPEN2_3 MPDRV2_3 MPEN2_4 MPDRV2_4 tap}}
 }
 set channels {
     {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {vss {n1< n2>} {s1 s2} {x1 x2} clk {set reset} q q_b {n2< n1>} {cal nbr} {cal_b nbr_b}}
-    {avdd {n2< n1>} {s1 s2} n1 clk {set reset} {qb_mid q_mid} q q_b n2 {n1< n2>}}
+    {vss {n1< n2>} {s1 s2 dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
+        {x1 x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} clk {set reset} q q_b {n2< n1>}
+        {cal nbr sign_b} cal_b nbr_b sign mag0 mag1 mag2 mag3 mag4}
+    {avdd {n2< n1>} {s1 s2 dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} n1 clk
+        {set reset mag0< mag2< mag4< mag0> mag2> mag4>} {mag1< mag3< mag1> mag3>} {qb_mid q_mid sign_b} q q_b sign n2 {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
-    {vss {trim_a1_0 trim_a2_0 trim_a1_1 trim_a2_1 trim_a1_2 trim_a2_2 trim_a1_3 trim_a2_3 trim_a1_4 trim_a2_4}
-        {trim_b1_0 trim_b2_0 trim_b1_1 trim_b2_1 trim_b1_2 trim_b2_2 trim_b1_3 trim_b2_3 trim_b1_4 trim_b2_4}
-        {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
-        {dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
-        sign sign_b mag0 mag1 mag2 mag3 mag4}
-    {avdd {trim_a1_0 trim_a2_0 trim_a1_1 trim_a2_1 trim_a1_2 trim_a2_2 trim_a1_3 trim_a2_3 trim_a1_4 trim_a2_4}
-        {trim_b1_0 trim_b2_0 trim_b1_1 trim_b2_1 trim_b1_2 trim_b2_2 trim_b1_3 trim_b2_3 trim_b1_4 trim_b2_4}
-        {dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3}
-        sign sign_b mag0 mag1 mag2 mag3 mag4}
+    {vss {trim_a1_0 trim_a2_0 trim_a1_2 trim_a2_2 trim_a1_4 trim_a2_4} {trim_a1_1 trim_a2_1 trim_a1_3 trim_a2_3}
+        {trim_b1_0 trim_b2_0 trim_b1_2 trim_b2_2 trim_b1_4 trim_b2_4} {trim_b1_1 trim_b2_1 trim_b1_3 trim_b2_3}
+        {dec1_0 dec2_0} {dec1_1 dec2_1} {dec1_2 dec2_2} {dec1_3 dec2_3} {dec1_4 dec2_4}}
+    {avdd {trim_a1_0 trim_a2_0 trim_a1_2 trim_a2_2 trim_a1_4 trim_a2_4} {trim_a1_1 trim_a2_1 trim_a1_3 trim_a2_3}
+        {trim_b1_0 trim_b2_0 trim_b1_2 trim_b2_2 trim_b1_4 trim_b2_4} {trim_b1_1 trim_b2_1 trim_b1_3 trim_b2_3}
+        {dec1_0 dec2_0} {dec1_1 dec2_1} {dec1_2 dec2_2} {dec1_3 dec2_3} {dec1_4 dec2_4}}
 }
 
 # metal4 trunks join the tracks of a net, at a position or at an instance's terminal
 set trunks {
-    {avdd -30} {avdd 30} {vss -29} {vss 29}
+    {avdd -27} {avdd 27} {vss -26.2} {vss 26.2}
     {n2 -6.4} {n1 -3.4} {n1 6.4} {n2 3.4}
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
     {set -7.2} {s1 -4.2} {clk -2.6} {x1 -1.8}
     {reset 7.2} {s2 4.2} {clk 2.6} {x2 1.8}
     {q_b -11.4} {q 11.4}
+    {sign MPSIGNB} {sign_b MPSIGNB@last}
 }
-# plate trunks: one from the N driver and one from the P driver, each meeting
-# only its own channel and the crossing line above the trim units
+
 foreach bit {0 1 2 3 4} {
     foreach side {1 2} {
-        lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit {4 5}] [list trim_a${side}_$bit MPDRV${side}_$bit {4 6}]
-        lappend trunks [list trim_b${side}_$bit MNEN${side}_$bit {4 5}] [list trim_b${side}_$bit MPEN${side}_$bit {4 6}]
+        lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit] [list trim_b${side}_$bit MNEN${side}_$bit]
+        lappend trunks [list dec${side}_$bit MNDEC${side}_${bit}A] [list mag$bit MPDEC${side}_${bit}B]
     }
 }
-foreach bit {0 1 2 3 4} {
-    lappend trunks [list dec1_$bit MNEN1_$bit] [list dec2_$bit MNEN2_$bit]
-    lappend trunks [list mag$bit MPDEC1_${bit}B]
-}
-lappend trunks {sign MNSIGNB-0.5} {sign_b MNSIGNB+0.5}
 set max_width 80.0
 
 # drawing rules in um
@@ -579,7 +576,7 @@ proc draw {} {
             paint_box m2 [expr {min($x, $shared) - 0.14}] [expr {$track_y - 0.19}] [expr {max($x, $shared) + 0.14}] [expr {$track_y + 0.19}]
         }
         lappend stubs [list $index $net $x $track_y $direction $owner]
-        dict lappend spans "$index $track_y $net" $x
+        dict lappend spans "$index $track_y $net $track_side" $x
     }
     # a gate stub coming down into a channel must stay above the stubs rising into it
     foreach down $stubs {
@@ -603,8 +600,8 @@ proc draw {} {
             if {![side_ok $side $x] || $y < $y1 || $y > $y2} continue
             if {$only ne "" && $index ni $only} continue
             via3 $x $y
-            dict lappend spans "$index $y $net" $x
-            lappend met "$index $y $net"
+            dict lappend spans "$index $y $net $side" $x
+            lappend met "$index $y $net $side"
         }
         lappend links $met
         paint_box m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
@@ -625,7 +622,7 @@ proc draw {} {
     }
     dict for {net entries} $line_y {
         foreach entry $entries {
-            if {![dict exists $spans "[lindex $entry 0] [lindex $entry 1] $net"]} {
+            if {![dict exists $spans "[lindex $entry 0] [lindex $entry 1] $net [lindex $entry 2]"]} {
                 fail "$net has an unused track in channel [lindex $entry 0]"
             }
         }
@@ -646,7 +643,7 @@ proc draw {} {
             foreach other [dict get $extents "$index $y"] {
                 lassign $other other_net other_x1 other_x2
                 if {$x1 < $other_x2 + 0.35 && $other_x1 < $x2 + 0.35} {
-                    fail "channel $index: $net and $other_net overlap on one line"
+                    fail [format "channel %d: %s (%.2f to %.2f) and %s (%.2f to %.2f) overlap on one line" $index $net $x1 $x2 $other_net $other_x1 $other_x2]
                 }
             }
         }
