@@ -7,9 +7,9 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout venv test ramp signoff clean
+.PHONY: all netlists logic layout layout-png venv test ramp signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,11 @@ build/layout/slice.gds: layout/slice.tcl build/xschem/slice.spice
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -3 build/layout/slice.log; exit 1; }
 	@grep '^slice:' build/layout/slice.log
+
+# the picture in doc/layout.rst, committed
+layout-png: build/layout/slice.gds layout/render.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/render.py build/layout/slice.gds doc/slice_layout.png
 
 logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
 

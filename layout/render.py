@@ -22,7 +22,7 @@ def main():
     view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 1100)
+    view.save_image(target, 640, 1000)
     if not os.path.exists(target) or os.path.getsize(target) == 0:
         sys.exit(f"no image written to {target}")
 

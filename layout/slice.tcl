@@ -3,15 +3,16 @@ set gds_path build/layout/slice.gds
 
 # floorplan, bottom row first
 # Each row is {kind max_finger_um entries} and each channel above it lists its
-# metal3 track lines from the bottom. Entries left of | are drawn mirrored. An
-# instance named several times is split into that many equal parts.
+# metal3 track lines from the bottom, where - leaves a line empty. Entries left
+# of | are drawn mirrored. An instance named several times is split into that
+# many equal parts.
 set rows {
     {p 2.0 {tap MPCALB gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap | tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap MPNBRB tap}}
-    {n 2.3 {tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap}}
-    {n 3.0 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap MNQBB MNQBA MNCALB tap MNOUT1 MNL1 MSW1 |
-            MSW2 MNL2 MNOUT2 tap MNNBRB MNQA MNQB tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B MNSIGNB tap}}
-    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A tap gap MPQBB MPQBA tap MPOUT1 MPRES1 MPRE1 gap MPL1 |
-            MPL2 gap MPRE2 MPRES2 MPOUT2 tap MPQA MPQB gap tap MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B MPSIGNB tap}}
+    {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
+    {n 3.0 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A MNSIGNB tap MNL1 MSW1 |
+            MSW2 MNL2 tap MNOUT2 MNOUT1 MNQBA MNQBB MNQB MNQA tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
+    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPSIGNB tap gap MPRES1 MPRE1 gap MPL1 |
+            MPL2 gap MPRE2 MPRES2 tap MPOUT2 MPOUT1 MPQBA MPQBB MPQB MPQA gap tap MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
             tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
     {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDRV1_3 MNEN1_3 tap MNDRV1_2 MNEN1_2 MNDRV1_1 MNEN1_1 tap MNDRV1_0 MNEN1_0 tap |
@@ -23,10 +24,10 @@ set channels {
     {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss {n1< n2>} {s1 s2 dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
-        {x1 x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} clk {set reset} q q_b {n2< n1>}
-        {cal nbr sign_b} cal_b nbr_b sign mag0 mag1 mag2 mag3 mag4}
-    {avdd {n2< n1>} {s1 s2 dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} n1 clk
-        {set reset mag0< mag2< mag4< mag0> mag2> mag4>} {mag1< mag3< mag1> mag3>} {qb_mid q_mid sign_b} q q_b sign n2 {n1< n2>}}
+        {x1 x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} clk {n2< n1>} set reset q - q_b
+        sign sign_b mag0 mag1 mag2 mag3 mag4}
+    {avdd clk {s1 s2 dec1_0 dec1_3 dec2_0 dec2_3} {n2< n1>} {dec1_1 dec1_4 dec2_1 dec2_4} n1 - {dec1_2 dec2_2}
+        {set mag0< mag2< mag4< mag0> mag2> mag4>} {reset mag1< mag3< mag1> mag3>} {qb_mid q_mid} q - q_b sign sign_b - n2 - {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
@@ -44,9 +45,8 @@ set trunks {
     {n2 -6.4} {n1 -3.4} {n1 6.4} {n2 3.4}
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
-    {set -7.2} {s1 -4.2} {clk -2.6} {x1 -1.8}
-    {reset 7.2} {s2 4.2} {clk 2.6} {x2 1.8}
-    {q_b -11.4} {q 11.4}
+    {s1 -4.9} {clk -2.0} {x1 -1.0} {s2 4.9} {clk 2.0} {x2 1.0}
+    {set MNOUT1} {reset MNOUT2} {q MNQA} {q_b MNQBA}
     {sign MPSIGNB} {sign_b MPSIGNB@last}
 }
 
@@ -479,6 +479,10 @@ proc draw {} {
         set base [expr {$top + 0.85}]
         set line 0
         foreach nets $channel {
+            if {$nets eq "-"} {
+                incr line
+                continue
+            }
             foreach entry $nets {
                 set side both
                 if {[regexp {^(.+)([<>])$} $entry -> net mark]} {
