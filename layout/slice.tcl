@@ -7,12 +7,12 @@ set gds_path build/layout/slice.gds
 # of | are drawn mirrored. An instance named several times is split into that
 # many equal parts.
 set rows {
-    {p 2.0 {tap MPCALB gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap | tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap MPNBRB tap}}
-    {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN | MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
-    {n 3.0 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A MNSIGNB tap MNL1 MSW1 |
-            MSW2 MNL2 tap MNOUT2 MNOUT1 MNQBA MNQBB MNQB MNQA tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
-    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPSIGNB tap gap MPRES1 MPRE1 gap MPL1 |
-            MPL2 gap MPRE2 MPRES2 tap MPOUT2 MPOUT1 MPQBA MPQBB MPQB MPQA gap tap MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
+    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPSIGNB MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap |
+            tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap tap MPNBRB MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
+    {n 2.3 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A MNSIGNB MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN |
+            MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
+    {n 3.0 {tap MNL1 MSW1 | MSW2 MNL2 tap MNQB MNQA MNOUT2 MNOUT1 MNQBA MNQBB gap ntap MPQB MPQA MPOUT2 MPOUT1 MPQBA MPQBB ntap}}
+    {p 2.0 {ntap MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 ntap}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
             tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
     {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDRV1_3 MNEN1_3 tap MNDRV1_2 MNEN1_2 MNDRV1_1 MNEN1_1 tap MNDRV1_0 MNEN1_0 tap |
@@ -21,13 +21,13 @@ set rows {
             tap MPEN2_0 MPDRV2_0 tap MPEN2_1 MPDRV2_1 MPEN2_2 MPDRV2_2 tap MPEN2_3 MPDRV2_3 MPEN2_4 MPDRV2_4 tap}}
 }
 set channels {
-    {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {vss {n1< n2>} {s1 s2 dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
-        {x1 x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} clk {n2< n1>} set reset q - q_b
-        sign sign_b mag0 mag1 mag2 mag3 mag4}
-    {avdd clk {s1 s2 dec1_0 dec1_3 dec2_0 dec2_3} {n2< n1>} {dec1_1 dec1_4 dec2_1 dec2_4} n1 - {dec1_2 dec2_2}
-        {set mag0< mag2< mag4< mag0> mag2> mag4>} {reset mag1< mag3< mag1> mag3>} {qb_mid q_mid} q - q_b sign sign_b - n2 - {n1< n2>}}
+    {avdd {in_pos in_neg dec1_0 dec2_0} {ref_neg ref_pos dec1_1 dec2_1} {inp inn dec1_2 dec2_2} {nbrn nbrp dec1_3 dec2_3} {ownn dec1_4 dec2_4}
+        {ownp sign} cal cal_b nbr nbr_b sign_b mag0 mag1 mag2 mag3 mag4}
+    {vss {x1 dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
+        {x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} {in_pos sign} in_neg ref_pos ref_neg {inp inn} {nbrn nbrp}
+        ownn ownp cal cal_b nbr nbr_b sign_b mag0 mag1 mag2 mag3 mag4}
+    {{n1< n2>} vss {n2< n1>} set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
+    {{n1< n2>} avdd {n2< n1>} clk {s1 s2} n1 - n2 - {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
@@ -46,16 +46,16 @@ set trunks {
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
     {s1 -4.9} {clk -2.0} {x1 -1.0} {s2 4.9} {clk 2.0} {x2 1.0}
-    {set MNOUT1} {reset MNOUT2} {q MNQA} {q_b MNQBA}
-    {sign MPSIGNB} {sign_b MPSIGNB@last}
 }
 
 foreach bit {0 1 2 3 4} {
     foreach side {1 2} {
         lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit] [list trim_b${side}_$bit MNEN${side}_$bit]
-        lappend trunks [list dec${side}_$bit MNDEC${side}_${bit}A] [list mag$bit MPDEC${side}_${bit}B]
+        lappend trunks [list dec${side}_$bit MNDEC${side}_${bit}A]
     }
+    lappend trunks [list mag$bit MNDEC1_${bit}B]
 }
+lappend trunks {sign MNSIGNB} {sign_b MNSIGNB@last}
 set max_width 80.0
 
 # drawing rules in um
@@ -259,9 +259,11 @@ proc plan_row {index row devices} {
             set x [expr {$x + $::gap_width}]
             continue
         }
-        if {$entry eq "tap"} {
+        if {$entry in {tap ntap ptap}} {
+            set tap_kind [dict get {tap "" ntap p ptap n} $entry]
+            if {$tap_kind eq ""} {set tap_kind $kind}
             set x [expr {$x + $::tap_margin}]
-            lappend parts [dict create type tap x $x]
+            lappend parts [dict create type tap x $x kind $tap_kind]
             set x [expr {$x + $::tap_margin}]
             continue
         }
@@ -277,7 +279,6 @@ proc plan_row {index row devices} {
         }
         set device [dict get $devices $name]
         set model [dict get $device model]
-        if {[model_kind $model] ne $kind} {fail "row $index: $name is not $kind"}
         set w [dict get $device w]
         set split [expr {int(ceil($w / $max_w - 1e-9))}]
         set fingers [expr {[dict get $device count] * $split}]
@@ -302,7 +303,7 @@ proc plan_row {index row devices} {
         }
         if {$dummy} {set name "dummy:$name"}
         lappend parts [dict create type device name $name model $model w $finger_w l $l nf $nf \
-            pitch $pitch center $center mirrored $mirrored kind $kind]
+            pitch $pitch center $center mirrored $mirrored kind [model_kind $model]]
         if {$finger_w > $row_w} {set row_w $finger_w}
     }
     set ::row_width($index) $x
@@ -402,26 +403,43 @@ proc draw {} {
     set wells {}
     set index 0
     foreach parts $plans row $::rows channel $::channels {
-        set kind [lindex $row 0]
         set row_w $::row_finger($index)
-        set pad [gate_pad_distance $kind]
+        set pad 0.0
+        foreach part $parts {set pad [expr {max($pad, [gate_pad_distance [dict get $part kind]])}]}
         if {$previous_top_line eq ""} {
             set top [expr {$row_w + $pad + 0.5}]
         } else {
             set top [expr {$previous_top_line + 0.19 + 0.3 + $row_w + $pad + 0.2}]
         }
         set shift [expr {-$::row_axis($index)}]
-        set low_x 1e9
-        set high_x -1e9
+        set well ""
         foreach part $parts {
+            set kind [dict get $part kind]
             set x [expr {[dict get $part [expr {[dict get $part type] eq "tap" ? "x" : "center"}]] + $shift}]
+
+            # pfet and well taps lie in wells that span each run of them in the row
+            if {[dict get $part type] eq "tap"} {
+                set extent [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+            } else {
+                set half [expr {[dict get $part nf] * [dict get $part pitch] / 2.0}]
+                set extent [list [expr {$x - $half - 0.6}] [expr {$x + $half + 0.6}]]
+            }
+            if {$kind eq "p"} {
+                if {$well eq ""} {
+                    set well $extent
+                } else {
+                    set well [list [lindex $well 0] [lindex $extent 1]]
+                }
+            } elseif {$well ne ""} {
+                lappend wells [list [lindex $well 0] [expr {$top - $row_w - $pad - 0.4}] [lindex $well 1] [expr {$top + 0.35}]]
+                set well ""
+            }
+
             if {[dict get $part type] eq "tap"} {
                 tap_column $kind $x $top $row_w
                 paint_box m1 [expr {$x - 0.115}] [expr {$top - 0.2}] [expr {$x + 0.115}] [expr {$top + $::via1_rise}]
                 via1 $x [expr {$top + $::via1_rise}]
                 lappend pins [list $index [expr {$kind eq "n" ? "vss" : "avdd"}] $x [expr {$top + $::via1_rise}] tap up]
-                set low_x [expr {min($low_x, $x - 0.3)}]
-                set high_x [expr {max($high_x, $x + 0.3)}]
                 continue
             }
             set name [dict get $part name]
@@ -447,7 +465,7 @@ proc draw {} {
                 via1 $column_x [expr {$device_top + $::via1_rise}]
                 lappend pins [list $index [lindex $columns $k] $column_x [expr {$device_top + $::via1_rise}] $owner up]
             }
-            set pad_y [expr {$device_top - $w - $pad}]
+            set pad_y [expr {$device_top - $w - [gate_pad_distance $kind]}]
             set first_gate [expr {$x - $half + $pitch / 2.0}]
             set last_gate [expr {$x + $half - $pitch / 2.0}]
             set riser [expr {[dict get $part mirrored] ? $x - $half - $::riser_offset : $x + $half + $::riser_offset}]
@@ -468,11 +486,9 @@ proc draw {} {
             } else {
                 lappend pins [list $index $net_g $riser $pad_y $owner up]
             }
-            set low_x [expr {min($low_x, $x - $half - 0.8)}]
-            set high_x [expr {max($high_x, $x + $half + 0.8)}]
         }
-        if {$kind eq "p"} {
-            lappend wells [list $low_x [expr {$top - $row_w - $pad - 0.4}] $high_x [expr {$top + 0.35}]]
+        if {$well ne ""} {
+            lappend wells [list [lindex $well 0] [expr {$top - $row_w - $pad - 0.4}] [lindex $well 1] [expr {$top + 0.35}]]
         }
 
         # channel lines above the row
@@ -553,7 +569,17 @@ proc draw {} {
             foreach entry [dict get $line_y $net] {
                 lassign $entry line_index line_y_value side
                 if {$line_index != $index || ![side_ok $side $x]} continue
-                if {$track_y eq "" || $track_side eq "both"} {
+
+                # half lines before whole ones, and the nearest line to the terminal
+                set better 0
+                if {$track_y eq ""} {
+                    set better 1
+                } elseif {$track_side eq "both" && $side ne "both"} {
+                    set better 1
+                } elseif {($track_side eq "both") == ($side eq "both")} {
+                    set better [expr {$direction eq "up" ? $line_y_value < $track_y : $line_y_value > $track_y}]
+                }
+                if {$better} {
                     set track_y $line_y_value
                     set track_side $side
                 }
