@@ -86,6 +86,50 @@ Selector settling after a cal change (open)
    which recovers through the ladder's Thevenin resistance and 1 pF (about 1.5 ns). At ss_cold the
    gate node is still 1.5 to 2.0 mV from its final value at the next rising edge, against 0.1 mV.
 
+Slice layout
+------------
+
+Figures in this section come from ``signoff`` runs on the extracted layout.
+
+Latch nodes with 53 fF of wiring
+   The first placement put the two trim arrays side by side, array 1 left and array 2 right, so
+   the units of N1 and N2 alternated along a 60 um row and both nodes ran its whole length on
+   neighbouring tracks. Each node carried 53 fF of wiring, 14 fF of it between N1 and N2. The units
+   are now grouped by node on either side of the latch axis, with their gates taken down to the
+   track just below the row, and each node carries 25.3 fF.
+
+Decision time over its limit on the extracted slice (open)
+   The decision testbench gave 2.36 ns at ss_cold on the first clean extraction, against 2.0 ns
+   (1.68 ns on the schematic). Copies of that extraction without the capacitors of the output path
+   (q, q_b, set, reset and the inner nodes of the NOR gates) gave 1.56 ns, and without those of N1
+   and N2 2.00 ns. The output stage is driven by 0.42 um PMOS, and set, reset, q and q_b ran on
+   tracks in two channels joined by long trunks. The stage now lies in one row, split about the
+   latch axis with its set side beside N1, which gives 2.11 ns. Its sizes were not changed.
+
+Trim reach lost to wiring (open)
+   On the extracted slice code 31 reaches +48.2 and -43.7 mV at ss_cold against 80 mV, because the
+   23 fF of wiring added to each latch node lowers the share of the trim capacitance.
+
+Offset from an output stage on one side
+   With the whole output stage right of the axis, the output inverter of N1 stood 12 um further out
+   than that of N2. N1 carried 3.8 fF more than N2, and the code 31 thresholds at ss_cold were
+   centred 18 mV off zero. With the stage split about the axis the two nodes agree within 0.01 fF
+   and the centre is 2.2 mV off zero.
+
+DRC errors at the generated devices
+   Multi-finger devices with every gate contact on one side gave poly and local-interconnect
+   spacing errors between neighbouring contacts (0.15 um against 0.21 and 0.17 um), and the
+   generator's nwell around each PMOS reached below the row's well and left notches 0.28 um wide.
+   The script now joins the contacts with poly and local interconnect and takes the row's well over
+   the gate contacts. Short metal3 tracks broke the minimum area and are drawn at least 0.75 um
+   long, and two stubs of one net that land within 0.5 um of each other share one via.
+
+Generated devices off their origin
+   With a poly contact on one side only, the generator centres the cell on its bounding box, so the
+   device lies 0.155 um (nfet) or 0.18 um (pfet) off the cell origin, and the script's first check
+   found no gate contact where it expected one. The script measures the offset of each generated
+   cell from its first drain strip and checks every contact it wires to.
+
 Ladder and clock driver
 -----------------------
 

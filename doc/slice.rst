@@ -172,8 +172,10 @@ MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
                     0.42 / 0.15 (m)           narrow fingers leak less
 =================== ========================= =============================================
 
-Every MOS carries junction areas and perimeters. Wire estimates of 2 fF sit
-on N1, N2 and the four gate nodes, and 3 fF on q.
+Every MOS carries junction areas and perimeters. The figures below were
+taken with wire estimates of 2 fF on N1, N2 and the four gate nodes and 3 fF
+on q. The schematic no longer carries them, because the drawn slice
+(doc/layout.rst) supplies its wiring capacitance from extraction.
 
 Results
 -------
@@ -233,7 +235,8 @@ Open items
 The following are not met or not run on this schematic:
 
 * The decision time at ss_cold is 1.68 ns, under the 2.0 ns limit but over
-  the 1.5 ns design value.
+  the 1.5 ns design value. On the extracted layout it is 2.11 ns, and code 31
+  reaches only 44 to 48 mV at ss_cold (doc/layout.rst).
 * The supply current at 200 MHz has not been measured with these arrays. The plates are static, so only the latch nodes, which carry
   about 12 fF more each, add switching current.
 * The selector settling misses its target at ss_cold. In a transient with
