@@ -7,10 +7,12 @@ set gds_path build/layout/slice.gds
 # of | are drawn mirrored. An instance named several times is split into that
 # many equal parts.
 set rows {
-    {p 2.0 {tap MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPSIGNB MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap |
+    {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
+            gap gap gap gap gap gap gap gap tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
+    {p 2.0 {tap MPSIGNB MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap |
             tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap tap MPNBRB MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
-    {n 2.3 {tap MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A MNSIGNB MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN |
-            MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
+    {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN |
+            MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
     {n 3.0 {ntap MPQBB MPQBA MPOUT1 ntap gap tap MNQBB MNQBA MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 MNQA MNQB tap gap ntap MPOUT2 MPQA MPQB ntap}}
     {p 2.0 {ntap MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 ntap}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
@@ -21,11 +23,11 @@ set rows {
             tap MPEN2_0 MPDRV2_0 tap MPEN2_1 MPDRV2_1 MPEN2_2 MPDRV2_2 tap MPEN2_3 MPDRV2_3 MPEN2_4 MPDRV2_4 tap}}
 }
 set channels {
-    {avdd {in_pos in_neg dec1_0 dec2_0} {ref_neg ref_pos dec1_1 dec2_1} {inp inn dec1_2 dec2_2} {nbrn nbrp dec1_3 dec2_3} {ownn dec1_4 dec2_4}
-        {ownp sign} cal cal_b nbr nbr_b sign_b mag0 mag1 mag2 mag3 mag4}
-    {vss {x1 dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
-        {x2 dec1_0 dec1_1 dec1_2 dec1_3 dec1_4 dec2_0 dec2_1 dec2_2 dec2_3 dec2_4} {in_pos sign} in_neg ref_pos ref_neg {inp inn} {nbrn nbrp}
-        ownn ownp cal cal_b nbr nbr_b sign_b mag0 mag1 mag2 mag3 mag4}
+    {vss {dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
+        {dec1_0 dec1_3 dec2_0 dec2_3} {dec1_1 dec1_4 dec2_1 dec2_4} {dec1_2 dec2_2} sign sign_b mag0 mag1 mag2 mag3 mag4}
+    {avdd {in_pos in_neg dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} {ref_neg ref_pos} {inp inn sign} {nbrn nbrp}
+        ownn ownp cal cal_b nbr nbr_b sign_b {mag0< mag1< mag2< mag3< mag4< mag0> mag1> mag2> mag3> mag4>}}
+    {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {n1 vss n2 - set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
     {n2 avdd n1 clk {s1 s2} - {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
@@ -41,7 +43,7 @@ set channels {
 
 # metal4 trunks join the tracks of a net, at a position or at an instance's terminal
 set trunks {
-    {avdd -27} {avdd 27} {vss -26.2} {vss 26.2}
+    {avdd -25.6} {avdd 25.6} {vss -24.8} {vss 24.8}
     {n1 -3.4} {n2 3.4}
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
@@ -51,11 +53,11 @@ set trunks {
 foreach bit {0 1 2 3 4} {
     foreach side {1 2} {
         lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit] [list trim_b${side}_$bit MNEN${side}_$bit]
-        lappend trunks [list dec${side}_$bit MNDEC${side}_${bit}A]
+        lappend trunks [list dec${side}_$bit MPDEC${side}_${bit}A]
     }
-    lappend trunks [list mag$bit MNDEC1_${bit}B]
+    lappend trunks [list mag$bit MPDEC1_${bit}B] [list mag$bit MPDEC2_${bit}B]
 }
-lappend trunks {sign MNSIGNB} {sign_b MNSIGNB@last}
+lappend trunks {sign MPSIGNB} {sign_b MPSIGNB@last}
 set max_width 80.0
 
 # drawing rules in um
