@@ -28,8 +28,8 @@ set channels {
     {avdd {in_pos in_neg dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} {ref_neg ref_pos} {inp inn sign} {nbrn nbrp}
         ownn ownp cal cal_b nbr nbr_b sign_b {mag0< mag1< mag2< mag3< mag4< mag0> mag1> mag2> mag3> mag4>}}
     {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {n1 vss n2 - set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
-    {n2 avdd n1 clk {s1 s2} - {n1< n2>}}
+    {{n1< n2>} vss {n2< n1>} set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
+    {{n1< n2>} avdd {n2< n1>} clk {s1 s2} n1 - n2 - {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
@@ -44,7 +44,7 @@ set channels {
 # metal4 trunks join the tracks of a net, at a position or at an instance's terminal
 set trunks {
     {avdd -25.6} {avdd 25.6} {vss -24.8} {vss 24.8}
-    {n1 -3.4} {n2 3.4}
+    {n2 -6.4} {n1 -3.4} {n1 6.4} {n2 3.4}
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
     {s1 -4.9} {clk -2.0} {x1 -1.0} {s2 4.9} {clk 2.0} {x2 1.0}
