@@ -96,7 +96,7 @@ Latch nodes with 53 fF of wiring
    the units of N1 and N2 alternated along a 60 um row and both nodes ran its whole length on
    neighbouring tracks. Each node carried 53 fF of wiring, 14 fF of it between N1 and N2. The units
    are now grouped by node on either side of the latch axis, with their gates taken down to the
-   track just below the row, and each node carries 25.3 fF.
+   track just below the row, and each node carries 24.4 to 24.7 fF.
 
 Decision time over its limit on the extracted slice (open)
    The decision testbench gave 2.36 ns at ss_cold on the first clean extraction, against 2.0 ns
@@ -104,17 +104,20 @@ Decision time over its limit on the extracted slice (open)
    (q, q_b, set, reset and the inner nodes of the NOR gates) gave 1.56 ns, and without those of N1
    and N2 2.00 ns. The output stage is driven by 0.42 um PMOS, and set, reset, q and q_b ran on
    tracks in two channels joined by long trunks. The stage now lies in one row, split about the
-   latch axis with its set side beside N1, which gives 2.11 ns. Its sizes were not changed.
+   latch axis with its set side beside N1, and the trim decode has moved out of the latch rows, which
+   gives 2.11 ns. Joining each latch node with one trunk and whole tracks gave 2.09 ns, but the two
+   nodes were then no longer mirror images and the offset rose from 3.3 to 8.1 mV, so the mirrored
+   tracks were kept. The stage's sizes were not changed.
 
 Trim reach lost to wiring (open)
-   On the extracted slice code 31 reaches +48.2 and -43.7 mV at ss_cold against 80 mV, because the
-   23 fF of wiring added to each latch node lowers the share of the trim capacitance.
+   On the extracted slice code 31 reaches +49.5 and -43.0 mV at ss_cold against 80 mV, because the
+   22 fF of wiring added to each latch node lowers the share of the trim capacitance.
 
 Offset from an output stage on one side
    With the whole output stage right of the axis, the output inverter of N1 stood 12 um further out
    than that of N2. N1 carried 3.8 fF more than N2, and the code 31 thresholds at ss_cold were
-   centred 18 mV off zero. With the stage split about the axis the two nodes agree within 0.01 fF
-   and the centre is 2.2 mV off zero.
+   centred 18 mV off zero. With the stage split about the axis the two nodes agree within 0.25 fF
+   and the centre is 3.3 mV off zero.
 
 DRC errors at the generated devices
    Multi-finger devices with every gate contact on one side gave poly and local-interconnect

@@ -89,6 +89,7 @@ Icarus co-simulation library), xschem, Icarus Verilog, Yosys and OpenSTA, with t
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `slice`, `ladder`, `clkdrv` |
+| `layout/` | the Magic script that draws the slice (doc/layout.rst) and the script of its picture |
 | `spice/` | hand-written levels: `flash_array`, `flash_core`, `flash4_analog`, `flash4` |
 | `rtl/` | `flash_logic` and its co-simulation wrapper |
 | `logic/` | Yosys synthesis and OpenSTA power scripts |
