@@ -2,10 +2,12 @@ set netlist_path build/xschem/slice.spice
 set gds_path build/layout/slice.gds
 
 # floorplan, bottom row first
-# Each row is {kind max_finger_um entries} and each channel above it lists its
-# metal3 track lines from the bottom, where - leaves a line empty. Entries left
-# of | are drawn mirrored. An instance named several times is split into that
-# many equal parts.
+# Each row is {kind max_finger_um entries ?down?} and each channel above it
+# lists its metal3 track lines from the bottom, where - leaves a line empty.
+# Entries left of | are drawn mirrored, and an instance named several times is
+# split into that many equal parts. tap, ptap and ntap are substrate and well
+# taps, gap is 1 um of space, and dummy:NAME is a grounded device the size of
+# one part of NAME. A row marked down takes its gates to the channel below it.
 set rows {
     {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
             gap gap gap gap gap gap gap gap tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
@@ -523,11 +525,6 @@ proc draw {} {
     }
 
     # trunks on metal4
-    if {[info exists ::env(SLICE_PINS)]} {
-        set handle [open $::env(SLICE_PINS) w]
-        foreach pin $pins {puts $handle $pin}
-        close $handle
-    }
     set trunk_list {}
     foreach trunk $::trunks {
         lassign $trunk net spec only
