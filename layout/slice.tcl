@@ -7,14 +7,16 @@ set gds_path build/layout/slice.gds
 # Entries left of | are drawn mirrored, and an instance named several times is
 # split into that many equal parts. tap, ptap and ntap are substrate and well
 # taps, gap is 1 um of space, and dummy:NAME is a grounded device the size of
-# one part of NAME. A row marked down takes its gates to the channel below it.
+# one part of NAME. A row marked down takes its gates to the channel below it,
+# and a row marked well NET stands in an isolated p-well tapped to NET.
 set rows {
     {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
             gap gap gap gap gap gap gap gap tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
     {p 2.0 {tap MPSIGNB MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap |
             tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap tap MPNBRB MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
-    {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap dummy:MINP MINP MREFP MINN MREFN |
-            MREFN MINN MREFP MINP dummy:MINP tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
+    {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap | tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
+    {n 2.3 {tap dummy:MINN MINN MREFP | MREFP MINN dummy:MINN tap} well x2}
+    {n 2.3 {tap dummy:MINP MINP MREFN | MREFN MINP dummy:MINP tap} well x1}
     {n 3.0 {ntap MPQBB MPQBA MPOUT1 ntap gap tap MNQBB MNQBA MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 MNQA MNQB tap gap ntap MPOUT2 MPQA MPQB ntap}}
     {p 2.0 {ntap MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 ntap}}
     {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
@@ -29,7 +31,9 @@ set channels {
         {dec1_0 dec1_3 dec2_0 dec2_3} {dec1_1 dec1_4 dec2_1 dec2_4} {dec1_2 dec2_2} sign sign_b mag0 mag1 mag2 mag3 mag4}
     {avdd {in_pos in_neg dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} {ref_neg ref_pos} {inp inn sign} {nbrn nbrp}
         ownn ownp cal cal_b nbr nbr_b sign_b {mag0< mag1< mag2< mag3< mag4< mag0> mag1> mag2> mag3> mag4>}}
-    {vss x1 x2 in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
+    {vss in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
+    {vss x2 in_neg ref_pos avdd}
+    {vss x1 in_pos ref_neg avdd}
     {{n1< n2>} vss {n2< n1>} set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
     {{n1< n2>} avdd {n2< n1>} clk {s1 s2} n1 - n2 - {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
@@ -128,6 +132,14 @@ proc read_netlist {path} {
     }
     if {[llength $ports] == 0} {fail "no .subckt slice in $path"}
     return [list $ports $devices]
+}
+
+# body of the nfets in a row: vss, or the net of its isolated well
+proc row_body {row} {
+    set options [lrange $row 3 end]
+    set at [lsearch $options well]
+    if {$at < 0} {return vss}
+    return [lindex $options [expr {$at + 1}]]
 }
 
 # device kind and gate pad distance
@@ -243,7 +255,8 @@ proc tap_column {kind x top h} {
 # placement of one row: returns a list of parts with their geometry
 proc plan_row {index row devices} {
     lassign $row kind max_w entries
-    set down [expr {[lindex $row 3] eq "down"}]
+    set down [expr {"down" in [lrange $row 3 end]}]
+    set body [row_body $row]
     set occurrences [dict create]
     foreach entry $entries {
         if {[dict exists $devices $entry]} {dict incr occurrences $entry}
@@ -267,7 +280,8 @@ proc plan_row {index row devices} {
             set tap_kind [dict get {tap "" ntap p ptap n} $entry]
             if {$tap_kind eq ""} {set tap_kind $kind}
             set x [expr {$x + $::tap_margin}]
-            lappend parts [dict create type tap x $x kind $tap_kind]
+            set net [expr {$tap_kind eq "p" ? "avdd" : $body}]
+            lappend parts [dict create type tap x $x kind $tap_kind net $net]
             set x [expr {$x + $::tap_margin}]
             continue
         }
@@ -283,6 +297,8 @@ proc plan_row {index row devices} {
         }
         set device [dict get $devices $name]
         set model [dict get $device model]
+        set expected [expr {[model_kind $model] eq "n" ? $body : "avdd"}]
+        if {!$dummy && [dict get $device b] ne $expected} {fail "$name: body on [dict get $device b] in row $index"}
         set w [dict get $device w]
         set split [expr {int(ceil($w / $max_w - 1e-9))}]
         set fingers [expr {[dict get $device count] * $split}]
@@ -364,11 +380,6 @@ proc find_group {key} {
 
 proc draw {} {
     lassign [read_netlist $::netlist_path] ports devices
-    dict for {name device} $devices {
-        set kind [model_kind [dict get $device model]]
-        set body [expr {$kind eq "n" ? "vss" : "avdd"}]
-        if {[dict get $device b] ne $body} {fail "$name: body on [dict get $device b]"}
-    }
 
     snap internal
     load slice
@@ -405,6 +416,7 @@ proc draw {} {
     set top 0.0
     set previous_top_line ""
     set wells {}
+    set holes {}
     set index 0
     foreach parts $plans row $::rows channel $::channels {
         set row_w $::row_finger($index)
@@ -443,7 +455,7 @@ proc draw {} {
                 tap_column $kind $x $top $row_w
                 paint_box m1 [expr {$x - 0.115}] [expr {$top - 0.2}] [expr {$x + 0.115}] [expr {$top + $::via1_rise}]
                 via1 $x [expr {$top + $::via1_rise}]
-                lappend pins [list $index [expr {$kind eq "n" ? "vss" : "avdd"}] $x [expr {$top + $::via1_rise}] tap up]
+                lappend pins [list $index [dict get $part net] $x [expr {$top + $::via1_rise}] tap up]
                 continue
             }
             set name [dict get $part name]
@@ -455,7 +467,7 @@ proc draw {} {
             if {![info exists ::shift($cell)]} {
                 set ::shift($cell) [check_cell $cell $kind $w $nf $pitch]
             }
-            set down [expr {[lindex $row 3] eq "down"}]
+            set down [expr {"down" in [lrange $row 3 end]}]
             set device_top [expr {$down ? $top - $row_w + $w : $top}]
             set center_y [expr {$device_top - $w / 2.0 - $::shift($cell)}]
             box values 0 0 0 0
@@ -495,6 +507,24 @@ proc draw {} {
             lappend wells [list [lindex $well 0] [expr {$top - $row_w - $pad - 0.4}] [lindex $well 1] [expr {$top + 0.35}]]
         }
 
+        # isolated p-well around the whole row
+        if {[row_body $row] ne "vss"} {
+            set left ""
+            set right ""
+            foreach part $parts {
+                if {[dict get $part type] eq "tap"} {
+                    set x [expr {[dict get $part x] + $shift}]
+                    set reach 0.5
+                } else {
+                    set x [expr {[dict get $part center] + $shift}]
+                    set reach [expr {[dict get $part nf] * [dict get $part pitch] / 2.0 + 0.6}]
+                }
+                if {$left eq "" || $x - $reach < $left} {set left [expr {$x - $reach}]}
+                if {$right eq "" || $x + $reach > $right} {set right [expr {$x + $reach}]}
+            }
+            lappend holes [list $left [expr {$top - $row_w - $pad - 0.45}] $right [expr {$top + 0.45}] $index $top $row_w]
+        }
+
         # channel lines above the row
         set base [expr {$top + 0.85}]
         set line 0
@@ -524,6 +554,29 @@ proc draw {} {
         paint_box nwell {*}$well
     }
 
+    # One deep n-well holds every isolated p-well. Its n-well ring reaches 0.45 um
+    # outside it and at least 1.05 um inside, and is tapped to avdd at both ends
+    # of each isolated row.
+    if {[llength $holes] > 0} {
+        set x1 [expr {[tcl::mathfunc::min {*}[lmap hole $holes {lindex $hole 0}]] - 1.05}]
+        set y1 [expr {[tcl::mathfunc::min {*}[lmap hole $holes {lindex $hole 1}]] - 1.05}]
+        set x2 [expr {[tcl::mathfunc::max {*}[lmap hole $holes {lindex $hole 2}]] + 1.05}]
+        set y2 [expr {[tcl::mathfunc::max {*}[lmap hole $holes {lindex $hole 3}]] + 1.05}]
+        paint_box dnwell $x1 $y1 $x2 $y2
+        paint_box nwell [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+        foreach hole $holes {
+            lassign $hole left bottom right upper index top row_w
+            paint_box pwell $left $bottom $right $upper
+            foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+                tap_column p $x $top $row_w
+                paint_box m1 [expr {$x - 0.115}] [expr {$top - 0.2}] [expr {$x + 0.115}] [expr {$top + $::via1_rise}]
+                via1 $x [expr {$top + $::via1_rise}]
+                lappend pins [list $index avdd $x [expr {$top + $::via1_rise}] tap up]
+            }
+        }
+        puts [format "deep n-well: %.2f to %.2f by %.2f to %.2f um" $x1 $x2 $y1 $y2]
+    }
+
     # trunks on metal4
     set trunk_list {}
     foreach trunk $::trunks {
@@ -540,11 +593,11 @@ proc draw {} {
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
 
-        # a trunk that lands too close to an earlier one moves aside by up to 3 um
+        # a trunk that lands too close to an earlier one moves aside by up to 5 um
         set wanted $x
         set x ""
-        for {set step 0} {$step <= 60 && $x eq ""} {incr step} {
-            set candidate [expr {$wanted + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+        for {set step 0} {$step <= 200 && $x eq ""} {incr step} {
+            set candidate [expr {$wanted + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
             set free 1
             foreach other $trunk_list {
                 lassign $other other_net other_x other_y1 other_y2
@@ -552,7 +605,10 @@ proc draw {} {
             }
             if {$free} {set x $candidate}
         }
-        if {$x eq ""} {fail "no room for the $net trunk near [format %.2f $wanted]"}
+        if {$x eq ""} {
+            foreach other $trunk_list {if {abs([lindex $other 1] - $wanted) < 4} {puts stderr $other}}
+            fail "no room for the $net trunk near [format %.2f $wanted]"
+        }
         lappend trunk_list [list $net $x $y1 $y2 $only]
     }
 
