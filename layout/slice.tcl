@@ -7,7 +7,8 @@ set gds_path build/layout/slice.gds
 # Entries left of | are drawn mirrored, and an instance named several times is
 # split into that many equal parts. tap, ptap and ntap are substrate and well
 # taps, gap is 1 um of space, and dummy:NAME is a grounded device the size of
-# one part of NAME. A row marked down takes its gates to the channel below it,
+# one part of NAME, and NAME* takes its gate up on the side towards the axis.
+# A row marked down takes its gates to the channel below it,
 # and a row marked well NET stands in an isolated p-well tapped to NET.
 set rows {
     {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
@@ -17,10 +18,11 @@ set rows {
     {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap | tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
     {n 2.3 {tap dummy:MINN MINN MREFP | MREFP MINN dummy:MINN tap} well x2}
     {n 2.3 {tap dummy:MINP MINP MREFN | MREFN MINP dummy:MINP tap} well x1}
-    {n 3.0 {ntap MPQBB MPQBA MPOUT1 ntap gap tap MNQBB MNQBA MNOUT1 MNL1 MSW1 | MSW2 MNL2 MNOUT2 MNQA MNQB tap gap ntap MPOUT2 MPQA MPQB ntap}}
-    {p 2.0 {ntap MPRES1 MPRE1 gap MPL1 | MPL2 gap MPRE2 MPRES2 ntap}}
-    {n 2.2 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 tap MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 tap |
-            tap MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 tap MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
+    {n 3.0 {tap MSW1 | MSW2 tap}}
+    {n 2.0 {tap MNQBB MNQBA gap ntap MPQBB MPQBA | MPQA MPQB ntap gap MNQA MNQB tap}}
+    {n 3.0 {tap MNOUT1* MNL1* gap ntap MPOUT1 MPRES1 MPRE1 MPL1 | MPL2 MPRE2 MPRES2 MPOUT2 ntap gap MNL2* MNOUT2* tap}}
+    {n 3.3 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 |
+            MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
     {n 4.6 {tap MNDRV1_4 MNEN1_4 MNDRV1_3 MNEN1_3 tap MNDRV1_2 MNEN1_2 MNDRV1_1 MNEN1_1 tap MNDRV1_0 MNEN1_0 tap |
             tap MNEN2_0 MNDRV2_0 tap MNEN2_1 MNDRV2_1 MNEN2_2 MNDRV2_2 tap MNEN2_3 MNDRV2_3 MNEN2_4 MNDRV2_4 tap}}
     {p 1.4 {tap MPDRV1_4 MPEN1_4 MPDRV1_3 MPEN1_3 tap MPDRV1_2 MPEN1_2 MPDRV1_1 MPEN1_1 tap MPDRV1_0 MPEN1_0 tap |
@@ -34,8 +36,9 @@ set channels {
     {vss in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x2 in_neg ref_pos avdd}
     {vss x1 in_pos ref_neg avdd}
-    {{n1< n2>} vss {n2< n1>} set reset q - q_b {qb_mid q_mid} avdd clk {x1 x2} {s1 s2}}
-    {{n1< n2>} avdd {n2< n1>} clk {s1 s2} n1 - n2 - {n1< n2>}}
+    {vss clk {x1 x2} {s1 s2}}
+    {q_b vss q {qb_mid q_mid} {set reset} avdd}
+    {{n1< n2>} vss {n2< n1>} {set reset} avdd clk {s1 s2} n1 - n2 {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
@@ -50,10 +53,10 @@ set channels {
 # metal4 trunks join the tracks of a net, at a position or at an instance's terminal
 set trunks {
     {avdd -25.6} {avdd 25.6} {vss -24.8} {vss 24.8}
-    {n2 -6.4} {n1 -3.4} {n1 6.4} {n2 3.4}
+    {n1 -1.0} {n1 2.6} {n2 1.0} {n2 -2.6}
     {ref_neg -13.0} {nbrn -12.2} {ownn -11.4} {cal -10.6} {ownp -9.8} {in_pos -9.0} {cal_b -8.2} {inp -7.4}
     {ref_pos 13.0} {nbrp 12.2} {nbr 10.6} {in_neg 9.0} {nbr_b 8.2} {inn 7.4}
-    {s1 -4.9} {clk -2.0} {x1 -1.0} {s2 4.9} {clk 2.0} {x2 1.0}
+    {s1 -4.9} {clk -4.0} {x1 -1.0} {s2 4.9} {clk 4.0} {x2 1.0} {set MPOUT1} {reset MPOUT2}
 }
 
 foreach bit {0 1 2 3 4} {
@@ -259,6 +262,7 @@ proc plan_row {index row devices} {
     set body [row_body $row]
     set occurrences [dict create]
     foreach entry $entries {
+        set entry [string trimright $entry *]
         if {[dict exists $devices $entry]} {dict incr occurrences $entry}
     }
     set parts {}
@@ -286,6 +290,9 @@ proc plan_row {index row devices} {
             continue
         }
         set dummy 0
+        set inner [expr {[string index $entry end] eq "*"}]
+        set entry [string trimright $entry *]
+        set riser_left [expr {$mirrored != $inner}]
         if {[regexp {^dummy:(.+)$} $entry -> like]} {
             set dummy 1
             set name $like
@@ -316,14 +323,14 @@ proc plan_row {index row devices} {
             set x [expr {$x + 2.0 * $half + $::down_margin}]
         } else {
             set x [expr {$x + $::device_margin}]
-            if {$mirrored} {set x [expr {$x + $::riser_offset}]}
+            if {$riser_left} {set x [expr {$x + $::riser_offset}]}
             set center [expr {$x + $half}]
             set x [expr {$x + 2.0 * $half + $::device_margin}]
-            if {!$mirrored} {set x [expr {$x + $::riser_offset}]}
+            if {!$riser_left} {set x [expr {$x + $::riser_offset}]}
         }
         if {$dummy} {set name "dummy:$name"}
         lappend parts [dict create type device name $name model $model w $finger_w l $l nf $nf \
-            pitch $pitch center $center mirrored $mirrored kind [model_kind $model]]
+            pitch $pitch center $center mirrored $mirrored riser_left $riser_left kind [model_kind $model]]
         if {$finger_w > $row_w} {set row_w $finger_w}
     }
     set ::row_width($index) $x
@@ -484,7 +491,7 @@ proc draw {} {
             set pad_y [expr {$device_top - $w - [gate_pad_distance $kind]}]
             set first_gate [expr {$x - $half + $pitch / 2.0}]
             set last_gate [expr {$x + $half - $pitch / 2.0}]
-            set riser [expr {[dict get $part mirrored] ? $x - $half - $::riser_offset : $x + $half + $::riser_offset}]
+            set riser [expr {[dict get $part riser_left] ? $x - $half - $::riser_offset : $x + $half + $::riser_offset}]
 
             # a gate taken down needs no riser beside the device, and its via sits
             # low enough on the gate bar to clear the drain strips above it
@@ -610,6 +617,7 @@ proc draw {} {
             fail "no room for the $net trunk near [format %.2f $wanted]"
         }
         lappend trunk_list [list $net $x $y1 $y2 $only]
+        puts [format "trunk %s at %.2f, %.2f to %.2f um" $net $x $y1 $y2]
     }
 
     # stubs from every terminal to its track
