@@ -2,14 +2,15 @@ set netlist_path build/xschem/slice.spice
 set gds_path build/layout/slice.gds
 
 # floorplan, bottom row first
-# Each row is {kind max_finger_um entries ?down?} and each channel above it
-# lists its metal3 track lines from the bottom, where - leaves a line empty.
-# Entries left of | are drawn mirrored, and an instance named several times is
-# split into that many equal parts. tap, ptap and ntap are substrate and well
-# taps, gap is 1 um of space, and dummy:NAME is a grounded device the size of
-# one part of NAME, and NAME* takes its gate up on the side towards the axis.
-# A row marked down takes its gates to the channel below it,
-# and a row marked well NET stands in an isolated p-well tapped to NET.
+# Each row is {kind max_finger_um entries ?down? ?well NET?} and each channel
+# above it lists its metal3 track lines from the bottom, where - leaves a line
+# empty. Entries left of | are drawn mirrored, and an instance named several
+# times is split into that many equal parts. tap, ptap and ntap are substrate
+# and well taps, gap is 1 um of space, dummy:NAME is a device the size of one
+# part of NAME with every terminal on the row's body, and NAME* takes its gate
+# up on the side towards the axis. A row marked down takes its gates to the
+# channel below it, and a row marked well NET stands in an isolated p-well
+# tapped to NET.
 set rows {
     {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
             gap gap gap gap gap gap gap gap tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
@@ -330,7 +331,7 @@ proc plan_row {index row devices} {
         }
         if {$dummy} {set name "dummy:$name"}
         lappend parts [dict create type device name $name model $model w $finger_w l $l nf $nf \
-            pitch $pitch center $center mirrored $mirrored riser_left $riser_left kind [model_kind $model]]
+            pitch $pitch center $center mirrored $mirrored riser_left $riser_left kind [model_kind $model] body $body]
         if {$finger_w > $row_w} {set row_w $finger_w}
     }
     set ::row_width($index) $x
@@ -344,7 +345,7 @@ proc part_terminals {part devices} {
     set nf [dict get $part nf]
     if {[string match dummy:* $name]} {
         set device [dict get $devices [string range $name 6 end]]
-        set net_s [expr {[dict get $part kind] eq "n" ? "vss" : "avdd"}]
+        set net_s [expr {[dict get $part kind] eq "n" ? [dict get $part body] : "avdd"}]
         set net_d $net_s
         set net_g $net_s
     } else {
