@@ -35,8 +35,8 @@ set channels {
     {avdd {in_pos in_neg dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} {ref_neg ref_pos} {inp inn sign} {nbrn nbrp}
         ownn ownp cal cal_b nbr nbr_b sign_b {mag0< mag1< mag2< mag3< mag4< mag0> mag1> mag2> mag3> mag4>}}
     {vss in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
-    {vss x2 in_neg ref_pos avdd}
-    {vss x1 in_pos ref_neg avdd}
+    {vss x2 in_neg ref_pos avdd x1}
+    {vss x1 in_pos ref_neg avdd {in_neg ref_pos}}
     {vss clk {x1 x2} {s1 s2}}
     {q_b vss q {qb_mid q_mid} {set reset} avdd}
     {{n1< n2>} vss {n2< n1>} {set reset} avdd clk {s1 s2} n1 - n2 {n1< n2>}}
