@@ -20,7 +20,7 @@ set rows {
     {n 2.3 {tap dummy:MINN MINN MREFP | MREFP MINN dummy:MINN tap} well x2}
     {n 2.3 {tap dummy:MINP MINP MREFN | MREFN MINP dummy:MINP tap} well x1}
     {n 3.0 {tap MSW1 | MSW2 tap}}
-    {n 2.0 {tap MNQBB MNQBA gap ntap MPQBB MPQBA | MPQA MPQB ntap gap MNQA MNQB tap}}
+    {n 2.0 {tap MNQBB MNQBA gap ntap MPQBA MPQBB | MPQB MPQA ntap gap MNQA MNQB tap}}
     {n 3.0 {tap MNOUT1* MNL1* gap ntap MPOUT1 MPRES1 MPRE1 MPL1 | MPL2 MPRE2 MPRES2 MPOUT2 ntap gap MNL2* MNOUT2* tap}}
     {n 3.3 {tap MTRIMA1_4 MTRIMB1_4 MTRIMC2_4 MTRIMD2_4 MTRIMA1_3 MTRIMB1_3 MTRIMC2_3 MTRIMD2_3 MTRIMA1_2 MTRIMB1_2 MTRIMC2_2 MTRIMD2_2 tap MTRIMA1_1 MTRIMB1_1 MTRIMC2_1 MTRIMD2_1 MTRIMA1_0 MTRIMB1_0 MTRIMC2_0 MTRIMD2_0 |
             MTRIMD1_0 MTRIMC1_0 MTRIMB2_0 MTRIMA2_0 MTRIMD1_1 MTRIMC1_1 MTRIMB2_1 MTRIMA2_1 tap MTRIMD1_2 MTRIMC1_2 MTRIMB2_2 MTRIMA2_2 MTRIMD1_3 MTRIMC1_3 MTRIMB2_3 MTRIMA2_3 MTRIMD1_4 MTRIMC1_4 MTRIMB2_4 MTRIMA2_4 tap} down}
@@ -614,8 +614,11 @@ proc draw {} {
             if {$free} {set x $candidate}
         }
         if {$x eq ""} {
-            foreach other $trunk_list {if {abs([lindex $other 1] - $wanted) < 4} {puts stderr $other}}
-            fail "no room for the $net trunk near [format %.2f $wanted]"
+            set near {}
+            foreach other $trunk_list {
+                if {abs([lindex $other 1] - $wanted) < 5} {lappend near [format "%s at %.2f" {*}[lrange $other 0 1]]}
+            }
+            fail "no room for the $net trunk near [format %.2f $wanted], beside [join $near {, }]"
         }
         lappend trunk_list [list $net $x $y1 $y2 $only]
         puts [format "trunk %s at %.2f, %.2f to %.2f um" $net $x $y1 $y2]
