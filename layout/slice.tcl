@@ -39,7 +39,7 @@ set channels {
     {vss x1 in_pos ref_neg avdd {in_neg ref_pos}}
     {vss clk {x1 x2} {s1 s2}}
     {q_b vss q {qb_mid q_mid} {set reset} avdd}
-    {{n1< n2>} vss {n2< n1>} {set reset} avdd clk {s1 s2} n1 - n2 {n1< n2>}}
+    {{n1< n2>} vss {n2< n1>} {set reset clk< clk>} avdd {s1 s2} n1 - n2 {n1< n2>}}
     {vss trim_a1_0 trim_a2_0 trim_b1_0 trim_b2_0 trim_a1_1 trim_a2_1 trim_b1_1 trim_b2_1
         trim_a1_2 trim_a2_2 trim_b1_2 trim_b2_2 trim_a1_3 trim_a2_3 trim_b1_3 trim_b2_3
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
