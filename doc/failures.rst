@@ -100,7 +100,7 @@ Latch nodes with 53 fF of wiring
    and the latch PMOS in the next, each node still ran on tracks in two channels joined by two
    trunks 12 to 17 um long, beside the trunks of clk and the latch sources. The latch NMOS, latch
    PMOS, precharge and output inverters now share one row under the trim units, so each node lives
-   in one channel, and the node carries 19.8 fF.
+   in one channel, and the node carries 19.6 fF.
 
 Decision time over its limit on the extracted slice
    The decision testbench gave 2.36 ns at ss_cold on the first clean extraction, against 2.0 ns
@@ -108,14 +108,14 @@ Decision time over its limit on the extracted slice
    (q, q_b, set, reset and the inner nodes of the NOR gates) gave 1.56 ns, and without those of N1
    and N2 2.00 ns. Gathering the output stage in the latch NMOS row gave 2.11 ns. With the SR latch
    split about the axis in that row, q and q_b each ran across the row and carried 15 fF. The SR
-   latch now has a row of its own, which brings q to 10.3 fF and q_b to 7.8 fF but set and reset
-   to 8.1 and 8.4 fF, and with the schematic's wider clocked switches the decision takes 1.96 ns
+   latch now has a row of its own, which brings q to 10.4 fF and q_b to 7.8 fF but set and reset
+   to 7.5 and 7.6 fF, and with the schematic's wider clocked switches the decision takes 1.93 ns
    at ss_cold. Joining each latch node with one trunk and whole tracks gave 2.09 ns on the earlier
    floorplan, but the two nodes were then no longer mirror images and the offset rose from 3.3 to
    8.1 mV, so mirrored tracks were kept.
 
 Trim reach lost to wiring (open)
-   On the extracted slice code 31 reaches +64.1 and -56.9 mV at ss_cold against 80 mV, because
+   On the extracted slice code 31 reaches +60.3 and -63.4 mV at ss_cold against 80 mV, because
    the wiring of each latch node lowers the share of the trim capacitance.
 
 Ground junction forward biased in an isolated well
@@ -124,7 +124,7 @@ Ground junction forward biased in an isolated well
    +122 and -122 mV. Magic had given 36.5 um2 of vss source junction, the diffusion of that node
    that it did not assign to any other device, to a dummy in the x2 well, where that junction is
    forward biased by x2. The dummies in the isolated wells now have every terminal on their well,
-   and the thresholds are +92 and -82 mV.
+   and the thresholds are +87 and -89 mV.
 
 No room for a plate trunk
    With the rescaled trim units the plate trunk of trim_b1_4 found no place within 3 um of its
@@ -136,7 +136,7 @@ Offset from an output stage on one side
    than that of N2. N1 carried 3.8 fF more than N2, and the code 31 thresholds at ss_cold were
    centred 18 mV off zero. With the stage split about the axis the two nodes agree within 0.25 fF
    and the centre was 3.3 mV off zero. The latch row keeps that split, and the nodes now agree
-   within 0.05 fF with the centre 3.6 mV off zero.
+   within 0.05 fF with the centre 1.6 mV off zero.
 
 DRC errors at the generated devices
    Multi-finger devices with every gate contact on one side gave poly and local-interconnect

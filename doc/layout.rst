@@ -60,7 +60,8 @@ units above it drop their gates into the same channel, so each latch node
 lives in one channel. The gates of the latch NMOS and of the output inverter
 NMOS are taken up on the side towards the axis. The SR
 latch has a row of its own below, where q and q_b are kept apart by a vss
-track, and set and reset reach it on one short trunk each.
+track. Its set and reset PMOS stand outside its feedback PMOS, so set and
+reset reach both their gates on one short trunk each.
 
 Isolated wells
 --------------
@@ -125,7 +126,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/slice.toml`` on the layout
-of commit 4f87a31, drawn from the schematic with the input bodies on their
+of commit 28e83a6, drawn from the schematic with the input bodies on their
 drains and extracted with capacitance only, which ended SIGNOFF PASS. The
 schematic figures come from ``signoff sim signoff/slice.toml decision
 --schematic`` on the same schematic, which carries no wire estimates.
@@ -133,9 +134,9 @@ schematic figures come from ``signoff sim signoff/slice.toml decision
 ================================== ============== ============== ============== ========
 Figure                             tt             ss_cold        ff_hot         Limit
 ================================== ============== ============== ============== ========
-decision time, extracted           1.21 ns        1.96 ns        0.86 ns        2.0 ns
+decision time, extracted           1.19 ns        1.93 ns        0.84 ns        2.0 ns
 decision time, schematic           0.66 ns        1.07 ns        0.48 ns
-threshold at code +31 / -31,       91.8 / -82.0   64.1 / -56.9   95.8 / -85.6
+threshold at code +31 / -31,       87.3 / -89.4   60.3 / -63.4   91.8 / -92.4
 extracted                          mV             mV             mV
 threshold at code +31 / -31,       121.7 / -121.7 95.7 / -95.7   123.5 / -123.5
 schematic                          mV             mV             mV
@@ -144,22 +145,22 @@ schematic                          mV             mV             mV
 ======================================= ==============================================
 Figure                                  Value
 ======================================= ==============================================
-area                                    5977 um2 (53.25 x 112.22 um)
+area                                    5942 um2 (53.25 x 111.56 um)
 DRC, KLayout deck and Magic full rules  no errors
 LVS (Magic and netgen)                  match, 168 devices a side after merging
-extracted capacitance (slice.wiring_fF) 863.4 fF
-N1, N2                                  19.78 fF, 19.75 fF
-q, q_b                                  10.28 fF, 7.77 fF
-set, reset                              8.13 fF, 8.35 fF
+extracted capacitance (slice.wiring_fF) 860.6 fF
+N1, N2                                  19.60 fF, 19.57 fF
+q, q_b                                  10.36 fF, 7.77 fF
+set, reset                              7.48 fF, 7.59 fF
 x1, x2 (input drains and wells)         24.18 fF, 24.50 fF
-s1, s2 (latch sources)                  16.09 fF, 16.11 fF
+s1, s2 (latch sources)                  16.00 fF, 16.01 fF
 ======================================= ==============================================
 
 The capacitance of a net is the sum of the extracted capacitors on it in
 ``build/extracted/slice.spice``. That of x1 and x2 includes about 5.5 fF from
-each p-well to the deep n-well. The decision time at ss_cold is 1.96 ns, 0.04
-ns under its limit. The thresholds at code +31 and -31 are centred 3.6 mV
-above zero at ss_cold and 4.9 mV at tt, and code 31 reaches only 57 to 64 mV
+each p-well to the deep n-well. The decision time at ss_cold is 1.93 ns, 0.07
+ns under its limit. The thresholds at code +31 and -31 are centred 1.6 mV
+below zero at ss_cold and 1.1 mV at tt, and code 31 reaches only 60 to 63 mV
 at ss_cold against 80 mV. The wiring adds about 20 fF to each of N1 and N2,
 which accounts for most of the lost reach.
 

@@ -235,8 +235,8 @@ Open items
 The following are not met or not run on this schematic:
 
 * The decision time at ss_cold is 1.68 ns, under the 2.0 ns limit but over
-  the 1.5 ns design value. On the extracted layout it is 1.96 ns, and code 31
-  reaches only 57 to 64 mV at ss_cold (doc/layout.rst).
+  the 1.5 ns design value. On the extracted layout it is 1.93 ns, and code 31
+  reaches only 60 to 63 mV at ss_cold (doc/layout.rst).
 * The supply current at 200 MHz has not been measured with these arrays. The plates are static, so only the latch nodes, which carry
   about 12 fF more each, add switching current.
 * The selector settling misses its target at ss_cold. In a transient with
