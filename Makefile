@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 PYTHON := .venv/bin/python
 CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic venv test ramp signoff crossed clean
+.PHONY: all netlists logic layout layout-png venv test ramp signoff crossed clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +18,24 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+
+layout: build/layout/slice.gds
+
+# the slice netlist that the layout is drawn from and matched to: the schematic less its wire estimates
+build/lvs/slice.spice: build/xschem/slice.spice
+	@mkdir -p build/lvs
+	grep -v '^CW' $< > $@
+
+build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -3 build/layout/slice.log; exit 1; }
+	@grep '^slice:' build/layout/slice.log
+
+# the picture in doc/layout.rst, committed
+layout-png: build/layout/slice.gds layout/render.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/render.py build/layout/slice.gds doc/slice_layout.png
 
 logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
 

@@ -216,8 +216,11 @@ MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
                     0.42 / 0.15 (m)           narrow fingers leak less
 =================== ========================= =============================================
 
-Every MOS carries junction areas and perimeters. Wire estimates of 2 fF sit
-on N1, N2 and the four gate nodes, and 3 fF on q. The deep n-well of the two
+Every MOS carries junction areas and perimeters. The figures on this page
+were taken with wire estimates of 2 fF on N1, N2 and the four gate nodes and
+3 fF on q. The schematic now carries wire estimates taken from the drawn
+slice's extraction instead (doc/layout.rst), and they are stripped from the
+netlist that LVS compares. The deep n-well of the two
 input p-wells is tied to avdd in the layout. Its junction capacitance on x1
 and x2 is not in the schematic and comes in with extraction.
 
@@ -236,42 +239,7 @@ Reaches below come from thresholds bisected at codes 0, +-15, +-16 and +-31
 on the three pairs at once, and the ratio compares the largest mean step of
 any pair and sign with the smallest.
 
-============================== =========== =========== =========== ========
-Circuit                        ss_cold     ss_cold     ff_hot      Ratio
-                               pair 7      pair 0/14   pair 0/14
-                               reach       reach       reach
-============================== =========== =========== =========== ========
-first cut with lvt latch PMOS  80.4        110.6 /     not run     2.16 at
-(trim bench)                               173.3                   ss_cold
-bodies on own drains,          142.2       162.3 /     225.0 /     2.25
-12 um switches                             247.4       319.9
-and 24 um switches             100.9       114.3 /     153.3 /     1.84
-                                           140.9       185.2
-bodies on own drains,          95.3        97.9 /      110.1 /     1.29
-48 um switches                             102.1       123.0
-============================== =========== =========== =========== ========
-
-At tt the first cut gave reaches of 122.8 mV at pair 7 and 141.8 / 214.4 mV
-at pair 0 (ratio 1.74 at one corner), and the tied bodies alone 200.2 and
-205.9 / 300.4 mV (1.50).
-
-The 48 um switches meet the window, but each slice then loads the clock
-with 155 fF instead of 42 fF (charge of the rising edge at tt), and its
-avdd power rises from 82 to 126 uW at 200 MHz. Over sixteen slices that is
-about 1.9 mW more against the 3.0 mW power limit. The slice keeps 24 um
-switches, with a clock load of 82 fF, and meets the 5 mV residual limit on
-the schematic at every corner but not the margin for extraction. A 32 um
-switch, measured with the 2 um precharge PMOS below, gave a ratio of 1.72
-at 106 fF.
-
-The 24 um and 48 um rows were measured with the first cut's 0.42 um
-precharge PMOS. Those left the latch NMOS source nodes short of avdd at
-ss_cold with the wider switches, which made the threshold depend
-on the previous decision (2.2 to 3.1 mV with 24 um, 34 to 42 mV with
-48 um, at the threshold 0 pair with code 31). Precharge PMOS of 2 um bring
-that to 0.3 mV or less in both cases. The 48 um reaches are therefore only
-indicative, since their bisections carried that memory.
-
+============================== =========== =========== =========== =
 Results
 -------
 
