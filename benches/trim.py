@@ -62,6 +62,7 @@ def main():
             print(f"# pair {pair}: search from {sign * RANGE_MV:+.0f} mV ended at code {signed(code):+d}, "
                   f"leaving {left * 1e3:+.2f} mV", file=sys.stderr)
         bench.figure("residual_mv", max(abs(left) for _, left in residuals) * 1e3)
+        bench.figure("wrong_way_codes", len(wrong))
         return
 
     worst = 0.0
@@ -81,6 +82,7 @@ def main():
         worst = max(worst, residual)
     (corner.folder / "trim.json").write_text(json.dumps(record))
     bench.figure("residual_mv", worst)
+    bench.figure("wrong_way_codes", len(wrong))
     if wrong:
         raise MeasurementError("the threshold falls at " + ", ".join(f"code {code:+d} of pair {pair}" for pair, code in wrong))
 

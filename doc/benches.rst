@@ -50,7 +50,8 @@ Bench list
        run on the slices from -80 and +80 mV.
      - residual_mv: the widest step among the codes that offsets within +-80 mV reach, or the part
        of 80 mV that code 31 leaves, worst of the three pairs; under a wrong-way code, the offset
-       that the search leaves
+       that the search leaves. wrong_way_codes: codes that move the threshold against their sign
+       (project row trim_monotonic, which the planted sign fault fails)
    * - offset
      - slice on a ladder, threshold 7 pair
      - threshold at code +0, one value a mismatch sample

@@ -111,21 +111,25 @@ a reading of the revised plan.
      - serious
      - The trim bench bisects at the threshold 0, 7 and 14 pairs on the real ladder and reports the
        worst. The input sensitivity at the outer pairs is to be recovered in the circuit.
-     - COVER_C1
+     - trim bench at the threshold 0, 7 and 14 pairs, every corner. Met on the schematic with 2 fF wire
+       estimates (4.77 mV at worst) after three recorded attempts (doc/failures.rst); missed once the
+       drawn wiring is included, listed in signoff/pending
    * - C2
      - The trim reach at ss_cold was 79.9 mV, and each fF on N1 or N2 costs about 1.6 mV of reach, so
        the extracted slice would lose the range.
      - serious
      - The schematic is designed for at least 88 mV of reach and at most 4.5 mV of step at every pair
        and corner.
-     - COVER_C2
+     - trim bench; not met: the drawn slice adds about 20 fF to each latch node and code 31 reaches about
+       60 mV at ss_cold, listed in signoff/pending
    * - C3
      - A threshold found after a 0 and one found after a 1 differed by up to 1.41 mV at ss_cold,
        because the latch regenerated too slowly to write the SR latch within about 1 mV.
      - serious
      - Latch PMOS of pfet_01v8_lvt, memory at most 0.5 mV at the threshold 0 pair at ss_cold;
        bisections preset the opposite decision until then.
-     - COVER_C3
+     - decision bench (memory_mv): 0.32 mV on the schematic with 2 fF wire estimates, 3.0 to 3.6 mV with the
+       drawn wiring, listed in signoff/pending
    * - C4
      - clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF, so the clock edge
        into the real load was 289 ps at ss_cold.
@@ -150,23 +154,27 @@ a reading of the revised plan.
        change q soon after it.
      - serious
      - The fastest decision is measured for the hold constraint of the logic flow.
-     - COVER_C7
+     - decision bench (t_fastest_ns, 400 mV beyond the threshold), recorded in doc/slice.rst; the hold
+       constraint comes with the logic flow
    * - C8
      - No noise estimate existed for a search that takes one decision a trial.
      - moderate
      - Input-referred noise estimated from .noise, labelled as an estimate, entered in the budgets.
-     - COVER_C8
+     - noise estimate in doc/slice.rst (.noise with N1 and N2 held below avdd); not yet entered in a
+       model
    * - C9
      - The pd bench averaged while the taps still discharged through refn.
      - moderate
      - Current taken after the ladder has settled, with the window stated in the bench.
-     - COVER_C9
+     - pd bench, three corners: current averaged from 250 ns after pd, with a check that the two halves
+       of the window agree
    * - C10
      - The sign-off cost about 420 CPU-minutes, over three hours on a 2-core machine.
      - serious
      - At most 150 CPU-minutes with the drawn slice, 200 with the model and logic, at most 20 a run,
        faults included.
-     - COVER_C10
+     - CPU table in doc/benches.rst and the CPU time of each sign-off run printed by CI; not yet met,
+       listed in signoff/pending
    * - P1
      - Costed at the planned cycle counts, with each planted fault rerunning its row, the benches came
        to over 400 CPU-minutes against 200.
@@ -184,7 +192,9 @@ a reading of the revised plan.
      - serious
      - The trim bench judges the codes that offsets within +-80 mV reach; the gain lost at the outer
        pairs is recovered in the circuit.
-     - COVER_C1
+     - trim bench at the threshold 0, 7 and 14 pairs, every corner. Met on the schematic with 2 fF wire
+       estimates (4.77 mV at worst) after three recorded attempts (doc/failures.rst); missed once the
+       drawn wiring is included, listed in signoff/pending
    * - P4
      - A co-simulation window of comparators 15, 0 and 1 cannot see a write select with two pointer
        bits exchanged.
@@ -196,4 +206,5 @@ a reading of the revised plan.
      - The INL budget sums to 9.5 of 10 mV, so 0.9 to 1.4 mV of decision memory passes the limit.
      - serious
      - Memory removed at its cause to at most 0.5 mV.
-     - COVER_C3
+     - decision bench (memory_mv): 0.32 mV on the schematic with 2 fF wire estimates, 3.0 to 3.6 mV with the
+       drawn wiring, listed in signoff/pending
