@@ -161,8 +161,19 @@ Decision time over its limit on the extracted slice
    8.1 mV, so mirrored tracks were kept.
 
 Trim reach lost to wiring (open)
-   On the extracted slice code 31 reaches +60.3 and -63.4 mV at ss_cold against 80 mV, because
-   the wiring of each latch node lowers the share of the trim capacitance.
+   On the extracted slice code 31 reaches +60.3 and -63.4 mV at ss_cold against 80 mV (decision
+   testbench, threshold 0 pair), because the wiring of each latch node lowers the share of the trim
+   capacitance. The trim bench on the extraction gave a residual of 21.15 mV at ss_cold, with
+   +-59 mV of reach on the threshold 7 pair. The wire estimates in the schematic now carry the
+   extracted capacitance of each latch, gate, source and output node, so the benches of
+   signoff/flash.toml see the same loss.
+
+Decision memory back on the extracted slice (open)
+   The decision testbench gave 0.32 mV of decision memory at the threshold 0 pair at ss_cold on the
+   schematic with 2 fF wire estimates, and 3.0 mV on the extraction (3.6 mV on the schematic with
+   the extracted wire loads). About 20 fF on each latch node and 8 to 10 fF on the output nodes slow
+   the regeneration at 1.62 V and -40 C until the latch again fails to write the SR latch within a
+   few mV. The latch and output stage are not yet resized for the drawn wiring.
 
 Ground junction forward biased in an isolated well
    With the input bodies on their drains, the first extraction of the isolated wells gave
@@ -282,3 +293,29 @@ Array run time
    One 5 ns cycle of flash_array took 48 s with the default sparse solver, against the plan's 3.8 s.
    The slice has 174 MOS, so the array has about 2800. KLU and a 200 ps maximum step at reltol = 1e-4
    bring it to about 9 to 15 s a cycle.
+
+Co-simulation time reversals
+   With xtrtol=7 ngspice rejected steps after the co-simulated logic had run past them, and the
+   Icarus shim of d_cosim printed each as an error line, which failed the run: at ss_cold about
+   0.5 ns after falling clock edges with a 10 ps input bridge, on pd edges in the wake-up and pd
+   benches, and once on a falling edge at ff_hot with a 100 ps bridge. With the wider clock driver
+   the power bench at tt showed them with trtol = 1 too. The shim only holds the logic until the
+   analog time catches up, so the logic's events come late by the reversal, and every reversal seen
+   was between 1.1 and 12.0 ps. The batch runner now accepts reversals of up to 50 ps, half the
+   logic's input bridge, counts them in the log and fails on a larger one, and every flash4 deck
+   runs with xtrtol=7.
+
+Wake-up run past its time limit
+   The first shortened wake-up bench, with 20 awake cycles a release and trtol = 1, ran past its
+   25-minute limit and ended in a traceback. The batch runner now raises a simulation error at its
+   time limit, and the bench has 12 awake cycles a release.
+
+Settled power-down current check too tight
+   The pd bench checks that the two halves of its window agree. At tt the settled current is
+   numerical noise of about 0.03 uA, so a 10 nA tolerance failed. The tolerance is 0.05 uA, 1 % of
+   the limit.
+
+Power-down current read while the taps discharged
+   The pd bench averaged the supply current 36 to 71 ns after pd, while the taps still discharged
+   through refn (a time constant of about 55 ns at tt and 67 ns at ss_cold), and gave 0.83 uA at tt.
+   Averaged from 250 ns after pd it gives 0.02 uA.
