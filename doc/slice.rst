@@ -243,8 +243,8 @@ any pair and sign with the smallest.
 Results
 -------
 
-Every figure below is from the schematic netlist (no layout is drawn yet)
-in ngspice, run on 2026-12-20. The trim figures at tt, the decision and
+Every figure below, up to the section on the drawn wiring, is from the
+schematic netlist with 2 fF wire estimates in ngspice, run on 2026-12-20. The trim figures at tt, the decision and
 offset figures come from ``signoff sim`` runs of the benches named. The trim
 figures at ss_cold and ff_hot come from runs of benches/trim.py with the
 same corner headers outside ``signoff``. The other figures come from single
@@ -300,6 +300,35 @@ the other without a preset decision.
 The offset bench (benches/offset.py, 20 fixed-seed samples at tt on the
 threshold 7 pair) gave an untrimmed offset sigma of 15.26 mV, with samples
 from -27.2 to +35.2 mV.
+
+With the drawn wiring
+---------------------
+
+The drawn slice (doc/layout.rst) carries about 20 fF on each latch node,
+17 to 19 fF on the four gate nodes and 8 to 10 fF on the output nodes. The
+schematic now holds these extracted figures as its wire estimates, so the
+benches of signoff/flash.toml see them, and signoff/slice.toml judges the
+extraction itself. The figures below come from ``signoff sim`` and
+``signoff run`` of the decision bench and one ``signoff sim`` of the trim
+bench at ss_cold.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss_cold  ff_hot
+========================================== ======== ======== ========
+decision time, extracted slice             1.19 ns  1.93 ns  0.84 ns
+decision time, schematic with wire loads   1.19 ns  1.89 ns  0.88 ns
+decision memory, schematic with wire loads 0 mV     3.6 mV   0 mV
+decision memory, extracted slice           0.02 mV  3.0 mV   0.01 mV
+code 31 reach, threshold 0 pair, extracted +87.3 /  +60.3 /  +91.8 /
+(mV)                                       -89.4    -63.4    -92.4
+========================================== ======== ======== ========
+
+The trim bench on the extracted slice at ss_cold gave a residual of
+21.15 mV, with a reach of +-59 mV on the threshold 7 pair, and took
+1985 s of CPU for 453 cycles against about 800 s on the schematic. The
+trim unit and the latch and output stage have not yet been resized for the
+drawn wiring, so residual_offset and the decision memory are open
+(signoff/pending).
 
 Noise
 -----
