@@ -171,16 +171,17 @@ Run time
 --------
 
 A run costs its cycles times the CPU time of a cycle. The measured costs of a 5 ns cycle at tt on
-the schematic are about 15 CPU-s for flash_array, 28 CPU-s for flash4 awake (15 to 19 with
-xtrtol=7), and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about 15 s. The runs
-below were made on an 8-core machine shared with other simulations, with ``/usr/bin/time`` around
-the bench command and the environment that ``signoff`` gives it, on the schematic (slice of 168
-MOS). Where a run had xtrtol=7 or another corner, the figure is scaled and marked so, and rows
-without a run of their own are costed from the first-cut figures.
+the schematic are about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7
+(28 with trtol = 1), and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about
+15 s. A trim cycle of three slices on three ladders costs 2.4 to 3.2 CPU-s on the schematic and
+4.4 on the extracted slice. The runs below were made on an 8-core machine shared with other
+simulations, with ``/usr/bin/time`` around ``signoff sim`` or the bench command, on the schematic
+(slice of 168 MOS). Each command bench now prints its own CPU time at its end (``# cpu``), and
+``.ci/run`` prints the CPU time of each whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 22 14 10 26
+   :widths: 12 16 22 16 10 24
 
    * - Bench
      - Corners x samples
@@ -191,55 +192,72 @@ without a run of their own are costed from the first-cut figures.
    * - ramp
      - 3 x 1
      - 8 flash_array, 45 flash4 (88)
-     - 22.6 tt
-     - 70.1
-     - run at tt, code_errors = 0 (10 ps bridge); ss_cold scaled from its xtrtol=7 run (16.4
-       against 14.9 at tt) to 24.9, ff_hot taken as tt
+     - 14.9 tt, 16.4 ss_cold, 16.6 ff_hot
+     - 47.9
+     - runs with xtrtol=7 and 2 fF wire estimates, code_errors = 0 at each
    * - transitions
      - 3 x 3
      - about 20 flash_array (about 40)
      - 5.4 tt, 6.8 ss_cold
      - 52.8
-     - runs without mismatch at tt (error_lsb = 0.145, inl_lsb = 0.068) and ss_cold (0.135,
-       0.061); ff_hot taken as tt
+     - runs at tt and ss_cold without mismatch; ff_hot taken as tt
    * - wakeup
      - 3 x 1
      - 64 flash4, 36 awake (84)
-     - 22.7
-     - 68.1
-     - run at tt, cycles = 5; other corners taken as tt
+     - 14.0 ss_cold
+     - 42.0
+     - run at ss_cold with xtrtol=7 (cycles = 5); other corners taken as ss_cold
    * - pd
      - 3 x 1
      - 67 flash4, 5 awake (20)
      - 8.4 tt, 9.3 ss_cold
      - 27.0
-     - runs at tt (current_ua = 0.0205) and ss_cold (10 ps bridge); ff_hot taken as ss_cold
+     - runs with trtol = 1; ff_hot taken as ss_cold
    * - power
      - tt
      - 27 flash4 (60)
-     - 16
-     - 16
-     - run at tt with xtrtol=7 (8.8, total_mw = 2.296), scaled by the ramp's ratio of 1.83
+     - 9.5
+     - 9.5
+     - run with xtrtol=7 and 2 fF wire estimates, total_mw = 3.79
    * - trim
-     - 3 x 1, and 3 reruns under the planted fault
-     - first cut
+     - 3 x 1, and 3 reruns under the planted sign fault
+     - 285 to 331 (about 1100 at one pair)
+     - 13 to 17, fault 2.6
+     - 53.8
+     - runs with 2 fF wire estimates; the extracted slice took 453 cycles and 33 CPU-min at ss_cold
+   * - offset
+     - 20 x 1, tt
+     - 13 each
+     - 0.12
+     - 2.5
+     - one signoff sim of the 20 samples
+   * - decision
+     - 3 x 1
+     - 72 transients of 8.5 ns
+     - 1.6
+     - 4.9
+     - signoff sim at the three corners
+   * - clock
+     - 3 x 1
+     - 3
+     - 1.9
      - 5.7
-     - 34.2
-     - first cut, not measured here
-   * - offset, decision
-     - 20 x 1, 3 x 1
-     - first cut
-     - small
-     - 4.4
-     - first cut, the remainder of its 420 CPU-minutes
+     - signoff sim at the three corners
+   * - slice.toml
+     - 3 x 1, DRC, LVS, extraction, layout fault
+     - decision bench on the extraction
+     - about 2
+     - 6.5
+     - signoff run of signoff/slice.toml
    * - all
      -
      -
      -
-     - 273
+     - 252.6
      -
 
-The whole ``signoff run`` of ``signoff/flash.toml`` therefore comes to about 273 CPU-minutes
-against 420 for the first cut, well above the 150 it must meet, and the ramp and wake-up runs (22.6
-and 22.7 CPU-min at tt) are above the 20 minutes a run may take. With xtrtol=7 the total would be
-about 200.
+The whole sign-off therefore comes to about 250 CPU-minutes against 420 for the first cut, still
+above the 150 it must meet, and the ramp, wake-up and trim runs come within a few minutes of the 20
+a run may take. The wire estimates from the drawn slice add capacitors only, which cost little a
+cycle, but slow the trim bisections through the decision memory they bring back. The CI run
+prints the measured total of each configuration (README.md).
