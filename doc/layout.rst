@@ -3,15 +3,18 @@ Slice layout
 
 The comparator slice is drawn in Magic by ``layout/slice.tcl``. The script
 reads every device's model, W, L and multiplier from the schematic netlist
-``build/xschem/slice.spice`` when it runs, draws each device with the kit's
+less its wire estimates, ``build/lvs/slice.spice`` (made by ``make layout``
+from the xschem netlist), when it runs, draws each device with the kit's
 own generator (the ``sky130::`` procedures behind Magic's device menu) and
 places and wires the devices by instance name from a floorplan written in the
 script. A device that the netlist has and the floorplan lacks, or the other
 way round, stops the build, as does a row wider than 80 um, a finger width
 more than 1 % from the schematic, a body on another net than its row's (vss,
 avdd or the net of an isolated well), two tracks or trunks that would touch,
-and a net drawn in unconnected pieces. The schematic keeps no wire-estimate
-capacitors, so the extracted layout supplies all wiring capacitance.
+and a net drawn in unconnected pieces. The same netlist is the one LVS
+compares. The schematic's wire estimates are the extracted capacitance of
+each latch, gate, source and output node of this layout, so that the
+benches which simulate the schematic see the drawn wiring.
 
 .. image:: slice_layout.png
 
@@ -129,7 +132,7 @@ The figures below come from ``signoff run signoff/slice.toml`` on the layout
 of commit 28e83a6, drawn from the schematic with the input bodies on their
 drains and extracted with capacitance only, which ended SIGNOFF PASS. The
 schematic figures come from ``signoff sim signoff/slice.toml decision
---schematic`` on the same schematic, which carries no wire estimates.
+--schematic`` on the same schematic, which then carried no wire estimates.
 
 ================================== ============== ============== ============== ========
 Figure                             tt             ss_cold        ff_hot         Limit
