@@ -170,94 +170,91 @@ every logic input alike, and the ramp codes at tt were the same with both.
 Run time
 --------
 
-A run costs its cycles times the CPU time of a cycle. The measured costs of a 5 ns cycle at tt on
-the schematic are about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7
-(28 with trtol = 1), and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about
-15 s. A trim cycle of three slices on three ladders costs 2.4 to 3.2 CPU-s on the schematic and
-4.4 on the extracted slice. The runs below were made on an 8-core machine shared with other
-simulations, with ``/usr/bin/time`` around ``signoff sim`` or the bench command, on the schematic
-(slice of 168 MOS). Each command bench now prints its own CPU time at its end (``# cpu``), and
-``.ci/run`` prints the CPU time of each whole ``signoff run``.
+A run costs its cycles times the CPU time of a cycle. On a quiet machine a 5 ns cycle at tt costs
+about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7 (28 with trtol = 1),
+and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about 15 s. A trim cycle of
+three slices on three ladders costs 2.4 to 3.2 CPU-s on the schematic and 4.4 on the extracted
+slice. Each command bench prints its own CPU time at its end (``# cpu``), and ``.ci/run`` prints
+the CPU time of each whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 22 16 10 24
+   :widths: 12 18 24 18 10
 
    * - Bench
      - Corners x samples
      - Cycles (first cut)
      - CPU-min a run
      - Total
-     - Source of the figure
    * - ramp
      - 3 x 1
      - 8 flash_array, 45 flash4 (88)
-     - 14.9 tt, 16.4 ss_cold, 16.6 ff_hot
-     - 47.9
-     - runs with xtrtol=7 and 2 fF wire estimates, code_errors = 0 at each
+     - 18.2 tt, 18.2 ss_cold, 17.6 ff_hot
+     - 53.9
    * - transitions
      - 3 x 3
      - about 20 flash_array (about 40)
-     - 5.4 tt, 6.8 ss_cold
-     - 52.8
-     - runs at tt and ss_cold without mismatch; ff_hot taken as tt
+     - 7.7 to 9.8
+     - 77.5
    * - wakeup
      - 3 x 1
      - 64 flash4, 36 awake (84)
-     - 14.0 ss_cold
-     - 42.0
-     - run at ss_cold with xtrtol=7 (cycles = 5); other corners taken as ss_cold
+     - 16.1 tt, 16.0 ss_cold, 15.4 ff_hot
+     - 47.4
    * - pd
      - 3 x 1
      - 67 flash4, 5 awake (20)
-     - 8.4 tt, 9.3 ss_cold
-     - 27.0
-     - runs with trtol = 1; ff_hot taken as ss_cold
+     - 6.5 to 7.0
+     - 20.5
    * - power
      - tt
      - 27 flash4 (60)
-     - 9.5
-     - 9.5
-     - run with xtrtol=7 and 2 fF wire estimates, total_mw = 3.79
+     - 11.3
+     - 11.3
    * - trim
-     - 3 x 1, and 3 reruns under the planted sign fault
-     - 285 to 331 (about 1100 at one pair)
-     - 13 to 17, fault 2.6
-     - 53.8
-     - runs with 2 fF wire estimates; the extracted slice took 453 cycles and 33 CPU-min at ss_cold
+     - 3 x 1
+     - 267 to 295 (about 1100 at one pair)
+     - 13.4 tt, 14.2 ss_cold, 12.6 ff_hot
+     - 40.1
+   * - trim under the sign fault
+     - 3 x 1
+     - stops after 3 wrong-way codes
+     - 3.2 to 3.6
+     - 10.1
    * - offset
      - 20 x 1, tt
      - 13 each
-     - 0.12
-     - 2.5
-     - one signoff sim of the 20 samples
-   * - decision
-     - 3 x 1
-     - 72 transients of 8.5 ns
-     - 1.6
-     - 4.9
-     - signoff sim at the three corners
-   * - clock
-     - 3 x 1
-     - 3
-     - 1.9
-     - 5.7
-     - signoff sim at the three corners
-   * - slice.toml
+     - 0.1
+     - 2.2
+   * - decision, clock, and the sign-off's own work
+     - 3 x 1 each
+     - 72 transients of 8.5 ns; 3 cycles
+     -
+     - 13.1
+   * - signoff/flash.toml
+     -
+     -
+     -
+     - 276.1
+   * - signoff/slice.toml
      - 3 x 1, DRC, LVS, extraction, layout fault
      - decision bench on the extraction
-     - about 2
-     - 6.5
-     - signoff run of signoff/slice.toml
+     -
+     - 8.5
    * - all
      -
      -
      -
-     - 252.6
-     -
+     - 284.6
 
-The whole sign-off therefore comes to about 250 CPU-minutes against 420 for the first cut, still
-above the 150 it must meet, and the ramp, wake-up and trim runs come within a few minutes of the 20
-a run may take. The wire estimates from the drawn slice add capacitors only, which cost little a
-cycle, but slow the trim bisections through the decision memory they bring back. The CI run
-prints the measured total of each configuration (README.md).
+The figures come from the CI run of ``.ci/run`` on a clean clone (commit 7c9d9bf, 8 cores, seven
+jobs at once), on the schematic with the wire estimates taken from the drawn slice. Each command
+bench printed its own CPU time (``# cpu``) and ``/usr/bin/time`` gave the total of each
+configuration, so the rows of the decks and of the sign-off's own work are the difference. Seven
+jobs at once on eight cores make every run about 1.3 to 1.5 times as costly as the same run on a
+quiet machine (transitions 5.4 CPU-min at tt alone, 7.7 to 8.0 in CI).
+
+The whole sign-off comes to 284.6 CPU-minutes against 420 for the first cut, still above the 150
+it must meet, and the ramp, wake-up and trim runs each take 13 to 18 CPU-minutes, close to the 20 a
+run may take. The extracted slice would cost about 1.7 times as much a cycle again, which is why
+signoff/flash.toml simulates the schematic with the extracted wire estimates (signoff/pending).

@@ -120,7 +120,7 @@ a reading of the revised plan.
      - serious
      - The schematic is designed for at least 88 mV of reach and at most 4.5 mV of step at every pair
        and corner.
-     - trim bench; not met: the drawn slice adds about 20 fF to each latch node and code 31 reaches about
+     - trim bench; not met: the drawn slice adds about 20 fF to each latch node and code 31 reaches 51 to
        60 mV at ss_cold, listed in signoff/pending
    * - C3
      - A threshold found after a 0 and one found after a 1 differed by up to 1.41 mV at ss_cold,

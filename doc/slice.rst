@@ -308,19 +308,19 @@ The drawn slice (doc/layout.rst) carries about 20 fF on each latch node,
 17 to 19 fF on the four gate nodes and 8 to 10 fF on the output nodes. The
 schematic now holds these extracted figures as its wire estimates, so the
 benches of signoff/flash.toml see them, and signoff/slice.toml judges the
-extraction itself. The figures below come from ``signoff sim`` and
-``signoff run`` of the decision bench and one ``signoff sim`` of the trim
-bench at ss_cold.
+extraction itself. The figures below come from the CI run (``signoff run`` of both
+configurations) and one earlier ``signoff sim`` of the trim bench on the
+extraction at ss_cold.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss_cold  ff_hot
 ========================================== ======== ======== ========
-decision time, extracted slice             1.19 ns  1.93 ns  0.84 ns
+decision time, extracted slice             1.21 ns  2.001 ns 0.86 ns
 decision time, schematic with wire loads   1.19 ns  1.89 ns  0.88 ns
 decision memory, schematic with wire loads 0 mV     3.6 mV   0 mV
 decision memory, extracted slice           0.02 mV  3.0 mV   0.01 mV
-code 31 reach, threshold 0 pair, extracted +87.3 /  +60.3 /  +91.8 /
-(mV)                                       -89.4    -63.4    -92.4
+code 31 threshold from ideal, threshold 0  +88.5 /  +71.0 /  +102.0 /
+pair, extracted (mV)                       -93.2    -80.4    -102.7
 ========================================== ======== ======== ========
 
 The trim bench on the extracted slice at ss_cold gave a residual of

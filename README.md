@@ -17,53 +17,75 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
  pd ───► ladder switch, clkdrv gate, flash_logic
 ```
 
+## Status
+
+| Block | Schematic | Layout | DRC | LVS | Extraction | Simulated in signoff/flash.toml as |
+|---|---|---|---|---|---|---|
+| slice | xschem, 168 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | schematic with wire estimates taken from the extraction |
+| ladder | xschem | not drawn | | | | schematic |
+| clkdrv | xschem | not drawn | | | | schematic |
+| flash_logic | SystemVerilog, synthesised to sky130_fd_sc_hd | no flow yet | | | | co-simulated RTL |
+
+The drawn slice is judged on its own extraction in `signoff/slice.toml` (decision time at three
+corners). The benches of `signoff/flash.toml` still simulate the slice's schematic, with the wiring
+capacitance of each latch, gate and output node taken from the extraction as wire estimates,
+because the extracted netlist costs about 1.7 times as much CPU a cycle and the sign-off is already
+over its CPU budget. That choice and the budget are listed in `signoff/pending`.
+
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells under the hand-written levels, kit
-devices with junction areas and estimated wire loads), simulated in ngspice with the logic
-co-simulated in Icarus where the circuit is flash4. No block is drawn yet, so no figure comes from
-an extracted layout, and the real-number model is not built yet. The figures come from the CI run
-named under the table; `signoff/pending` lists what is open.
+Each figure below comes from the CI run named under the CI heading, with the worst sample where a
+row has samples. The schematic figures are flash4 and its blocks as xschem leaf cells under the
+hand-written levels, with the logic co-simulated in Icarus where the circuit is flash4, and with the
+slice's wire estimates taken from its extraction. The extracted figures come from
+`signoff/slice.toml`, which simulates the drawn slice's capacitance-only extraction.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt, function: codes missing or out of order on a slow ramp (flash4, logic co-simulated) | 0 | 0 | 0 | 0 | met on the schematic |
-| residual_offset: offset left after trim for offsets within +-80 mV | 5 mV | 3.96 | 3.69 | 4.61 | met on the schematic; slice not drawn |
-| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.07 | 1.68 | 0.75 | met on the schematic; slice not drawn |
-| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.14 | 0.15 | 0.17 | met on the schematic |
-| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.14 | 0.12 | 0.12 | met on the schematic |
-| wakeup: power-down release to the settled code | 100 cycles | 4 | 4 | 4 | met on the schematic |
-| pd_current: transistors plus the logic's library leakage | 5 uA | 0.84 | 0.85 | 2.33 | met on the schematic |
-| power at 200 MS/s | 3.0 mW | 2.37 | | | met on the schematic (tt only, as the specification states) |
-| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | pending: parts not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function: codes missing or out of order on a slow ramp | 0 | 0 | 0 | 0 | schematic | met |
+| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 9.9 | 28.7 | 3.5 | schematic | missed: trim reach at ss_cold |
+| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.19 | 1.89 | 0.88 | schematic | met |
+| decision_time, drawn slice alone | 2.0 ns | 1.21 | 2.001 | 0.86 | extracted | missed by 1 ps at ss_cold |
+| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.105 | 0.065 | 0.135 | schematic | met |
+| wakeup: power-down release to the settled code | 100 cycles | 5 | 5 | 4 | schematic | met |
+| pd_current: transistors plus the logic's library leakage | 5 uA | 0.013 | 0.033 | 1.53 | schematic | met |
+| power at 200 MS/s | 3.0 mW | 4.46 | | | schematic | missed |
+| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 15.2 | | | schematic | met |
+| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.085 | 0.052 | 0.103 | schematic | met |
+| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 64.7 | 77.6 | 70.5 | schematic | met |
+| trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | schematic | met |
+| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | | parts not built |
 
-The figures come from the CI run (`.ci/run` on a clean clone of commit f7a9adb, 2026-12-19),
-schematic, with the worst sample where a row has samples.
+The residual is set by the reach of code 31. With the drawn wiring (about 20 fF on each latch
+node) code 31 reaches about +-51 mV at ss_cold on the threshold 7 pair against 80 mV. On the
+schematic with 2 fF estimates the slice met the row at every corner and pair (4.77 mV at worst,
+doc/slice.rst), after three recorded attempts on the input devices' sensitivity at the outer pairs.
+The power row misses because the 24 um clocked switches that even the trim step over the pairs
+double the clock load, and the drawn wiring adds to every switched node. The trim bench on the
+extracted slice gave 21.15 mV at ss_cold in a single run outside CI (doc/slice.rst).
+
+Crossed corners (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C, and passives
+against transistors) are in doc/crossed.rst: decision, clock and ladder benches met their bounds at
+all six on the schematic.
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
-The transfer curve above was written by `benches/ramp.py` in a `signoff sim` run of the ramp bench at
-tt on 2026-12-19 (schematic, logic co-simulated): trim codes from the parallel search on
-flash_array, then flash4 with a slow ramp and the pointer crossing the wrap from 15 to 0. The same
-run at ss_cold and ff_hot also gave every code in order.
+The transfer curve above is from the first cut's ramp bench at tt (schematic, logic co-simulated)
+and was not redrawn for the present slice.
 
-Figures that are not rows of the specification:
-
-| Figure | Value | Run |
-|---|---|---|
-| untrimmed offset sigma (stretch, at most 20 mV) | 16.6 mV (-21.6 to +29.7 mV) | CI run above, offset bench, 20 fixed-seed samples, tt |
-| trim reach at code 31 | 118.9 / 80.0 / 140.8 mV at tt / ss_cold / ff_hot | trim bench on the final slice (doc/slice.rst) |
-| slice leakage, clk low | 0.42 nA at tt, 29 nA at ff_hot | transient of one slice (doc/slice.rst) |
-| power at tt, by supply | avdd 1.64 mW (slices, clock driver), logic 0.71 mW, references 0.02 mW, dvdd boundary cells 0.003 mW | CI run above, power bench; logic from OpenSTA on the synthesised netlist with the co-simulation's activity |
-| flash_array run time | about 9 to 15 s of ngspice a 5 ns cycle, 11 s to load, 2.3 GB | transitions bench |
+Power and power-down current do not yet include the calibration sequencer and the 96 trim
+registers, which come with the logic. Until then the trim codes and the pointer are pins of flash4.
 
 ## CI
 
-`.ci/run` took 74 minutes (4418 s) on a clean clone with 8 cores and 23 GB (the run named above), against the plan's
-35 minutes. The array has about 2800 MOS rather than the planned 1600, a flash_array cycle takes 9 to
-15 s of ngspice and a flash4 cycle with the co-simulation about 25 s, so the ramp and wake-up runs
-take 40 to 45 minutes each. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives
-signoff one job for each 3 GB of memory (7 here).
+`.ci/run` took 48 minutes (2862 s) on a clean clone of commit 7c9d9bf with 8 cores and 23 GB,
+with an empty HOME. Its script exited 1 because `signoff/slice.toml` ended SIGNOFF FAIL on the
+decision time of the extracted slice (2.001 ns at ss_cold), which was not yet in `signoff/pending`.
+That row was then added to the list, and `signoff run signoff/slice.toml` alone was run again on a
+clean clone of the commit that adds it. `signoff run` of `signoff/flash.toml` took 276 CPU-minutes (16565 CPU-s) in
+44 minutes of wall time with seven jobs at once, and `signoff/slice.toml` 8.5 CPU-minutes (512 CPU-s) in 3 minutes, against a
+budget of 150 CPU-minutes. doc/benches.rst gives the cost of each bench. Every transistor run of the array
+holds about 2.3 GB, so `.ci/run` gives signoff one job for each 3 GB of memory.
 
 ## Use
 
