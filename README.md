@@ -96,14 +96,16 @@ Two commands set up everything on a fresh machine and run:
 | `make ramp` | the main job: builds the netlists and the logic, searches the trim codes on flash_array, runs a slow full-scale ramp through flash4 with the logic co-simulated at the typical corner, prints the code table and writes the transfer curve to `build/ramp/transfer.png` |
 | `make test` | builds everything and passes the unit tests (measurement code, trim search, ngspice session driver, the encoder testbench in Icarus) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the Python
+`make layout` draws the slice (part of `make all`), `make layout-png` renews its picture in `doc/`,
+`make crossed` runs the block benches at the crossed corners, `make signoff` runs the whole sign-off,
+and `.ci/run` does what CI does: it installs the Python
 packages into `.venv`, builds, runs the tests, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.
 
 The project needs the `signoff` command, which judges every row of the specification at every corner.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints. The other tools are ngspice (with libngspice and its
-Icarus co-simulation library), xschem, Icarus Verilog, Yosys and OpenSTA, with the sky130A PDK under
+Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenSTA, with the sky130A PDK under
 `$PDK_ROOT`.
 
 ## Layout
