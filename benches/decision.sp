@@ -21,18 +21,23 @@ xrtap15 tap15_src tap15 0 sky130_fd_pr__res_high_po_2p85 L=2.875 mult=1
 xctap1 tap1 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xctap15 tap15 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* selects and trim code at logic levels, magnitude 31
+* selects and active-low plate enables at logic levels, code +31 first
 vcal cal 0 0
 vnbr nbr 0 0
-vsign sign 0 {vdd}
-vmag4 mag4 0 {vdd}
-vmag3 mag3 0 {vdd}
-vmag2 mag2 0 {vdd}
-vmag1 mag1 0 {vdd}
-vmag0 mag0 0 {vdd}
+vup_b4 up_b4 0 0
+vup_b3 up_b3 0 0
+vup_b2 up_b2 0 0
+vup_b1 up_b1 0 0
+vup_b0 up_b0 0 0
+vdown_b4 down_b4 0 {vdd}
+vdown_b3 down_b3 0 {vdd}
+vdown_b2 down_b2 0 {vdd}
+vdown_b1 down_b1 0 {vdd}
+vdown_b0 down_b0 0 {vdd}
 
 * slice 0 of the array, own and neighbour pair both on taps 1 and 15
-xdut avdd 0 clk inp inn tap1 tap15 tap1 tap15 cal nbr sign mag4 mag3 mag2 mag1 mag0 q slice
+xdut avdd 0 clk inp inn tap1 tap15 tap1 tap15 cal nbr up_b4 up_b3 up_b2 up_b1 up_b0
++ down_b4 down_b3 down_b2 down_b1 down_b0 q slice
 xload q 0 0 avdd avdd q_buf sky130_fd_sc_hd__buf_1
 
 .control
@@ -48,7 +53,7 @@ let memory = 0
 let pass = 0
 let ideal = -0.35
 
-* sign 1 first, then sign 0
+* code +31 first, then -31
 while pass lt 2
 
   * each polarity is bisected after a 50 mV preset decision the other way, the history its
@@ -116,6 +121,8 @@ while pass lt 2
       let tdecide = tq - tclk
       set found = "$&found"
       set tdecide = "$&tdecide"
+      let rail = v(avdd)[0]
+      set supply = "$&rail"
       setplot const
       destroy all
       if $found lt 1
@@ -141,7 +148,16 @@ while pass lt 2
   if gap gt memory
     let memory = gap
   end
-  alter vsign dc = 0
+  alter vup_b4 dc = $supply
+  alter vup_b3 dc = $supply
+  alter vup_b2 dc = $supply
+  alter vup_b1 dc = $supply
+  alter vup_b0 dc = $supply
+  alter vdown_b4 dc = 0
+  alter vdown_b3 dc = 0
+  alter vdown_b2 dc = 0
+  alter vdown_b1 dc = 0
+  alter vdown_b0 dc = 0
   let pass = pass + 1
 end
 

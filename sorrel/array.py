@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import bench
 from .bench import COMMON, COMPARATORS, PERIOD, REFN, REFP, ROOT
-from .search import bits
+from .search import ENABLE_PINS, enables
 from .spice import Session, SimulationError
 
 CONTROL_OHMS = 200
@@ -15,7 +15,7 @@ LATE_READ = 4.8e-9
 
 
 def trim_nodes(k):
-    return [f"sign{k}"] + [f"mag{k}_{b}" for b in range(4, -1, -1)]
+    return [pin.replace("_", f"{k}_", 1) for pin in ENABLE_PINS]
 
 
 def array_ports():
@@ -40,7 +40,7 @@ def array_deck(corner, stop_cycles):
     for k in range(COMPARATORS):
         lines += bench.driven(f"inp{k}", f"inp{k}", COMMON, INPUT_OHMS) + bench.driven(f"inn{k}", f"inn{k}", COMMON, INPUT_OHMS)
         lines += bench.driven(f"cal{k}", f"cal{k}", 0, CONTROL_OHMS) + bench.driven(f"nbr{k}", f"nbr{k}", 0, CONTROL_OHMS)
-        lines += [line for node in trim_nodes(k) for line in bench.driven(node, node, 0, CONTROL_OHMS)]
+        lines += [line for node in trim_nodes(k) for line in bench.driven(node, node, vdd, CONTROL_OHMS)]
         lines.append(f"xload{k} q{k} vss vss avdd avdd qload{k} sky130_fd_sc_hd__buf_1")
     lines.append("xclkload clk_dig vss vss avdd avdd clk_dig_load sky130_fd_sc_hd__buf_1")
     lines.append("xarray " + " ".join(array_ports()) + " flash_array")
@@ -76,7 +76,7 @@ class ArrayBench:
 
     def set_trims(self, codes):
         for k, code in enumerate(codes):
-            for node, level in zip(trim_nodes(k), bits(code)):
+            for node, level in zip(trim_nodes(k), enables(code)):
                 self.set_logic(node, level)
 
     def set_selects(self, cal, nbr):

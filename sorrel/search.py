@@ -16,6 +16,22 @@ def bits(code):
     return tuple((code >> shift) & 1 for shift in range(MAGNITUDE_BITS, -1, -1))
 
 
+# the slice's active-low plate enables: array up raises the threshold, array down lowers it
+ENABLE_PINS = tuple(f"{side}_b{bit}" for side in ("up", "down") for bit in range(MAGNITUDE_BITS - 1, -1, -1))
+
+
+def enables(code):
+    """Levels of the slice's plate enables for a six-bit trim word, in the order of ENABLE_PINS.
+
+    The sign picks the array and the magnitude bits switch its units in, with every pin low when its
+    unit is in.
+    """
+    sign, *magnitude = bits(code)
+    up = [1 - (sign & bit) for bit in magnitude]
+    down = [1 - ((1 - sign) & bit) for bit in magnitude]
+    return tuple(up + down)
+
+
 def signed(code):
     sign, magnitude = code >> MAGNITUDE_BITS, code & FULL
     return magnitude if sign else -magnitude

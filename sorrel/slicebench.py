@@ -3,13 +3,13 @@ from pathlib import Path
 
 from . import bench
 from .bench import COMMON, PERIOD, REFN, REFP
-from .search import bits
+from .search import ENABLE_PINS, enables
 from .spice import Session, SimulationError
 
 CLOCK_EDGE = 150e-12
 READ_AFTER_RISE = 2.6e-9
 LATE_READ = 4.8e-9
-CONTROLS = ("cal", "nbr", "sign", "mag4", "mag3", "mag2", "mag1", "mag0")
+CONTROLS = ("cal", "nbr") + ENABLE_PINS
 
 # own and neighbour taps of the slice serving each threshold, as flash_array wires them
 PAIR_TAPS = {
@@ -34,7 +34,8 @@ def pair_deck(corner, pairs, stop_cycles):
                   f"rclk{pair} clk_src clk_{pair} 50"]
         lines += bench.driven(f"inp{pair}", f"inp_{pair}", COMMON, 50) + bench.driven(f"inn{pair}", f"inn_{pair}", COMMON, 50)
         for node in CONTROLS:
-            lines += bench.driven(f"{node}{pair}", f"{node}_{pair}", 0, 200)
+            # trim +0 until the bench sets a code: every plate enable high
+            lines += bench.driven(f"{node}{pair}", f"{node}_{pair}", corner.vdd if node in ENABLE_PINS else 0, 200)
         lines.append(f"xslice{pair} avdd vss clk_{pair} inp_{pair} inn_{pair} {own_p} {own_n} {nbr_p} {nbr_n} "
                      + " ".join(f"{node}_{pair}" for node in CONTROLS) + f" q_{pair} slice")
         lines.append(f"xload{pair} q_{pair} vss vss avdd avdd qload_{pair} sky130_fd_sc_hd__buf_1")
@@ -72,7 +73,7 @@ class PairBench:
             self.levels[node] = value
 
     def set_trim(self, pair, code):
-        for node, level in zip(("sign", "mag4", "mag3", "mag2", "mag1", "mag0"), bits(code)):
+        for node, level in zip(ENABLE_PINS, enables(code)):
             self.set(f"{node}{pair}", self.corner.vdd * level)
 
     def set_select(self, pair, cal, nbr):

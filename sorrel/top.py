@@ -5,7 +5,7 @@ from pathlib import Path
 from . import bench
 from .array import trim_nodes
 from .bench import COMPARATORS, PERIOD, REFN, REFP, ROOT
-from .search import bits
+from .search import enables
 from .measure import MeasurementError, window_average
 from .spice import SimulationError, read_raw, run_batch
 
@@ -84,7 +84,7 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
         changes = [(time, (pointer >> bit) & 1) for time, pointer in pointer_changes]
         lines += [f"vptr{bit} ptr{bit}_src 0 {pwl(logic_steps(changes, dvdd, (15 >> bit) & 1))}", f"rptr{bit} ptr{bit}_src ptr{bit} 50"]
     for k, code in enumerate(trims):
-        for node, level in zip(trim_nodes(k), bits(code)):
+        for node, level in zip(trim_nodes(k), enables(code)):
             lines += bench.driven(node, node, dvdd * level, 50)
     lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += [f"cdout{b} dout{b} vss 5f" for b in range(4)]

@@ -1,6 +1,6 @@
 import pytest
 
-from sorrel.search import TrimSearch, bits, parallel, search, signed, word
+from sorrel.search import ENABLE_PINS, TrimSearch, bits, enables, parallel, search, signed, word
 
 STEP = 3.6
 
@@ -77,3 +77,21 @@ def test_bad_inputs_fail():
 
 def test_bits_order():
     assert bits(word(1, 0b10110)) == (1, 1, 0, 1, 1, 0)
+
+
+def test_enables_pick_the_array_by_sign():
+    levels = dict(zip(ENABLE_PINS, enables(word(1, 0b10110))))
+    assert [levels[f"up_b{bit}"] for bit in range(4, -1, -1)] == [0, 1, 0, 0, 1]
+    assert all(levels[f"down_b{bit}"] == 1 for bit in range(5))
+    levels = dict(zip(ENABLE_PINS, enables(word(0, 0b00011))))
+    assert [levels[f"down_b{bit}"] for bit in range(4, -1, -1)] == [1, 1, 1, 0, 0]
+    assert all(levels[f"up_b{bit}"] == 1 for bit in range(5))
+
+
+def test_enables_of_zero_are_all_high():
+    assert enables(word(0, 0)) == enables(word(1, 0)) == (1,) * 10
+
+
+def test_enables_reject_a_wide_word():
+    with pytest.raises(ValueError):
+        enables(64)

@@ -23,7 +23,7 @@ def test_pairs_sit_on_the_array_taps(tmp_path):
     assert slices["xslice0"][6:10] == ["tap1_0", "tap15_0", "tap1_0", "tap15_0"]
     assert slices["xslice7"][6:10] == ["tap8_7", "tap8_7", "tap7_7", "tap9_7"]
     assert slices["xslice14"][6:10] == ["tap15_14", "tap1_14", "tap14_14", "tap2_14"]
-    assert all(len(words) == 20 and words[-1] == "slice" for words in slices.values())
+    assert all(len(words) == 24 and words[-1] == "slice" for words in slices.values())
     for pair in (0, 7, 14):
         assert re.search(rf"^xladder{pair} avdd vss refp_{pair} refn_{pair} pd tap1_{pair} .* tap15_{pair} ladder$", deck, re.M)
 
