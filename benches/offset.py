@@ -11,7 +11,8 @@ from sorrel.spice import SimulationError
 
 PAIR = 7
 BRACKET = 0.064
-RESOLUTION = 5e-5
+# 0.5 mV against a sigma of about 15 mV
+RESOLUTION = 5e-4
 
 
 def main():

@@ -20,6 +20,12 @@ ASLEEP_FROM = 4
 AVERAGE_FROM = ASLEEP_FROM + 51
 AVERAGE_CYCLES = 6
 CYCLES = AVERAGE_FROM + AVERAGE_CYCLES + 1
+# The clock stops from two cycles after pd until six cycles before the window, which leaves the
+# discharge as it is, since clkdrv gates the clock in power-down, and the time step may then grow
+# to 1 ns. At tt this halved the run and moved the settled current from 0.008 to 0.056 uA, inside
+# the 0.05 uA that the two halves of the window may differ by.
+PAUSED = range(ASLEEP_FROM + 2, AVERAGE_FROM - 6)
+MAX_STEP = 1e-9
 SETTLED_UA = 0.05
 TAP = "v(xtop.xanalog.xcore.xarray.tap15)"
 
@@ -27,9 +33,10 @@ TAP = "v(xtop.xanalog.xcore.xarray.tap15)"
 def main():
     corner = bench.Corner.from_environment()
     pd_changes = [(bench.rise_time(ASLEEP_FROM) + 3.75e-9, 1)]
-    saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "v(refn)", TAP]
+    saves = ["i(vavdd)", "i(vdvdd)", "i(vtrim)", "i(vrefp)", "v(refn)", TAP]
     trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current")
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current",
+                           clock_paused=PAUSED, max_step=MAX_STEP)
     vectors = top.run_flash4(corner, deck, "pd")
     start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + AVERAGE_CYCLES)
 
@@ -37,7 +44,7 @@ def main():
         return -1e6 * top.settled_average(vectors["time"], top.waveform(vectors, f"i({source})"), start, stop,
                                            absolute=SETTLED_UA * 1e-6)
 
-    analog_ua, digital_ua = current_ua("vavdd"), current_ua("vdvdd")
+    analog_ua, digital_ua = current_ua("vavdd"), current_ua("vdvdd") + current_ua("vtrim")
     reference_ua = -1e6 * window_average(vectors["time"], top.waveform(vectors, "i(vrefp)"), start, stop)
     tap_mv = 1e3 * (np.interp(start, vectors["time"], top.waveform(vectors, TAP) - top.waveform(vectors, "v(refn)")))
     _, leakage_ua = logic.figures(corner.name, corner.folder)

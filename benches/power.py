@@ -21,7 +21,7 @@ POINTER = [(10, 0), (20, 1)]
 def main():
     corner = bench.Corner.from_environment()
     pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
-    saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
+    saves = ["i(vavdd)", "i(vdvdd)", "i(vtrim)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
     trims = [word(0, 0)] * bench.COMPARATORS
     deck = top.flash4_deck(corner, CYCLES, [], pointer, trims, saves=saves, title="power at 200 MS/s", vcd=True,
                            sine=(AMPLITUDE, 1 / (SINE_PERIOD_CYCLES * bench.PERIOD)))
@@ -35,6 +35,7 @@ def main():
     parts = {
         "avdd_mw": delivered_mw("vavdd", corner.vdd),
         "dvdd_mw": delivered_mw("vdvdd", corner.dvdd),
+        "trim_pins_mw": delivered_mw("vtrim", corner.dvdd),
         "references_mw": delivered_mw("vrefp", bench.REFP) + delivered_mw("vrefn", bench.REFN),
         "clock_pin_mw": delivered_mw("vclk", top.waveform(vectors, "v(clk_src)")),
     }

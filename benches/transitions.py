@@ -10,10 +10,10 @@ from sorrel.measure import MeasurementError, inl_dnl, worst
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
-# Levels are found to 0.5 mV (0.01 LSB), a small part of the 0.3 and 0.2 LSB limits. The search
+# Levels are found to 1 mV (0.02 LSB), a tenth of the 0.2 LSB INL limit. The search
 # leaves each comparator at or up to one trim step above its own pair, so that bracket is narrower;
 # on the neighbour pair it spans the 15 mV limit on both sides. A bracket that misses is moved.
-RESOLUTION = 0.5e-3
+RESOLUTION = 1e-3
 BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 
 

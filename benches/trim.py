@@ -13,6 +13,8 @@ from sorrel.spice import SimulationError
 
 PAIRS = (0, 7, 14)
 RANGE_MV = 80.0
+# thresholds to 0.2 mV, a 25th of the 5 mV residual limit
+RESOLUTION = 2e-4
 
 
 class Trials:
@@ -43,7 +45,7 @@ def main():
         # differ by under 0.5 mV (decision bench)
         for pair in PAIRS:
             slice_bench.set_select(pair, 0, 0)
-        results = lockstep([decisions_of(sweep()) for _ in PAIRS], trials, idle())
+        results = lockstep([decisions_of(sweep(resolution=RESOLUTION)) for _ in PAIRS], trials, idle())
         wrong = [(pair, code) for pair, (_, code) in zip(PAIRS, results) if code is not None]
         early = [(pair, code) for pair, code in wrong if abs(code) <= START_CODES]
         if early:

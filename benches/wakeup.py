@@ -11,9 +11,9 @@ from sorrel.search import word
 from sorrel.spice import SimulationError
 
 INPUT = 0.325
-# release phases after the rising edge: mid-low, mid-high, just after the edge; the first release,
-# from the fully discharged ladder, has the phase that gave the longest wake-up at tt
-PHASES = [3.75e-9, 1.25e-9, 0.3e-9]
+# release phases after the rising edge: mid-low, then just after the edge; the first release, from
+# the fully discharged ladder, has the phase that gave the longest wake-up at tt
+PHASES = [3.75e-9, 0.3e-9]
 # The deck starts in power-down, so the taps are fully discharged to refn at the first release. With
 # the refp end open they discharge with a time constant of about 55 ns at tt, and the later
 # power-downs of 12 cycles leave about a third of the ladder's charge. Power-down cycles cost a

@@ -12,14 +12,18 @@ Sources and loads
 
 Inputs are driven through 50 ohm per side around a 1.0 V common mode. refp and refn come through
 10 ohm each from 1.2 V and 0.8 V, and ideal thresholds use those open-circuit values. The clock
-comes through 50 ohm with 100 ps edges at 200 MHz. Control pins of a slice (cal, nbr, trim) are
-driven through 200 ohm into the slice's own input inverters. Every q output is loaded by a
+comes through 50 ohm with 100 ps edges at 200 MHz. Control pins of a slice (cal, nbr and the ten
+active-low plate enables) are driven through 200 ohm into the slice's own input inverters. A trim
+code reaches the slice as those enables: the sign picks the up or the down array and the magnitude
+bits switch its units in. In flash4 decks every plate enable is tied through 50 ohm to vss or to
+one source at the dvdd level, whose current the pd and power benches count as the logic's, since
+the trim registers will drive these pins. Every q output is loaded by a
 sky130_fd_sc_hd__buf_1 input. On a lone slice the tap pins sit behind 2 kohm with 1 pF of
 cap_mim_m3_1, close to the ladder's Thevenin resistance at its middle.
 
 Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU.
-In every flash4 deck the logic's input bridge has a 100 ps delay, and trtol stays at the 1 that
-ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole
+In every flash4 deck the logic's input bridge has a 100 ps delay, and xtrtol = 7 replaces the trtol
+of 1 that ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole
 run and continue the transient between steps. A flash4 run ends with ngspice's ``rusage all``, and
 the bench log gives its transient analysis time and time points.
 
@@ -44,8 +48,8 @@ Bench list
    * - trim
      - three slices, each on a ladder of its own
      - one slice on each of the threshold 0, 7 and 14 pairs, serving its own threshold, bisected in
-       lockstep. Every signed code from -31 to +31 is bisected to about 0.05 mV inside a bracket
-       predicted from its neighbour code's threshold, about 300 cycles in all. A code that moves the
+       lockstep. Every signed code from -31 to +31 is bisected to 0.1 mV inside a bracket
+       predicted from its neighbour code's threshold, about 250 cycles in all. A code that moves the
        threshold the wrong way among the first codes stops the sweep, and the trim search is then
        run on the slices from -80 and +80 mV.
      - residual_mv: the widest step among the codes that offsets within +-80 mV reach, or the part
@@ -82,11 +86,11 @@ Bench list
        comparator bisected with the pointer at 15 and at 0, each state after one settling cycle.
        The bracket is 6 mV below to 10 mV above ideal at pointer 15, where the search has just left
        each comparator at or one step above its own pair, and 16 mV either side at pointer 0, and
-       the bisection stops at 0.5 mV (5 and 6 steps). An end of the bracket is tried only when no
+       the bisection stops at 1 mV (4 and 5 steps). An end of the bracket is tried only when no
        step moved it, and a transition found outside moves the bracket by its width, at most twice,
        before the bench fails. About 20 cycles in all.
      - error_lsb: worst distance from ideal; inl_lsb: end-point INL of each rotation state. The
-       level of each transition is known to 0.25 mV (0.005 LSB).
+       level of each transition is known to 0.5 mV (0.01 LSB).
    * - ramp
      - flash_array for the search, then flash4 with the logic co-simulated
      - trim codes from the parallel search; a ramp from -400 to +400 mV at 20 mV a cycle (2.5
@@ -97,16 +101,17 @@ Bench list
    * - wakeup
      - flash4
      - DC input at +325 mV (code 14). The deck starts in power-down, so the first release comes from
-       a fully discharged ladder. Three releases, mid-low, mid-high and 0.3 ns after the rising edge,
-       each followed by 12 awake cycles, with 12 power-down cycles between them, 64 cycles in all.
+       a fully discharged ladder. Two releases, mid-low and 0.3 ns after the rising edge, each
+       followed by 12 awake cycles, with 12 power-down cycles between them, 40 cycles in all.
        Each record must hold its code for its last 4 reads, show 0 at its first read, and every
        release must settle to the same code.
      - cycles: from release to the first code equal to the settled code that stays
    * - pd
      - flash4, OpenSTA
-     - power-down from cycle 4 with the clock running. The supply current is averaged from 250 ns
-       after pd (cycle 55) over 6 cycles, once the taps have discharged through refn, and the two
-       halves of the window must agree within 0.05 uA. The synthesised logic's library leakage at
+     - power-down from cycle 4. The supply current is averaged from 250 ns after pd (cycle 55)
+       over 6 cycles with the clock running, once the taps have discharged through refn, and the
+       two halves of the window must agree within 0.05 uA. The clock has no edges from cycle 6 to
+       cycle 48 and the time step may then grow to 1 ns, which halves the run. The synthesised logic's library leakage at
        the corner's Liberty view is added.
      - current_ua
    * - power

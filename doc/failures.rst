@@ -319,3 +319,11 @@ Power-down current read while the taps discharged
    The pd bench averaged the supply current 36 to 71 ns after pd, while the taps still discharged
    through refn (a time constant of about 55 ns at tt and 67 ns at ss_cold), and gave 0.83 uA at tt.
    Averaged from 250 ns after pd it gives 0.02 uA.
+
+Power-down current below zero
+   With the sign decode moved out of the slice, the pd bench at tt gave -0.006 uA: the avdd current
+   had lost the leakage of the decode gates, and the plate enables, driven high by bench sources,
+   fed their gate and junction leakage to the slice without being counted. Every plate enable in a
+   flash4 deck is now tied through 50 ohm to vss or to one source at the dvdd level, whose current is
+   counted with the logic's, since the trim registers will drive these pins. The bench then gave
+   0.008 uA.

@@ -75,7 +75,8 @@ Trim
 The trim has one 5-bit array for each sign, and the sign enables one of
 them while the other stays at code 0. Every bit is made of nfet_01v8 gate
 capacitors with their gates on the latch nodes and their source and drain
-(the plate) driven by the decode. Bit k of the array for sign 1 holds four
+(the plate) driven by two inverters from the bit's enable pin. Bit k of the
+up array (sign 1) holds four
 devices:
 
 ========= ===================== ================== ==========================
@@ -87,7 +88,7 @@ C         N2                    0.42 + 0.1866 w_k  disabled
 D         N2                    0.42               enabled
 ========= ===================== ================== ==========================
 
-The array for sign 0 is the mirror image with N1 and N2 exchanged. A device
+The down array (sign 0) is the mirror image with N1 and N2 exchanged. A device
 whose plate is at avdd is not inverted and adds little capacitance, so
 enabling a bit moves the gate capacitance of 0.1866 w_k um from N2 to N1.
 N1 then falls later and the threshold rises. The sum of the N1 and N2
@@ -129,7 +130,7 @@ In power-down clk is held low, so the latch stays in precharge and only
 leakage flows. Every static gate whose output is low has its PMOS off with
 the full supply across it, and pfet_01v8 at L 0.15 um leaks about 57 nA per
 um at ff_hot. The gates that only switch between decisions (control
-inverters, sign and magnitude decode, plate drivers) therefore use
+inverters and plate drivers) therefore use
 pfet_01v8_hvt, which leaks about 0.1 nA per um there. It gives 64 % of the
 drive of pfet_01v8 at ss_cold, so the control inverters (1.26 um) and the
 plate drivers (1.32 um) are made wide enough to match 0.84 um of pfet_01v8.
@@ -162,16 +163,21 @@ nbrp    input     Ref+ of the neighbour threshold
 nbrn    input     Ref- of the neighbour threshold
 cal     input     1 connects the In pair to (ownp, ownn)
 nbr     input     1 selects (nbrp, nbrn) as the Ref pair
-sign    input     1 raises the threshold (capacitance to N1), 0 lowers it (to N2)
-mag4    input     trim magnitude, most significant bit
+up_b4   input     0 switches in bit 4 of the up array, which raises the threshold
 ...     input
-mag0    input     trim magnitude, least significant bit
+up_b0   input     0 switches in bit 0 (least significant) of the up array
+down_b4 input     0 switches in bit 4 of the down array, which lowers the threshold
+...     input
+down_b0 input     0 switches in bit 0 of the down array
 q       output    1 when v(inp) - v(inn) exceeds the selected reference difference
 ======= ========= =============================================================
 
-Every control pin drives one inverter inside the slice (nfet_01v8 0.42 um,
+cal and nbr each drive one inverter inside the slice (nfet_01v8 0.42 um,
 pfet_01v8_hvt 1.26 um), and a second inverter of the same size gives the
-other polarity.
+other polarity. The trim code arrives decoded: a code of sign 1 and
+magnitude m holds up_b low for every bit set in m, a code of sign 0 does the
+same on down_b, and every other enable is high. Code +0 and -0 have every
+enable high. Each enable drives the two plate drivers of its bit.
 
 Devices
 -------
@@ -202,8 +208,6 @@ MNEN*_k             nfet_01v8 2 x (W(C) +     holds the B and C plates at 0 agai
                     0.42) / 0.15              kick
 MPDRV*_k MPEN*_k    pfet_01v8_hvt 1.32 / 0.15 plate to avdd, low leakage, drive of
                                               0.84 um pfet_01v8 at ss_cold
-MNDEC*              nfet_01v8 0.42 / 0.15     sign and magnitude decode (NAND2)
-MPDEC*              pfet_01v8_hvt 0.42 / 0.15 low leakage
 control inverters   nfet_01v8 0.42 / 0.15,    low leakage, drive of 0.84 um pfet_01v8
                     pfet_01v8_hvt 1.26 / 0.15 at ss_cold
 TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries 1 V at ss_cold

@@ -57,18 +57,21 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=7, pd_initial=0, sine=None):
+                xtrtol=7, pd_initial=0, sine=None, clock_paused=None, max_step=None):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
-    frequency) and replaces them.
+    frequency) and replaces them. clock_paused is a range of cycles in which the clock has no edges.
     """
     vdd, dvdd = corner.vdd, corner.dvdd
     kit = bench.kit_cells(KIT, corner.folder)
     lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd))
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
-    lines += bench.clock_source("vclk", "clk", dvdd)
+    if clock_paused:
+        lines += bench.paused_clock("vclk", "clk", dvdd, cycles, clock_paused)
+    else:
+        lines += bench.clock_source("vclk", "clk", dvdd)
     lines += [f"vrst rst_n_src 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, dvdd)])}", "rrst rst_n_src rst_n 50"]
     lines += bench.driven("calen", "cal_en", dvdd, 50)
     lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, pd_initial))}", "rpd pd_src pd 50"]
@@ -83,9 +86,12 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     for bit in range(4):
         changes = [(time, (pointer >> bit) & 1) for time, pointer in pointer_changes]
         lines += [f"vptr{bit} ptr{bit}_src 0 {pwl(logic_steps(changes, dvdd, (15 >> bit) & 1))}", f"rptr{bit} ptr{bit}_src ptr{bit} 50"]
+    # the trim pins stand for logic outputs, so their high level comes from one source whose current
+    # is the logic's (pd and power benches)
+    lines.append("vtrim trim_high 0 {dvdd}")
     for k, code in enumerate(trims):
         for node, level in zip(trim_nodes(k), enables(code)):
-            lines += bench.driven(node, node, dvdd * level, 50)
+            lines.append(f"r{node} {node} {'trim_high' if level else 'vss'} 50")
     lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += [f"cdout{b} dout{b} vss 5f" for b in range(4)]
     lines.append(".save " + " ".join([f"v(dout{b})" for b in range(4)] + list(saves)))
@@ -95,7 +101,8 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
         # doubles the time points of the transistors. With 7 it rejects more steps after the logic
         # has run past them, and run_batch accepts the shim's reversals of up to 50 ps.
         lines.append(f".option xtrtol={xtrtol}")
-    lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
+    stop = bench.FIRST_RISE + cycles * PERIOD
+    lines.append(f".tran 200p {stop:.4e}" + (f" 0 {max_step:.3e}" if max_step else ""))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

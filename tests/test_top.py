@@ -1,5 +1,10 @@
+import re
+
 import pytest
 
+from sorrel import top
+from sorrel.bench import KIT_CELLS, Corner
+from sorrel.search import word
 from sorrel.measure import MeasurementError
 from sorrel.spice import SimulationError
 from sorrel.top import analysis_usage, settled_average, wakeup_cycles
@@ -78,3 +83,29 @@ def test_settled_average_fails_outside_the_waveform():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(MeasurementError):
         settled_average(time, np.ones(101), 90e-9, 120e-9)
+
+
+@pytest.mark.skipif(not (KIT_CELLS.exists() and top.IMAGE.exists()), reason="needs the kit's cells and the logic image")
+def test_trim_pins_take_their_high_level_from_one_source(tmp_path):
+    corner = Corner("tt", 1.8, 1.8, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    trims = [word(1, 0b00101)] + [word(0, 0)] * 15
+    deck = top.flash4_deck(corner, 4, [(0.0, 0.0)], [], trims)
+    assert "vtrim trim_high 0 {dvdd}" in deck
+    ties = dict(re.findall(r"(?m)^r(up\d+_b\d|down\d+_b\d) \1 (\S+) 50$", deck))
+    assert len(ties) == 160
+    assert [ties[f"up0_b{bit}"] for bit in range(4, -1, -1)] == ["trim_high", "trim_high", "vss", "trim_high", "vss"]
+    assert all(ties[f"down0_b{bit}"] == "trim_high" for bit in range(5))
+    assert all(ties[f"up{k}_b{bit}"] == ties[f"down{k}_b{bit}"] == "trim_high" for k in range(1, 16) for bit in range(5))
+
+
+def test_paused_clock_has_no_edges_in_its_pause():
+    from sorrel import bench
+
+    source, resistor = bench.paused_clock("vclk", "clk", 1.8, 10, range(3, 8))
+    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1.8]
+    cycles = [round((time - bench.FIRST_RISE) / bench.PERIOD) for time in rises]
+    assert cycles == [0, 1, 2, 8, 9, 10]
+    assert all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+    assert resistor == "rvclk clk_src clk 50"
