@@ -12,10 +12,7 @@ set gds_path build/layout/slice.gds
 # channel below it, and a row marked well NET stands in an isolated p-well
 # tapped to NET.
 set rows {
-    {n 2.0 {tap MNSIGNB MNDEC1_4B MNDEC1_4A MNDEC1_3B MNDEC1_3A MNDEC1_2B MNDEC1_2A tap MNDEC1_1B MNDEC1_1A MNDEC1_0B MNDEC1_0A tap gap gap gap gap gap gap gap gap |
-            gap gap gap gap gap gap gap gap tap MNDEC2_0A MNDEC2_0B MNDEC2_1A MNDEC2_1B tap MNDEC2_2A MNDEC2_2B MNDEC2_3A MNDEC2_3B MNDEC2_4A MNDEC2_4B tap}}
-    {p 2.0 {tap MPSIGNB MPDEC1_4B MPDEC1_4A MPDEC1_3B MPDEC1_3A MPDEC1_2B MPDEC1_2A tap MPDEC1_1B MPDEC1_1A MPDEC1_0B MPDEC1_0A MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap |
-            tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap tap MPNBRB MPDEC2_0A MPDEC2_0B MPDEC2_1A MPDEC2_1B tap MPDEC2_2A MPDEC2_2B MPDEC2_3A MPDEC2_3B MPDEC2_4A MPDEC2_4B tap}}
+    {p 2.0 {tap MPCALB tap gap MPNBRNR MPOWNNR MPOWNPI MPSIGP tap | tap MPSIGN MPOWNNI MPOWNPR MPNBRPR gap tap MPNBRB tap}}
     {n 2.3 {MNCALB tap MNNBRNR MNOWNNR MNOWNPI MNSIGP tap | tap MNSIGN MNOWNNI MNOWNPR MNNBRPR tap MNNBRB}}
     {n 2.3 {tap dummy:MINN MINN MREFP | MREFP MINN dummy:MINN tap} well x2}
     {n 2.3 {tap dummy:MINP MINP MREFN | MREFN MINP dummy:MINP tap} well x1}
@@ -30,10 +27,7 @@ set rows {
             tap MPEN2_0 MPDRV2_0 tap MPEN2_1 MPDRV2_1 MPEN2_2 MPDRV2_2 tap MPEN2_3 MPDRV2_3 MPEN2_4 MPDRV2_4 tap}}
 }
 set channels {
-    {vss {dec1_0_mid dec1_1_mid dec1_2_mid dec1_3_mid dec1_4_mid dec2_0_mid dec2_1_mid dec2_2_mid dec2_3_mid dec2_4_mid}
-        {dec1_0 dec1_3 dec2_0 dec2_3} {dec1_1 dec1_4 dec2_1 dec2_4} {dec1_2 dec2_2} sign sign_b mag0 mag1 mag2 mag3 mag4}
-    {avdd {in_pos in_neg dec1_0 dec1_2 dec1_4 dec2_0 dec2_2 dec2_4} {dec1_1 dec1_3 dec2_1 dec2_3} {ref_neg ref_pos} {inp inn sign} {nbrn nbrp}
-        ownn ownp cal cal_b nbr nbr_b sign_b {mag0< mag1< mag2< mag3< mag4< mag0> mag1> mag2> mag3> mag4>}}
+    {avdd {in_pos in_neg} {ref_neg ref_pos} {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss in_pos in_neg ref_pos ref_neg {inp inn} {nbrn nbrp} ownn ownp cal cal_b nbr nbr_b}
     {vss x2 in_neg ref_pos avdd x1}
     {vss x1 in_pos ref_neg avdd {in_neg ref_pos}}
@@ -45,10 +39,10 @@ set channels {
         trim_a1_4 trim_a2_4 trim_b1_4 trim_b2_4}
     {vss {trim_a1_0 trim_a2_0 trim_a1_2 trim_a2_2 trim_a1_4 trim_a2_4} {trim_a1_1 trim_a2_1 trim_a1_3 trim_a2_3}
         {trim_b1_0 trim_b2_0 trim_b1_2 trim_b2_2 trim_b1_4 trim_b2_4} {trim_b1_1 trim_b2_1 trim_b1_3 trim_b2_3}
-        {dec1_0 dec2_0} {dec1_1 dec2_1} {dec1_2 dec2_2} {dec1_3 dec2_3} {dec1_4 dec2_4}}
+        {up_b0 down_b0} {up_b1 down_b1} {up_b2 down_b2} {up_b3 down_b3} {up_b4 down_b4}}
     {avdd {trim_a1_0 trim_a2_0 trim_a1_2 trim_a2_2 trim_a1_4 trim_a2_4} {trim_a1_1 trim_a2_1 trim_a1_3 trim_a2_3}
         {trim_b1_0 trim_b2_0 trim_b1_2 trim_b2_2 trim_b1_4 trim_b2_4} {trim_b1_1 trim_b2_1 trim_b1_3 trim_b2_3}
-        {dec1_0 dec2_0} {dec1_1 dec2_1} {dec1_2 dec2_2} {dec1_3 dec2_3} {dec1_4 dec2_4}}
+        {up_b0 down_b0} {up_b1 down_b1} {up_b2 down_b2} {up_b3 down_b3} {up_b4 down_b4}}
 }
 
 # metal4 trunks join the tracks of a net, at a position or at an instance's terminal
@@ -60,14 +54,15 @@ set trunks {
     {s1 -4.9} {clk -4.0} {x1 -1.0} {s2 4.9} {clk 4.0} {x2 1.0} {set MPOUT1} {reset MPOUT2}
 }
 
+# the plate enables run from the driver rows to the top edge
+set top_pins {}
 foreach bit {0 1 2 3 4} {
     foreach side {1 2} {
         lappend trunks [list trim_a${side}_$bit MNDRV${side}_$bit] [list trim_b${side}_$bit MNEN${side}_$bit]
-        lappend trunks [list dec${side}_$bit MPDEC${side}_${bit}A]
     }
-    lappend trunks [list mag$bit MPDEC1_${bit}B] [list mag$bit MPDEC2_${bit}B]
+    lappend trunks [list up_b$bit MPEN1_$bit] [list down_b$bit MPEN2_$bit]
+    lappend top_pins up_b$bit down_b$bit
 }
-lappend trunks {sign MPSIGNB} {sign_b MPSIGNB@last}
 set max_width 80.0
 
 # drawing rules in um
@@ -586,6 +581,7 @@ proc draw {} {
     }
 
     # trunks on metal4
+    set top_line [tcl::mathfunc::max {*}[lmap {net entries} $line_y {tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 1}]}]]
     set trunk_list {}
     foreach trunk $::trunks {
         lassign $trunk net spec only
@@ -600,6 +596,7 @@ proc draw {} {
         if {[llength $ys] < 2} {fail "trunk $net at $spec meets fewer than two tracks"}
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
+        if {$net in $::top_pins} {set y2 $top_line}
 
         # a trunk that lands too close to an earlier one moves aside by up to 5 um
         set wanted $x
@@ -756,7 +753,7 @@ proc draw {} {
         foreach trunk $trunk_list {
             lassign $trunk net x y1 y2
             if {$net eq $port && !$done} {
-                set y [expr {($y1 + $y2) / 2.0}]
+                set y [expr {$net in $::top_pins ? $y2 : ($y1 + $y2) / 2.0}]
                 box values [units $x] [units $y] [units $x] [units $y]
                 label $port center metal4
                 set done 1
