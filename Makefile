@@ -7,7 +7,7 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout layout-png venv test ramp signoff crossed clean
+.PHONY: all netlists logic layout layout-png wirecaps venv test ramp signoff crossed clean
 
 all: netlists logic layout
 
@@ -36,6 +36,11 @@ build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
 layout-png: build/layout/slice.gds layout/render.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/render.py build/layout/slice.gds doc/slice_layout.png
+
+# the CW wire estimates in cells/slice.sch, from the extraction of the drawn slice
+wirecaps: build/layout/slice.gds layout/wirecaps.py
+	signoff extract signoff/slice.toml slice
+	python3 layout/wirecaps.py --extracted build/extracted/slice.spice --schematic cells/slice.sch
 
 logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
 

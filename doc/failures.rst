@@ -168,12 +168,31 @@ Trim reach lost to wiring (open)
    extracted capacitance of each latch, gate, source and output node, so the benches of
    signoff/flash.toml see the same loss.
 
-Decision memory back on the extracted slice (open)
+Decision memory from a slow selector
    The decision testbench gave 0.32 mV of decision memory at the threshold 0 pair at ss_cold on the
    schematic with 2 fF wire estimates, and 3.0 mV on the extraction (3.6 mV on the schematic with
-   the extracted wire loads). About 20 fF on each latch node and 8 to 10 fF on the output nodes slow
-   the regeneration at 1.62 V and -40 C until the latch again fails to write the SR latch within a
-   few mV. The latch and output stage are not yet resized for the drawn wiring.
+   the extracted wire loads). It was first taken for slow regeneration, but 0.15 um latch NMOS,
+   which cut the decision time from 1.89 to 1.62 ns on the schematic with the extracted wire loads,
+   left it at 2.97 mV. A deck that ran the testbench's last two cycles at the code -31 threshold
+   after a 0 and after a 1 found every latch, source and plate node equal at the evaluating edge,
+   and the In+ gate node 4.15 mV apart. The testbench moves the input from its preset level 2 ns
+   before that edge, and at code -31 In+ sits near 0.77 V, where the 2 um lvt PMOS of the selector
+   is the only half that conducts at ss_cold and charges the 16.6 fF of extracted wiring on In+
+   with a time constant of about 0.76 ns. With 6 um selector PMOS the memory was 0.21 mV on the
+   schematic with the extracted wire loads, but 0.58 and 0.70 mV once the trim unit grew to 0.26
+   and 0.30 um and moved that threshold lower. The signal PMOS (MPSIGP, MPSIGN) are now 8 um.
+
+Selector PMOS of five fingers
+   Drawn as five fingers of 2 um, a 10 um selector PMOS gave a layout that LVS could not match
+   (64 nfet_01v8 in the layout against 84, avdd joined to trim gates). Four and six fingers
+   (8 and 12 um) matched, and the cause was not searched further. The selector PMOS are 8 um, in
+   four fingers.
+
+Shorter latch NMOS cut the reach
+   Latch NMOS of 6 / 0.15 um in place of 6 / 0.3 um brought the decision time at ss_cold from
+   1.89 to 1.62 ns on the schematic with the extracted wire loads, but code 31 then reached only
+   41.6 mV on the threshold 7 pair at ss_cold against 51.3 mV, because a faster latch leaves the
+   trim capacitance less time to act. The latch NMOS keep 0.3 um.
 
 Ground junction forward biased in an isolated well
    With the input bodies on their drains, the first extraction of the isolated wells gave

@@ -24,26 +24,24 @@ with KLayout and is committed. The layout itself is built and never committed.
 Floorplan
 ---------
 
-Devices stand in eleven rows, with their gates vertical and the diffusion tops
+Devices stand in ten rows, with their gates vertical and the diffusion tops
 of a row on one line. Every row is mirrored about the vertical axis of the
 latch, with side 1 (N1, In+, Ref-) on the left and side 2 on the right.
 
 === ============== ===========================================================
 Row Wells          Devices, from the axis outwards
 === ============== ===========================================================
-0   p              trim decode NMOS of both arrays, sign inverter NMOS
-1   nwell          selector PMOS, select inverter PMOS, trim decode PMOS,
-                   sign inverter PMOS
-2   p              selector NMOS, select inverter NMOS
-3   isolated p, x2 MREFP, MINN, dummy
-4   isolated p, x1 MREFN, MINP, dummy
-5   p              clocked switches
-6   nwell, p       SR latch PMOS, SR latch NMOS
-7   nwell, p       latch PMOS, precharge of N1/N2 and of the latch sources,
+0   nwell          selector PMOS, select inverter PMOS
+1   p              selector NMOS, select inverter NMOS
+2   isolated p, x2 MREFP, MINN, dummy
+3   isolated p, x1 MREFN, MINP, dummy
+4   p              clocked switches
+5   nwell, p       SR latch PMOS, SR latch NMOS
+6   nwell, p       latch PMOS, precharge of N1/N2 and of the latch sources,
                    output inverter PMOS, latch NMOS, output inverter NMOS
-8   p              trim units, gates taken down to N1 or N2
-9   p              plate drivers, NMOS
-10  nwell          plate drivers, PMOS
+7   p              trim units, gates taken down to N1 or N2
+8   p              plate drivers, NMOS
+9   nwell          plate drivers, PMOS
 === ============== ===========================================================
 
 Above each row lies a routing channel of horizontal metal3 tracks, 0.66 um
@@ -54,6 +52,14 @@ vertical metal4 trunks. Nets on opposite sides of the axis share a track line
 where their extents allow, and each channel names its lines in the script.
 Substrate taps in every nfet region connect to vss, and well taps in every
 nwell to avdd.
+
+Every port is labelled on metal4, on its trunk. The signal, tap and select
+pins (inp, inn, ownp, ownn, nbrp, nbrn, cal, nbr) have their trunks over the
+selector rows at the bottom. The ten plate enables (up_b4 to up_b0 and
+down_b4 to down_b0) meet the gates of the plate-driver inverters in the two
+top channels, and their trunks run on to the top edge of the slice, where
+their labels sit. Each enable's trunk stands above its own inverter, the
+enables of array 1 left of the axis and those of array 2 right of it.
 
 The latch core is one row. The latch PMOS, both precharge pairs and the
 output inverter PMOS share an n-well across the axis, and the latch NMOS and
@@ -70,7 +76,7 @@ Isolated wells
 --------------
 
 The bodies of the input devices are tied to their drains, so each pair stands
-in its own p-well: MINN and MREFP in row 3 on x2, MINP and MREFN in row 4 on
+in its own p-well: MINN and MREFP in row 2 on x2, MINP and MREFN in row 3 on
 x1. Both rows lie in one deep n-well, 12.6 um wide. The n-well around it
 reaches 0.45 um outside the deep n-well and at least 1.05 um inside it, fills
 the channel between the two p-wells, and is tapped to avdd at both ends of
@@ -88,12 +94,12 @@ Matching
 
 The input pairs cannot share a row, so each row is a one-dimensional
 common-centroid pair. Each input device is drawn as two halves of 2.25 um,
-and rows 3 and 4 read dummy, MINN, MREFP, MREFP, MINN, dummy and dummy, MINP,
+and rows 2 and 3 read dummy, MINN, MREFP, MREFP, MINN, dummy and dummy, MINP,
 MREFN, MREFN, MINP, dummy, so every input device has its centroid on the axis
 and MINP lies exactly above MINN. The two pairs are 7.4 um apart vertically,
 and a gradient along that distance is not cancelled. Each side's nets reach
-both input channels, x1 with a short line in the channel of row 3 and In- and
-Ref+ with short lines in that of row 4, so that the trunks of both sides cross
+both input channels, x1 with a short line in the channel of row 2 and In- and
+Ref+ with short lines in that of row 3, so that the trunks of both sides cross
 the same tracks.
 
 The latch NMOS, clocked switches, latch PMOS, both precharge pairs and the
@@ -109,7 +115,7 @@ image of each lies at the same place on the right, so the two arrays are
 mirrored about the N1/N2 axis and N1's track covers only the left half of the
 trim row. Each plate net therefore crosses the axis once, on its own track.
 
-The selector stands in row 2 below the input wells, the In+ and Ref- gates
+The selector stands in rows 0 and 1 below the input wells, the In+ and Ref- gates
 on the left and the In- and Ref+ gates on the right.
 
 Sizes
@@ -118,9 +124,12 @@ Sizes
 A device wider than its row's maximum finger width is split into equal
 fingers, and an instance named twice in a row is split into two halves. Finger
 widths are drawn to 10 nm, because the generator centres each device on the
-5 nm grid. Trim units of 0.605 and 1.865 um are therefore drawn at 0.61 and
-1.87 um (+0.83 and +0.27 %), and every other width is exact. The clocked
-switches are drawn as eight fingers of 3 um and the latch NMOS as two. The
+5 nm grid. Trim units of 0.705, 0.985 and 2.625 um are therefore drawn at
+0.71, 0.99 and 2.63 um (+0.71, +0.51 and +0.19 %), and bit 4's 4.775 um unit
+as two fingers of 2.39 um (+0.10 %). The clocked switches are drawn as eight
+fingers of 3 um, the latch NMOS as two, the 8 um selector PMOS as four of
+2 um, and the plate-driver NMOS of bits 3 and 4 as two and three fingers
+(bit 4 at 3.46 um, -0.10 %). The
 multipliers of MPQBB and MPQB are drawn as fingers of the schematic's 0.42 um.
 New sizes from the schematic are drawn without editing the script as long as
 each row stays under 80 um.

@@ -75,28 +75,29 @@ Trim
 The trim has one 5-bit array for each sign, and the sign enables one of
 them while the other stays at code 0. Every bit is made of nfet_01v8 gate
 capacitors with their gates on the latch nodes and their source and drain
-(the plate) driven by the decode. Bit k of the array for sign 1 holds four
-devices:
+(the plate) driven by an inverter pair from the bit's active-low enable
+(up_bk for array 1, down_bk for array 2). Bit k of array 1, which serves
+sign 1, holds four devices:
 
 ========= ===================== ================== ==========================
 Device    Gate                  Width (um)         Plate at 0 when the bit is
 ========= ===================== ================== ==========================
-A         N1                    0.42 + 0.1866 w_k  enabled
+A         N1                    0.42 + 0.285 w_k   enabled
 B         N1                    0.42               disabled
-C         N2                    0.42 + 0.1866 w_k  disabled
+C         N2                    0.42 + 0.285 w_k   disabled
 D         N2                    0.42               enabled
 ========= ===================== ================== ==========================
 
-The array for sign 0 is the mirror image with N1 and N2 exchanged. A device
+Array 2, for sign 0, is the mirror image with N1 and N2 exchanged. A device
 whose plate is at avdd is not inverted and adds little capacitance, so
-enabling a bit moves the gate capacitance of 0.1866 w_k um from N2 to N1.
+enabling a bit moves the gate capacitance of 0.285 w_k um from N2 to N1.
 N1 then falls later and the threshold rises. The sum of the N1 and N2
 capacitances does not change with the code.
 
 The weights w_k are 1, 1.974, 3.9, 7.736 and 15.28 for bits 0 to 4, 1.3 to
 4.5 % under the binary values, which keeps every carry within the spread of
 the plain steps at both ss_cold and ff_hot. Widths are rounded to the
-5 nm grid (A and C: 0.605, 0.79, 1.15, 1.865 and 3.27 um).
+5 nm grid (A and C: 0.705, 0.985, 1.53, 2.625 and 4.775 um).
 
 Each plate is driven by an inverter whose NMOS is twice the width of the
 devices on that plate, because the plate is kicked by the falling latch node
@@ -129,7 +130,7 @@ In power-down clk is held low, so the latch stays in precharge and only
 leakage flows. Every static gate whose output is low has its PMOS off with
 the full supply across it, and pfet_01v8 at L 0.15 um leaks about 57 nA per
 um at ff_hot. The gates that only switch between decisions (control
-inverters, sign and magnitude decode, plate drivers) therefore use
+inverters and plate drivers) therefore use
 pfet_01v8_hvt, which leaks about 0.1 nA per um there. It gives 64 % of the
 drive of pfet_01v8 at ss_cold, so the control inverters (1.26 um) and the
 plate drivers (1.32 um) are made wide enough to match 0.84 um of pfet_01v8.
@@ -162,16 +163,20 @@ nbrp    input     Ref+ of the neighbour threshold
 nbrn    input     Ref- of the neighbour threshold
 cal     input     1 connects the In pair to (ownp, ownn)
 nbr     input     1 selects (nbrp, nbrn) as the Ref pair
-sign    input     1 raises the threshold (capacitance to N1), 0 lowers it (to N2)
-mag4    input     trim magnitude, most significant bit
+up_b4   input     0 switches bit 4 of array 1 in (raises the threshold)
 ...     input
-mag0    input     trim magnitude, least significant bit
+up_b0   input     0 switches bit 0 of array 1 in
+down_b4 input     0 switches bit 4 of array 2 in (lowers the threshold)
+...     input
+down_b0 input     0 switches bit 0 of array 2 in
 q       output    1 when v(inp) - v(inn) exceeds the selected reference difference
 ======= ========= =============================================================
 
-Every control pin drives one inverter inside the slice (nfet_01v8 0.42 um,
-pfet_01v8_hvt 1.26 um), and a second inverter of the same size gives the
-other polarity.
+cal and nbr each drive one inverter inside the slice (nfet_01v8 0.42 um,
+pfet_01v8_hvt 1.26 um), which gives the other polarity. Each plate enable
+drives the first inverter of its bit's plate driver (MNEN and MPEN). The
+sign-magnitude decode that turns a trim word into the ten enables lies
+outside the slice, so at most one array has bits switched in.
 
 Devices
 -------
@@ -191,8 +196,8 @@ MSW1 MSW2           nfet_01v8 24 / 0.15       evens the trim step over pairs and
 MPRE1 MPRE2         pfet_01v8 2.0 / 0.15      N1 and N2 settle within precharge at ss_cold
 MPRES1 MPRES2       pfet_01v8 2.0 / 0.15      source nodes settle within precharge at
                                               ss_cold, no decision memory
-MTRIMA*_k           nfet_01v8 0.605, 0.79,    on when bit k is enabled
-MTRIMC*_k           1.15, 1.865, 3.27         on when bit k is disabled, opposite node
+MTRIMA*_k           nfet_01v8 0.705, 0.985,   on when bit k is enabled
+MTRIMC*_k           1.53, 2.625, 4.775        on when bit k is disabled, opposite node
                     / 0.15
 MTRIMB*_k           nfet_01v8 0.42 / 0.15     on when bit k is disabled
 MTRIMD*_k                                     on when bit k is enabled, opposite node
@@ -202,14 +207,16 @@ MNEN*_k             nfet_01v8 2 x (W(C) +     holds the B and C plates at 0 agai
                     0.42) / 0.15              kick
 MPDRV*_k MPEN*_k    pfet_01v8_hvt 1.32 / 0.15 plate to avdd, low leakage, drive of
                                               0.84 um pfet_01v8 at ss_cold
-MNDEC*              nfet_01v8 0.42 / 0.15     sign and magnitude decode (NAND2)
-MPDEC*              pfet_01v8_hvt 0.42 / 0.15 low leakage
 control inverters   nfet_01v8 0.42 / 0.15,    low leakage, drive of 0.84 um pfet_01v8
                     pfet_01v8_hvt 1.26 / 0.15 at ss_cold
-TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries 1 V at ss_cold
-                    pfet_01v8_lvt 2.0 / 0.35
-MNOUT MPOUT         1.0 and 0.42 / 0.15       trips late in the common dip of N1 and N2
-NOR latch           NMOS 0.42 and 0.65,       q drives one buf_1 input
+TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries the gate nodes at ss_cold;
+                    pfet_01v8_lvt 8.0 / 0.35  In settles within a cycle at 0.77 V, and
+                                              every PMOS is as wide, so In and Ref see
+                                              the same path for kickback
+MNOUT MPOUT         2.0 and 0.84 / 0.15       trips late in the common dip of N1 and N2,
+                                              drives set and reset through their wiring
+NOR latch           NMOS 1.0 (MNQBA), 0.42    q drives one buf_1 input; MNQBA pulls q_b
+                    (MNQBB) and 0.65,         down fast, so q rises in time
                     PMOS at set and reset
                     1.68 and 2.0 / 0.15
 MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
