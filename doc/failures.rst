@@ -238,9 +238,9 @@ Power-down current of clkdrv
 
 Clock pulse cut short by a single-phase latch
    A single TSPC latch open while clk is low cut a clks pulse to 0.38 ns at ff_hot when pd rose
-   0.1 ns before a rising edge. Its clocked PMOS closes only once clk passes avdd minus |Vtp|, while
-   the NAND passes clk from about mid-supply. The gate is now a master-slave pair with a slow enable
-   inverter, and pd edges at six phases in both directions gave only whole pulses.
+   0.1 ns before a rising edge. Its clocked PMOS closes only once clk passes avdd minus the PMOS
+   threshold, while the NAND passes clk from about mid-supply. The gate is now a master-slave pair
+   with a slow enable inverter, and pd edges at six phases in both directions gave only whole pulses.
 
 Slow clock edges with hvt drivers
    The clks rising edge was 379 ps at tt after the change to hvt PMOS. The driver chain was

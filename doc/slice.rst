@@ -58,7 +58,17 @@ Selector
 --------
 
 Transmission gates with nfet_01v8 and pfet_01v8_lvt halves connect the four
-input gate nodes. At ss_cold a node at 1.0 V is carried mostly by the PMOS.
+input gate nodes. At ss_cold a node at 1.0 V is carried mostly by the PMOS,
+and a node near 0.8 V by the PMOS alone. Every PMOS half is 8 um wide. With
+2 um halves, the In node of the threshold 0 pair at code -31 (near 0.77 V)
+settled with a time constant of about 0.76 ns against its 16.6 fF of drawn
+wiring, so an input step 2 ns before the clock edge was still 4 mV short of
+its level, and the decision testbench read that as 3 mV of decision memory.
+The Ref halves are as wide as the In halves, because with only the In
+halves widened the kickback left In through a lower impedance than Ref, and
+the threshold 0 and 14 pairs took code 0 offsets of -14.7 and +12.6 mV at
+ss_cold (trim testbench, extracted slice), against 0.2 mV or less with all
+eight widened.
 
 =========== ================ ================
 Gate node   select low       select high
@@ -246,7 +256,42 @@ Reaches below come from thresholds bisected at codes 0, +-15, +-16 and +-31
 on the three pairs at once, and the ratio compares the largest mean step of
 any pair and sign with the smallest.
 
-============================== =========== =========== =========== =
+============================== =========== =========== =========== ========
+Circuit                        ss_cold     ss_cold     ff_hot      Ratio
+                               pair 7      pair 0/14   pair 0/14
+                               reach       reach       reach
+============================== =========== =========== =========== ========
+first cut with lvt latch PMOS  80.4        110.6 /     not run     2.16 at
+(trim bench)                               173.3                   ss_cold
+bodies on own drains,          142.2       162.3 /     225.0 /     2.25
+12 um switches                             247.4       319.9
+and 24 um switches             100.9       114.3 /     153.3 /     1.84
+                                           140.9       185.2
+bodies on own drains,          95.3        97.9 /      110.1 /     1.29
+48 um switches                             102.1       123.0
+============================== =========== =========== =========== ========
+
+At tt the first cut gave reaches of 122.8 mV at pair 7 and 141.8 / 214.4 mV
+at pair 0 (ratio 1.74 at one corner), and the tied bodies alone 200.2 and
+205.9 / 300.4 mV (1.50).
+
+The 48 um switches meet the window, but each slice then loads the clock
+with 155 fF instead of 42 fF (charge of the rising edge at tt), and its
+avdd power rises from 82 to 126 uW at 200 MHz. Over sixteen slices that is
+about 1.9 mW more against the 3.0 mW power limit. The slice keeps 24 um
+switches, with a clock load of 82 fF, and meets the 5 mV residual limit on
+the schematic at every corner but not the margin for extraction. A 32 um
+switch, measured with the 2 um precharge PMOS below, gave a ratio of 1.72
+at 106 fF.
+
+The 24 um and 48 um rows were measured with the first cut's 0.42 um
+precharge PMOS. Those left the latch NMOS source nodes short of avdd at
+ss_cold with the wider switches, which made the threshold depend
+on the previous decision (2.2 to 3.1 mV with 24 um, 34 to 42 mV with
+48 um, at the threshold 0 pair with code 31). Precharge PMOS of 2 um bring
+that to 0.3 mV or less in both cases. The 48 um reaches are therefore only
+indicative, since their bisections carried that memory.
+
 Results
 -------
 
