@@ -135,7 +135,10 @@ Device bypass moved thresholds
 Slice layout
 ------------
 
-Figures in this section come from ``signoff`` runs on the extracted layout.
+Figures in this section come from ``signoff`` runs on the extracted layout unless an entry names
+the schematic with the extracted wire loads (the schematic with its CW estimates). The sizing
+entries ran ``signoff sim`` on scratch configurations that give the slice its layout, at ss_cold
+and ff_hot only.
 
 Latch nodes with 53 fF of wiring
    The first placement put the two trim arrays side by side, array 1 left and array 2 right, so
@@ -161,12 +164,50 @@ Decision time over its limit on the extracted slice
    8.1 mV, so mirrored tracks were kept.
 
 Trim reach lost to wiring (open)
-   On the extracted slice code 31 reaches +60.3 and -63.4 mV at ss_cold against 80 mV (decision
-   testbench, threshold 0 pair), because the wiring of each latch node lowers the share of the trim
-   capacitance. The trim bench on the extraction gave a residual of 21.15 mV at ss_cold, with
-   +-59 mV of reach on the threshold 7 pair. The wire estimates in the schematic now carry the
-   extracted capacitance of each latch, gate, source and output node, so the benches of
-   signoff/flash.toml see the same loss.
+   On the extracted slice code 31 reached +60.3 and -63.4 mV at ss_cold against 80 mV (decision
+   testbench, threshold 0 pair), because about 20 fF of wiring on each latch node lowers the share of
+   the trim capacitance. The trim testbench on the extraction gave a residual of 21.15 mV at ss_cold,
+   with +-59 mV of reach on the threshold 7 pair. The trim unit was scaled up in steps, each judged
+   on the extraction at ss_cold (reach on the threshold 7 pair) and ff_hot (widest judged step):
+
+   1. 0.30 um, In selector PMOS alone widened: reach 79.4 mV, widest step 5.38 mV at ff_hot
+      (residual 5.35 mV).
+   2. 0.32 um, the same: reach 83.3 mV and residual 4.43 mV at ss_cold; ff_hot not run, since the
+      step grows with the unit.
+   3. 0.285 um with every selector PMOS widened: reach only 72.2 mV.
+   4. 0.315 um with every selector PMOS widened (kept): reach 77.4 mV and residual 4.33 mV at
+      ss_cold, widest step 5.43 mV and residual 5.40 mV at ff_hot, and residual 5.175 mV at tt.
+      Both misses are on the threshold 14 pair, whose widest step exceeds that of the mirrored
+      threshold 0 pair by 0.3 to 0.5 mV.
+
+   The reaches of 1 to 3 come from a scratch copy of the trim testbench that bisects only codes 0
+   and +-31 on the same three pairs, which agreed with the full testbench within 0.2 mV at ff_hot
+   and 0.1 mV at ss_cold. The widest judged step at ff_hot on the threshold 0 and 14 pairs is about
+   1/14.3 of the threshold 7 reach at ss_cold, where a residual of 5 mV at both corners needs 1/15,
+   so no unit meets both, and the best balance leaves about 5.2 mV at either corner. The ratio is
+   set by the corner and pair spread of the input devices' sensitivity, as on the schematic.
+
+Longer latch NMOS
+   Latch NMOS of 6 / 0.4 um with the 0.30 um unit raised the threshold 7 reach at ss_cold from 79.4
+   to 89.7 mV, but the ff_hot reach of the threshold 0 and 14 pairs rose from 157.5 to 183.1 mV, a
+   slightly worse ratio, and the decision took 2.03 ns at ss_cold. The latch NMOS keep 0.3 um.
+
+Code 0 offset from the In selector alone
+   With only the In selector PMOS (MPSIGP, MPSIGN) widened to 8 um, the threshold 0 and 14 pairs
+   took code 0 offsets of -14.7 and +12.6 mV at ss_cold and -12.8 and +13.0 mV at ff_hot (trim
+   testbench, extracted), against 1.3 to 1.5 mV on the schematic. Kickback on In then left through
+   a lower impedance than on Ref, which reaches its tap through a 2 um PMOS. Every selector PMOS is
+   now 8 um, and the offsets are 0.4 mV or less at ss_cold and 2.4 mV or less at ff_hot.
+
+Slow output stage
+   A deck of the decision testbench's last cycle at 1 mV beyond the code +31 threshold, on the
+   schematic with the extracted wire loads and 0.15 um latch NMOS at ss_cold, took 1.71 ns from the
+   clock edge to q. N1 fell below 0.1 V after 0.92 ns, set crossed half the supply 0.21 ns later
+   through the 0.42 um output PMOS, q_b 0.31 ns after set through the 0.42 um MNQBA, and q 0.27 ns
+   after q_b, so the output stage took almost half the time. The output inverters
+   are now 2.0 / 0.84 um (the same ratio, so the trip point stays low) and MNQBA 1.0 um. With the
+   0.3 um latch NMOS and the 0.1866 um unit the decision time at ss_cold went from 1.89 ns (CI run)
+   to 1.55 ns on the schematic with the extracted wire loads.
 
 Decision memory from a slow selector
    The decision testbench gave 0.32 mV of decision memory at the threshold 0 pair at ss_cold on the

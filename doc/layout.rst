@@ -124,57 +124,59 @@ Sizes
 A device wider than its row's maximum finger width is split into equal
 fingers, and an instance named twice in a row is split into two halves. Finger
 widths are drawn to 10 nm, because the generator centres each device on the
-5 nm grid. Trim units of 0.705, 0.985 and 2.625 um are therefore drawn at
-0.71, 0.99 and 2.63 um (+0.71, +0.51 and +0.19 %), and bit 4's 4.775 um unit
-as two fingers of 2.39 um (+0.10 %). The clocked switches are drawn as eight
-fingers of 3 um, the latch NMOS as two, the 8 um selector PMOS as four of
-2 um, and the plate-driver NMOS of bits 3 and 4 as two and three fingers
-(bit 4 at 3.46 um, -0.10 %). The
-multipliers of MPQBB and MPQB are drawn as fingers of the schematic's 0.42 um.
-New sizes from the schematic are drawn without editing the script as long as
-each row stays under 80 um.
+5 nm grid. Trim units of 0.735 and 2.855 um are therefore drawn at 0.74 and
+2.86 um (+0.68 and +0.18 %), and bit 4's 5.235 um unit as two fingers of
+2.62 um (+0.10 %). The clocked switches are drawn as eight fingers of 3 um,
+the latch NMOS as two, the 8 um selector PMOS as four of 2 um, and the
+plate-driver NMOS of bits 3 and 4 as two fingers of 3.28 um (+0.15 %) and
+three of 3.77 um. Every other width is exact. The multipliers of MPQBB and
+MPQB are drawn as fingers of the schematic's 0.42 um. New sizes from the
+schematic are drawn without editing the script as long as each row stays
+under 80 um. The script has drawn wrong devices twice without stopping: a
+10 um selector PMOS in five fingers, and the sizes of a 0.31 um trim unit
+(2.3 um plate drivers), both of which LVS refused. Sizes that change the
+drawing must therefore pass LVS before any extracted figure is used.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/slice.toml`` on the layout
-of commit 28e83a6, drawn from the schematic with the input bodies on their
-drains and extracted with capacitance only, which ended SIGNOFF PASS. The
-schematic figures come from ``signoff sim signoff/slice.toml decision
---schematic`` on the same schematic, which then carried no wire estimates.
+The figures below come from ``signoff run signoff/slice.toml`` on the
+present layout, drawn from the schematic as sized for its wiring
+(doc/slice.rst) and extracted with capacitance only. DRC, LVS, extraction
+and the planted fault passed, and the decision time met its limit at every
+corner. Every figure here is from the extracted slice. The schematic less
+its wire estimates was not run at these sizes.
 
 ================================== ============== ============== ============== ========
 Figure                             tt             ss_cold        ff_hot         Limit
 ================================== ============== ============== ============== ========
-decision time, extracted           1.19 ns        1.93 ns        0.84 ns        2.0 ns
-decision time, schematic           0.66 ns        1.07 ns        0.48 ns
-threshold at code +31 / -31,       87.3 / -89.4   60.3 / -63.4   91.8 / -92.4
-extracted                          mV             mV             mV
-threshold at code +31 / -31,       121.7 / -121.7 95.7 / -95.7   123.5 / -123.5
-schematic                          mV             mV             mV
+decision time                      1.084 ns       1.808 ns       0.796 ns       2.0 ns
+decision memory                    0.009 mV       0.320 mV       0.009 mV
+threshold at code +31 / -31,       +119.5 /       +94.6 /        +136.5 /
+threshold 0 pair, from ideal       -137.6 mV      -117.1 mV      -154.3 mV
 ================================== ============== ============== ============== ========
 
 ======================================= ==============================================
 Figure                                  Value
 ======================================= ==============================================
-area                                    5942 um2 (53.25 x 111.56 um)
+area                                    5135 um2 (51.62 x 99.48 um)
 DRC, KLayout deck and Magic full rules  no errors
-LVS (Magic and netgen)                  match, 168 devices a side after merging
-extracted capacitance (slice.wiring_fF) 860.6 fF
-N1, N2                                  19.60 fF, 19.57 fF
-q, q_b                                  10.36 fF, 7.77 fF
-set, reset                              7.48 fF, 7.59 fF
-x1, x2 (input drains and wells)         24.18 fF, 24.50 fF
-s1, s2 (latch sources)                  16.00 fF, 16.01 fF
+LVS (Magic and netgen)                  match, 148 devices a side after merging
+extracted devices                       197 MOS (one for each finger and half)
+extracted capacitance (slice.wiring_fF) 650.6 fF
+N1, N2                                  20.06 fF, 20.04 fF
+q, q_b                                  10.35 fF, 7.93 fF
+set, reset                              7.98 fF, 8.05 fF
+x1, x2 (input drains and wells)         24.18 fF, 24.49 fF
+s1, s2 (latch sources)                  16.05 fF, 16.06 fF
+In+, In-, Ref+, Ref-                    18.59, 18.58, 18.50, 18.57 fF
 ======================================= ==============================================
 
 The capacitance of a net is the sum of the extracted capacitors on it in
-``build/extracted/slice.spice``. That of x1 and x2 includes about 5.5 fF from
-each p-well to the deep n-well. The decision time at ss_cold is 1.93 ns, 0.07
-ns under its limit. The thresholds at code +31 and -31 are centred 1.6 mV
-below zero at ss_cold and 1.1 mV at tt, and code 31 reaches only 60 to 63 mV
-at ss_cold against 80 mV. The wiring adds about 20 fF to each of N1 and N2,
-which accounts for most of the lost reach.
+``build/extracted/slice.spice``, and ``make wirecaps`` writes the same sums
+into the schematic's wire estimates. That of x1 and x2 includes about 5.5 fF
+from each p-well to the deep n-well. The trim figures of the extracted slice
+are in doc/slice.rst.
 
 Building and checking
 ---------------------
@@ -188,4 +190,7 @@ schematic in a few seconds. ``signoff run signoff/slice.toml`` runs DRC, LVS,
 extraction, the decision testbench on the extracted netlist at all three
 corners and the planted fault ``tests/faults/slice_unit_open.patch``, which
 leaves the gate of trim unit MTRIMA1_2 unconnected and must fail LVS. The
-whole run takes about 7 minutes with ``-j 2``.
+whole run takes about 6 minutes with ``-j 2``. ``make wirecaps`` extracts the
+layout and writes each net's capacitance into the CW estimates of
+``cells/slice.sch`` through ``layout/wirecaps.py``, and must be run again
+whenever a size or the floorplan changes.

@@ -120,18 +120,24 @@ threshold 14 pair for sign 1, and must stay under 5 mV. The narrowest reach
 of code 31 is at ss_cold at the threshold 7 pair, and must stay over 80 mV.
 Full trim sweeps gave these ends:
 
-============ ===================== ==========================
-Unit (um)    Widest step, ff_hot   Reach, ss_cold, pair 7
-============ ===================== ==========================
-0.245        5.95 mV               98.7 mV
-0.2021       5.13 mV               86.1 mV
-0.1866       4.77 mV               81.1 mV
-============ ===================== ==========================
+============ ===================== ========================== ==============
+Unit (um)    Widest step, ff_hot   Reach, ss_cold, pair 7     Netlist
+============ ===================== ========================== ==============
+0.245        5.95 mV               98.7 mV                    schematic
+0.2021       5.13 mV               86.1 mV                    schematic
+0.1866       4.77 mV               81.1 mV                    schematic
+0.1866       not run               59 mV                      extracted
+0.315        5.43 mV               77.4 mV                    extracted
+============ ===================== ========================== ==============
 
-The reach margin aimed at for the extracted slice (88 mV with steps of at
-most 4.5 mV) needs a ratio of the widest step to the narrowest mean step of
-1.58, and this slice has about 1.84, so the margin is not there (see Trim
-window below).
+The schematic rows carry 2 fF wire estimates and the earlier selector and
+output stage. The drawn wiring adds about 20 fF to N1 and N2 and takes the
+reach of the 0.1866 um unit from 81.1 to 59 mV, so the unit is now
+0.315 um. The widest step on the threshold 0 and 14 pairs at ff_hot is then
+1/14.3 of the threshold 7 reach at ss_cold, where a residual of 5 mV at both
+corners needs 1/15 (a reach of 75 mV with steps of 5 mV). No unit meets
+both, and 0.315 um keeps ss_cold within the limit and leaves tt and ff_hot
+0.18 and 0.40 mV over it (see Trim window below and doc/failures.rst).
 
 Power-down
 ----------
@@ -296,7 +302,10 @@ Results
 -------
 
 Every figure below, up to the section on the drawn wiring, is from the
-schematic netlist with 2 fF wire estimates in ngspice, run on 2026-12-20. The trim figures at tt, the decision and
+schematic netlist with 2 fF wire estimates in ngspice, run on 2026-12-20,
+with the sizes the slice had before it was sized for its drawn wiring (trim
+unit 0.1866 um, 2 um selector PMOS, output inverters of 1.0 / 0.42 um and a
+0.42 um MNQBA). The trim figures at tt, the decision and
 offset figures come from ``signoff sim`` runs of the benches named. The trim
 figures at ss_cold and ff_hot come from runs of benches/trim.py with the
 same corner headers outside ``signoff``. The other figures come from single
@@ -356,31 +365,61 @@ from -27.2 to +35.2 mV.
 With the drawn wiring
 ---------------------
 
-The drawn slice (doc/layout.rst) carries about 20 fF on each latch node,
-17 to 19 fF on the four gate nodes and 8 to 10 fF on the output nodes. The
-schematic now holds these extracted figures as its wire estimates, so the
-benches of signoff/flash.toml see them, and signoff/slice.toml judges the
-extraction itself. The figures below come from the CI run (``signoff run`` of both
-configurations) and one earlier ``signoff sim`` of the trim bench on the
-extraction at ss_cold.
+The drawn slice (doc/layout.rst) carries 20.1 fF of wiring on each latch
+node, 18.5 to 18.6 fF on each of the four gate nodes and 8 to 10 fF on the
+output nodes. The schematic holds these extracted figures as its wire
+estimates, written by ``make wirecaps``, so the benches of
+signoff/flash.toml see them, and signoff/slice.toml judges the extraction
+itself. The slice was sized for that wiring: the trim unit grew from 0.1866
+to 0.315 um, every selector PMOS from 2 to 8 um, the output inverters from
+1.0 / 0.42 to 2.0 / 0.84 um and MNQBA from 0.42 to 1.0 um. The attempts on
+the way are in doc/failures.rst.
 
-========================================== ======== ======== ========
-Figure                                     tt       ss_cold  ff_hot
-========================================== ======== ======== ========
-decision time, extracted slice             1.21 ns  2.001 ns 0.86 ns
-decision time, schematic with wire loads   1.19 ns  1.89 ns  0.88 ns
-decision memory, schematic with wire loads 0 mV     3.6 mV   0 mV
-decision memory, extracted slice           0.02 mV  3.0 mV   0.01 mV
-code 31 threshold from ideal, threshold 0  +88.5 /  +71.0 /  +102.0 /
-pair, extracted (mV)                       -93.2    -80.4    -102.7
-========================================== ======== ======== ========
+The decision figures come from ``signoff run signoff/slice.toml`` on the
+extraction of the present layout. The trim figures come from ``signoff sim``
+runs of the trim testbench at each corner with a scratch configuration that
+gives the slice its layout, extracted with capacitance only. Every figure in
+this section is from the extracted slice.
 
-The trim bench on the extracted slice at ss_cold gave a residual of
-21.15 mV, with a reach of +-59 mV on the threshold 7 pair, and took
-1985 s of CPU for 453 cycles against about 800 s on the schematic. The
-trim unit and the latch and output stage have not yet been resized for the
-drawn wiring, so residual_offset and the decision memory are open
-(signoff/pending).
+========================================== ========= ========= =========
+Figure                                     tt        ss_cold   ff_hot
+========================================== ========= ========= =========
+decision time, 1 mV beyond, code 31 of     1.084 ns  1.808 ns  0.796 ns
+either sign
+fastest decision, 400 mV beyond            0.426 ns  0.590 ns  0.341 ns
+decision memory, threshold after a 0       0.009 mV  0.320 mV  0.009 mV
+against a 1
+code 31 threshold from ideal, threshold 0  +119.5 /  +94.6 /   +136.5 /
+pair (mV)                                  -137.6    -117.1    -154.3
+========================================== ========= ========= =========
+
+======= ==== ============= ================= ============= ===========
+Corner  Pair Code 0 (mV)   Reach -31 / +31   Steps (mV)    Residual
+                           (mV)                            (mV)
+======= ==== ============= ================= ============= ===========
+tt      0    +1.03         -136.4 / +119.3   3.17 to 4.70  4.57
+tt      7    +0.23         -109.8 / +110.0   2.98 to 3.80  3.77
+tt      14   -0.12         -119.5 / +137.3   3.33 to 5.20  5.17
+ss_cold 0    -0.38         -114.9 / +95.6    2.35 to 4.35  4.32
+ss_cold 7    -0.23         -78.0 / +77.4     1.88 to 3.03  3.00
+ss_cold 14   +0.18         -95.1 / +114.5    2.42 to 4.20  4.17
+ff_hot  0    +2.43         -155.0 / +136.0   3.63 to 5.15  5.12
+ff_hot  7    +0.57         -126.5 / +127.2   3.73 to 4.45  4.42
+ff_hot  14   -0.93         -136.1 / +154.6   4.07 to 5.43  5.40
+======= ==== ============= ================= ============= ===========
+
+The residual figure is 5.175 mV at tt, 4.33 mV at ss_cold and 5.40 mV at
+ff_hot, so residual_offset is still missed at tt and ff_hot, by 0.18 and
+0.40 mV. Both misses are on the threshold 14 pair, whose widest judged step
+exceeds that of the mirrored threshold 0 pair by 0.3 to 0.5 mV. Code 31
+reaches 77.4 mV at ss_cold on the threshold 7 pair, under the 80 mV aimed
+at. The residual at ss_cold stays within its limit because code 31 leaves an
+offset of 80 mV 2.6 mV from zero, less than the widest step there. The
+decision time at ss_cold is 1.808 ns, 0.19 ns under its limit, and the
+decision memory 0.32 mV at most.
+
+The trim testbench took 1294 CPU-s at ss_cold (368 cycles), 1067 CPU-s at
+ff_hot (301 cycles) and 1218 CPU-s at tt (292 cycles) on the extraction.
 
 Noise
 -----
@@ -430,7 +469,9 @@ pair 0 out of calibration, -400 0.08 mV   0.00 mV
 
 The threshold 14 pair gives the mirror image. The worst node is 0.46 mV
 from its final value against the 0.1 mV aimed at, so the first decision of
-a comparator after its select changes should be kept out of the code.
+a comparator after its select changes should be kept out of the code. These
+figures were taken with the 2 um selector PMOS and 2 fF wire estimates, and
+were not measured again with the 8 um PMOS and the drawn wiring.
 
 Supply current
 --------------
@@ -439,7 +480,8 @@ In power-down the supply current was taken from a transient of the slice
 alone, with clk held at 0 V through 50 ohm, the inputs and the four tap pins
 at 1.0 V, the control pins driven directly, and q loaded by a
 sky130_fd_sc_hd__buf_1. The figure is the mean of the avdd current from 20
-to 40 ns.
+to 40 ns. The table was taken while the slice still held the sign and
+magnitude decode, with the earlier sizes, and was not run again.
 
 =============================================== ============ ============ ============
 Control pins                                    tt           ss_cold      ff_hot

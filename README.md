@@ -21,7 +21,7 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Simulated in signoff/flash.toml as |
 |---|---|---|---|---|---|---|
-| slice | xschem, 168 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | schematic with wire estimates taken from the extraction |
+| slice | xschem, 126 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | schematic with wire estimates taken from the extraction |
 | ladder | xschem | not drawn | | | | schematic |
 | clkdrv | xschem | not drawn | | | | schematic |
 | flash_logic | SystemVerilog, synthesised to sky130_fd_sc_hd | no flow yet | | | | co-simulated RTL |
@@ -97,6 +97,7 @@ Two commands set up everything on a fresh machine and run:
 | `make test` | builds everything and passes the unit tests (measurement code, trim search, ngspice session driver, the encoder testbench in Icarus) |
 
 `make layout` draws the slice (part of `make all`), `make layout-png` renews its picture in `doc/`,
+`make wirecaps` writes the extracted net capacitance into the CW wire estimates of `cells/slice.sch`,
 `make crossed` runs the block benches at the crossed corners, `make signoff` runs the whole sign-off,
 and `.ci/run` does what CI does: it installs the Python
 packages into `.venv`, builds, runs the tests, runs `signoff run` on every configuration in `signoff/`
