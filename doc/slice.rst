@@ -58,7 +58,17 @@ Selector
 --------
 
 Transmission gates with nfet_01v8 and pfet_01v8_lvt halves connect the four
-input gate nodes. At ss_cold a node at 1.0 V is carried mostly by the PMOS.
+input gate nodes. At ss_cold a node at 1.0 V is carried mostly by the PMOS,
+and a node near 0.8 V by the PMOS alone. Every PMOS half is 8 um wide. With
+2 um halves, the In node of the threshold 0 pair at code -31 (near 0.77 V)
+settled with a time constant of about 0.76 ns against its 16.6 fF of drawn
+wiring, so an input step 2 ns before the clock edge was still 4 mV short of
+its level, and the decision testbench read that as 3 mV of decision memory.
+The Ref halves are as wide as the In halves, because with only the In
+halves widened the kickback left In through a lower impedance than Ref, and
+the threshold 0 and 14 pairs took code 0 offsets of -14.7 and +12.6 mV at
+ss_cold (trim testbench, extracted slice), against 0.2 mV or less with all
+eight widened.
 
 =========== ================ ================
 Gate node   select low       select high
@@ -75,29 +85,29 @@ Trim
 The trim has one 5-bit array for each sign, and the sign enables one of
 them while the other stays at code 0. Every bit is made of nfet_01v8 gate
 capacitors with their gates on the latch nodes and their source and drain
-(the plate) driven by two inverters from the bit's enable pin. Bit k of the
-up array (sign 1) holds four
-devices:
+(the plate) driven by an inverter pair from the bit's active-low enable
+(up_bk for array 1, down_bk for array 2). Bit k of array 1, which serves
+sign 1, holds four devices:
 
 ========= ===================== ================== ==========================
 Device    Gate                  Width (um)         Plate at 0 when the bit is
 ========= ===================== ================== ==========================
-A         N1                    0.42 + 0.1866 w_k  enabled
+A         N1                    0.42 + 0.285 w_k   enabled
 B         N1                    0.42               disabled
-C         N2                    0.42 + 0.1866 w_k  disabled
+C         N2                    0.42 + 0.285 w_k   disabled
 D         N2                    0.42               enabled
 ========= ===================== ================== ==========================
 
-The down array (sign 0) is the mirror image with N1 and N2 exchanged. A device
+Array 2, for sign 0, is the mirror image with N1 and N2 exchanged. A device
 whose plate is at avdd is not inverted and adds little capacitance, so
-enabling a bit moves the gate capacitance of 0.1866 w_k um from N2 to N1.
+enabling a bit moves the gate capacitance of 0.285 w_k um from N2 to N1.
 N1 then falls later and the threshold rises. The sum of the N1 and N2
 capacitances does not change with the code.
 
 The weights w_k are 1, 1.974, 3.9, 7.736 and 15.28 for bits 0 to 4, 1.3 to
 4.5 % under the binary values, which keeps every carry within the spread of
 the plain steps at both ss_cold and ff_hot. Widths are rounded to the
-5 nm grid (A and C: 0.605, 0.79, 1.15, 1.865 and 3.27 um).
+5 nm grid (A and C: 0.705, 0.985, 1.53, 2.625 and 4.775 um).
 
 Each plate is driven by an inverter whose NMOS is twice the width of the
 devices on that plate, because the plate is kicked by the falling latch node
@@ -110,18 +120,24 @@ threshold 14 pair for sign 1, and must stay under 5 mV. The narrowest reach
 of code 31 is at ss_cold at the threshold 7 pair, and must stay over 80 mV.
 Full trim sweeps gave these ends:
 
-============ ===================== ==========================
-Unit (um)    Widest step, ff_hot   Reach, ss_cold, pair 7
-============ ===================== ==========================
-0.245        5.95 mV               98.7 mV
-0.2021       5.13 mV               86.1 mV
-0.1866       4.77 mV               81.1 mV
-============ ===================== ==========================
+============ ===================== ========================== ==============
+Unit (um)    Widest step, ff_hot   Reach, ss_cold, pair 7     Netlist
+============ ===================== ========================== ==============
+0.245        5.95 mV               98.7 mV                    schematic
+0.2021       5.13 mV               86.1 mV                    schematic
+0.1866       4.77 mV               81.1 mV                    schematic
+0.1866       not run               59 mV                      extracted
+0.315        5.43 mV               77.4 mV                    extracted
+============ ===================== ========================== ==============
 
-The reach margin aimed at for the extracted slice (88 mV with steps of at
-most 4.5 mV) needs a ratio of the widest step to the narrowest mean step of
-1.58, and this slice has about 1.84, so the margin is not there (see Trim
-window below).
+The schematic rows carry 2 fF wire estimates and the earlier selector and
+output stage. The drawn wiring adds about 20 fF to N1 and N2 and takes the
+reach of the 0.1866 um unit from 81.1 to 59 mV, so the unit is now
+0.315 um. The widest step on the threshold 0 and 14 pairs at ff_hot is then
+1/14.3 of the threshold 7 reach at ss_cold, where a residual of 5 mV at both
+corners needs 1/15 (a reach of 75 mV with steps of 5 mV). No unit meets
+both, and 0.315 um keeps ss_cold within the limit and leaves tt and ff_hot
+0.18 and 0.40 mV over it (see Trim window below and doc/failures.rst).
 
 Power-down
 ----------
@@ -163,21 +179,20 @@ nbrp    input     Ref+ of the neighbour threshold
 nbrn    input     Ref- of the neighbour threshold
 cal     input     1 connects the In pair to (ownp, ownn)
 nbr     input     1 selects (nbrp, nbrn) as the Ref pair
-up_b4   input     0 switches in bit 4 of the up array, which raises the threshold
+up_b4   input     0 switches bit 4 of array 1 in (raises the threshold)
 ...     input
-up_b0   input     0 switches in bit 0 (least significant) of the up array
-down_b4 input     0 switches in bit 4 of the down array, which lowers the threshold
+up_b0   input     0 switches bit 0 of array 1 in
+down_b4 input     0 switches bit 4 of array 2 in (lowers the threshold)
 ...     input
-down_b0 input     0 switches in bit 0 of the down array
+down_b0 input     0 switches bit 0 of array 2 in
 q       output    1 when v(inp) - v(inn) exceeds the selected reference difference
 ======= ========= =============================================================
 
 cal and nbr each drive one inverter inside the slice (nfet_01v8 0.42 um,
-pfet_01v8_hvt 1.26 um), and a second inverter of the same size gives the
-other polarity. The trim code arrives decoded: a code of sign 1 and
-magnitude m holds up_b low for every bit set in m, a code of sign 0 does the
-same on down_b, and every other enable is high. Code +0 and -0 have every
-enable high. Each enable drives the two plate drivers of its bit.
+pfet_01v8_hvt 1.26 um), which gives the other polarity. Each plate enable
+drives the first inverter of its bit's plate driver (MNEN and MPEN). The
+sign-magnitude decode that turns a trim word into the ten enables lies
+outside the slice, so at most one array has bits switched in.
 
 Devices
 -------
@@ -197,8 +212,8 @@ MSW1 MSW2           nfet_01v8 24 / 0.15       evens the trim step over pairs and
 MPRE1 MPRE2         pfet_01v8 2.0 / 0.15      N1 and N2 settle within precharge at ss_cold
 MPRES1 MPRES2       pfet_01v8 2.0 / 0.15      source nodes settle within precharge at
                                               ss_cold, no decision memory
-MTRIMA*_k           nfet_01v8 0.605, 0.79,    on when bit k is enabled
-MTRIMC*_k           1.15, 1.865, 3.27         on when bit k is disabled, opposite node
+MTRIMA*_k           nfet_01v8 0.705, 0.985,   on when bit k is enabled
+MTRIMC*_k           1.53, 2.625, 4.775        on when bit k is disabled, opposite node
                     / 0.15
 MTRIMB*_k           nfet_01v8 0.42 / 0.15     on when bit k is disabled
 MTRIMD*_k                                     on when bit k is enabled, opposite node
@@ -210,10 +225,14 @@ MPDRV*_k MPEN*_k    pfet_01v8_hvt 1.32 / 0.15 plate to avdd, low leakage, drive 
                                               0.84 um pfet_01v8 at ss_cold
 control inverters   nfet_01v8 0.42 / 0.15,    low leakage, drive of 0.84 um pfet_01v8
                     pfet_01v8_hvt 1.26 / 0.15 at ss_cold
-TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries 1 V at ss_cold
-                    pfet_01v8_lvt 2.0 / 0.35
-MNOUT MPOUT         1.0 and 0.42 / 0.15       trips late in the common dip of N1 and N2
-NOR latch           NMOS 0.42 and 0.65,       q drives one buf_1 input
+TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries the gate nodes at ss_cold;
+                    pfet_01v8_lvt 8.0 / 0.35  In settles within a cycle at 0.77 V, and
+                                              every PMOS is as wide, so In and Ref see
+                                              the same path for kickback
+MNOUT MPOUT         2.0 and 0.84 / 0.15       trips late in the common dip of N1 and N2,
+                                              drives set and reset through their wiring
+NOR latch           NMOS 1.0 (MNQBA), 0.42    q drives one buf_1 input; MNQBA pulls q_b
+                    (MNQBB) and 0.65,         down fast, so q rises in time
                     PMOS at set and reset
                     1.68 and 2.0 / 0.15
 MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
@@ -243,12 +262,50 @@ Reaches below come from thresholds bisected at codes 0, +-15, +-16 and +-31
 on the three pairs at once, and the ratio compares the largest mean step of
 any pair and sign with the smallest.
 
-============================== =========== =========== =========== =
+============================== =========== =========== =========== ========
+Circuit                        ss_cold     ss_cold     ff_hot      Ratio
+                               pair 7      pair 0/14   pair 0/14
+                               reach       reach       reach
+============================== =========== =========== =========== ========
+first cut with lvt latch PMOS  80.4        110.6 /     not run     2.16 at
+(trim bench)                               173.3                   ss_cold
+bodies on own drains,          142.2       162.3 /     225.0 /     2.25
+12 um switches                             247.4       319.9
+and 24 um switches             100.9       114.3 /     153.3 /     1.84
+                                           140.9       185.2
+bodies on own drains,          95.3        97.9 /      110.1 /     1.29
+48 um switches                             102.1       123.0
+============================== =========== =========== =========== ========
+
+At tt the first cut gave reaches of 122.8 mV at pair 7 and 141.8 / 214.4 mV
+at pair 0 (ratio 1.74 at one corner), and the tied bodies alone 200.2 and
+205.9 / 300.4 mV (1.50).
+
+The 48 um switches meet the window, but each slice then loads the clock
+with 155 fF instead of 42 fF (charge of the rising edge at tt), and its
+avdd power rises from 82 to 126 uW at 200 MHz. Over sixteen slices that is
+about 1.9 mW more against the 3.0 mW power limit. The slice keeps 24 um
+switches, with a clock load of 82 fF, and meets the 5 mV residual limit on
+the schematic at every corner but not the margin for extraction. A 32 um
+switch, measured with the 2 um precharge PMOS below, gave a ratio of 1.72
+at 106 fF.
+
+The 24 um and 48 um rows were measured with the first cut's 0.42 um
+precharge PMOS. Those left the latch NMOS source nodes short of avdd at
+ss_cold with the wider switches, which made the threshold depend
+on the previous decision (2.2 to 3.1 mV with 24 um, 34 to 42 mV with
+48 um, at the threshold 0 pair with code 31). Precharge PMOS of 2 um bring
+that to 0.3 mV or less in both cases. The 48 um reaches are therefore only
+indicative, since their bisections carried that memory.
+
 Results
 -------
 
 Every figure below, up to the section on the drawn wiring, is from the
-schematic netlist with 2 fF wire estimates in ngspice, run on 2026-12-20. The trim figures at tt, the decision and
+schematic netlist with 2 fF wire estimates in ngspice, run on 2026-12-20,
+with the sizes the slice had before it was sized for its drawn wiring (trim
+unit 0.1866 um, 2 um selector PMOS, output inverters of 1.0 / 0.42 um and a
+0.42 um MNQBA). The trim figures at tt, the decision and
 offset figures come from ``signoff sim`` runs of the benches named. The trim
 figures at ss_cold and ff_hot come from runs of benches/trim.py with the
 same corner headers outside ``signoff``. The other figures come from single
@@ -308,31 +365,61 @@ from -27.2 to +35.2 mV.
 With the drawn wiring
 ---------------------
 
-The drawn slice (doc/layout.rst) carries about 20 fF on each latch node,
-17 to 19 fF on the four gate nodes and 8 to 10 fF on the output nodes. The
-schematic now holds these extracted figures as its wire estimates, so the
-benches of signoff/flash.toml see them, and signoff/slice.toml judges the
-extraction itself. The figures below come from the CI run (``signoff run`` of both
-configurations) and one earlier ``signoff sim`` of the trim bench on the
-extraction at ss_cold.
+The drawn slice (doc/layout.rst) carries 20.1 fF of wiring on each latch
+node, 18.5 to 18.6 fF on each of the four gate nodes and 8 to 10 fF on the
+output nodes. The schematic holds these extracted figures as its wire
+estimates, written by ``make wirecaps``, so the benches of
+signoff/flash.toml see them, and signoff/slice.toml judges the extraction
+itself. The slice was sized for that wiring: the trim unit grew from 0.1866
+to 0.315 um, every selector PMOS from 2 to 8 um, the output inverters from
+1.0 / 0.42 to 2.0 / 0.84 um and MNQBA from 0.42 to 1.0 um. The attempts on
+the way are in doc/failures.rst.
 
-========================================== ======== ======== ========
-Figure                                     tt       ss_cold  ff_hot
-========================================== ======== ======== ========
-decision time, extracted slice             1.21 ns  2.001 ns 0.86 ns
-decision time, schematic with wire loads   1.19 ns  1.89 ns  0.88 ns
-decision memory, schematic with wire loads 0 mV     3.6 mV   0 mV
-decision memory, extracted slice           0.02 mV  3.0 mV   0.01 mV
-code 31 threshold from ideal, threshold 0  +88.5 /  +71.0 /  +102.0 /
-pair, extracted (mV)                       -93.2    -80.4    -102.7
-========================================== ======== ======== ========
+The decision figures come from ``signoff run signoff/slice.toml`` on the
+extraction of the present layout. The trim figures come from ``signoff sim``
+runs of the trim testbench at each corner with a scratch configuration that
+gives the slice its layout, extracted with capacitance only. Every figure in
+this section is from the extracted slice.
 
-The trim bench on the extracted slice at ss_cold gave a residual of
-21.15 mV, with a reach of +-59 mV on the threshold 7 pair, and took
-1985 s of CPU for 453 cycles against about 800 s on the schematic. The
-trim unit and the latch and output stage have not yet been resized for the
-drawn wiring, so residual_offset and the decision memory are open
-(signoff/pending).
+========================================== ========= ========= =========
+Figure                                     tt        ss_cold   ff_hot
+========================================== ========= ========= =========
+decision time, 1 mV beyond, code 31 of     1.084 ns  1.808 ns  0.796 ns
+either sign
+fastest decision, 400 mV beyond            0.426 ns  0.590 ns  0.341 ns
+decision memory, threshold after a 0       0.009 mV  0.320 mV  0.009 mV
+against a 1
+code 31 threshold from ideal, threshold 0  +119.5 /  +94.6 /   +136.5 /
+pair (mV)                                  -137.6    -117.1    -154.3
+========================================== ========= ========= =========
+
+======= ==== ============= ================= ============= ===========
+Corner  Pair Code 0 (mV)   Reach -31 / +31   Steps (mV)    Residual
+                           (mV)                            (mV)
+======= ==== ============= ================= ============= ===========
+tt      0    +1.03         -136.4 / +119.3   3.17 to 4.70  4.57
+tt      7    +0.23         -109.8 / +110.0   2.98 to 3.80  3.77
+tt      14   -0.12         -119.5 / +137.3   3.33 to 5.20  5.17
+ss_cold 0    -0.38         -114.9 / +95.6    2.35 to 4.35  4.32
+ss_cold 7    -0.23         -78.0 / +77.4     1.88 to 3.03  3.00
+ss_cold 14   +0.18         -95.1 / +114.5    2.42 to 4.20  4.17
+ff_hot  0    +2.43         -155.0 / +136.0   3.63 to 5.15  5.12
+ff_hot  7    +0.57         -126.5 / +127.2   3.73 to 4.45  4.42
+ff_hot  14   -0.93         -136.1 / +154.6   4.07 to 5.43  5.40
+======= ==== ============= ================= ============= ===========
+
+The residual figure is 5.175 mV at tt, 4.33 mV at ss_cold and 5.40 mV at
+ff_hot, so residual_offset is still missed at tt and ff_hot, by 0.18 and
+0.40 mV. Both misses are on the threshold 14 pair, whose widest judged step
+exceeds that of the mirrored threshold 0 pair by 0.3 to 0.5 mV. Code 31
+reaches 77.4 mV at ss_cold on the threshold 7 pair, under the 80 mV aimed
+at. The residual at ss_cold stays within its limit because code 31 leaves an
+offset of 80 mV 2.6 mV from zero, less than the widest step there. The
+decision time at ss_cold is 1.808 ns, 0.19 ns under its limit, and the
+decision memory 0.32 mV at most.
+
+The trim testbench took 1294 CPU-s at ss_cold (368 cycles), 1067 CPU-s at
+ff_hot (301 cycles) and 1218 CPU-s at tt (292 cycles) on the extraction.
 
 Noise
 -----
@@ -382,7 +469,9 @@ pair 0 out of calibration, -400 0.08 mV   0.00 mV
 
 The threshold 14 pair gives the mirror image. The worst node is 0.46 mV
 from its final value against the 0.1 mV aimed at, so the first decision of
-a comparator after its select changes should be kept out of the code.
+a comparator after its select changes should be kept out of the code. These
+figures were taken with the 2 um selector PMOS and 2 fF wire estimates, and
+were not measured again with the 8 um PMOS and the drawn wiring.
 
 Supply current
 --------------
@@ -391,7 +480,8 @@ In power-down the supply current was taken from a transient of the slice
 alone, with clk held at 0 V through 50 ohm, the inputs and the four tap pins
 at 1.0 V, the control pins driven directly, and q loaded by a
 sky130_fd_sc_hd__buf_1. The figure is the mean of the avdd current from 20
-to 40 ns.
+to 40 ns. The table was taken while the slice still held the sign and
+magnitude decode, with the earlier sizes, and was not run again.
 
 =============================================== ============ ============ ============
 Control pins                                    tt           ss_cold      ff_hot
