@@ -17,23 +17,23 @@ cwire clks 0 80f
 xdig clk_dig 0 0 avdd avdd dig_out sky130_fd_sc_hd__buf_1
 cdigwire clk_dig 0 20f
 
-* sixteen slices, selects and trim at zero
-xs0 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q0 slice
-xs1 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q1 slice
-xs2 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q2 slice
-xs3 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q3 slice
-xs4 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q4 slice
-xs5 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q5 slice
-xs6 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q6 slice
-xs7 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q7 slice
-xs8 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q8 slice
-xs9 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q9 slice
-xs10 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q10 slice
-xs11 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q11 slice
-xs12 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q12 slice
-xs13 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q13 slice
-xs14 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q14 slice
-xs15 avdd 0 clks tap tap tap tap tap tap 0 0 0 0 0 0 0 0 q15 slice
+* sixteen slices, selects at zero and trim +0 (every plate enable high)
+xs0 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q0 slice
+xs1 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q1 slice
+xs2 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q2 slice
+xs3 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q3 slice
+xs4 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q4 slice
+xs5 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q5 slice
+xs6 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q6 slice
+xs7 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q7 slice
+xs8 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q8 slice
+xs9 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q9 slice
+xs10 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q10 slice
+xs11 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q11 slice
+xs12 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q12 slice
+xs13 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q13 slice
+xs14 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q14 slice
+xs15 avdd 0 clks tap tap tap tap tap tap 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd q15 slice
 
 .control
 set num_threads=1

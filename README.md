@@ -11,7 +11,7 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
  inp, inn ──────────────────────────┬───────────── ... ─────────┐
  refp ──┐                           │                           │
         ladder ── taps 1..15 ── slice 0 ── slice 1 ... slice 15 ── q[15:0] ──► flash_logic ──► dout[3:0]
- refn ──┘   ▲                           ▲  trim[5:0], cal, nbr per slice ◄─────────┤
+ refn ──┘   ▲                           ▲  10 trim enables, cal, nbr per slice ◄───┤
  clk ──► clkdrv ──── clk to slices ─────┘                                          │
             └──────── clk_dig ─────────────────────────────────────────────────────┘
  pd ───► ladder switch, clkdrv gate, flash_logic
