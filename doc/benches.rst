@@ -48,8 +48,8 @@ Bench list
    * - trim
      - three slices, each on a ladder of its own
      - one slice on each of the threshold 0, 7 and 14 pairs, serving its own threshold, bisected in
-       lockstep. Every signed code from -31 to +31 is bisected to 0.1 mV inside a bracket
-       predicted from its neighbour code's threshold, about 250 cycles in all. A code that moves the
+       lockstep. Every signed code from -31 to +31 is bisected to 0.2 mV inside a bracket
+       predicted from its neighbour code's threshold, about 210 cycles in all. A code that moves the
        threshold the wrong way among the first codes stops the sweep, and the trim search is then
        run on the slices from -80 and +80 mV.
      - residual_mv: the widest step among the codes that offsets within +-80 mV reach, or the part

@@ -21,25 +21,30 @@ Results
 -------
 
 The slice figures come from the decision bench, the clock figures from the clock bench (clkdrv
-into the sixteen slices) and the ladder figures from the ladder bench. Decision memory is the
-threshold found after a 0 less the one found after a 1, at the threshold 0 pair.
+into the sixteen slices) and the ladder figures from the ladder bench, all on the schematic with the
+slice's wire estimates taken from its extraction (the slice sized for its drawn wiring, 126 MOS).
+Decision memory is the threshold found after a 0 less the one found after a 1, at the threshold 0
+pair.
 
 ============================== ========== ========= ========= ========== ========== =========
 Figure                         ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ff_rc_high ss_rc_low
 ============================== ========== ========= ========= ========== ========== =========
-decision time, 1 mV (ns)       0.69       1.10      0.74      0.48       0.52       1.18
-fastest decision (ns)          0.30       0.42      0.30      0.20       0.24       0.41
-decision memory (mV)           0          0         0         0          0          0.32
-clks edge, slower (ps)         58         85        85        60         72         84
-clks delay (ps)                280        399       332       233        253        426
+decision time, 1 mV (ns)       1.00       1.56      1.12      0.72       0.80       1.68
+fastest decision (ns)          0.44       0.61      0.46      0.31       0.36       0.61
+decision memory (mV)           0          0.046     0         0          0          0.504
+clks edge, slower (ps)         58         83        81        54         70         77
+clks delay (ps)                280        400       333       233        254        427
 threshold 0 error (mV)         1.21       1.17      1.42      1.42       1.08       1.56
 ladder settling (ns)           16.9       17.8      11.0      10.2       17.3       10.9
 ladder avdd in power-down (nA) 0.010      0.018     0.135     0.011      0.193      0.005
 ============================== ========== ========= ========= ========== ========== =========
 
-Every figure is inside its limit or project bound at every crossing: decision time under 2.0 ns,
-decision memory under 0.5 mV, clock edge under 100 ps and ladder settling well inside the 20 cycles
-that the wake-up budget gives it. No block stopped working. The slowest clock edges come with low
-supply at 85 C, for fast and slow devices alike, and the slowest decision with slow devices at low
-supply and -40 C, which is the ss_cold sign-off corner itself. The trim bench, whose run is far
-longer, was not run at these corners.
+Every block works at every crossing. The decision time stays under 2.0 ns, the clock edge under
+100 ps and the ladder settles well inside the 20 cycles that the wake-up budget gives it. The one
+miss is the decision memory at ss_rc_low (slow devices at 1.62 V and -40 C with low resistors and
+capacitors), 0.504 mV against the 0.5 mV that the INL budget allows, which is listed in
+signoff/pending. The first run of the clock bench at these corners failed to load, because its
+deck still gave the slices the sign and magnitude pins of the earlier slice, and was run again
+after the deck was mended. The slowest clock edges come with low supply at 85 C, for fast and slow
+devices alike, and the slowest decision with slow devices at low supply and -40 C. The trim bench,
+whose run is far longer, was not run at these corners.

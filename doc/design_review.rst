@@ -128,8 +128,9 @@ a reading of the revised plan.
      - serious
      - Latch PMOS of pfet_01v8_lvt, memory at most 0.5 mV at the threshold 0 pair at ss_cold;
        bisections preset the opposite decision until then.
-     - decision bench (memory_mv): 0.32 mV on the schematic with 2 fF wire estimates, 3.0 to 3.6 mV with the
-       drawn wiring, listed in signoff/pending
+     - decision bench (memory_mv): 0.32 mV at ss_cold on the extracted slice (signoff/slice.toml) and
+       0.49 mV on the schematic with the extracted wire loads, once the selector PMOS were widened to
+       8 um; 0.504 mV at the crossed corner ss_rc_low (doc/crossed.rst), listed in signoff/pending
    * - C4
      - clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF, so the clock edge
        into the real load was 289 ps at ss_cold.
@@ -206,5 +207,6 @@ a reading of the revised plan.
      - The INL budget sums to 9.5 of 10 mV, so 0.9 to 1.4 mV of decision memory passes the limit.
      - serious
      - Memory removed at its cause to at most 0.5 mV.
-     - decision bench (memory_mv): 0.32 mV on the schematic with 2 fF wire estimates, 3.0 to 3.6 mV with the
-       drawn wiring, listed in signoff/pending
+     - decision bench (memory_mv): 0.32 mV at ss_cold on the extracted slice (signoff/slice.toml) and
+       0.49 mV on the schematic with the extracted wire loads, once the selector PMOS were widened to
+       8 um; 0.504 mV at the crossed corner ss_rc_low (doc/crossed.rst), listed in signoff/pending

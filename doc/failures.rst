@@ -387,3 +387,14 @@ Power-down current below zero
    flash4 deck is now tied through 50 ohm to vss or to one source at the dvdd level, whose current is
    counted with the logic's, since the trim registers will drive these pins. The bench then gave
    0.008 uA.
+
+Trim bisection lost its threshold
+   With the slice sized for its drawn wiring, the trim bench on the schematic stopped at ss_cold
+   (code -17 at 0.05 mV, code +6 at 0.2 mV) and at ff_hot (code -3 at 0.2 mV) with no threshold
+   within four widenings of the bracket predicted for the code. A log of every trial showed the
+   bracket moved up after its top end gave 0, then back down when the bisection of the new bracket
+   hugged the shared end and a second trial there gave 1. The trials follow each other without a
+   preset decision, and at ss_cold the schematic's decision memory is 0.49 mV, far more than the
+   resolution. The bisection now keeps an end that a check has already decided and does not try it
+   again, which settles such a threshold on the shared end. With it the bench ran at 0.2 mV at
+   ss_cold and ff_hot.

@@ -176,10 +176,13 @@ def threshold_search(low, high, resolution, expansions=4):
 
     It yields trial levels and is sent their decisions, and returns the threshold. The ends of the bracket
     are only tried when the bisection hugs one of them. A threshold outside is followed by a bracket
-    beyond that end, twice as wide each time, at most expansions times.
+    beyond that end, twice as wide each time, at most expansions times. The end that the new bracket
+    shares with the old one is known and not tried again: a comparator whose threshold moves with its
+    last decision could otherwise answer the other way there and send the bracket back and forth.
     """
     if not high > low or not resolution > 0:
         raise MeasurementError("bad bisection interval")
+    low_known = high_known = False
     for _ in range(expansions + 1):
         width = high - low
         bottom, top = low, high
@@ -192,10 +195,12 @@ def threshold_search(low, high, resolution, expansions=4):
                 top = middle
             else:
                 bottom = middle
-        if top == high and not (yield high):
+        if top == high and not high_known and not (yield high):
             low, high = high, high + 2 * width
-        elif bottom == low and (yield low):
+            low_known, high_known = True, False
+        elif bottom == low and not low_known and (yield low):
             low, high = low - 2 * width, low
+            low_known, high_known = False, True
         else:
             return 0.5 * (bottom + top)
     raise MeasurementError(f"no threshold within {expansions} widened brackets of the start")

@@ -218,6 +218,23 @@ def test_threshold_search_follows_a_threshold_outside(true):
     assert found == pytest.approx(true, abs=3e-4)
 
 
+def hysteretic(threshold, memory):
+    """Decisions of a comparator whose threshold is raised by memory after a 0 and lowered after a 1."""
+    last = [0]
+
+    def decide(level):
+        last[0] = int(level > threshold + (memory if last[0] == 0 else -memory))
+        return last[0]
+    return decide
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.01), (0.01, 0.02)])
+def test_threshold_search_settles_on_a_shared_end_of_a_hysteretic_comparator(low, high):
+    found, count = run_search(threshold_search(low, high, 1e-4), hysteretic(0.01, 2e-4))
+    assert found == pytest.approx(0.01, abs=3e-4)
+    assert count < 20
+
+
 def test_threshold_search_fails_on_reversed_or_absent_edge():
     with pytest.raises(MeasurementError):
         run_search(threshold_search(0.0, 0.01, 1e-4, expansions=3), lambda level: int(level < 0.005))
