@@ -20,12 +20,6 @@ ASLEEP_FROM = 4
 AVERAGE_FROM = ASLEEP_FROM + 51
 AVERAGE_CYCLES = 6
 CYCLES = AVERAGE_FROM + AVERAGE_CYCLES + 1
-# The clock stops from two cycles after pd until six cycles before the window, which leaves the
-# discharge as it is, since clkdrv gates the clock in power-down, and the time step may then grow
-# to 1 ns. At tt this halved the run and moved the settled current from 0.008 to 0.056 uA, inside
-# the 0.05 uA that the two halves of the window may differ by.
-PAUSED = range(ASLEEP_FROM + 2, AVERAGE_FROM - 6)
-MAX_STEP = 1e-9
 SETTLED_UA = 0.05
 TAP = "v(xtop.xanalog.xcore.xarray.tap15)"
 
@@ -35,8 +29,7 @@ def main():
     pd_changes = [(bench.rise_time(ASLEEP_FROM) + 3.75e-9, 1)]
     saves = ["i(vavdd)", "i(vdvdd)", "i(vtrim)", "i(vrefp)", "v(refn)", TAP]
     trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current",
-                           clock_paused=PAUSED, max_step=MAX_STEP)
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current")
     vectors = top.run_flash4(corner, deck, "pd")
     start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + AVERAGE_CYCLES)
 

@@ -108,10 +108,9 @@ Bench list
      - cycles: from release to the first code equal to the settled code that stays
    * - pd
      - flash4, OpenSTA
-     - power-down from cycle 4. The supply current is averaged from 250 ns after pd (cycle 55)
-       over 6 cycles with the clock running, once the taps have discharged through refn, and the
-       two halves of the window must agree within 0.05 uA. The clock has no edges from cycle 6 to
-       cycle 48 and the time step may then grow to 1 ns, which halves the run. The synthesised logic's library leakage at
+     - power-down from cycle 4 with the clock running. The supply current is averaged from 250 ns
+       after pd (cycle 55) over 6 cycles, once the taps have discharged through refn, and the two
+       halves of the window must agree within 0.05 uA. The synthesised logic's library leakage at
        the corner's Liberty view is added.
      - current_ua
    * - power

@@ -112,16 +112,18 @@ a reading of the revised plan.
      - The trim bench bisects at the threshold 0, 7 and 14 pairs on the real ladder and reports the
        worst. The input sensitivity at the outer pairs is to be recovered in the circuit.
      - trim bench at the threshold 0, 7 and 14 pairs, every corner. Met on the schematic with 2 fF wire
-       estimates (4.77 mV at worst) after three recorded attempts (doc/failures.rst); missed once the
-       drawn wiring is included, listed in signoff/pending
+       estimates (4.77 mV at worst) after three recorded attempts (doc/failures.rst). With the drawn
+       wiring and a 0.315 um unit the extracted slice leaves 5.175, 4.33 and 5.40 mV at tt, ss_cold
+       and ff_hot after four more recorded attempts, listed in signoff/pending
    * - C2
      - The trim reach at ss_cold was 79.9 mV, and each fF on N1 or N2 costs about 1.6 mV of reach, so
        the extracted slice would lose the range.
      - serious
      - The schematic is designed for at least 88 mV of reach and at most 4.5 mV of step at every pair
        and corner.
-     - trim bench; not met: the drawn slice adds about 20 fF to each latch node and code 31 reaches 51 to
-       60 mV at ss_cold, listed in signoff/pending
+     - trim bench; not met: the drawn slice adds about 20 fF to each latch node, and with the unit
+       scaled to 0.315 um code 31 reaches 77.4 mV at ss_cold on the extracted slice (72.4 mV on the
+       schematic with the extracted wire estimates), listed in signoff/pending
    * - C3
      - A threshold found after a 0 and one found after a 1 differed by up to 1.41 mV at ss_cold,
        because the latch regenerated too slowly to write the SR latch within about 1 mV.

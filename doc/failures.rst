@@ -398,3 +398,10 @@ Trim bisection lost its threshold
    resolution. The bisection now keeps an end that a check has already decided and does not try it
    again, which settles such a threshold on the shared end. With it the bench ran at 0.2 mV at
    ss_cold and ff_hot.
+
+Paused clock in the power-down bench
+   Stopping the clock from two cycles after pd until six cycles before the averaging window, with a
+   1 ns maximum step, halved the pd bench at tt (0.056 uA against 0.008 uA, inside the check on the
+   window's halves). In the CI run at ss_cold the two halves of the window then read -0.159 and
+   -0.046 uA, and the bench failed its settled check. The clock runs through power-down again, as
+   it did before.

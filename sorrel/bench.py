@@ -104,18 +104,6 @@ def clock_source(name, node, vdd, delay=FIRST_RISE):
             f"r{name} {node}_src {node} 50"]
 
 
-def paused_clock(name, node, vdd, cycles, paused):
-    """The bench clock as a PWL source with no edges in the cycles of range paused."""
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles + 1):
-        if cycle in paused:
-            continue
-        rise = FIRST_RISE + cycle * PERIOD
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
-    return [f"{name} {node}_src 0 pwl(" + " ".join(f"{time:.5e} {level:.6g}" for time, level in points) + ")",
-            f"r{name} {node}_src {node} 50"]
-
-
 def driven(name, node, value, resistance):
     """A DC bench source that reaches its node through a real source resistance."""
     return [f"v{name} {node}_src 0 dc {value:.6g}", f"r{name} {node}_src {node} {resistance}"]

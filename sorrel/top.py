@@ -57,21 +57,18 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=7, pd_initial=0, sine=None, clock_paused=None, max_step=None):
+                xtrtol=7, pd_initial=0, sine=None):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
-    frequency) and replaces them. clock_paused is a range of cycles in which the clock has no edges.
+    frequency) and replaces them.
     """
     vdd, dvdd = corner.vdd, corner.dvdd
     kit = bench.kit_cells(KIT, corner.folder)
     lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd))
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
-    if clock_paused:
-        lines += bench.paused_clock("vclk", "clk", dvdd, cycles, clock_paused)
-    else:
-        lines += bench.clock_source("vclk", "clk", dvdd)
+    lines += bench.clock_source("vclk", "clk", dvdd)
     lines += [f"vrst rst_n_src 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, dvdd)])}", "rrst rst_n_src rst_n 50"]
     lines += bench.driven("calen", "cal_en", dvdd, 50)
     lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, pd_initial))}", "rpd pd_src pd 50"]
@@ -101,8 +98,7 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
         # doubles the time points of the transistors. With 7 it rejects more steps after the logic
         # has run past them, and run_batch accepts the shim's reversals of up to 50 ps.
         lines.append(f".option xtrtol={xtrtol}")
-    stop = bench.FIRST_RISE + cycles * PERIOD
-    lines.append(f".tran 200p {stop:.4e}" + (f" 0 {max_step:.3e}" if max_step else ""))
+    lines.append(f".tran 200p {bench.FIRST_RISE + cycles * PERIOD:.4e}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -97,15 +97,3 @@ def test_trim_pins_take_their_high_level_from_one_source(tmp_path):
     assert all(ties[f"down0_b{bit}"] == "trim_high" for bit in range(5))
     assert all(ties[f"up{k}_b{bit}"] == ties[f"down{k}_b{bit}"] == "trim_high" for k in range(1, 16) for bit in range(5))
 
-
-def test_paused_clock_has_no_edges_in_its_pause():
-    from sorrel import bench
-
-    source, resistor = bench.paused_clock("vclk", "clk", 1.8, 10, range(3, 8))
-    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
-    points = list(zip(numbers[0::2], numbers[1::2]))
-    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1.8]
-    cycles = [round((time - bench.FIRST_RISE) / bench.PERIOD) for time in rises]
-    assert cycles == [0, 1, 2, 8, 9, 10]
-    assert all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:]))
-    assert resistor == "rvclk clk_src clk 50"
