@@ -174,91 +174,97 @@ every logic input alike, and the ramp codes at tt were the same with both.
 Run time
 --------
 
-A run costs its cycles times the CPU time of a cycle. On a quiet machine a 5 ns cycle at tt costs
-about 15 CPU-s for flash_array, 15 to 19 CPU-s for flash4 awake with xtrtol=7 (28 with trtol = 1),
-and 4 to 6 CPU-s for flash4 in power-down. Loading flash_array takes about 15 s. A trim cycle of
-three slices on three ladders costs 2.4 to 3.2 CPU-s on the schematic and 4.4 on the extracted
-slice. Each command bench prints its own CPU time at its end (``# cpu``), and ``.ci/run`` prints
-the CPU time of each whole ``signoff run``.
+A run costs its cycles times the CPU time of a cycle. A 5 ns cycle of flash_array with the present
+slice (126 MOS) costs about 14 CPU-s in a batch run and 16 to 18 CPU-s in a search, where the
+inputs change every cycle and the trials sit close to the thresholds. A flash4 cycle costs about 16
+CPU-s awake and 4 to 5 CPU-s in power-down, loading flash_array takes about 15 s, and a trim cycle
+of three slices on three ladders costs about 2.2 CPU-s on the schematic and 3.5 CPU-s on the
+extracted slice. A batch run of 22.5 ns of flash_array took 74 CPU-s with the slice that still held
+the sign decode, and 57 CPU-s on a copy of its netlist with the 42 decode MOS removed and their nets
+driven by sources, which is the present slice's structure. Each command bench prints its own CPU time at its end
+(``# cpu``), and ``.ci/run`` prints the CPU time of each whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 24 18 10
+   :widths: 12 18 26 18 10
 
    * - Bench
      - Corners x samples
-     - Cycles (first cut)
+     - Cycles a run
      - CPU-min a run
      - Total
    * - ramp
      - 3 x 1
-     - 8 flash_array, 45 flash4 (88)
-     - 18.2 tt, 18.2 ss_cold, 17.6 ff_hot
-     - 53.9
+     - about 10 flash_array, 45 flash4
+     - 14.2 tt, 13.8 ss_cold, 13.3 ff_hot
+     - 41.3
    * - transitions
      - 3 x 3
-     - about 20 flash_array (about 40)
-     - 7.7 to 9.8
-     - 77.5
+     - about 20 flash_array
+     - 5.5 to 6.3
+     - 51.9
    * - wakeup
      - 3 x 1
-     - 64 flash4, 36 awake (84)
-     - 16.1 tt, 16.0 ss_cold, 15.4 ff_hot
-     - 47.4
+     - 40 flash4, 24 awake
+     - 8.1 tt, 8.2 ss_cold, 7.9 ff_hot
+     - 24.1
    * - pd
      - 3 x 1
-     - 67 flash4, 5 awake (20)
-     - 6.5 to 7.0
-     - 20.5
+     - 62 flash4, 4 awake
+     - 5.7 tt, 5.4 ss_cold, 5.5 ff_hot
+     - 16.5
    * - power
      - tt
-     - 27 flash4 (60)
-     - 11.3
-     - 11.3
+     - 27 flash4
+     - 7.9
+     - 7.9
    * - trim
      - 3 x 1
-     - 267 to 295 (about 1100 at one pair)
-     - 13.4 tt, 14.2 ss_cold, 12.6 ff_hot
-     - 40.1
+     - about 210 of three slices
+     - 6.3 tt, 6.6 ss_cold, 6.6 ff_hot
+     - 19.5
    * - trim under the sign fault
      - 3 x 1
-     - stops after 3 wrong-way codes
-     - 3.2 to 3.6
-     - 10.1
+     - 52 or 53, stopped by the first wrong-way code
+     - 1.9 to 2.0
+     - 5.9
    * - offset
      - 20 x 1, tt
-     - 13 each
-     - 0.1
-     - 2.2
+     - about 9 each
+     - 0.04 to 0.08
+     - 1.2
    * - decision, clock, and the sign-off's own work
      - 3 x 1 each
      - 72 transients of 8.5 ns; 3 cycles
      -
-     - 13.1
+     - 8.5
    * - signoff/flash.toml
      -
      -
      -
-     - 276.1
+     - 176.8
    * - signoff/slice.toml
      - 3 x 1, DRC, LVS, extraction, layout fault
      - decision bench on the extraction
      -
-     - 8.5
+     - 6.5
    * - all
      -
      -
      -
-     - 284.6
+     - 183.3
 
-The figures come from the CI run of ``.ci/run`` on a clean clone (commit 7c9d9bf, 8 cores, seven
-jobs at once), on the schematic with the wire estimates taken from the drawn slice. Each command
-bench printed its own CPU time (``# cpu``) and ``/usr/bin/time`` gave the total of each
-configuration, so the rows of the decks and of the sign-off's own work are the difference. Seven
-jobs at once on eight cores make every run about 1.3 to 1.5 times as costly as the same run on a
-quiet machine (transitions 5.4 CPU-min at tt alone, 7.7 to 8.0 in CI).
+The figures come from the CI run of ``.ci/run`` on a clean clone (commit 507b516, 8 cores, seven jobs at
+once), on the schematic with the wire estimates taken from the drawn slice. Each command bench
+printed its own CPU time and ``/usr/bin/time`` gave the total of each configuration, so the row of
+the decks and of the sign-off's own work is the difference. Runs of single benches at tt with fewer
+jobs beside them cost about the same as in CI (ramp at tt 14.3 against 14.2 CPU-minutes).
 
-The whole sign-off comes to 284.6 CPU-minutes against 420 for the first cut, still above the 150
-it must meet, and the ramp, wake-up and trim runs each take 13 to 18 CPU-minutes, close to the 20 a
-run may take. The extracted slice would cost about 1.7 times as much a cycle again, which is why
-signoff/flash.toml simulates the schematic with the extracted wire estimates (signoff/pending).
+The whole sign-off comes to 183.3 CPU-minutes against 420 for the first cut and 284.6 before
+the sign decode left the slice, still above the 150 it must meet, and no run takes more than 14.2
+of the 20 CPU-minutes a run may take. The ramp and transitions benches hold more than half of it,
+and their cycles are those that the figures need: the ramp takes 2.5 samples a code, the least that
+guarantees a sample in every code as wide as the transitions limit allows, and the transitions
+bench bisects to 1 mV. The extracted slice would cost about 1.75 times as much a cycle again, which
+is why signoff/flash.toml simulates the schematic with the extracted wire estimates
+(signoff/pending).

@@ -176,8 +176,9 @@ a reading of the revised plan.
      - serious
      - At most 150 CPU-minutes with the drawn slice, 200 with the model and logic, at most 20 a run,
        faults included.
-     - CPU table in doc/benches.rst and the CPU time of each sign-off run printed by CI; not yet met,
-       listed in signoff/pending
+     - CPU table in doc/benches.rst and the CPU time of each sign-off run printed by CI: 183.3
+       CPU-minutes in the CI run after the sign decode left the slice, not yet met, listed in
+       signoff/pending
    * - P1
      - Costed at the planned cycle counts, with each planted fault rerunning its row, the benches came
        to over 400 CPU-minutes against 200.
@@ -188,7 +189,7 @@ a reading of the revised plan.
      - A 100-cycle ramp and a three-pair trim run each passed a 15-minute cap.
      - serious
      - Cap of 20 CPU-minutes a run; ramp shortened; bisections bracketed.
-     - CPU table in doc/benches.rst
+     - CPU table in doc/benches.rst: 14.2 CPU-minutes for the longest run (ramp at tt)
    * - P3
      - Scaling the trim unit to the widest pair and corner leaves threshold 7 short of 80 mV, because
        the pair ratio exceeds the 1.94 that the step window allows.

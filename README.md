@@ -26,11 +26,12 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
 | clkdrv | xschem | not drawn | | | | schematic |
 | flash_logic | SystemVerilog, synthesised to sky130_fd_sc_hd | no flow yet | | | | co-simulated RTL |
 
-The drawn slice is judged on its own extraction in `signoff/slice.toml` (decision time at three
-corners). The benches of `signoff/flash.toml` still simulate the slice's schematic, with the wiring
-capacitance of each latch, gate and output node taken from the extraction as wire estimates,
-because the extracted netlist costs about 1.7 times as much CPU a cycle and the sign-off is already
-over its CPU budget. That choice and the budget are listed in `signoff/pending`.
+The drawn slice is judged on its own extraction in `signoff/slice.toml` (DRC, LVS, the planted
+layout fault and the decision time at three corners). The benches of `signoff/flash.toml` still
+simulate the slice's schematic, with the wiring capacitance of each latch, gate and output node
+taken from the extraction as wire estimates (`make wirecaps`), because the extracted netlist costs
+about 1.75 times as much CPU a cycle and the sign-off is already over its CPU budget. That choice and
+the budget are listed in `signoff/pending`.
 
 ## Results
 
@@ -43,49 +44,54 @@ slice's wire estimates taken from its extraction. The extracted figures come fro
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function: codes missing or out of order on a slow ramp | 0 | 0 | 0 | 0 | schematic | met |
-| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 9.9 | 28.7 | 3.5 | schematic | missed: trim reach at ss_cold |
-| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.19 | 1.89 | 0.88 | schematic | met |
-| decision_time, drawn slice alone | 2.0 ns | 1.21 | 2.001 | 0.86 | extracted | missed by 1 ps at ss_cold |
-| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.105 | 0.065 | 0.135 | schematic | met |
-| wakeup: power-down release to the settled code | 100 cycles | 5 | 5 | 4 | schematic | met |
-| pd_current: transistors plus the logic's library leakage | 5 uA | 0.013 | 0.033 | 1.53 | schematic | met |
-| power at 200 MS/s | 3.0 mW | 4.46 | | | schematic | missed |
-| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 15.2 | | | schematic | met |
-| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.085 | 0.052 | 0.103 | schematic | met |
-| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 64.7 | 77.6 | 70.5 | schematic | met |
+| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 4.3 | 7.6 | 4.8 | schematic | missed at ss_cold: trim reach |
+| residual_offset, drawn slice | 5 mV | 5.175 | 4.33 | 5.40 | extracted, `signoff sim` outside CI | missed at tt and ff_hot: trim step |
+| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.05 | 1.68 | 0.80 | schematic | met |
+| decision_time, drawn slice alone | 2.0 ns | 1.08 | 1.81 | 0.80 | extracted | met |
+| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.11 | 0.07 | 0.11 | schematic | met |
+| wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | schematic | met |
+| pd_current: transistors plus the logic's library leakage | 5 uA | 0.051 | 0.071 | 2.62 | schematic | met |
+| power at 200 MS/s | 3.0 mW | 4.63 | | | schematic | missed |
+| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 15.4 | | | schematic | met |
+| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.076 | 0.060 | 0.096 | schematic | met |
+| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 64.7 | 77.3 | 70.5 | schematic | met |
 | trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | schematic | met |
 | model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | | parts not built |
 
-The residual is set by the reach of code 31. With the drawn wiring (about 20 fF on each latch
-node) code 31 reaches about +-51 mV at ss_cold on the threshold 7 pair against 80 mV. On the
-schematic with 2 fF estimates the slice met the row at every corner and pair (4.77 mV at worst,
-doc/slice.rst), after three recorded attempts on the input devices' sensitivity at the outer pairs.
-The power row misses because the 24 um clocked switches that even the trim step over the pairs
-double the clock load, and the drawn wiring adds to every switched node. The trim bench on the
-extracted slice gave 21.15 mV at ss_cold in a single run outside CI (doc/slice.rst).
+The residual is set by the reach of code 31 at ss_cold and by the widest step at ff_hot, and the
+trim unit trades one against the other. On the extracted slice the widest ff_hot step is 1/14.3 of
+the ss_cold reach on the threshold 7 pair, where meeting both needs 1/15, so no unit meets the row
+at every corner with this circuit (four recorded attempts on the unit and two on the latch, in
+doc/failures.rst). The schematic with the extracted wire estimates loses more reach than the
+extraction (72.4 against 77.4 mV at ss_cold). The power row misses because the 24 um clocked
+switches that even the trim step over the pairs double the clock load, and the drawn wiring adds to
+every switched node. Decision memory at the threshold 0 pair at ss_cold is 0.32 mV on the extracted
+slice and 0.49 mV on the schematic.
 
 Crossed corners (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C, and passives
-against transistors) are in doc/crossed.rst: decision, clock and ladder benches met their bounds at
-all six on the schematic.
+against transistors) are in doc/crossed.rst. Decision, clock and ladder benches work at all six on
+the schematic, and the one miss is a decision memory of 0.504 mV against 0.5 mV at ss_rc_low, listed
+in `signoff/pending`.
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
 The transfer curve above is from the first cut's ramp bench at tt (schematic, logic co-simulated)
 and was not redrawn for the present slice.
 
-Power and power-down current do not yet include the calibration sequencer and the 96 trim
-registers, which come with the logic. Until then the trim codes and the pointer are pins of flash4.
+Power and power-down current do not yet include the calibration sequencer and the trim registers,
+which come with the logic. Until then the trim codes, as the ten plate enables of each slice, and
+the pointer are pins of flash4.
 
 ## CI
 
-`.ci/run` took 48 minutes (2862 s) on a clean clone of commit 7c9d9bf with 8 cores and 23 GB,
-with an empty HOME. Its script exited 1 because `signoff/slice.toml` ended SIGNOFF FAIL on the
-decision time of the extracted slice (2.001 ns at ss_cold), which was not yet in `signoff/pending`.
-That row was then added to the list, and `signoff run signoff/slice.toml` alone was run again on a
-clean clone of the commit that adds it. `signoff run` of `signoff/flash.toml` took 276 CPU-minutes (16565 CPU-s) in
-44 minutes of wall time with seven jobs at once, and `signoff/slice.toml` 8.5 CPU-minutes (512 CPU-s) in 3 minutes, against a
-budget of 150 CPU-minutes. doc/benches.rst gives the cost of each bench. Every transistor run of the array
-holds about 2.3 GB, so `.ci/run` gives signoff one job for each 3 GB of memory.
+`.ci/run` passed on a clean clone of commit 507b516 with 8 cores and 23 GB, an empty HOME and a copy
+of shared/ beside it, in 33 minutes (1965 s). `signoff run` of `signoff/flash.toml` ended SIGNOFF
+OPEN, with every failing row in `signoff/pending`, and took 176.8 CPU-minutes (10610 CPU-s) in 30
+minutes of wall time with seven jobs at once. `signoff/slice.toml` ended SIGNOFF PASS in 6.5
+CPU-minutes (390 CPU-s). The total of 183.3 CPU-minutes is over the budget of 150, and the longest
+run (the ramp at tt) took 14.2 of the 20 CPU-minutes a run may take. doc/benches.rst gives the cost
+of each bench. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives signoff one
+job for each 3 GB of memory.
 
 ## Use
 
