@@ -7,9 +7,9 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout layout-png wirecaps venv test ramp signoff crossed clean
+.PHONY: all netlists logic layout extraction layout-png venv test ramp signoff crossed clean
 
-all: netlists logic layout
+all: netlists logic layout extraction
 
 netlists: $(NETLISTS)
 
@@ -21,12 +21,7 @@ build/xschem/%.spice: cells/%.sch
 
 layout: build/layout/slice.gds
 
-# the slice netlist that the layout is drawn from and matched to: the schematic less its wire estimates
-build/lvs/slice.spice: build/xschem/slice.spice
-	@mkdir -p build/lvs
-	grep -v '^CW' $< > $@
-
-build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
+build/layout/slice.gds: layout/slice.tcl build/xschem/slice.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -3 build/layout/slice.log; exit 1; }
@@ -37,10 +32,16 @@ layout-png: build/layout/slice.gds layout/render.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/render.py build/layout/slice.gds doc/slice_layout.png
 
-# the CW wire estimates in cells/slice.sch, from the extraction of the drawn slice
-wirecaps: build/layout/slice.gds layout/wirecaps.py
-	signoff extract signoff/slice.toml slice
-	python3 layout/wirecaps.py --extracted build/extracted/slice.spice --schematic cells/slice.sch
+# the slice's netlist that the benches simulate: Magic's capacitance-only extraction (signoff
+# extract), its parallel fingers folded into copies of one finger, and the wiring capacitance of
+# the plate enables and trim plates, which hold their level through a run, taken to vss
+HELD_NETS := trim_[ab][12]_[0-4]|up_b[0-4]|down_b[0-4]
+
+extraction: build/extracted/slice_merged.spice
+
+build/extracted/slice_merged.spice: build/layout/slice.gds build/xschem/slice.spice sorrel/fingers.py
+	signoff extract layout/extract.toml slice
+	python3 -m sorrel.fingers build/extracted/slice.spice $@ --held '$(HELD_NETS)' --ground vss --supply avdd
 
 logic: build/logic/flash_cosim.vvp build/logic/flash_logic.v
 

@@ -37,7 +37,7 @@ def plot(folder, levels, codes):
 
 
 def search(corner):
-    array = ArrayBench(corner, stop_cycles=16)
+    array = ArrayBench(corner, stop_cycles=16, reltol=bench.RELTOL_CODES)
     try:
         return parallel_search(array)
     finally:

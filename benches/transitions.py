@@ -19,7 +19,7 @@ BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 
 def main():
     corner = bench.Corner.from_environment()
-    array = ArrayBench(corner, stop_cycles=100)
+    array = ArrayBench(corner, stop_cycles=100, reltol=bench.RELTOL_LEVELS)
     try:
         codes = parallel_search(array)
         array.set_trims(codes)

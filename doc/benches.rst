@@ -21,7 +21,9 @@ the trim registers will drive these pins. Every q output is loaded by a
 sky130_fd_sc_hd__buf_1 input. On a lone slice the tap pins sit behind 2 kohm with 1 pF of
 cap_mim_m3_1, close to the ladder's Thevenin resistance at its middle.
 
-Every simulation runs with reltol = 1e-4 and a maximum step of 200 ps, and array runs use KLU.
+Every simulation runs with a maximum step of 200 ps, and with reltol = 1e-4 unless its bench sets its
+own (below); array runs and the slice benches use KLU. The slice is simulated as its extraction
+(doc/layout.rst).
 In every flash4 deck the logic's input bridge has a 100 ps delay, and xtrtol = 7 replaces the trtol
 of 1 that ngspice sets for XSPICE devices (see below). The searches keep one libngspice session for the whole
 run and continue the transient between steps. A flash4 run ends with ngspice's ``rusage all``, and
@@ -170,6 +172,69 @@ The benches therefore run with xtrtol=7, and the batch runner accepts reversals 
 counts them in the bench's log, and still fails a run on a larger one or on a line it can't read.
 The 100 ps input bridge was kept: it is closer to a wire and a clock tree than 10 ps, it delays
 every logic input alike, and the ramp codes at tt were the same with both.
+
+Time step by figure
+-------------------
+
+A slice's threshold moves with the accuracy of the time step: the trim bench at tt on the extracted
+slice found thresholds that differed from those at reltol = 1e-4 by 1.2 mV on average and by up to
+3.4 mV at reltol = 3e-4, and its residual_mv went from 4.8 to 5.4 mV. The trim, offset and decision
+benches, whose figures need 0.2 to 0.5 mV, and the clock deck therefore keep the header's 1e-4.
+The transitions bench runs its array at 3e-4, and the flash4 benches (ramp with its search, wakeup,
+pd and power) at 1e-3 (``sorrel/bench.py``). Runs of single benches (``signoff sim`` or the bench's
+command on a copied run folder) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 44 20
+
+   * - Run
+     - reltol
+     - Result
+     - CPU
+   * - transitions, tt sample 1, schematic with wire estimates
+     - 1e-4
+     - error_lsb 0.11, inl_lsb 0.076
+     - 299 s
+   * -
+     - 3e-4
+     - the same trim codes, every level within the 1 mV resolution; 0.11, 0.076
+     - 203 s
+   * -
+     - 1e-3
+     - three trim codes one code apart, levels at the same codes within 1 mV; 0.09, 0.079
+     - 121 s
+   * - transitions, ss_cold sample 1, extracted slice
+     - 3e-4
+     - error_lsb 0.11, inl_lsb 0.095
+     - 320 s
+   * -
+     - 1e-3
+     - six trim codes one code apart, levels at the same codes up to 3 mV apart; 0.17, 0.197
+     - 219 s
+   * - ramp, tt, schematic with wire estimates
+     - 1e-4, 1e-3
+     - the same trim codes and the same 41 codes
+     - 799 s, about 360 s
+   * - wakeup, ss_cold, schematic with wire estimates
+     - 1e-4, 1e-3
+     - 6 cycles and the same codes after both releases
+     - 421 s, 172 s of transient analysis
+   * - pd, ff_hot, schematic with wire estimates
+     - 1e-4, 1e-3
+     - 2.62 uA, 2.71 uA
+     - 232 s, 134 s of transient analysis
+   * - power, tt, schematic with wire estimates
+     - 1e-4, 1e-3
+     - 4.63 mW, 4.61 mW
+     - 384 s, 162 s of transient analysis
+
+So 3e-4 keeps the transition levels to their resolution, where 1e-3 moved the trim searches and
+doubled the INL at ss_cold; 1e-3 left the codes of flash4 unchanged and moved its currents by 3.4 %
+at most. The 1e-4 runs are those of the CI run on commit 1b27ea0; the others ran on that commit's
+netlists with only reltol changed, apart from the two extracted transitions runs. The CPU of the
+runs of a copied folder leaves out the 140 to 150 s that ngspice spent expanding the kit's models
+there without the start-up file that signoff provides.
 
 Run time
 --------

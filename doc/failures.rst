@@ -405,3 +405,28 @@ Paused clock in the power-down bench
    window's halves). In the CI run at ss_cold the two halves of the window then read -0.159 and
    -0.046 uA, and the bench failed its settled check. The clock runs through power-down again, as
    it did before.
+
+Extracted slice too slow for the sign-off
+   Magic's netlist of the drawn slice (197 MOS, each finger apart, 616 capacitors) took 817 CPU-s
+   for the trim bench at tt against 376 s for the schematic with wire estimates, with the sign-off
+   already over its budget. Folding parallel fingers into copies of one finger (sorrel/fingers.py),
+   KLU in the slice benches, the held nets' wiring capacitance taken to vss, and a reltol chosen by
+   what each figure needs brought the extraction into every bench (doc/layout.rst, doc/benches.rst).
+
+Folded fingers found no model bin
+   The first folding wrote a group of fingers as one device with w the sum of the fingers and nf
+   their number. ngspice stopped on the output inverter's five 0.42 um pfet fingers with "could not
+   find a valid modelname": it bins on w / nf, and 2.1 / 5 falls a rounding below the 0.42 um edge
+   of the kit's bin. Each group is now one finger of its own width with m and mult set to the count.
+
+Extraction read back its own folded netlist
+   Once signoff/slice.toml named the folded netlist as the slice's extracted netlist, ``signoff
+   extract signoff/slice.toml`` wrote that netlist as build/extracted/slice.spice, and the folding
+   stopped on its own output. Magic's netlist now comes from layout/extract.toml, which names no
+   extracted netlist.
+
+Loose reltol moved the calibration
+   The transitions bench at ss_cold on the extracted slice at reltol = 1e-3 left six of the sixteen
+   trim searches one code away from those at 3e-4, and the end-point INL went from 0.095 to 0.197
+   LSB, against 0.2. The transitions bench runs at 3e-4. At 3e-4 the trim bench's thresholds moved
+   by up to 3.4 mV from those at 1e-4, so the slice benches keep 1e-4.

@@ -2,9 +2,8 @@ Slice layout
 ============
 
 The comparator slice is drawn in Magic by ``layout/slice.tcl``. The script
-reads every device's model, W, L and multiplier from the schematic netlist
-less its wire estimates, ``build/lvs/slice.spice`` (made by ``make layout``
-from the xschem netlist), when it runs, draws each device with the kit's
+reads every device's model, W, L and multiplier from the schematic netlist,
+``build/xschem/slice.spice``, when it runs, draws each device with the kit's
 own generator (the ``sky130::`` procedures behind Magic's device menu) and
 places and wires the devices by instance name from a floorplan written in the
 script. A device that the netlist has and the floorplan lacks, or the other
@@ -12,9 +11,9 @@ way round, stops the build, as does a row wider than 80 um, a finger width
 more than 1 % from the schematic, a body on another net than its row's (vss,
 avdd or the net of an isolated well), two tracks or trunks that would touch,
 and a net drawn in unconnected pieces. The same netlist is the one LVS
-compares. The schematic's wire estimates are the extracted capacitance of
-each latch, gate, source and output node of this layout, so that the
-benches which simulate the schematic see the drawn wiring.
+compares. The schematic holds no wire estimates: every bench of
+signoff/flash.toml and signoff/slice.toml simulates the extraction of this
+layout (below).
 
 .. image:: slice_layout.png
 
@@ -173,8 +172,7 @@ In+, In-, Ref+, Ref-                    18.59, 18.58, 18.50, 18.57 fF
 ======================================= ==============================================
 
 The capacitance of a net is the sum of the extracted capacitors on it in
-``build/extracted/slice.spice``, and ``make wirecaps`` writes the same sums
-into the schematic's wire estimates. That of x1 and x2 includes about 5.5 fF
+``build/extracted/slice.spice``. That of x1 and x2 includes about 5.5 fF
 from each p-well to the deep n-well. The trim figures of the extracted slice
 are in doc/slice.rst.
 
@@ -190,7 +188,69 @@ schematic in a few seconds. ``signoff run signoff/slice.toml`` runs DRC, LVS,
 extraction, the decision testbench on the extracted netlist at all three
 corners and the planted fault ``tests/faults/slice_unit_open.patch``, which
 leaves the gate of trim unit MTRIMA1_2 unconnected and must fail LVS. The
-whole run takes about 6 minutes with ``-j 2``. ``make wirecaps`` extracts the
-layout and writes each net's capacitance into the CW estimates of
-``cells/slice.sch`` through ``layout/wirecaps.py``, and must be run again
-whenever a size or the floorplan changes.
+whole run takes about 6 minutes with ``-j 2``.
+
+The netlist that the benches simulate
+-------------------------------------
+
+``make extraction`` (part of ``make all``) runs ``signoff extract`` with
+``layout/extract.toml``, which names the layout and the schematic and nothing
+else, so that it writes Magic's own netlist, and then ``sorrel/fingers.py``,
+which writes ``build/extracted/slice_merged.spice`` from it:
+
+- each group of parallel fingers of one width (same model, length, gate, body
+  and the same two source and drain nets) becomes one finger with ``m`` copies
+  and ``mult`` equal to their number. The copies keep the finger's own width,
+  so the model takes the same bin and the same width terms as for each finger,
+  and the kit divides the one mismatch draw of the instance by the square root
+  of ``l * w * mult``, which gives it the spread of the whole area. The 197 MOS
+  become 126, as many as the schematic has;
+- the four dummies whose terminals are all one net are dropped;
+- every capacitor that touches a plate enable or a trim plate, nets that hold
+  their level through a run, goes to vss from each of its nets that is not a
+  supply, so a latch node keeps its load and the plate keeps the load its
+  driver sees. The 616 capacitors become 245.
+
+Both signoff/flash.toml and signoff/slice.toml name this file as the slice's
+``extracted`` netlist, and signoff's pex check matches it to the schematic and
+to Magic's capacitance.
+
+The trim bench at tt (``signoff sim``, no mismatch) on each step of the way,
+each run alone beside at most four others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist and solver
+     - residual_mv, pairs 0, 7, 14
+     - reach of code -31 / +31, pair 7
+     - CPU
+   * - Magic's netlist
+     - 4.9, 4.3, 4.7
+     - -110.0 / +110.0 mV
+     - 817 s
+   * - fingers folded
+     - 4.7, 3.9, 4.8
+     - -109.8 / +110.0 mV
+     - 449 s
+   * - and KLU
+     - 4.7, 3.9, 4.8
+     - -110.0 / +110.0 mV
+     - 408 s
+   * - and the held nets' capacitance to vss
+     - 4.9, 4.0, 4.8
+     - -109.2 / +109.4 mV
+     - 397 s
+
+The schematic with the wire estimates it carried until then took 376 s for the
+same run. Folding the fingers moved the bisected thresholds by 0.15 to 0.19 mV
+on average and by 0.8 mV at most, and KLU by as much again: the larger
+differences fall at codes beyond 15 in either direction and change sign from
+code to code, so they come from the bisection's path through the time steps
+rather than from the netlist. Taking the held nets' capacitance to vss narrowed
+the reach of code 31 by about 0.7 % (1 mV), since a trim plate's driver does not
+hold the plate perfectly while the latch node beside it falls; that errs on the
+side of less reach, and changes a 5 mV step by about 0.04 mV. At ff_hot the
+last netlist gave 5.4 mV in 402 s, where the folded one without KLU gave 5.6 mV
+in 625 s, and at ss_cold KLU took the folded netlist from 649 s to 455 s.

@@ -241,9 +241,8 @@ MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
 
 Every MOS carries junction areas and perimeters. The figures on this page
 were taken with wire estimates of 2 fF on N1, N2 and the four gate nodes and
-3 fF on q. The schematic now carries wire estimates taken from the drawn
-slice's extraction instead (doc/layout.rst), and they are stripped from the
-netlist that LVS compares. The deep n-well of the two
+3 fF on q. The schematic now carries none, and every bench simulates the
+drawn slice's extraction instead (doc/layout.rst). The deep n-well of the two
 input p-wells is tied to avdd in the layout. Its junction capacitance on x1
 and x2 is not in the schematic and comes in with extraction.
 
@@ -367,10 +366,7 @@ With the drawn wiring
 
 The drawn slice (doc/layout.rst) carries 20.1 fF of wiring on each latch
 node, 18.5 to 18.6 fF on each of the four gate nodes and 8 to 10 fF on the
-output nodes. The schematic holds these extracted figures as its wire
-estimates, written by ``make wirecaps``, so the benches of
-signoff/flash.toml see them, and signoff/slice.toml judges the extraction
-itself. The slice was sized for that wiring: the trim unit grew from 0.1866
+output nodes. The slice was sized for that wiring: the trim unit grew from 0.1866
 to 0.315 um, every selector PMOS from 2 to 8 um, the output inverters from
 1.0 / 0.42 to 2.0 / 0.84 um and MNQBA from 0.42 to 1.0 um. The attempts on
 the way are in doc/failures.rst.

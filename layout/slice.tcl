@@ -1,4 +1,4 @@
-set netlist_path build/lvs/slice.spice
+set netlist_path build/xschem/slice.spice
 set gds_path build/layout/slice.gds
 
 # floorplan, bottom row first

@@ -27,12 +27,12 @@ def array_ports():
     return ports
 
 
-def array_deck(corner, stop_cycles):
+def array_deck(corner, stop_cycles, reltol):
     """flash_array with a source a pin: every slice searched and bisected on its own input."""
     vdd = corner.vdd
     kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
     lines = [f"* flash_array bench at {corner.name}"]
-    lines += bench.includes(corner, [kit, ROOT / "spice/flash_array.spice"])
+    lines += bench.includes(corner, [kit, ROOT / "spice/flash_array.spice"], reltol)
     lines += ["vavdd avdd 0 {vdd}", "vvss vss 0 0"]
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
     lines += bench.clock_source("vclk", "clk", vdd)
@@ -54,9 +54,9 @@ def array_deck(corner, stop_cycles):
 class ArrayBench:
     """A running flash_array: controls and inputs are altered in precharge, decisions read after the falling edge."""
 
-    def __init__(self, corner, stop_cycles):
+    def __init__(self, corner, stop_cycles, reltol):
         self.corner = corner
-        deck = array_deck(corner, stop_cycles)
+        deck = array_deck(corner, stop_cycles, reltol)
         (Path(corner.folder) / "array.sp").write_text(deck)
         started = time.monotonic()
         self.session = Session(deck, log=Path(corner.folder) / "array.log")

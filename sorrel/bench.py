@@ -92,10 +92,25 @@ def kit_cells(names, folder):
     return path
 
 
-def includes(corner, extra=()):
-    """Header, cells and the project's hand-written levels, as .include lines."""
+# The time step's accuracy that each kind of figure needs. The header's reltol of 1e-4 (the
+# [spice] options of signoff/*.toml) holds a bisected threshold of a lone slice to 0.1 mV, which
+# the trim steps, the offset and the decision memory need; at the default 1e-3 a threshold moved
+# by 3 mV with the maximum step. A transition level is found to 1 mV, and at 3e-4 the transitions
+# bench at tt gave the same trim codes and every level within that 1 mV. Codes of flash4 and its
+# currents need less: at 1e-3 the ramp, wake-up, pd and power benches gave the figures that
+# doc/benches.rst compares with those at 1e-4. A later .option line overrides the header's.
+RELTOL_LEVELS = 3e-4
+RELTOL_CODES = 1e-3
+
+
+def includes(corner, extra=(), reltol=None):
+    """Header, cells and the project's hand-written levels, as .include lines, and a reltol of the bench's own."""
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{path}"' for path in extra]
+    if reltol is not None:
+        if not 1e-5 <= reltol <= 1e-3:
+            raise BenchError(f"reltol {reltol} is outside 1e-5 to 1e-3")
+        lines.append(f".option reltol={reltol:g}")
     return lines
 
 

@@ -57,7 +57,7 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=7, pd_initial=0, sine=None):
+                xtrtol=7, pd_initial=0, sine=None, reltol=bench.RELTOL_CODES):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
@@ -65,7 +65,7 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     """
     vdd, dvdd = corner.vdd, corner.dvdd
     kit = bench.kit_cells(KIT, corner.folder)
-    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd))
+    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd), reltol)
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
     lines += bench.clock_source("vclk", "clk", dvdd)

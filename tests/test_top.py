@@ -3,7 +3,7 @@ import re
 import pytest
 
 from sorrel import top
-from sorrel.bench import KIT_CELLS, Corner
+from sorrel.bench import BenchError, includes, KIT_CELLS, Corner
 from sorrel.search import word
 from sorrel.measure import MeasurementError
 from sorrel.spice import SimulationError
@@ -91,9 +91,21 @@ def test_trim_pins_take_their_high_level_from_one_source(tmp_path):
     trims = [word(1, 0b00101)] + [word(0, 0)] * 15
     deck = top.flash4_deck(corner, 4, [(0.0, 0.0)], [], trims)
     assert "vtrim trim_high 0 {dvdd}" in deck
+    lines = deck.splitlines()
+    assert lines.index(".option reltol=0.001") > lines.index(f'.include "{corner.header}"')
     ties = dict(re.findall(r"(?m)^r(up\d+_b\d|down\d+_b\d) \1 (\S+) 50$", deck))
     assert len(ties) == 160
     assert [ties[f"up0_b{bit}"] for bit in range(4, -1, -1)] == ["trim_high", "trim_high", "vss", "trim_high", "vss"]
     assert all(ties[f"down0_b{bit}"] == "trim_high" for bit in range(5))
     assert all(ties[f"up{k}_b{bit}"] == ties[f"down{k}_b{bit}"] == "trim_high" for k in range(1, 16) for bit in range(5))
 
+
+
+def test_a_bench_reltol_follows_the_header_and_stays_in_range(tmp_path):
+    corner = Corner("tt", 1.8, 1.8, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = includes(corner, ["level.spice"], 3e-4)
+    assert lines == [f'.include "{corner.header}"', f'.include "{corner.netlist}"', '.include "level.spice"', ".option reltol=0.0003"]
+    assert includes(corner) == lines[:2]
+    for wrong in (1e-2, 1e-6):
+        with pytest.raises(BenchError):
+            includes(corner, [], wrong)

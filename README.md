@@ -21,17 +21,18 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Simulated in signoff/flash.toml as |
 |---|---|---|---|---|---|---|
-| slice | xschem, 126 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | schematic with wire estimates taken from the extraction |
+| slice | xschem, 126 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | extraction, its fingers folded (`make extraction`) |
 | ladder | xschem | not drawn | | | | schematic |
 | clkdrv | xschem | not drawn | | | | schematic |
 | flash_logic | SystemVerilog, synthesised to sky130_fd_sc_hd | no flow yet | | | | co-simulated RTL |
 
-The drawn slice is judged on its own extraction in `signoff/slice.toml` (DRC, LVS, the planted
-layout fault and the decision time at three corners). The benches of `signoff/flash.toml` still
-simulate the slice's schematic, with the wiring capacitance of each latch, gate and output node
-taken from the extraction as wire estimates (`make wirecaps`), because the extracted netlist costs
-about 1.75 times as much CPU a cycle and the sign-off is already over its CPU budget. That choice and
-the budget are listed in `signoff/pending`.
+Every bench of `signoff/flash.toml` and `signoff/slice.toml` simulates the drawn slice's
+capacitance-only extraction. `make extraction` takes Magic's netlist and writes each group of
+parallel fingers as copies of one finger, and the wiring capacitance of the plate enables and trim
+plates, which hold their level through a run, to vss (`sorrel/fingers.py`, doc/layout.rst): the
+trim bench at tt then costs 397 CPU-s, against 817 s on Magic's netlist as it comes, with the same
+figures to within the scatter of a bisected threshold. `signoff/slice.toml` adds DRC, LVS, the
+match of that netlist and the planted layout fault.
 
 ## Results
 
@@ -103,7 +104,7 @@ Two commands set up everything on a fresh machine and run:
 | `make test` | builds everything and passes the unit tests (measurement code, trim search, ngspice session driver, the encoder testbench in Icarus) |
 
 `make layout` draws the slice (part of `make all`), `make layout-png` renews its picture in `doc/`,
-`make wirecaps` writes the extracted net capacitance into the CW wire estimates of `cells/slice.sch`,
+`make extraction` writes the netlist of the drawn slice that the benches simulate (part of `make all`),
 `make crossed` runs the block benches at the crossed corners, `make signoff` runs the whole sign-off,
 and `.ci/run` does what CI does: it installs the Python
 packages into `.venv`, builds, runs the tests, runs `signoff run` on every configuration in `signoff/`
