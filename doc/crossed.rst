@@ -3,8 +3,8 @@ Crossed corners
 
 The sign-off corners pair slow devices with low supply, cold and high passives, and fast devices
 with high supply, hot and low passives. The shortest bench of each block was also run at six
-corners that cross those pairings, with ``make crossed`` (benches/crossed.toml, ``signoff sim`` on
-the schematic netlists). These runs are outside CI.
+corners that cross those pairings, with ``make crossed`` (benches/crossed.toml, ``signoff sim``).
+These runs are outside CI.
 
 ============ ======= ====== ====== ============
 Corner       Process Supply Temp.  Res. and cap.
@@ -21,30 +21,33 @@ Results
 -------
 
 The slice figures come from the decision bench, the clock figures from the clock bench (clkdrv
-into the sixteen slices) and the ladder figures from the ladder bench, all on the schematic with the
-slice's wire estimates taken from its extraction (the slice sized for its drawn wiring, 126 MOS).
+into the sixteen slices) and the ladder figures from the ladder bench, all with the drawn slice's
+extraction, its fingers folded (doc/layout.rst), from a run of ``make crossed`` on commit 5fa0169.
 Decision memory is the threshold found after a 0 less the one found after a 1, at the threshold 0
 pair.
 
 ============================== ========== ========= ========= ========== ========== =========
 Figure                         ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ff_rc_high ss_rc_low
 ============================== ========== ========= ========= ========== ========== =========
-decision time, 1 mV (ns)       1.00       1.56      1.12      0.72       0.80       1.68
-fastest decision (ns)          0.44       0.61      0.46      0.31       0.36       0.61
-decision memory (mV)           0          0.046     0         0          0          0.504
-clks edge, slower (ps)         58         83        81        54         70         77
-clks delay (ps)                280        400       333       233        254        427
+decision time, 1 mV (ns)       1.02       1.66      1.15      0.73       0.79       1.81
+fastest decision (ns)          0.42       0.60      0.44      0.31       0.34       0.59
+decision memory (mV)           0.018      0.046     0.009     0          0          0.311
+clks edge, slower (ps)         66         96        95        65         81         98
+clks delay (ps)                285        406       339       237        259        434
 threshold 0 error (mV)         1.21       1.17      1.42      1.42       1.08       1.56
 ladder settling (ns)           16.9       17.8      11.0      10.2       17.3       10.9
 ladder avdd in power-down (nA) 0.010      0.018     0.135     0.011      0.193      0.005
 ============================== ========== ========= ========= ========== ========== =========
 
-Every block works at every crossing. The decision time stays under 2.0 ns, the clock edge under
-100 ps and the ladder settles well inside the 20 cycles that the wake-up budget gives it. The one
-miss is the decision memory at ss_rc_low (slow devices at 1.62 V and -40 C with low resistors and
-capacitors), 0.504 mV against the 0.5 mV that the INL budget allows, which is listed in
-signoff/pending. The first run of the clock bench at these corners failed to load, because its
-deck still gave the slices the sign and magnitude pins of the earlier slice, and was run again
-after the deck was mended. The slowest clock edges come with low supply at 85 C, for fast and slow
-devices alike, and the slowest decision with slow devices at low supply and -40 C. The trim bench,
-whose run is far longer, was not run at these corners.
+Every block works at every crossing and every figure is inside its limit. The decision time stays
+under 2.0 ns, the clock edge under 100 ps (98 ps at ss_rc_low, the closest of all) and the ladder
+settles well inside the 20 cycles that the wake-up budget gives it. The slowest clock edges come
+with low supply, and the slowest decision with slow devices at low supply and -40 C. The trim
+bench, whose run is far longer, was not run at these corners.
+
+The earlier run, on the schematic with the slice's wire estimates taken from its extraction, gave a
+decision memory of 0.504 mV at ss_rc_low, against the 0.5 mV that the INL budget allows, and clock
+edges of 54 to 83 ps: the extraction carries less memory and more clock load than those estimates
+did. The first run of the clock bench at these corners failed to load, because its deck still gave
+the slices the sign and magnitude pins of the earlier slice, and was run again after the deck was
+mended.

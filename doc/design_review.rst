@@ -132,7 +132,8 @@ a reading of the revised plan.
        bisections preset the opposite decision until then.
      - decision bench (memory_mv): 0.32 mV at ss_cold on the extracted slice (signoff/slice.toml) and
        0.49 mV on the schematic with the extracted wire loads, once the selector PMOS were widened to
-       8 um; 0.504 mV at the crossed corner ss_rc_low (doc/crossed.rst), listed in signoff/pending
+       8 um; 0.311 mV at the crossed corner ss_rc_low with the extracted slice (doc/crossed.rst), where
+       the schematic with wire estimates gave 0.504 mV
    * - C4
      - clkdrv was sized for about 15 fF a slice, but a slice takes about 40 fF, so the clock edge
        into the real load was 289 ps at ss_cold.
@@ -212,4 +213,5 @@ a reading of the revised plan.
      - Memory removed at its cause to at most 0.5 mV.
      - decision bench (memory_mv): 0.32 mV at ss_cold on the extracted slice (signoff/slice.toml) and
        0.49 mV on the schematic with the extracted wire loads, once the selector PMOS were widened to
-       8 um; 0.504 mV at the crossed corner ss_rc_low (doc/crossed.rst), listed in signoff/pending
+       8 um; 0.311 mV at the crossed corner ss_rc_low with the extracted slice (doc/crossed.rst), where
+       the schematic with wire estimates gave 0.504 mV
