@@ -239,15 +239,13 @@ there without the start-up file that signoff provides.
 Run time
 --------
 
-A run costs its cycles times the CPU time of a cycle. A 5 ns cycle of flash_array with the present
-slice (126 MOS) costs about 14 CPU-s in a batch run and 16 to 18 CPU-s in a search, where the
-inputs change every cycle and the trials sit close to the thresholds. A flash4 cycle costs about 16
-CPU-s awake and 4 to 5 CPU-s in power-down, loading flash_array takes about 15 s, and a trim cycle
-of three slices on three ladders costs about 2.2 CPU-s on the schematic and 3.5 CPU-s on the
-extracted slice. A batch run of 22.5 ns of flash_array took 74 CPU-s with the slice that still held
-the sign decode, and 57 CPU-s on a copy of its netlist with the 42 decode MOS removed and their nets
-driven by sources, which is the present slice's structure. Each command bench prints its own CPU time at its end
-(``# cpu``), and ``.ci/run`` prints the CPU time of each whole ``signoff run``.
+A run costs its cycles times the CPU time of a cycle. With the extracted slice, a 5 ns cycle of
+flash_array costs about 13 to 16 CPU-s at reltol = 3e-4 in the transitions bench, where the inputs
+change every cycle and the trials sit close to the thresholds, and loading it takes about 10 s. A
+flash4 cycle at 1e-3 costs about 7.6 CPU-s awake (ramp: 341 s of transient analysis for 45
+cycles), and a trim cycle of three slices on three ladders at 1e-4 with KLU about 1.8 CPU-s. Each
+command bench prints its own CPU time at its end (``# cpu``), and ``.ci/run`` prints the CPU time of
+each whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -258,78 +256,76 @@ driven by sources, which is the present slice's structure. Each command bench pr
      - Cycles a run
      - CPU-min a run
      - Total
-   * - ramp
-     - 3 x 1
-     - about 10 flash_array, 45 flash4
-     - 14.2 tt, 13.8 ss_cold, 13.3 ff_hot
-     - 41.3
    * - transitions
      - 3 x 3
      - about 20 flash_array
-     - 5.5 to 6.3
-     - 51.9
+     - 4.2 to 5.1
+     - 40.9
+   * - ramp
+     - 3 x 1
+     - about 10 flash_array, 45 flash4
+     - 7.1 tt, 7.1 ss_cold, 6.9 ff_hot
+     - 21.2
+   * - trim
+     - 3 x 1
+     - 212 tt, 249 ss_cold, 217 ff_hot, of three slices
+     - 6.4 tt, 7.5 ss_cold, 6.7 ff_hot
+     - 20.5
    * - wakeup
      - 3 x 1
      - 40 flash4, 24 awake
-     - 8.1 tt, 8.2 ss_cold, 7.9 ff_hot
-     - 24.1
+     - 4.0 tt, 4.2 ss_cold, 4.2 ff_hot
+     - 12.3
    * - pd
      - 3 x 1
      - 62 flash4, 4 awake
-     - 5.7 tt, 5.4 ss_cold, 5.5 ff_hot
-     - 16.5
+     - 3.6 tt, 3.4 ss_cold, 3.6 ff_hot
+     - 10.6
    * - power
      - tt
      - 27 flash4
-     - 7.9
-     - 7.9
-   * - trim
-     - 3 x 1
-     - about 210 of three slices
-     - 6.3 tt, 6.6 ss_cold, 6.6 ff_hot
-     - 19.5
+     - 3.6
+     - 3.6
    * - trim under the sign fault
      - 3 x 1
      - 52 or 53, stopped by the first wrong-way code
-     - 1.9 to 2.0
-     - 5.9
+     - 1.4 to 1.5
+     - 4.3
    * - offset
      - 20 x 1, tt
      - about 9 each
-     - 0.04 to 0.08
-     - 1.2
-   * - decision, clock, and the sign-off's own work
+     - 0.05 to 0.09
+     - 1.3
+   * - decision, clock, the fault's rebuild and the sign-off's own work
      - 3 x 1 each
      - 72 transients of 8.5 ns; 3 cycles
      -
-     - 8.5
+     - 9.6
    * - signoff/flash.toml
      -
      -
      -
-     - 176.8
+     - 124.3
    * - signoff/slice.toml
      - 3 x 1, DRC, LVS, extraction, layout fault
      - decision bench on the extraction
      -
-     - 6.5
+     - 3.8
    * - all
      -
      -
      -
-     - 183.3
+     - 128.1
 
-The figures come from the CI run of ``.ci/run`` on a clean clone (commit 507b516, 8 cores, seven jobs at
-once), on the schematic with the wire estimates taken from the drawn slice. Each command bench
-printed its own CPU time and ``/usr/bin/time`` gave the total of each configuration, so the row of
-the decks and of the sign-off's own work is the difference. Runs of single benches at tt with fewer
-jobs beside them cost about the same as in CI (ramp at tt 14.3 against 14.2 CPU-minutes).
+The figures come from the CI run of ``.ci/run`` on a clean clone (commit 23371db, 8 cores, seven jobs
+at once), with the drawn slice's folded extraction in every bench. Each command bench printed its own
+CPU time and ``/usr/bin/time`` gave the total of each configuration, so the row of the decks, the
+fault's rebuild and the sign-off's own work is the difference.
 
-The whole sign-off comes to 183.3 CPU-minutes against 420 for the first cut and 284.6 before
-the sign decode left the slice, still above the 150 it must meet, and no run takes more than 14.2
-of the 20 CPU-minutes a run may take. The ramp and transitions benches hold more than half of it,
-and their cycles are those that the figures need: the ramp takes 2.5 samples a code, the least that
-guarantees a sample in every code as wide as the transitions limit allows, and the transitions
-bench bisects to 1 mV. The extracted slice would cost about 1.75 times as much a cycle again, which
-is why signoff/flash.toml simulates the schematic with the extracted wire estimates
-(signoff/pending).
+The whole sign-off comes to 128.1 CPU-minutes, inside the 150 it must meet, against 420 for the
+first cut, 284.6 before the sign decode left the slice and 162.1 to 183.3 for the schematic with
+wire estimates at reltol = 1e-4 everywhere. No run takes more than 7.5 of the 20 CPU-minutes a run
+may take. What brought the extraction in: folding its fingers (817 to 449 CPU-s for the trim bench
+at tt), KLU in the slice benches and the held nets' capacitance taken to vss (449 to 397 s,
+doc/layout.rst), and a reltol chosen by what each figure needs (above). A 2-core machine needs
+about 65 minutes of wall time for both configurations at this cost.

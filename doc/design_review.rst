@@ -113,8 +113,9 @@ a reading of the revised plan.
        worst. The input sensitivity at the outer pairs is to be recovered in the circuit.
      - trim bench at the threshold 0, 7 and 14 pairs, every corner. Met on the schematic with 2 fF wire
        estimates (4.77 mV at worst) after three recorded attempts (doc/failures.rst). With the drawn
-       wiring and a 0.315 um unit the extracted slice leaves 5.175, 4.33 and 5.40 mV at tt, ss_cold
-       and ff_hot after four more recorded attempts, listed in signoff/pending
+       wiring and a 0.315 um unit the extracted slice leaves 4.9, 4.4 and 5.4 mV at tt, ss_cold and
+       ff_hot in the CI run of commit 23371db after four more recorded attempts, listed in
+       signoff/pending
    * - C2
      - The trim reach at ss_cold was 79.9 mV, and each fF on N1 or N2 costs about 1.6 mV of reach, so
        the extracted slice would lose the range.
@@ -122,8 +123,8 @@ a reading of the revised plan.
      - The schematic is designed for at least 88 mV of reach and at most 4.5 mV of step at every pair
        and corner.
      - trim bench; not met: the drawn slice adds about 20 fF to each latch node, and with the unit
-       scaled to 0.315 um code 31 reaches 77.4 mV at ss_cold on the extracted slice (72.4 mV on the
-       schematic with the extracted wire estimates), listed in signoff/pending
+       scaled to 0.315 um code 31 reaches 77.2 mV at ss_cold on the extracted slice (CI run of commit
+       23371db), listed in signoff/pending
    * - C3
      - A threshold found after a 0 and one found after a 1 differed by up to 1.41 mV at ss_cold,
        because the latch regenerated too slowly to write the SR latch within about 1 mV.
@@ -177,9 +178,8 @@ a reading of the revised plan.
      - serious
      - At most 150 CPU-minutes with the drawn slice, 200 with the model and logic, at most 20 a run,
        faults included.
-     - CPU table in doc/benches.rst and the CPU time of each sign-off run printed by CI: 183.3
-       CPU-minutes in the CI run after the sign decode left the slice, not yet met, listed in
-       signoff/pending
+     - CPU table in doc/benches.rst and the CPU time of each sign-off run printed by CI: 128.1
+       CPU-minutes with the extracted slice in every bench (CI run of commit 23371db), met
    * - P1
      - Costed at the planned cycle counts, with each planted fault rerunning its row, the benches came
        to over 400 CPU-minutes against 200.
@@ -190,7 +190,7 @@ a reading of the revised plan.
      - A 100-cycle ramp and a three-pair trim run each passed a 15-minute cap.
      - serious
      - Cap of 20 CPU-minutes a run; ramp shortened; bisections bracketed.
-     - CPU table in doc/benches.rst: 14.2 CPU-minutes for the longest run (ramp at tt)
+     - CPU table in doc/benches.rst: 7.5 CPU-minutes for the longest run (trim at ss_cold)
    * - P3
      - Scaling the trim unit to the widest pair and corner leaves threshold 7 short of 80 mV, because
        the pair ratio exceeds the 1.94 that the step window allows.

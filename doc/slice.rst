@@ -415,7 +415,17 @@ decision time at ss_cold is 1.808 ns, 0.19 ns under its limit, and the
 decision memory 0.32 mV at most.
 
 The trim testbench took 1294 CPU-s at ss_cold (368 cycles), 1067 CPU-s at
-ff_hot (301 cycles) and 1218 CPU-s at tt (292 cycles) on the extraction.
+ff_hot (301 cycles) and 1218 CPU-s at tt (292 cycles) on Magic's extraction,
+with the trim bench of that time.
+
+Every bench of the sign-off now simulates the extraction with its fingers
+folded and the held nets' capacitance taken to vss (doc/layout.rst). In the CI
+run of commit 23371db the trim bench gave a residual of 4.9 mV at tt, 4.4 mV at
+ss_cold (code 31 reaching 77.2 mV on the threshold 7 pair) and 5.4 mV at ff_hot
+(the threshold 0 pair), in 6.4, 7.5 and 6.7 CPU-minutes. The step that decides
+the ff_hot figure moves between the threshold 0 and 14 pairs from run to run,
+since a bisected threshold scatters by up to 0.8 mV with the path of the time
+steps.
 
 Noise
 -----

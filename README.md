@@ -37,37 +37,40 @@ match of that netlist and the planted layout fault.
 ## Results
 
 Each figure below comes from the CI run named under the CI heading, with the worst sample where a
-row has samples. The schematic figures are flash4 and its blocks as xschem leaf cells under the
-hand-written levels, with the logic co-simulated in Icarus where the circuit is flash4, and with the
-slice's wire estimates taken from its extraction. The extracted figures come from
-`signoff/slice.toml`, which simulates the drawn slice's capacitance-only extraction.
+row has samples. Every figure is simulated with the drawn slice's capacitance-only extraction
+(its fingers folded, doc/layout.rst) and the ladder, clock driver and kit cells as schematics under
+the hand-written levels, with the logic co-simulated in Icarus where the circuit is flash4. signoff
+prints these rows as "on the schematic" because the ladder and the clock driver have no layout.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| function_tt, function: codes missing or out of order on a slow ramp | 0 | 0 | 0 | 0 | schematic | met |
-| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 4.3 | 7.6 | 4.8 | schematic | missed at ss_cold: trim reach |
-| residual_offset, drawn slice | 5 mV | 5.175 | 4.33 | 5.40 | extracted, `signoff sim` outside CI | missed at tt and ff_hot: trim step |
-| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.05 | 1.68 | 0.80 | schematic | met |
-| decision_time, drawn slice alone | 2.0 ns | 1.08 | 1.81 | 0.80 | extracted | met |
-| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.11 | 0.07 | 0.11 | schematic | met |
-| wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | schematic | met |
-| pd_current: transistors plus the logic's library leakage | 5 uA | 0.051 | 0.071 | 2.62 | schematic | met |
-| power at 200 MS/s | 3.0 mW | 4.63 | | | schematic | missed |
-| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 15.4 | | | schematic | met |
-| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.076 | 0.060 | 0.096 | schematic | met |
-| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 64.7 | 77.3 | 70.5 | schematic | met |
-| trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | schematic | met |
-| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | | parts not built |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, function: codes missing or out of order on a slow ramp | 0 | 0 | 0 | 0 | met |
+| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 4.9 | 4.4 | 5.4 | missed at ff_hot: trim step |
+| decision_time: 1 mV overdrive, full trim array (signoff/flash.toml) | 2.0 ns | 1.08 | 1.81 | 0.79 | met |
+| decision_time, the drawn slice alone (signoff/slice.toml) | 2.0 ns | 1.08 | 1.81 | 0.80 | met |
+| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.13 | 0.11 | 0.13 | met |
+| wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | met |
+| pd_current: transistors plus the logic's library leakage | 5 uA | 0.125 | 0.176 | 2.80 | met |
+| power at 200 MS/s | 3.0 mW | 4.74 | | | missed |
+| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 11.8 | | | met |
+| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.133 | 0.095 | 0.095 | met |
+| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 74.7 | 98.2 | 81.1 | met |
+| trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | met |
+| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | parts not built |
 
 The residual is set by the reach of code 31 at ss_cold and by the widest step at ff_hot, and the
-trim unit trades one against the other. On the extracted slice the widest ff_hot step is 1/14.3 of
-the ss_cold reach on the threshold 7 pair, where meeting both needs 1/15, so no unit meets the row
-at every corner with this circuit (four recorded attempts on the unit and two on the latch, in
-doc/failures.rst). The schematic with the extracted wire estimates loses more reach than the
-extraction (72.4 against 77.4 mV at ss_cold). The power row misses because the 24 um clocked
-switches that even the trim step over the pairs double the clock load, and the drawn wiring adds to
-every switched node. Decision memory at the threshold 0 pair at ss_cold is 0.32 mV on the extracted
-slice and 0.49 mV on the schematic.
+trim unit trades one against the other: at ss_cold code 31 reaches 77.2 mV on the threshold 7 pair,
+where 80 mV is asked, and at ff_hot the widest step among the codes that reach +-80 mV is 5.4 mV on
+the threshold 0 pair. No unit meets both with this circuit (four recorded attempts on the unit and
+two on the latch, in doc/failures.rst), and the row is listed in `signoff/pending`. A bisected
+threshold itself scatters by up to 0.8 mV with the path of the time steps (doc/layout.rst), which
+the widest step takes in. The power row misses because the 24 um clocked switches that even the trim
+step over the pairs double the clock load, and the drawn wiring adds to every switched node. The
+clock edge at ss_cold, 98.2 ps against 100, has the least margin of the met rows; the extraction
+carries more clock load than the wire estimates that the schematic held before. Decision memory at
+the threshold 0 pair at ss_cold is 0.31 mV. The untrimmed offset sigma of 20 samples went from 15.4
+to 11.8 mV when the benches moved from the schematic to the folded extraction, whose instances draw
+their mismatch in another order; 20 samples estimate a sigma to about 16 %.
 
 Crossed corners (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C, and passives
 against transistors) are in doc/crossed.rst. Decision, clock and ladder benches work at all six with
@@ -76,8 +79,8 @@ the extracted slice, and every figure is inside its limit (decision memory 0.311
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
-The transfer curve above is from the first cut's ramp bench at tt (schematic, logic co-simulated)
-and was not redrawn for the present slice.
+The transfer curve above was drawn by the ramp bench (benches/ramp.py) at tt in the CI run named
+below: the extracted slice, the logic co-simulated, dout against the input at each sampling edge.
 
 Power and power-down current do not yet include the calibration sequencer and the trim registers,
 which come with the logic. Until then the trim codes, as the ten plate enables of each slice, and
@@ -85,14 +88,14 @@ the pointer are pins of flash4.
 
 ## CI
 
-`.ci/run` passed on a clean clone of commit 507b516 with 8 cores and 23 GB, an empty HOME and a copy
-of shared/ beside it, in 33 minutes (1965 s). `signoff run` of `signoff/flash.toml` ended SIGNOFF
-OPEN, with every failing row in `signoff/pending`, and took 176.8 CPU-minutes (10610 CPU-s) in 30
-minutes of wall time with seven jobs at once. `signoff/slice.toml` ended SIGNOFF PASS in 6.5
-CPU-minutes (390 CPU-s). The total of 183.3 CPU-minutes is over the budget of 150, and the longest
-run (the ramp at tt) took 14.2 of the 20 CPU-minutes a run may take. doc/benches.rst gives the cost
-of each bench. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives signoff one
-job for each 3 GB of memory.
+`.ci/run` passed on a clean clone of commit 23371db with 8 cores and 23 GB, an empty HOME and a copy
+of shared/ beside it, in 23 minutes (1378 s). `signoff run` of `signoff/flash.toml` ended SIGNOFF
+OPEN, with every failing row in `signoff/pending`, and took 124.3 CPU-minutes (7455 CPU-s) in 21
+minutes of wall time with seven jobs at once. `signoff/slice.toml` ended SIGNOFF PASS in 3.8
+CPU-minutes (228 CPU-s). The total of 128.1 CPU-minutes is inside the budget of 150, and the longest
+run (the trim bench at ss_cold) took 7.5 of the 20 CPU-minutes a run may take. doc/benches.rst gives
+the cost of each bench. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives
+signoff one job for each 3 GB of memory.
 
 ## Use
 
@@ -121,12 +124,12 @@ Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Y
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `slice`, `ladder`, `clkdrv` |
-| `layout/` | the Magic script that draws the slice (doc/layout.rst) and the script of its picture |
+| `layout/` | the Magic script that draws the slice (doc/layout.rst), the script of its picture and the configuration with which `signoff extract` writes Magic's netlist of it |
 | `spice/` | hand-written levels: `flash_array`, `flash_core`, `flash4_analog`, `flash4` |
 | `rtl/` | `flash_logic` and its co-simulation wrapper |
 | `logic/` | Yosys synthesis and OpenSTA power scripts |
 | `benches/` | the sign-off benches (ngspice decks and Python command benches) |
-| `sorrel/` | Python package: ngspice session driver, trim search, measurements |
+| `sorrel/` | Python package: ngspice session driver, trim search, measurements, and the folding of the slice's extraction |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
 | `doc/` | block pages, the design review table and the failure notes |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
