@@ -92,13 +92,14 @@ def kit_cells(names, folder):
     return path
 
 
-# The time step's accuracy that each kind of figure needs. The header's reltol of 1e-4 (the
-# [spice] options of signoff/*.toml) holds a bisected threshold of a lone slice to 0.1 mV, which
-# the trim steps, the offset and the decision memory need; at the default 1e-3 a threshold moved
-# by 3 mV with the maximum step. A transition level is found to 1 mV, and at 3e-4 the transitions
-# bench at tt gave the same trim codes and every level within that 1 mV. Codes of flash4 and its
-# currents need less: at 1e-3 the ramp, wake-up, pd and power benches gave the figures that
-# doc/benches.rst compares with those at 1e-4. A later .option line overrides the header's.
+# The time step's accuracy that each kind of figure needs. The benches that bisect a lone slice's
+# threshold to 0.2 to 0.5 mV (trim, offset, decision) keep the header's reltol of 1e-4 (the [spice]
+# options of signoff/*.toml): at 3e-4 the trim bench's thresholds moved by 1.2 mV on average and by
+# up to 3.4 mV, where at 1e-4 a change of solver moved them by 0.2 mV on average and 0.8 mV at most.
+# A transition level is found to 1 mV, and at 3e-4 the transitions bench at tt gave the same trim
+# codes and every level within that 1 mV. Codes of flash4 and its currents need less: at 1e-3 the
+# ramp, wake-up, pd and power benches gave the figures that doc/benches.rst compares with those at
+# 1e-4. A later .option line overrides the header's.
 RELTOL_LEVELS = 3e-4
 RELTOL_CODES = 1e-3
 

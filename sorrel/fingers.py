@@ -7,8 +7,8 @@ bin and the same width terms as for each finger alone, and ad, as, pd and ps are
 sums, taken in the first finger's source and drain order, over k. The copies of an m share one
 mismatch draw, and the kit divides that draw by the square root of l * w * mult, so mult = k
 gives the one draw the spread of the whole area, as k independent fingers have in their sum.
-Fingers of unequal width are kept apart. A dummy whose four terminals are one net carries no current and no charge,
-and is dropped. Capacitors between the same two nets are summed into one.
+Fingers of unequal width are kept apart. A dummy whose four terminals are one net carries no
+current and no charge, and is dropped. Capacitors between the same two nets are summed into one.
 
 Nets that hold their level through a run (the slice's plate enables and trim plates, driven from
 registers that change only between codes) may be named as held. A capacitor that touches a held
