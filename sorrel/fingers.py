@@ -48,8 +48,8 @@ def parameters(words, line):
     return found
 
 
-def number(text):
-    return f"{text:.6g}"
+def number(value):
+    return f"{value:.6g}"
 
 
 def merge(text, held=None, ground=None, supplies=()):
@@ -95,14 +95,11 @@ def merge(text, held=None, ground=None, supplies=()):
             if drain == gate == source == body:
                 counts["dummies"] += 1
                 continue
-            key = (model, sizes["l"], sizes["w"], gate, body, frozenset((drain, source)))
-            if key not in devices:
-                devices[key] = {"name": words[0], "drain": drain, "source": source, "sizes": dict(sizes), "fingers": 0}
-                for size in SIZES:
-                    devices[key]["sizes"][size] = 0.0
-            folded = devices[key]
-            if any(sizes.get(key, 1) != 1 for key in ("nf", "m", "mult")):
+            if any(sizes.get(count, 1) != 1 for count in ("nf", "m", "mult")):
                 raise NetlistError(f"a device of more than one finger or copy is not read: {line}")
+            key = (model, sizes["l"], sizes["w"], gate, body, frozenset((drain, source)))
+            folded = devices.setdefault(key, {"name": words[0], "drain": drain, "source": source,
+                                              "sizes": dict.fromkeys(SIZES, 0.0), "fingers": 0})
             folded["fingers"] += 1
             same_way = drain == folded["drain"]
             for size in SIZES:

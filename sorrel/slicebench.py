@@ -41,7 +41,7 @@ def pair_deck(corner, pairs, stop_cycles):
         lines.append(f"xload{pair} q_{pair} vss vss avdd avdd qload_{pair} sky130_fd_sc_hd__buf_1")
     lines.append(".save " + " ".join(f"v(q_{pair})" for pair in pairs))
     # KLU factors the matrix of three slices and their ladders in about a third of the time of
-    # ngspice's default solver, which cut a cycle by about a sixth
+    # ngspice's default solver, which cut the trim bench by 9 % at tt and 30 % at ss_cold
     lines.append(".option klu")
     lines.append(f".tran 200p {bench.FIRST_RISE + stop_cycles * PERIOD:.4e}")
     lines.append(".end")

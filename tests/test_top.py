@@ -100,7 +100,6 @@ def test_trim_pins_take_their_high_level_from_one_source(tmp_path):
     assert all(ties[f"up{k}_b{bit}"] == ties[f"down{k}_b{bit}"] == "trim_high" for k in range(1, 16) for bit in range(5))
 
 
-
 def test_a_bench_reltol_follows_the_header_and_stays_in_range(tmp_path):
     corner = Corner("tt", 1.8, 1.8, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     lines = includes(corner, ["level.spice"], 3e-4)
