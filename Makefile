@@ -7,7 +7,7 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout extraction layout-png venv test ramp signoff crossed clean
+.PHONY: all netlists logic layout extraction layout-png levels venv test ramp ramp-mismatch signoff crossed clean
 
 all: netlists logic layout extraction
 
@@ -71,6 +71,15 @@ ramp: venv all
 
 signoff: venv all
 	signoff run signoff/flash.toml
+
+# flash4 and flash4_analog, committed
+levels: sorrel/levels.py
+	python3 -m sorrel.levels
+
+# the ramp bench with two mismatch samples at ss_cold, outside CI; its trims are searched on the draw it runs
+ramp-mismatch: venv all
+	@mkdir -p build
+	signoff sim -j 2 --out build/ramp-mismatch signoff/flash.toml ramp --corner ss_cold --samples 2 | tee build/ramp-mismatch.log
 
 # block benches at corners that cross process, supply, temperature and passives, outside CI
 crossed: venv all

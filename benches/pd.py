@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench, logic, top
 from sorrel.measure import MeasurementError, window_average
-from sorrel.search import word
 from sorrel.spice import SimulationError
 
 ASLEEP_FROM = 4
@@ -27,9 +26,8 @@ TAP = "v(xtop.xanalog.xcore.xarray.tap15)"
 def main():
     corner = bench.Corner.from_environment()
     pd_changes = [(bench.rise_time(ASLEEP_FROM) + 3.75e-9, 1)]
-    saves = ["i(vavdd)", "i(vdvdd)", "i(vtrim)", "i(vrefp)", "v(refn)", TAP]
-    trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], [], trims, pd_changes, saves, title="power-down current")
+    saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "v(refn)", TAP]
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, 0.125)], pd_changes, saves, title="power-down current")
     vectors = top.run_flash4(corner, deck, "pd")
     start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + AVERAGE_CYCLES)
 
@@ -37,7 +35,7 @@ def main():
         return -1e6 * top.settled_average(vectors["time"], top.waveform(vectors, f"i({source})"), start, stop,
                                            absolute=SETTLED_UA * 1e-6)
 
-    analog_ua, digital_ua = current_ua("vavdd"), current_ua("vdvdd") + current_ua("vtrim")
+    analog_ua, digital_ua = current_ua("vavdd"), current_ua("vdvdd")
     reference_ua = -1e6 * window_average(vectors["time"], top.waveform(vectors, "i(vrefp)"), start, stop)
     tap_mv = 1e3 * (np.interp(start, vectors["time"], top.waveform(vectors, TAP) - top.waveform(vectors, "v(refn)")))
     _, leakage_ua = logic.figures(corner.name, corner.folder)

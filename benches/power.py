@@ -6,24 +6,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench, logic, top
 from sorrel.measure import MeasurementError, window_average
-from sorrel.search import word
 from sorrel.spice import SimulationError
 
-# one whole period of the sine, with the pointer stepping every 10 cycles (the wrap, then an
-# ordinary handover), where the sequencer steps every 14
+# one whole period of the sine, from reset with the sequencer searching comparator 15 and then 0
 SINE_PERIOD_CYCLES = 20
 AMPLITUDE = 0.35
 AVERAGE_FROM = 6
 CYCLES = AVERAGE_FROM + SINE_PERIOD_CYCLES + 1
-POINTER = [(10, 0), (20, 1)]
 
 
 def main():
     corner = bench.Corner.from_environment()
-    pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
-    saves = ["i(vavdd)", "i(vdvdd)", "i(vtrim)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
-    trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, CYCLES, [], pointer, trims, saves=saves, title="power at 200 MS/s", vcd=True,
+    saves = ["i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(clk_src)"]
+    deck = top.flash4_deck(corner, CYCLES, [], saves=saves, title="power at 200 MS/s", vcd=True,
                            sine=(AMPLITUDE, 1 / (SINE_PERIOD_CYCLES * bench.PERIOD)))
     vectors = top.run_flash4(corner, deck, "power")
     start, stop = bench.rise_time(AVERAGE_FROM), bench.rise_time(AVERAGE_FROM + SINE_PERIOD_CYCLES)
@@ -35,7 +30,6 @@ def main():
     parts = {
         "avdd_mw": delivered_mw("vavdd", corner.vdd),
         "dvdd_mw": delivered_mw("vdvdd", corner.dvdd),
-        "trim_pins_mw": delivered_mw("vtrim", corner.dvdd),
         "references_mw": delivered_mw("vrefp", bench.REFP) + delivered_mw("vrefn", bench.REFN),
         "clock_pin_mw": delivered_mw("vclk", top.waveform(vectors, "v(clk_src)")),
     }

@@ -12,12 +12,11 @@ from sorrel.measure import MeasurementError, code_errors, code_table
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
-# 20 mV a cycle (2.5 samples a code); the wrap from 15 to 0 falls near code 2 and an ordinary
-# handover near code 8
+# 20 mV a cycle (2.5 samples a code), while the sequencer searches comparator 15 from reset, wraps to
+# 0 and searches it, and moves on to 1
 RAMP_START, RAMP_END = 3, 43
 SPAN = 0.40
 CYCLES = RAMP_END + 2
-POINTER = [(9, 0), (25, 1)]
 
 
 def plot(folder, levels, codes):
@@ -37,7 +36,8 @@ def plot(folder, levels, codes):
 
 
 def search(corner):
-    array = ArrayBench(corner, stop_cycles=16, reltol=bench.RELTOL_CODES)
+    # flash4_analog expanded first, so the searched slices carry the mismatch of the ramp's flash4
+    array = ArrayBench(corner, stop_cycles=16, reltol=bench.RELTOL_CODES, analog=True)
     try:
         return parallel_search(array)
     finally:
@@ -46,14 +46,14 @@ def search(corner):
 
 def main():
     corner = bench.Corner.from_environment()
-    # libngspice keeps the array's 2.3 GB after the session ends, so the search runs in its own process
+    # libngspice keeps the circuit's 2.3 GB after the session ends, so the search runs in its own process
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
         trims = pool.submit(search, corner).result()
+    print("# trims " + " ".join(f"{signed(code):+d}" for code in trims), file=sys.stderr, flush=True)
 
     start, end = bench.rise_time(RAMP_START), bench.rise_time(RAMP_END)
     inputs = [(0.0, -SPAN), (start, -SPAN), (end, SPAN)]
-    pointer = [(bench.rise_time(cycle) + 1.2e-9, value) for cycle, value in POINTER]
-    deck = top.flash4_deck(corner, CYCLES, inputs, pointer, trims, title="slow full-scale ramp")
+    deck = top.flash4_deck(corner, CYCLES, inputs, title="slow full-scale ramp", trims=trims)
     vectors = top.run_flash4(corner, deck, "ramp", minutes=29)
 
     # dout of the decision sampled at rising edge n is read just before rising edge n + 2

@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench, top
 from sorrel.measure import MeasurementError
-from sorrel.search import word
 from sorrel.spice import SimulationError
 
 INPUT = 0.325
@@ -41,9 +40,7 @@ def schedule():
 def main():
     corner = bench.Corner.from_environment()
     pd_changes, releases, cycles = schedule()
-    trims = [word(0, 0)] * bench.COMPARATORS
-    deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], [], trims, pd_changes, title="power-down release",
-                           pd_initial=1)
+    deck = top.flash4_deck(corner, cycles, [(0.0, INPUT)], pd_changes, title="power-down release", pd_initial=1)
     vectors = top.run_flash4(corner, deck, "wakeup", minutes=29)
 
     results = []

@@ -51,17 +51,52 @@ def array_deck(corner, stop_cycles, reltol):
     return "\n".join(lines) + "\n"
 
 
-class ArrayBench:
-    """A running flash_array: controls and inputs are altered in precharge, decisions read after the falling edge."""
+def analog_deck(corner, stop_cycles, reltol):
+    """flash4_analog with a source on every logic pin and one shared input.
 
-    def __init__(self, corner, stop_cycles, reltol):
+    flash4_analog is the deck's first instance, as flash4 is in a flash4 deck, so its devices take
+    the same mismatch draw as there: the draws follow the order in which devices are expanded.
+    """
+    from .levels import analog_ports
+
+    vdd, dvdd = corner.vdd, corner.dvdd
+    kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
+    levels = [ROOT / f"spice/{name}.spice" for name in ("flash_array", "flash_core", "flash4_analog")]
+    lines = [f"* flash4_analog bench at {corner.name}"] + bench.includes(corner, [kit] + levels, reltol)
+    lines.append("xtop " + " ".join(analog_ports()) + " flash4_analog")
+    lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]
+    lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
+    lines += bench.clock_source("vclk", "clk", dvdd)
+    lines += bench.driven("pd", "pd", 0, CONTROL_OHMS)
+    lines += bench.driven("inp", "inp", COMMON, INPUT_OHMS) + bench.driven("inn", "inn", COMMON, INPUT_OHMS)
+    for k in range(COMPARATORS):
+        lines += bench.driven(f"cal{k}", f"cal{k}", 0, CONTROL_OHMS) + bench.driven(f"nbr{k}", f"nbr{k}", 0, CONTROL_OHMS)
+        lines += [line for node in trim_nodes(k) for line in bench.driven(node, node, dvdd, CONTROL_OHMS)]
+        lines.append(f"xload{k} qd{k} vss vss dvdd dvdd qload{k} sky130_fd_sc_hd__buf_1")
+    lines.append("xclkload clkd vss vss dvdd dvdd clkd_load sky130_fd_sc_hd__buf_1")
+    lines.append(".save " + " ".join(f"v(qd{k})" for k in range(COMPARATORS)))
+    lines.append(".option klu")
+    lines.append(f".tran 200p {bench.FIRST_RISE + stop_cycles * PERIOD:.4e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class ArrayBench:
+    """A running flash_array: controls and inputs are altered in precharge, decisions read after the falling edge.
+
+    With analog, the circuit is flash4_analog (analog_deck), whose slices share one input.
+    """
+
+    def __init__(self, corner, stop_cycles, reltol, analog=False):
         self.corner = corner
-        deck = array_deck(corner, stop_cycles, reltol)
-        (Path(corner.folder) / "array.sp").write_text(deck)
+        self.analog = analog
+        self.outputs = [f"qd{k}" if analog else f"q{k}" for k in range(COMPARATORS)]
+        deck = (analog_deck if analog else array_deck)(corner, stop_cycles, reltol)
+        (Path(corner.folder) / ("analog.sp" if analog else "array.sp")).write_text(deck)
         started = time.monotonic()
-        self.session = Session(deck, log=Path(corner.folder) / "array.log")
+        self.session = Session(deck, log=Path(corner.folder) / ("analog.log" if analog else "array.log"))
         self.clock = time.monotonic()
-        print(f"# flash_array loaded in {self.clock - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"# {'flash4_analog' if analog else 'flash_array'} loaded in {self.clock - started:.0f} s", file=sys.stderr, flush=True)
         self.cycle = -1
         self.levels = {}
         self.late = False
@@ -85,6 +120,8 @@ class ArrayBench:
             self.set_logic(f"nbr{k}", nbr[k])
 
     def set_input(self, k, differential):
+        if self.analog:
+            raise SimulationError("the slices of flash4_analog share one input")
         self.set(f"inp{k}", COMMON + differential / 2)
         self.set(f"inn{k}", COMMON - differential / 2)
 
@@ -120,7 +157,7 @@ class ArrayBench:
             self.session.run_until(bench.FIRST_RISE + self.cycle * PERIOD + READ_AFTER_RISE)
 
     def levels_of_q(self):
-        return [self.session.value(f"q{k}") for k in range(COMPARATORS)]
+        return [self.session.value(node) for node in self.outputs]
 
     def rail(self, level):
         return abs(level - self.corner.vdd / 2) > 0.3 * self.corner.vdd

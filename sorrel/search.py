@@ -103,3 +103,16 @@ def parallel(decide_all, count):
         for state, decision in zip(states, decisions):
             state.feed(decision)
     return [state.code for state in states]
+
+
+def word_of(levels):
+    """The trim word that a slice's plate enables, in the order of ENABLE_PINS, stand for."""
+    levels = [int(level) for level in levels]
+    if len(levels) != len(ENABLE_PINS) or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"{levels} are not the levels of ten plate enables")
+    up = [1 - level for level in levels[:MAGNITUDE_BITS]]
+    down = [1 - level for level in levels[MAGNITUDE_BITS:]]
+    if any(up) and any(down):
+        raise ValueError(f"both arrays have units in: {levels}")
+    magnitude = int("".join(map(str, up if any(up) else down)), 2)
+    return word(int(any(up)), magnitude)

@@ -3,28 +3,23 @@ import sys
 from pathlib import Path
 
 from . import bench
-from .array import trim_nodes
 from .bench import COMPARATORS, PERIOD, REFN, REFP, ROOT
-from .search import enables
+from .levels import flash4_ports
 from .measure import MeasurementError, window_average
 from .spice import SimulationError, read_raw, run_batch
 
 LEVELS_SPICE = ["spice/flash_array.spice", "spice/flash_core.spice", "spice/flash4_analog.spice"]
 KIT = ["sky130_fd_sc_hd__buf_1"]
 IMAGE = ROOT / "build/logic/flash_cosim.vvp"
+TRIM_FILE = "flash_trims.hex"
 
 
-def flash4_ports():
-    ports = ["avdd", "dvdd", "vss", "refp", "refn", "clk", "pd", "rst_n", "cal_en", "inp", "inn", "ptr3", "ptr2", "ptr1", "ptr0"]
-    ports += [node for k in range(COMPARATORS) for node in trim_nodes(k)]
-    return ports + ["dout3", "dout2", "dout1", "dout0"]
-
-
-def flash4_levels(folder, vcd=False):
+def flash4_levels(folder, plusargs=()):
     """The hand-written levels, with the Icarus image linked into the run folder.
 
     ngspice lowers the case of a path given to d_cosim, so the image is reached by a short relative link.
-    With vcd the logic writes flash_logic.vcd into the run folder.
+    Each plus argument goes to the logic's simulator without a value, because ngspice reads "=" in a
+    .model line as an expression.
     """
     if not IMAGE.exists():
         raise SimulationError(f"{IMAGE} is missing: run make first")
@@ -35,11 +30,20 @@ def flash4_levels(folder, vcd=False):
     text = re.sub(r"\$\{?ROOT\}?/build/logic/flash_cosim\.vvp", "./flash_cosim.vvp", text)
     if '"./flash_cosim.vvp"' not in text:
         raise SimulationError("spice/flash4.spice does not name $ROOT/build/logic/flash_cosim.vvp")
-    if vcd:
-        text = text.replace('"./flash_cosim.vvp"', '"./flash_cosim.vvp" "+vcd"')
+    if any(not re.fullmatch(r"\+[a-z_]+", argument) for argument in plusargs):
+        raise SimulationError(f"plus arguments must be bare words: {list(plusargs)}")
+    text = text.replace('"./flash_cosim.vvp"', " ".join(['"./flash_cosim.vvp"'] + [f'"{argument}"' for argument in plusargs]))
     path = Path(folder) / "flash4.spice"
     path.write_text(text)
     return [ROOT / level for level in LEVELS_SPICE] + [path]
+
+
+def write_trims(folder, words):
+    """The trim words that the co-simulation wrapper stores in the logic after reset, comparator 0 first."""
+    words = [int(word) for word in words]
+    if len(words) != COMPARATORS or any(not 0 <= word < 64 for word in words):
+        raise SimulationError(f"sixteen six-bit trim words are needed: {words}")
+    (Path(folder) / TRIM_FILE).write_text("".join(f"{word:02x}\n" for word in words))
 
 
 def pwl(points):
@@ -56,21 +60,28 @@ def logic_steps(changes, vdd, initial):
     return points
 
 
-def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), saves=(), title="flash4 bench", vcd=False,
-                xtrtol=7, pd_initial=0, sine=None, reltol=bench.RELTOL_CODES):
+def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 bench", vcd=False, xtrtol=7, pd_initial=0,
+                sine=None, reltol=bench.RELTOL_CODES, trims=None, plusargs=(), cal_en=1):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
-    frequency) and replaces them.
+    frequency) and replaces them. trims, where given, are sixteen words that the co-simulation wrapper
+    stores in the logic's trim registers after reset.
     """
     vdd, dvdd = corner.vdd, corner.dvdd
+    plusargs = list(plusargs) + (["+vcd"] if vcd else [])
+    if trims is not None:
+        write_trims(corner.folder, trims)
+        plusargs.append("+trims")
     kit = bench.kit_cells(KIT, corner.folder)
-    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, vcd), reltol)
+    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, plusargs), reltol)
+    # flash4 comes first, so that its devices draw the mismatch that analog_deck gives them
+    lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
     lines += bench.clock_source("vclk", "clk", dvdd)
     lines += [f"vrst rst_n_src 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, dvdd)])}", "rrst rst_n_src rst_n 50"]
-    lines += bench.driven("calen", "cal_en", dvdd, 50)
+    lines += bench.driven("calen", "cal_en", dvdd * cal_en, 50)
     lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, pd_initial))}", "rpd pd_src pd 50"]
     if sine:
         # a sine source sets no breakpoints, where a fine PWL would force time points every few hundred ps
@@ -80,16 +91,6 @@ def flash4_deck(corner, cycles, inputs, pointer_changes, trims, pd_changes=(), s
     else:
         lines += [f"vinp inp_src 0 {pwl([(t, bench.COMMON + d / 2) for t, d in inputs])}", "rinp inp_src inp 50"]
         lines += [f"vinn inn_src 0 {pwl([(t, bench.COMMON - d / 2) for t, d in inputs])}", "rinn inn_src inn 50"]
-    for bit in range(4):
-        changes = [(time, (pointer >> bit) & 1) for time, pointer in pointer_changes]
-        lines += [f"vptr{bit} ptr{bit}_src 0 {pwl(logic_steps(changes, dvdd, (15 >> bit) & 1))}", f"rptr{bit} ptr{bit}_src ptr{bit} 50"]
-    # the trim pins stand for logic outputs, so their high level comes from one source whose current
-    # is the logic's (pd and power benches)
-    lines.append("vtrim trim_high 0 {dvdd}")
-    for k, code in enumerate(trims):
-        for node, level in zip(trim_nodes(k), enables(code)):
-            lines.append(f"r{node} {node} {'trim_high' if level else 'vss'} 50")
-    lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += [f"cdout{b} dout{b} vss 5f" for b in range(4)]
     lines.append(".save " + " ".join([f"v(dout{b})" for b in range(4)] + list(saves)))
     lines.append(".option klu")

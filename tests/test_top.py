@@ -86,18 +86,24 @@ def test_settled_average_fails_outside_the_waveform():
 
 
 @pytest.mark.skipif(not (KIT_CELLS.exists() and top.IMAGE.exists()), reason="needs the kit's cells and the logic image")
-def test_trim_pins_take_their_high_level_from_one_source(tmp_path):
+def test_trims_reach_the_wrapper_as_a_file_and_flash4_comes_first(tmp_path):
     corner = Corner("tt", 1.8, 1.8, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
-    trims = [word(1, 0b00101)] + [word(0, 0)] * 15
-    deck = top.flash4_deck(corner, 4, [(0.0, 0.0)], [], trims)
-    assert "vtrim trim_high 0 {dvdd}" in deck
+    trims = [word(1, 0b00101)] + [word(0, 0)] * 14 + [word(0, 31)]
+    deck = top.flash4_deck(corner, 4, [(0.0, 0.0)], trims=trims, vcd=True)
+    assert (tmp_path / top.TRIM_FILE).read_text().split() == ["25"] + ["00"] * 14 + ["1f"]
+    assert '"./flash_cosim.vvp" "+vcd" "+trims"' in (tmp_path / "flash4.spice").read_text()
     lines = deck.splitlines()
     assert lines.index(".option reltol=0.001") > lines.index(f'.include "{corner.header}"')
-    ties = dict(re.findall(r"(?m)^r(up\d+_b\d|down\d+_b\d) \1 (\S+) 50$", deck))
-    assert len(ties) == 160
-    assert [ties[f"up0_b{bit}"] for bit in range(4, -1, -1)] == ["trim_high", "trim_high", "vss", "trim_high", "vss"]
-    assert all(ties[f"down0_b{bit}"] == "trim_high" for bit in range(5))
-    assert all(ties[f"up{k}_b{bit}"] == ties[f"down{k}_b{bit}"] == "trim_high" for k in range(1, 16) for bit in range(5))
+    instances = [line for line in lines if line[:1].lower() == "x"]
+    assert instances[0].startswith("xtop ") and instances[0].endswith(" flash4")
+    without = top.flash4_deck(corner, 4, [(0.0, 0.0)])
+    assert "+trims" not in (tmp_path / "flash4.spice").read_text() and "+trims" not in without
+
+
+@pytest.mark.parametrize("words", [[0] * 15, [0] * 16 + [1], [64] + [0] * 15, [-1] + [0] * 15])
+def test_trim_file_takes_sixteen_six_bit_words(tmp_path, words):
+    with pytest.raises(SimulationError):
+        top.write_trims(tmp_path, words)
 
 
 def test_a_bench_reltol_follows_the_header_and_stays_in_range(tmp_path):
