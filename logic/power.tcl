@@ -40,13 +40,13 @@ create_clock -name clk -period 5 [get_ports clk]
 
 # switching activity
 # Without a waveform the decisions toggle at the given rate per cycle, and the
-# static controls (rst_n, pd, cal_en, ptr_in) do not toggle.
+# static controls (rst_n, pd, cal_en) do not toggle.
 if {$vcd ne ""} {
     read_vcd -scope $scope $vcd
 } else {
     set_power_activity -input_ports [get_ports {q[*]}] -activity $activity -duty 0.5
     set_power_activity -input_ports [get_ports {rst_n cal_en}] -activity 0 -duty 1
-    set_power_activity -input_ports [get_ports {pd ptr_in[*]}] -activity 0 -duty 0
+    set_power_activity -input_ports [get_ports pd] -activity 0 -duty 0
 }
 
 report_power

@@ -14,9 +14,11 @@ set dont_use {}
 foreach pattern $excluded { lappend dont_use -dont_use $pattern }
 
 read_liberty -lib $liberty
-read_slang $root/rtl/flash_logic.sv --top flash_logic
+read_slang $root/rtl/flash_logic.sv --top flash_logic -D SYNTHESIS
 hierarchy -check -top flash_logic
 synth -top flash_logic -flatten
+yosys rename -hide w:*.* c:*.*
+opt_clean -purge
 
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use

@@ -1,24 +1,29 @@
 `timescale 1ns / 1ps
 
-// The outputs are split in two because the Icarus shim of d_cosim handles ports of up
-// to 32 bits and hangs on a wider one. Listed in the instance, they read as one vector
-// {dout, cal, nbr}, most significant bit first.
+// The outputs are split into vectors of at most 32 bits because the Icarus shim of d_cosim
+// hangs on a wider port. Listed in the instance, they read as one vector
+// {dout, cal, nbr, trim_b}, most significant bit first.
 module flash_cosim (
-    input  logic [23:0] din,
+    input  logic [19:0] din,
     output logic [3:0]  dout,
-    output logic [31:0] selects
+    output logic [31:0] selects,
+    output logic [31:0] trims4,
+    output logic [31:0] trims3,
+    output logic [31:0] trims2,
+    output logic [31:0] trims1,
+    output logic [31:0] trims0
 );
 
     flash_logic core (
-        .clk    (din[23]),
-        .rst_n  (din[22]),
-        .pd     (din[21]),
-        .cal_en (din[20]),
-        .ptr_in (din[19:16]),
+        .clk    (din[19]),
+        .rst_n  (din[18]),
+        .pd     (din[17]),
+        .cal_en (din[16]),
         .q      (din[15:0]),
         .dout   (dout),
         .cal    (selects[31:16]),
-        .nbr    (selects[15:0])
+        .nbr    (selects[15:0]),
+        .trim_b ({trims4, trims3, trims2, trims1, trims0})
     );
 
     // switching activity dump

@@ -12,10 +12,10 @@ module encoder_tb;
     logic        pd = 1'b0;
     logic        cal_en = 1'b0;
     logic [15:0] q = '0;
-    logic [3:0]  ptr_in = 4'd0;
     logic [3:0]  dout;
     logic [15:0] cal;
     logic [15:0] nbr;
+    logic [159:0] trim_b;
 
     flash_logic dut (
         .clk    (clk),
@@ -23,10 +23,10 @@ module encoder_tb;
         .pd     (pd),
         .cal_en (cal_en),
         .q      (q),
-        .ptr_in (ptr_in),
         .dout   (dout),
         .cal    (cal),
-        .nbr    (nbr)
+        .nbr    (nbr),
+        .trim_b (trim_b)
     );
 
     int checks = 0;
@@ -49,11 +49,14 @@ module encoder_tb;
 
     // Icarus 13 reports a concatenation wider than 32 bits as unknown, so each output is tested alone.
     function automatic bit unknown_output();
-        return $isunknown(dout) || $isunknown(cal) || $isunknown(nbr);
+        bit unknown;
+        unknown = $isunknown(dout) || $isunknown(cal) || $isunknown(nbr);
+        for (int k = 0; k < 5; k++) unknown |= $isunknown(trim_b[32*k +: 32]);
+        return unknown;
     endfunction
 
     // reference encoder
-    function automatic int reference_code(input logic [15:0] decisions, input int calibrating);
+    function automatic int reference_code(input logic [15:0] decisions, input int excluded);
         int thermometer[-1:15];
         int k;
         int votes;
@@ -61,7 +64,7 @@ module encoder_tb;
 
         k = 0;
         for (int i = 0; i < 16; i++)
-            if (i != calibrating) begin
+            if (i != excluded) begin
                 thermometer[k] = decisions[i];
                 k++;
             end
@@ -76,18 +79,19 @@ module encoder_tb;
         return ones;
     endfunction
 
-    // decisions of an input above `code` thresholds
-    function automatic logic [15:0] decisions_for(input int code, input int calibrating,
+    // decisions of an input above `code` thresholds, with the selects in force
+    function automatic logic [15:0] decisions_for(input int code, input logic [15:0] selected_cal,
+                                                  input logic [15:0] selected_nbr,
                                                   input logic offset_sign, input int bubble);
         logic [15:0] decisions;
         logic        above;
         int          threshold;
 
         for (int i = 0; i < 16; i++) begin
-            if (i == calibrating) begin
+            if (selected_cal[i]) begin
                 decisions[i] = offset_sign;
             end else begin
-                threshold = (i < calibrating) ? i : i - 1;
+                threshold = (i == 15 || selected_nbr[i]) ? i - 1 : i;
                 above = threshold < code;
                 if (threshold == bubble) above = ~above;
                 decisions[i] = above;
@@ -97,14 +101,20 @@ module encoder_tb;
     endfunction
 
     // model state
-    int          model_ptr = 15;
+    // The excluded comparator is the calibrating one, or with none calibrating the one whose
+    // selects changed last, so that its first decision after the change stays out of the code.
+    int          model_excluded = 15;
+    logic [15:0] seen_cal = 16'h8000;
+    logic [15:0] seen_nbr = '0;
     int          release_edges = 0;
     bit          eval_valid = 0;
-    int          eval_ptr = 15;
+    int          eval_excluded = 15;
+    logic [15:0] eval_cal = 16'h8000;
+    logic [15:0] eval_nbr = '0;
     int          eval_intended = -1;
     bit          pending_valid = 0;
     logic [15:0] pending_q = '0;
-    int          pending_ptr = 15;
+    int          pending_excluded = 15;
     int          pending_intended = -1;
     int          last_expected = 0;
 
@@ -113,7 +123,9 @@ module encoder_tb;
     endfunction
 
     always @(negedge rst_n) begin
-        model_ptr = 15;
+        model_excluded = 15;
+        seen_cal = 16'h8000;
+        seen_nbr = '0;
         release_edges = 0;
         eval_valid = 0;
         pending_valid = 0;
@@ -129,10 +141,12 @@ module encoder_tb;
 
         pending_valid = eval_valid;
         pending_q = q;
-        pending_ptr = eval_ptr;
+        pending_excluded = eval_excluded;
         pending_intended = eval_intended;
         eval_valid = rst_n;
-        eval_ptr = model_ptr;
+        eval_excluded = model_excluded;
+        eval_cal = cal;
+        eval_nbr = nbr;
         eval_intended = -1;
 
         #SETTLE;
@@ -140,44 +154,62 @@ module encoder_tb;
             check(!unknown_output(), "unknown output after rising edge");
             check(dout === (model_flag() ? 4'd0 : 4'(last_expected)),
                   $sformatf("dout %0d changed away from %0d at a rising edge", dout, last_expected));
+            check(cal === seen_cal && nbr === seen_nbr, "selects changed at a rising edge");
         end
     end
 
-    // falling edge: pointer load and dout check
+    // falling edge: select change and dout check
     always @(negedge clk) begin
-        bit flag_at_edge;
         int expected;
         int code;
-
-        flag_at_edge = model_flag();
-        if (rst_n && cal_en && !flag_at_edge) model_ptr = ptr_in;
+        int changed;
+        int calibrating;
 
         expected = 0;
-        if (!flag_at_edge) begin
+        if (!model_flag()) begin
             if (!pending_valid) begin
                 failures++;
                 $display("FAIL %.1f ns: bench expects a code with no evaluation since reset", $realtime);
             end
-            code = reference_code(pending_q, pending_ptr);
+            code = reference_code(pending_q, pending_excluded);
             if (pending_intended >= 0)
                 check(code == pending_intended,
-                      $sformatf("reference gives %0d for intended code %0d (q %h, c %0d)",
-                                code, pending_intended, pending_q, pending_ptr));
+                      $sformatf("reference gives %0d for intended code %0d (q %h, excluded %0d)",
+                                code, pending_intended, pending_q, pending_excluded));
             expected = code;
         end
 
         #SETTLE;
         if (model_flag()) expected = 0;
         last_expected = expected;
-        if (reset_seen) begin
+        if (reset_seen && rst_n) begin
             check(!unknown_output(), "unknown output after falling edge");
             check(dout === 4'(expected),
-                  $sformatf("dout %0d, expected %0d (q %h, c %0d, flag %0d)",
-                            dout, expected, pending_q, pending_ptr, model_flag()));
+                  $sformatf("dout %0d, expected %0d (q %h, excluded %0d, flag %0d)",
+                            dout, expected, pending_q, pending_excluded, model_flag()));
+
+            changed = -1;
+            calibrating = -1;
             for (int i = 0; i < 16; i++) begin
-                check(cal[i] === (i == model_ptr), $sformatf("cal[%0d] with pointer %0d", i, model_ptr));
-                check(nbr[i] === (i > model_ptr), $sformatf("nbr[%0d] with pointer %0d", i, model_ptr));
+                if (cal[i] !== seen_cal[i] || nbr[i] !== seen_nbr[i]) begin
+                    check(changed < 0, $sformatf("selects of comparators %0d and %0d changed at once", changed, i));
+                    changed = i;
+                end
+                if (cal[i] === 1'b1) begin
+                    check(calibrating < 0, "two comparators calibrating");
+                    calibrating = i;
+                end
             end
+            check(nbr[0] === 1'b0, "nbr[0] high");
+            if (calibrating >= 0) begin
+                for (int i = 0; i < 15; i++)
+                    check(nbr[i] === (i > calibrating), $sformatf("nbr[%0d] with comparator %0d calibrating", i, calibrating));
+                model_excluded = calibrating;
+            end else if (changed >= 0) begin
+                model_excluded = changed;
+            end
+            seen_cal = cal;
+            seen_nbr = nbr;
         end
     end
 
@@ -191,7 +223,7 @@ module encoder_tb;
     task automatic step(input int code, input int bubble = -1);
         @(posedge clk);
         #DECIDE;
-        q = decisions_for(code, eval_ptr, 1'($urandom_range(1)), bubble);
+        q = decisions_for(code, eval_cal, eval_nbr, 1'($urandom_range(1)), bubble);
         eval_intended = code;
     endtask
 
@@ -200,11 +232,6 @@ module encoder_tb;
         @(posedge clk);
         #DECIDE;
         q = decisions;
-    endtask
-
-    task automatic set_pointer(input int value, input bit enable = 1'b1);
-        ptr_in = 4'(value);
-        cal_en = enable;
     endtask
 
     task automatic power_down(input real rise_phase, input real fall_phase, input int cycles,
@@ -243,60 +270,33 @@ module encoder_tb;
         #2.6;
         reset_seen = 1;
         check(!unknown_output(), "unknown output in reset");
-        check(dout === 4'd0 && cal === 16'h8000 && nbr === 16'h0000, "reset values");
+        check(dout === 4'd0 && cal === 16'h8000 && nbr === 16'h0000 && &trim_b[159:128] && &trim_b[127:96]
+              && &trim_b[95:64] && &trim_b[63:32] && &trim_b[31:0], "reset values");
         #(2 * PERIOD);
         rst_n = 1'b1;
 
-        // pointer held at 15 while cal_en is low
-        set_pointer(3, 1'b0);
+        // sequencer held while cal_en is low
+        cal_en = 1'b0;
         for (int code = 0; code < 16; code++) step(code);
         for (int code = 15; code >= 0; code--) step(code);
+        check(cal === 16'h8000 && nbr === 16'h0000, "selects moved with cal_en low");
 
-        // wrap from 15 to 0 with decisions in flight
-        step(12);
-        set_pointer(0);
-        step(3);
-        step(9);
-        set_pointer(1);
-        step(14);
-        set_pointer(15);
-        step(1);
-        set_pointer(0);
-        step(15);
-        step(0);
+        // a whole rotation and more, every code at every state, both offset signs,
+        // through the wrap from 15 to 0 with decisions in flight
+        cal_en = 1'b1;
+        for (int cycle = 0; cycle < 300; cycle++) step(cycle % 16);
+        for (int cycle = 0; cycle < 300; cycle++) step(15 - (7 * cycle) % 16);
 
-        // every pointer value held, every code, both offset signs
-        for (int p = 0; p < 16; p++) begin
-            set_pointer(p);
-            step(p);
-            for (int code = 0; code < 16; code++) step(code);
-        end
-
-        // pointer stepping every cycle, wrapping
-        for (int cycle = 0; cycle < 40; cycle++) begin
-            set_pointer((cycle + 9) % 16);
-            step(unequal[cycle % 16]);
-        end
-
-        // unequal codes in both orders at several pointers
-        foreach (phases[k]) begin
-            set_pointer((5 * k + 2) % 16);
-            foreach (unequal[n]) step(unequal[n]);
-        end
+        // unequal codes in both orders
+        for (int n = 0; n < 20; n++)
+            foreach (unequal[k]) step(unequal[k]);
 
         // single bubbles that the majority removes
-        for (int p = 0; p < 16; p += 3) begin
-            set_pointer(p);
-            for (int code = 0; code < 16; code++)
-                for (int bubble = 0; bubble < 15; bubble++)
-                    if (removable(code, bubble)) begin
-                        step(code, bubble);
-                        set_pointer((p + bubble) % 16);
-                    end
-        end
+        for (int code = 0; code < 16; code++)
+            for (int bubble = 0; bubble < 15; bubble++)
+                if (removable(code, bubble)) step(code, bubble);
 
         // power-down entry and release at several phases
-        set_pointer(15);
         foreach (phases[k]) begin
             step(11);
             power_down(phases[k], phases[(k + 3) % phases.size()], 3 + k, 1'b0);
@@ -308,21 +308,9 @@ module encoder_tb;
             for (int n = 0; n < 5; n++) step((3 * n + k) % 16);
         end
 
-        // pointer ignored while powered down
-        set_pointer(4);
-        step(10);
-        step(10);
-        @(posedge clk);
-        #0.7;
-        pd = 1'b1;
-        set_pointer(9);
-        repeat (3) step(5);
-        pd = 1'b0;
-        repeat (4) step(5);
-
-        // arbitrary decisions with random pointers
+        // arbitrary decisions, cal_en toggling
         for (int n = 0; n < 3000; n++) begin
-            if ($urandom_range(3) == 0) set_pointer($urandom_range(15), 1'($urandom_range(1)));
+            if ($urandom_range(15) == 0) cal_en = 1'($urandom_range(3) != 0);
             if ($urandom_range(1)) step_raw(16'($urandom));
             else begin
                 code = $urandom_range(15);
@@ -332,9 +320,9 @@ module encoder_tb;
         end
 
         // reset in the middle of operation
+        cal_en = 1'b1;
         foreach (phases[k]) begin
-            set_pointer(k);
-            repeat (3) step(9);
+            repeat (3 + 7 * k) step(9);
             @(posedge clk);
             #(phases[k]);
             rst_n = 1'b0;
