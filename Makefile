@@ -7,7 +7,7 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout extraction layout-png levels venv test ramp ramp-mismatch signoff crossed clean
+.PHONY: all netlists logic layout extraction layout-png levels venv test ramp ramp-mismatch rotation datasheet-plots signoff crossed clean
 
 all: netlists logic layout extraction
 
@@ -72,6 +72,10 @@ ramp: venv all
 signoff: venv all
 	signoff run signoff/flash.toml
 
+# the datasheet's plots, committed, from the spec folder of the last whole sign-off run (make signoff or .ci/run)
+datasheet-plots: venv
+	$(PYTHON) -m sorrel.plots build/signoff/flash/spec doc
+
 # flash4 and flash4_analog, committed
 levels: sorrel/levels.py
 	python3 -m sorrel.levels
@@ -80,6 +84,12 @@ levels: sorrel/levels.py
 ramp-mismatch: venv all
 	@mkdir -p build
 	signoff sim -j 2 --out build/ramp-mismatch signoff/flash.toml ramp --corner ss_cold --samples 2 | tee build/ramp-mismatch.log
+
+# a whole rotation of the sequencer on flash4 against the Python search on flash4_analog, one
+# mismatch sample at tt, outside CI
+rotation: venv all
+	@mkdir -p build
+	signoff sim --out build/rotation benches/rotation.toml rotation --corner tt --samples 2 | tee build/rotation.log
 
 # block benches at corners that cross process, supply, temperature and passives, outside CI
 crossed: venv all

@@ -1,0 +1,110 @@
+import json
+import multiprocessing
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sorrel import bench, top
+from sorrel.array import ArrayBench, parallel_bisect
+from sorrel.measure import MeasurementError
+from sorrel.replay import ReplayError, read_events, replay
+from sorrel.search import TrimSearch, signed
+from sorrel.spice import SimulationError
+
+# reset, sixteen searches and the walk at the wrap
+CYCLES = 275
+INPUT = 0.125
+RESOLUTION = 0.2e-3
+
+
+def sequencer_rotation(corner):
+    """The stored word of every comparator and its trials, from one rotation of the co-simulated sequencer."""
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], title="one rotation from reset", plusargs=["+trials"])
+    top.run_flash4(corner, deck, "rotation", minutes=90)
+    events = read_events((corner.folder / "flash_trials.log").read_text())
+    completed, mismatches = replay(events)
+    if set(completed) != set(range(16)):
+        raise MeasurementError(f"the rotation did not search every comparator: {completed}")
+    stored, trials = {}, {}
+    for event in events:
+        if event[0] == "start":
+            trials[event[1]] = []
+        elif event[0] == "trial":
+            trials[event[1]].append((event[2], event[3]))
+        elif event[1] not in stored:
+            stored[event[1]] = event[2]
+    return stored, trials, mismatches
+
+
+def python_search(corner, differing_after):
+    """The Python search of every comparator on flash4_analog, the same draw; then, for each comparator
+    whose word differs, its threshold bisected at the code where the two searches parted."""
+    array = ArrayBench(corner, stop_cycles=200, reltol=bench.RELTOL_LEVELS, analog=True)
+    try:
+        array.set_selects([1] * 16, [0] * 16)
+        array.set_trims([0] * 16)
+        array.settle(2)
+        states, decided = [TrimSearch() for _ in range(16)], [[] for _ in range(16)]
+        while not all(state.done for state in states):
+            array.set_trims([state.code for state in states])
+            for k, (state, decision) in enumerate(zip(states, array.step())):
+                if not state.done:
+                    decided[k].append((state.code, decision))
+                    state.feed(decision)
+        codes = [state.code for state in states]
+        parting = differing_after(codes, decided)
+        levels = {}
+        if parting:
+            trims = list(codes)
+            for k, code in parting.items():
+                trims[k] = code
+            array.set_trims(trims)
+            for pointer, group in ((15, [k for k in parting if k < 15]), (0, [k for k in parting if k == 15])):
+                if group:
+                    found = parallel_bisect(array, pointer, 20e-3, 20e-3, RESOLUTION)
+                    levels.update({k: found[k] for k in group})
+        return codes, decided, parting, levels
+    finally:
+        array.close()
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    stored, trials, replayed = sequencer_rotation(corner)
+
+    def differing_after(codes, decided):
+        """For each comparator whose words differ, the code of the first trial whose decisions differ."""
+        parting = {}
+        for k in range(16):
+            if codes[k] == stored[k]:
+                continue
+            for (code, ours), (_, theirs) in zip(decided[k], trials[k]):
+                if ours != theirs:
+                    parting[k] = code
+                    break
+        return parting
+
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        codes, decided, parting, levels = pool.submit(python_search, corner, differing_after).result()
+    rows = []
+    for k in range(16):
+        row = {"comparator": k, "sequencer": signed(stored[k]), "python": signed(codes[k])}
+        if k in parting:
+            threshold = bench.served_threshold(k, 15 if k < 15 else 0)
+            row.update({"parting_code": signed(parting[k]),
+                        "distance_mv": (levels[k] - bench.ideal_threshold(threshold)) * 1e3})
+        rows.append(row)
+        print("# " + " ".join(f"{key} {value:+.2f}" if isinstance(value, float) else f"{key} {value}" for key, value in row.items()),
+              file=sys.stderr)
+    (corner.folder / "rotation.json").write_text(json.dumps({"rows": rows, "replay_mismatches": replayed}, indent=1))
+    bench.figure("replay_mismatches", len(replayed))
+    bench.figure("differing_codes", sum(1 for row in rows if row["sequencer"] != row["python"]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, ReplayError, bench.BenchError) as error:
+        bench.fail(str(error))
