@@ -2,6 +2,11 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
+from sorrel import logic
+from sorrel.bench import BenchError
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "flash_logic.sv", ROOT / "tests" / "logic" / "encoder_tb.sv"]
 
@@ -26,3 +31,49 @@ def test_encoder_bench(tmp_path):
     passed = [line for line in lines if re.fullmatch(r"\d+ checks passed", line.strip())]
     assert len(passed) == 1, run.stdout[-2000:] + run.stderr[-2000:]
     assert int(passed[0].split()[0]) > 1000
+
+
+# searches of a comparator with offset below and above its tap pair: 0 1 1 0 1 0 from +0 keeps
+# bits 2 and 0 of a sign-0 search; 1 1 0 1 1 1 keeps bits 4, 2, 1 and 0 of a sign-1 search, plus one
+BENCH_OUTPUT = """search 3 decisions 0 1 1 0 1 0 word 5
+search 4 decisions 1 1 0 1 1 1 word 56
+FAIL 10.2 ns: dout 3, expected 4
+checks = 120
+bench_failures = 1
+"""
+
+
+def test_bench_failures_known_answer():
+    assert logic.bench_failures(BENCH_OUTPUT) == (1, 2)
+
+
+def test_bench_failures_counts_a_word_against_the_search_rule():
+    wrong = BENCH_OUTPUT.replace("word 56", "word 55").replace("word 5", "word 37")
+    assert logic.bench_failures(wrong) == (3, 2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    BENCH_OUTPUT.replace("bench_failures = 1\n", ""),
+    BENCH_OUTPUT.replace("checks = 120", "checks = 0"),
+    BENCH_OUTPUT.replace("decisions 0 1 1 0 1 0", "decisions 0 1 1 0 1"),
+    BENCH_OUTPUT.replace("bench_failures = 1", "bench_failures = one"),
+    BENCH_OUTPUT + "bench_failures = 0\n",
+    "checks = 10\nbench_failures = 0\n",
+])
+def test_bench_failures_garbled(text):
+    with pytest.raises(BenchError):
+        logic.bench_failures(text)
+
+
+def test_unknown_outputs():
+    assert logic.unknown_outputs("reset_checks = 857\nunknown_outputs = 10\n") == 10
+    assert logic.unknown_outputs("unknown_outputs = 0\nreset_checks = 5\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "reset_checks = 857\n", "unknown_outputs = 0\n",
+                                  "reset_checks = 0\nunknown_outputs = 0\n",
+                                  "reset_checks = 9\nunknown_outputs = x\n"])
+def test_unknown_outputs_garbled(text):
+    with pytest.raises(BenchError):
+        logic.unknown_outputs(text)
