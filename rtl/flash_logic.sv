@@ -43,8 +43,9 @@ module flash_logic (
     logic [4:0]  survivors;
     logic [4:0]  kept;
 
-    logic [3:0]  pointer_cap;
-    logic [15:0] q_cap;
+    logic [3:0]  pointer_eval;
+    logic        decision_cap;
+    logic [3:0]  code_cap;
     logic [14:0] thermometer;
     logic [16:0] padded;
     logic [14:0] corrected;
@@ -87,7 +88,7 @@ module flash_logic (
     assign hold = pd_seen | (settle != 0) | ~run;
 
     // search of comparator c
-    assign decision = q_cap[pointer];
+    assign decision = decision_cap;
     assign tested = trial[4:0] & -trial[4:0];
 
     assign survivors = (decision == trial[5]) ? trial[4:0] : trial[4:0] & ~tested;
@@ -155,20 +156,17 @@ module flash_logic (
     end
 
     // capture, with the pointer of each evaluation
-    // The pointer applied on a falling edge is in force for the evaluation after the next rising
-    // edge, whose decisions are captured one cycle later; pointer_cap holds it until the code
-    // of that evaluation is registered.
-    always_ff @(posedge clk)
-        q_cap <= q;
-
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) pointer_cap <= 4'd15;
-        else        pointer_cap <= pointer;
+    // The code is formed straight from the slices' SR latches, which hold decision n from its
+    // resolution until decision n+1 forms, and captured on rising edge n+1 with the pointer
+    // that was in force during evaluation n.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pointer_eval <= 4'd15;
+        else        pointer_eval <= pointer;
 
     // drop the excluded comparator
     always_comb
         for (int j = 0; j < 15; j++)
-            thermometer[j] = (j < pointer_cap) ? q_cap[j] : q_cap[j + 1];
+            thermometer[j] = (j < pointer_eval) ? q[j] : q[j + 1];
 
     // bubble correction
     assign padded = {1'b0, thermometer, 1'b1};
@@ -185,13 +183,18 @@ module flash_logic (
             code = code + 4'(corrected[j]);
     end
 
+    always_ff @(posedge clk) begin
+        code_cap     <= code;
+        decision_cap <= q[pointer_eval];
+    end
+
     // output register
     // The asynchronous clear zeroes dout as soon as pd rises, because clkdrv stops clk_dig in
     // power-down. The code of the first edge after a release comes from stale decisions.
     always_ff @(negedge clk or posedge pd_set)
         if (pd_set)       dout <= '0;
         else if (pd_seen) dout <= '0;
-        else              dout <= code;
+        else              dout <= code_cap;
 
 endmodule
 
