@@ -7,9 +7,9 @@ CELLS := slice ladder clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout extraction layout-png venv test ramp signoff crossed clean
+.PHONY: all netlists logic logic-routed layout extraction layout-png venv test ramp signoff crossed clean
 
-all: netlists logic layout extraction
+all: netlists logic logic-routed layout extraction
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,17 @@ build/logic/flash_cosim.vvp: rtl/flash_logic.sv rtl/flash_cosim.sv
 build/logic/flash_logic.v: rtl/flash_logic.sv logic/synth.tcl
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+# the routed logic, whose netlist and parasitics the pd and power benches read (logic/flow.sh, two cores)
+LOGIC_FLOW_RESULTS := build/logic/flow/results/sky130hd/flash_logic/base
+
+logic-routed: build/logic/flash_logic_routed.v
+
+build/logic/flash_logic_routed.v: rtl/flash_logic.sv logic/flash_logic.sdc logic/config.mk logic/post_cts.tcl logic/flow.sh logic/report.tcl
+	rm -rf build/logic/flow
+	sh logic/flow.sh build/logic/flow
+	cp $(LOGIC_FLOW_RESULTS)/6_final.spef build/logic/flash_logic_routed.spef
+	cp $(LOGIC_FLOW_RESULTS)/6_final.v $@
 
 venv: .venv/done
 

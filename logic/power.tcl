@@ -28,7 +28,8 @@ if {[dict exists $views $corner]} {
 
 set pdk [setting PDK_ROOT /opt/pdk]
 set liberty $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$view.lib
-set netlist [setting LOGIC_NETLIST $root/build/logic/flash_logic.v]
+set netlist [setting LOGIC_NETLIST $root/build/logic/flash_logic_routed.v]
+set spef [setting LOGIC_SPEF $root/build/logic/flash_logic_routed.spef]
 set vcd [setting LOGIC_VCD ""]
 set scope [setting LOGIC_VCD_SCOPE flash_cosim/core]
 set activity [setting LOGIC_ACTIVITY 0.1]
@@ -36,6 +37,7 @@ set activity [setting LOGIC_ACTIVITY 0.1]
 read_liberty $liberty
 read_verilog $netlist
 link_design flash_logic
+if {$spef ne "none"} { read_spef $spef }
 create_clock -name clk -period 5 [get_ports clk]
 
 # switching activity

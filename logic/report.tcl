@@ -12,7 +12,10 @@ foreach corner {slow fast} {
 }
 
 foreach corner {slow fast} {
-    report_checks -path_delay max -corner $corner -group_path_count 3 -format full_clock_expanded
-    report_checks -path_delay min -corner $corner -group_path_count 3 -format full_clock_expanded
-    puts [format "setup_slack_ns %s = %.4f" $corner [sta::worst_slack_cmd max]]
+    report_checks -path_delay max -corner $corner -group_path_count 3
+    report_checks -path_delay min -corner $corner -group_path_count 3
+}
+foreach corner {slow fast} {
+    puts [format "setup_slack_ns %s = %.4f" $corner [sta::worst_slack -max -corner $corner]]
+    puts [format "hold_slack_ns %s = %.4f" $corner [sta::worst_slack -min -corner $corner]]
 }

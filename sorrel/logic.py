@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import re
 import subprocess
@@ -6,14 +8,18 @@ from pathlib import Path
 from .bench import ROOT, BenchError
 from .search import TrimSearch
 
-NETLIST = ROOT / "build/logic/flash_logic.v"
+NETLIST = ROOT / "build/logic/flash_logic_routed.v"
+PARASITICS = ROOT / "build/logic/flash_logic_routed.spef"
+ROUTE_VIOLATIONS = "detailedroute__route__drc_errors"
 
 
 def figures(corner_name, folder, vcd=None):
-    """Logic power (mW) and leakage (uA) from OpenSTA on the synthesised netlist at the corner's Liberty view."""
-    if not NETLIST.exists():
-        raise BenchError(f"{NETLIST} is missing: run make first")
-    environment = os.environ | {"LOGIC_CORNER": corner_name, "LOGIC_NETLIST": str(NETLIST), "LOGIC_VCD": str(vcd or "")}
+    """Logic power (mW) and leakage (uA) from OpenSTA on the routed netlist and its parasitics at the corner's Liberty view."""
+    for path in (NETLIST, PARASITICS):
+        if not path.exists():
+            raise BenchError(f"{path} is missing: run make first")
+    environment = os.environ | {"LOGIC_CORNER": corner_name, "LOGIC_NETLIST": str(NETLIST), "LOGIC_SPEF": str(PARASITICS),
+                                "LOGIC_VCD": str(vcd or "")}
     log = Path(folder) / f"sta_{corner_name}.log"
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "logic/power.tcl")], cwd=folder,
                           env=environment, capture_output=True, text=True, timeout=600)
@@ -76,3 +82,33 @@ def _count(line, name, previous):
     if not match or previous is not None:
         raise BenchError(f"unparsed or repeated line: {line}")
     return int(match.group(1))
+
+
+def flow_figures(report_text, route_metrics_text):
+    """Route violations and the worst setup and hold slack (ns) over the slow and fast corners of the flow."""
+    found = {}
+    for line in report_text.splitlines():
+        match = re.fullmatch(r"(setup|hold)_slack_ns (slow|fast) = (\S+)", line.strip())
+        if match:
+            key = (match.group(1), match.group(2))
+            if key in found:
+                raise BenchError(f"repeated line: {line}")
+            try:
+                found[key] = float(match.group(3))
+            except ValueError:
+                raise BenchError(f"unparsed line: {line}") from None
+            if not math.isfinite(found[key]):
+                raise BenchError(f"no finite slack: {line}")
+    missing = [f"{kind} {corner}" for kind in ("setup", "hold") for corner in ("slow", "fast") if (kind, corner) not in found]
+    if missing:
+        raise BenchError("the timing report has no slack for " + ", ".join(missing))
+    try:
+        metrics = json.loads(route_metrics_text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"the route metrics are not JSON: {error}") from None
+    violations = metrics.get(ROUTE_VIOLATIONS) if isinstance(metrics, dict) else None
+    if not isinstance(violations, int) or isinstance(violations, bool) or violations < 0:
+        raise BenchError(f"the route metrics have no count {ROUTE_VIOLATIONS}")
+    return {"route_violations": violations,
+            "setup_slack_ns": min(found["setup", corner] for corner in ("slow", "fast")),
+            "hold_slack_ns": min(found["hold", corner] for corner in ("slow", "fast"))}

@@ -77,3 +77,37 @@ def test_unknown_outputs():
 def test_unknown_outputs_garbled(text):
     with pytest.raises(BenchError):
         logic.unknown_outputs(text)
+
+
+FLOW_REPORT = """setup_slack_ns slow = 0.2100
+hold_slack_ns slow = 0.5000
+setup_slack_ns fast = 1.9000
+hold_slack_ns fast = 0.0400
+"""
+
+
+def test_flow_figures_take_the_worst_corner():
+    figures = logic.flow_figures(FLOW_REPORT, '{"detailedroute__route__drc_errors": 3}')
+    assert figures == {"route_violations": 3, "setup_slack_ns": 0.21, "hold_slack_ns": 0.04}
+    swapped = FLOW_REPORT.replace("slow = 0.2100", "slow = 1.9000").replace("fast = 1.9000", "fast = 0.2100")
+    swapped = swapped.replace("slow = 0.5000", "slow = 0.0400").replace("fast = 0.0400", "fast = 0.5000")
+    assert logic.flow_figures(swapped, '{"detailedroute__route__drc_errors": 0}') == {
+        "route_violations": 0, "setup_slack_ns": 0.21, "hold_slack_ns": 0.04}
+    negative = FLOW_REPORT.replace("hold_slack_ns fast = 0.0400", "hold_slack_ns fast = -0.1200")
+    assert logic.flow_figures(negative, '{"detailedroute__route__drc_errors": 0}')["hold_slack_ns"] == -0.12
+
+
+@pytest.mark.parametrize("report, metrics", [
+    ("", '{"detailedroute__route__drc_errors": 0}'),
+    (FLOW_REPORT.replace("hold_slack_ns fast = 0.0400\n", ""), '{"detailedroute__route__drc_errors": 0}'),
+    (FLOW_REPORT.replace("0.2100", "nan0"), '{"detailedroute__route__drc_errors": 0}'),
+    (FLOW_REPORT.replace("0.2100", "nan"), '{"detailedroute__route__drc_errors": 0}'),
+    (FLOW_REPORT + "setup_slack_ns slow = 0.3\n", '{"detailedroute__route__drc_errors": 0}'),
+    (FLOW_REPORT, ""),
+    (FLOW_REPORT, "{}"),
+    (FLOW_REPORT, '{"detailedroute__route__drc_errors": "none"}'),
+    (FLOW_REPORT, '{"detailedroute__route__drc_errors": -1}'),
+])
+def test_flow_figures_garbled(report, metrics):
+    with pytest.raises(BenchError):
+        logic.flow_figures(report, metrics)
