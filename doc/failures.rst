@@ -315,6 +315,37 @@ Synthesis check failed on every output
    Yosys read the Liberty cells as black boxes with unknown pin directions, so check -assert saw
    undriven outputs. The Liberty is read with -lib first.
 
+Fourteen first decisions at the wrap
+   Stepping the pointer from 15 to 0 moves every comparator from 1 to 14 to its neighbour
+   threshold at once, so fourteen decisions taken right after a select change would reach the
+   code, and the multicycle path of nbr would not hold there. The sequencer now walks the
+   comparators over one at a time, 14 down to 1, each covered by its lower neighbour for the
+   cycle in which it changes (14 cycles a rotation).
+
+Trim latches with the reset in the data path
+   Yosys read the trim latch with its asynchronous reset as a plain latch enabled by the gate or
+   the reset, and added 100 gates in front of the 96 latches. The latches and their clock gates
+   are now instantiated as dlrtp_1 and dlclkp_1 under SYNTHESIS.
+
+Logic leakage at the budget before routing
+   The first cut with the sequencer, 79 flops, 96 latches and 16 clock gates, leaked 3.63 uA at
+   ff_100C_1v95 on the synthesised netlist against a budget of 3.7 uA for the routed one. The 16
+   capture flops of q went: the code is formed from the decisions the SR latches hold and
+   captured as 4 bits, which gave 3.39 uA.
+
+Encoder and search too slow at the slow corner (open)
+   At ss_n40C_1v60 the ones count of 15 bits, mapped to a ripple of fa_1 cells (1.1 to 1.4 ns
+   each), took 9.5 ns from the pointer register to the code on the synthesised netlist, against
+   5 ns, and the search's next trial took 4.4 ns against its half cycle of 2.5 ns. Capturing the
+   code instead of q gave the encoder a whole cycle less the decision time, which is not enough.
+   A transition-based encoder or a carry-save tree, and a search that chooses between two
+   precomputed trials with the late decision, remain to be tried.
+
+Hold at the capture against the clock tree (open)
+   The fastest decision (0.24 ns after the edge at the clk_dig pin) arrives before the capture
+   flops' clock, which the tree delays by more at the slow corner. The flow's hold repair could
+   not insert enough delay without breaking setup, which already fails on the same paths.
+
 Benches and measurement
 -----------------------
 

@@ -18,8 +18,8 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 0.05
 
 # Timing is repaired after the tree with the SDC read again, as the flow's own repair would
