@@ -346,6 +346,16 @@ Hold at the capture against the clock tree (open)
    flops' clock, which the tree delays by more at the slow corner. The flow's hold repair could
    not insert enough delay without breaking setup, which already fails on the same paths.
 
+Global routing overflow at 40 % utilization
+   The first flow run placed the 216 ports and 1000 cells in a core of 124 um square and global
+   routing kept overflowing after 20 extra iterations, so it was stopped. At 25 % utilization
+   routing completed with no violation.
+
+Routed leakage twice the synthesised figure (open)
+   The routed netlist leaks 6.87 uA at ff_100C_1v95 against 3.39 uA synthesised and a budget of
+   3.7 uA. The clock tree of clk and the sixteen gated clocks took 84 clkbuf_16 (1.56 uA), and the
+   repair of the setup misses above upsized the plate decode and added buffers.
+
 Benches and measurement
 -----------------------
 

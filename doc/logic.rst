@@ -229,7 +229,32 @@ of ``make all``) runs the flow in build/logic/flow and copies the routed netlist
 parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and power benches read
 through ``logic/power.tcl``.
 
-FLOW_RESULTS
+The flow was run once on this version of the RTL (logic/flow.sh on the worktree's build folder,
+OpenROAD 26Q2, about 15 minutes on two cores and 1041 CPU-s). The routed design has no
+violation, and misses its timing at both corners:
+
+============================================ ============= =============
+Figure                                       slow          fast
+============================================ ============= =============
+detailed-route violations                    0
+worst setup slack                            -6.84 ns      -0.44 ns
+worst hold slack                             -0.93 ns      -0.20 ns
+============================================ ============= =============
+
+The setup misses are the code (the ones count of 15 bits through fa_1 cells) and the search's
+next trial on its half-cycle path. The hold misses are the capture of the code and of comparator
+c's decision, which the fastest decision reaches before the clock tree has delivered the edge.
+The first run at 40 % utilization overflowed in global routing and was stopped.
+
+Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
+its parasitics, q at 0.1 toggles a cycle) is 6.87 uA at ff_100C_1v95, 0.0034 uA at tt_025C_1v80
+and 0.0009 uA at ss_n40C_1v60, with 3.45, 2.80 and 2.14 mW. Of the 6.87 uA, 84 clkbuf_16 of the
+clock tree take 1.56 uA, and the buffers and upsized gates of the setup repair most of the rest.
+The figure is over the budget of 3.7 uA (about twice the 3.39 uA of the synthesised netlist)
+until timing closes without that repair and the tree is built from smaller buffers.
+
+The routed paths that the co-simulation's bridges stand for were not reported, because the
+timing is not closed.
 
 Verification
 ------------
@@ -263,7 +288,28 @@ logic_reset)                           with unknown inputs, reset with the clock
 The planted fault tests/faults/encoder_pointer.patch makes the encoder remove the comparator of
 the present pointer instead of pointer_eval. The logic bench then fails (655 failures).
 
-VERIFICATION_RESULTS
+The results below were obtained with Icarus Verilog 13.0, Yosys 0.69 and OpenSTA on this
+version of the RTL. CPU times are those of one run.
+
+========================================================== ============================ ======
+Run                                                        Result                       CPU
+========================================================== ============================ ======
+encoder testbench on the RTL                               92506 checks passed          4 s
+encoder testbench on the synthesised netlist, kit models   92506 checks passed          4 s
+logic_tb (signoff sim, RTL around the model)               0 failures in 101320 checks, 9 s
+                                                           139 searches
+logic_tb on the synthesised netlist, kit models            0 failures                   (not a
+                                                                                        row)
+logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits        2 s
+logic_tb with tests/faults/encoder_pointer.patch           655 failures                 8 s
+synthesis (logic/synth.tcl)                                641 cells: 68 flops, 96      2 s
+                                                           latches, 16 clock gates
+========================================================== ============================ ======
+
+Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and
+LOGIC_SPEF=none, q at 0.1 toggles a cycle): 3.39 uA at ff_100C_1v95, 0.0013 uA at tt_025C_1v80
+and 0.0002 uA at ss_n40C_1v60, with 1.13, 0.94 and 0.73 mW. The routed figure, which the budget
+of 3.7 uA at ff_100C_1v95 binds, adds the clock tree and the hold buffers.
 
 Build
 -----
