@@ -219,7 +219,7 @@ Flow
 
 ``logic/flow.sh FOLDER`` runs the stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform sky130hd)
 with ``logic/config.mk``: Yosys with the slang front end and ``-D SYNTHESIS`` (so the trim latches
-and clock gates are kit cells), area-oriented ABC, 40 % core utilization, no port buffers
+and clock gates are kit cells), area-oriented ABC, 25 % core utilization, no port buffers
 (DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4), the slow
 (ss_n40C_1v60) and fast (ff_100C_1v95) corners repaired together with a hold margin of 50 ps,
 and timing repaired once more after the clock tree with the SDC read again
