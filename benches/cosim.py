@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench, top
-from sorrel.measure import MeasurementError
+from sorrel.measure import MeasurementError, window_average
 from sorrel.replay import ReplayError, read_events, replay
 from sorrel.search import MAGNITUDE_BITS, signed
 from sorrel.spice import SimulationError
@@ -25,16 +25,20 @@ OFFSET_SIGMA_MV = 12.0
 
 
 def transistors(corner):
-    """Mismatches of the co-simulated sequencer against the Python search replaying its decisions."""
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], title="sequencer from reset", plusargs=["+trials"])
-    top.run_flash4(corner, deck, "cosim", minutes=29)
+    """Mismatches of the co-simulated sequencer against the Python search replaying its decisions, the
+    stored words, and the average avdd current over the searches."""
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], ["i(vavdd)"], title="sequencer from reset", plusargs=["+trials"])
+    vectors = top.run_flash4(corner, deck, "cosim", minutes=29)
+    current = -window_average(vectors["time"], top.waveform(vectors, "i(vavdd)"), bench.rise_time(4), bench.rise_time(CYCLES - 1))
     log = corner.folder / "flash_trials.log"
     if not log.exists():
         raise SimulationError("the co-simulation wrote no flash_trials.log")
-    completed, mismatches = replay(read_events(log.read_text()))
+    events = read_events(log.read_text())
+    completed, mismatches = replay(events)
     if completed[:3] != [15, 0, 1]:
         raise MeasurementError(f"the searches of comparators 15, 0 and 1 did not all end: {completed}")
-    return completed, mismatches
+    stored = {event[1]: event[2] for event in events if event[0] == "store"}
+    return completed, mismatches, stored, current
 
 
 def rotation_parameters(seed):
@@ -122,14 +126,19 @@ def model_rotation(folder, seed):
 def main():
     corner = bench.Corner.from_environment()
     seed = int(corner.seed or 1)
-    completed, replayed = transistors(corner)
+    completed, replayed, stored, current = transistors(corner)
     rotated = model_rotation(corner.folder, seed)
-    (corner.folder / "cosim.json").write_text(json.dumps({"completed": completed, "replayed": replayed, "rotation": rotated}))
+    (corner.folder / "cosim.json").write_text(json.dumps({"completed": completed, "replayed": replayed, "rotation": rotated,
+                                                          "stored": {k: signed(word) for k, word in stored.items()}}))
     for line in replayed + rotated:
         print(f"# {line}", file=sys.stderr)
     print(f"# transistors: searches of {completed} replayed, {len(replayed)} mismatches; model rotation of seed {seed}: "
           f"{len(rotated)} mismatches", file=sys.stderr)
     bench.figure("code_mismatches", len(replayed) + len(rotated))
+    # the searched words and the supply current during the searches show the sample's mismatch at work
+    for k in (15, 0, 1):
+        bench.figure(f"trim_{k}", signed(stored[k]))
+    bench.figure("avdd_ma", current * 1e3)
 
 
 if __name__ == "__main__":
