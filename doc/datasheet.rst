@@ -1,0 +1,121 @@
+flash4 datasheet
+================
+
+flash4 is a 4-bit, 200 MS/s flash quantizer hard macro in SKY130 for the multi-bit loop of a
+delta-sigma ADC. Sixteen Lewis-Gray dynamic comparators serve fifteen thresholds taken from a
+res_high_po ladder. One comparator at a time leaves the signal path and has its offset trimmed in
+the background by MOS-capacitor arrays on its latch nodes, while its neighbour covers its
+threshold, so every transition stays within 0.3 LSB of ideal although the comparators have
+minimum-length nfet_01v8 inputs. A thermometer-to-binary encoder with bubble correction forms the
+code. Full scale is 0.8 Vpp differential around 1.0 V, so 1 LSB is 50 mV.
+
+Block diagram
+-------------
+
+::
+
+   inp, inn ──────────────────────────┬───────────── ... ─────────┐
+   refp ──┐                           │                           │
+          ladder ── taps 1..15 ── slice 0 ── slice 1 ... slice 15 ── q[15:0] ──► flash_logic ──► dout[3:0]
+   refn ──┘   ▲                           ▲  10 plate enables, cal, nbr per slice ◄──┤
+   clk ──► clkdrv ──── clks to slices ────┘                                          │
+              └──────── clk_dig ─────────────────────────────────────────────────────┘
+   pd ───► ladder switch, clkdrv gate, flash_logic
+
+Pins
+----
+
+========== ========= ============================================================================
+Pin        Direction Function
+========== ========= ============================================================================
+avdd       supply    comparators, clock driver, ladder switch
+dvdd       supply    logic and its boundary cells; equal to avdd
+vss        ground    common to both supplies
+inp, inn   input     differential signal, 1.0 V common mode, 0.8 Vpp differential full scale
+refp, refn input     ladder ends, 1.2 V and 0.8 V
+clk        input     200 MHz, dvdd CMOS; comparators evaluate while clk is high
+pd         input     power-down, active high, asynchronous
+rst_n      input     reset, active low, asynchronous: trims to +0, calibration pointer to 15
+cal_en     input     background calibration runs while high; low freezes every trim
+dout[3:0]  output    offset binary, the number of thresholds below the input; 0 in power-down
+========== ========= ============================================================================
+
+Operating conditions
+--------------------
+
+=========================== ===================== ==============================================
+Parameter                   Value                 Note
+=========================== ===================== ==============================================
+avdd, dvdd                  1.62 to 1.98 V        equal to each other
+temperature                 -40 to 85 C
+clock                       200 MHz, 50 % duty    edges of 100 ps through 50 ohm in the benches
+input common mode           1.0 V
+full scale                  +-0.4 V differential  codes 0 and 15 beyond it
+refp, refn                  1.2 V, 0.8 V          through 10 ohm in the benches
+=========================== ===================== ==============================================
+
+Characteristics
+---------------
+
+FIGURES
+
+Conversion and timing
+---------------------
+
+The comparators decide while clk is high after rising edge n. Each slice's SR latch holds the
+decision until the next one resolves, and the logic forms the code from the held decisions and
+captures it on rising edge n+1, with the calibrating comparator removed and single bubbles
+corrected by a three-input majority. dout is registered on the falling edge that follows, so the
+code of the sample taken at rising edge n is valid 1.5 clock cycles plus the register's
+clock-to-output after that edge.
+
+Calibration
+-----------
+
+One comparator at a time is calibrated while the others serve. With comparator c under
+calibration, comparator i serves threshold i when i < c and threshold i-1 when i > c, and
+comparator 15 always serves threshold 14. The calibrating comparator sees its own tap pair on
+both inputs, so its decision gives the sign of its offset. Its trim word (a sign and a 5-bit
+magnitude, binary weighted) is found by successive approximation in six trials of two cycles
+each:
+
+1. Apply +0 and take the decision d0.
+2. Set the sign that moves the threshold against d0.
+3. For magnitude bits 4 down to 0, set the bit and keep it while the decision still equals d0.
+4. A search whose first decision was 1 adds one to the magnitude, saturating at 31, so every
+   threshold is left at or just above its taps.
+
+A comparator takes 15 cycles, including a make-before-break handover: the comparator returning
+from calibration serves beside its neighbour for one cycle, and neither its first decision after
+a select change nor that of the next comparator to calibrate reaches the code. After comparator
+15, the serving comparators move to their neighbour thresholds one a cycle before comparator 0
+calibrates. A whole rotation takes 254 cycles (1.27 us).
+
+=========== ========================================================================================
+Mode        Behaviour
+=========== ========================================================================================
+reset       every trim word +0; comparator 15 calibrates first
+cal_en high background calibration runs; each word changes only while its comparator calibrates
+cal_en low  the sequencer holds and every trim word is frozen; the comparator that was calibrating
+            stays out of the code, and its search restarts from +0 when cal_en returns
+power-down  every trim word is kept; after the release the sequencer waits 32 cycles for the
+            ladder to settle and restarts the search under way from +0
+=========== ========================================================================================
+
+Power-down and wake-up
+----------------------
+
+pd stops the clock at the clk pin with a latch that passes pd only while clk is low, so no clock
+pulse is cut, opens the ladder at refp and forces dout to 0 at once. The trim words are kept
+in latches. On release the taps recharge through the ladder, and the first code equal to the
+settled code for a DC input follows within the wake-up time below.
+
+Plots
+-----
+
+PLOTS
+
+Runs
+----
+
+RUNS
