@@ -269,6 +269,42 @@ Generated devices off their origin
    found no gate contact where it expected one. The script measures the offset of each generated
    cell from its first drain strip and checks every contact it wires to.
 
+Output stage and SR latch leaking in power-down
+   The power-down bench at ff_hot gave 1.67 uA of transistor current, where the sequencer to come
+   leaves 0.5 uA for the transistors. A transient of one extracted slice in power-down (clk held
+   at 0 V, taps at 0.8 V, 100 ns at ff_hot) drew 100 nA. The output inverter PMOS
+   (pfet_01v8 0.84/0.15 um), off with the full supply across them while N1 and N2 sit at avdd,
+   leaked 36.9 nA each, and the fed-back PMOS of the SR latch (0.42/0.15 um fingers) 18.4 nA.
+   Each step below was redrawn and measured with the decision testbench at ss_cold on the
+   extraction (limit 2.0 ns, 1.809 ns before) and with that one-slice transient:
+
+   1. Output PMOS pfet_01v8_hvt 1.32/0.15 um: 26.5 nA a slice, decision time 1.865 ns, memory
+      0.357 mV.
+   2. And the fed-back PMOS as seven (MPQB) and six (MPQBB) fingers of 0.42/0.2 um: 9.8 nA,
+      1.918 ns, 0.403 mV.
+   3. Copies of the step 2 extraction with device lines edited: MNOUT of 1.5 um gave 1.905 ns, a
+      pfet_01v8 1.22/0.2 um output PMOS in place of the hvt one 1.923 ns, fed-back fingers of
+      L 0.18 um (six and five) 1.899 ns, MPQA of 3 um with nine MPQB fingers 1.874 ns, and MPQA
+      of 4 um with eleven 1.852 ns.
+   4. MPQA of 3 um and nine MPQB fingers, drawn: 9.5 nA with q at 1 and 10.3 nA with q at 0,
+      1.888 ns (``signoff sim``) and 1.891 ns (``signoff run signoff/slice.toml``), memory
+      0.375 mV.
+
+   MNOUT stays 2.0 um, because a narrower one takes capacitance off N1 and N2 and widens the trim
+   step at ff_hot. The power-down bench at ff_hot then gave 0.260 uA from avdd and 0.001 uA from
+   dvdd, 0.262 uA of transistor current.
+
+Residual moved within the bisection's scatter (open)
+   With the low-leakage output stage the trim testbench gave a residual of 4.6 mV at ss_cold and
+   5.6 mV at ff_hot, where the same testbench on the previous layout, run the same day, gave 4.4
+   and 5.4 mV. The wider output PMOS put a little more gate capacitance on N1 and N2. Code 31
+   moved by -1.0 to +1.0 mV and the mean step of each pair by -0.7 to +0.3 %, while the widest
+   judged step went from 5.4 to 5.6 mV on the threshold 0 pair and from 5.2 to 5.1 mV on the
+   threshold 14 pair at ff_hot, and from 4.4 to 4.2 mV and 4.0 to 4.6 mV on the same pairs at
+   ss_cold. In one run the steps that change bit 0 alone spread from 4.4 to 5.6 mV on the ff_hot
+   threshold 0 pair, so the 0.2 mV lies within the scatter of a bisected threshold, and no change
+   was made for it. The row stays in ``signoff/pending``.
+
 Ladder and clock driver
 -----------------------
 

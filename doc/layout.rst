@@ -126,11 +126,11 @@ widths are drawn to 10 nm, because the generator centres each device on the
 5 nm grid. Trim units of 0.735 and 2.855 um are therefore drawn at 0.74 and
 2.86 um (+0.68 and +0.18 %), and bit 4's 5.235 um unit as two fingers of
 2.62 um (+0.10 %). The clocked switches are drawn as eight fingers of 3 um,
-the latch NMOS as two, the 8 um selector PMOS as four of 2 um, and the
-plate-driver NMOS of bits 3 and 4 as two fingers of 3.28 um (+0.15 %) and
+the latch NMOS as two, the 8 um selector PMOS as four of 2 um, MPQA as two
+of 1.5 um, and the plate-driver NMOS of bits 3 and 4 as two fingers of 3.28 um (+0.15 %) and
 three of 3.77 um. Every other width is exact. The multipliers of MPQBB and
-MPQB are drawn as fingers of the schematic's 0.42 um. New sizes from the
-schematic are drawn without editing the script as long as each row stays
+MPQB are drawn as six and nine fingers of the schematic's 0.42 um, at a
+length of 0.2 um. New sizes from the schematic are drawn without editing the script as long as each row stays
 under 80 um. The script has drawn wrong devices twice without stopping: a
 10 um selector PMOS in five fingers, and the sizes of a 0.31 um trim unit
 (2.3 um plate drivers), both of which LVS refused. Sizes that change the
@@ -140,41 +140,51 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/slice.toml`` on the
-present layout, drawn from the schematic as sized for its wiring
-(doc/slice.rst) and extracted with capacitance only. DRC, LVS, extraction
-and the planted fault passed, and the decision time met its limit at every
-corner. Every figure here is from the extracted slice. The schematic less
-its wire estimates was not run at these sizes.
+present layout, drawn from the schematic with the low-leakage output stage
+and SR latch (doc/slice.rst) and extracted with capacitance only. DRC, LVS,
+extraction and the planted fault passed, and the decision time met its
+limit at every corner. Every figure here is from the extracted slice. The
+schematic less its wire estimates was not run at these sizes.
 
 ================================== ============== ============== ============== ========
 Figure                             tt             ss_cold        ff_hot         Limit
 ================================== ============== ============== ============== ========
-decision time                      1.084 ns       1.808 ns       0.796 ns       2.0 ns
-decision memory                    0.009 mV       0.320 mV       0.009 mV
-threshold at code +31 / -31,       +119.5 /       +94.6 /        +136.5 /
-threshold 0 pair, from ideal       -137.6 mV      -117.1 mV      -154.3 mV
+decision time                      1.172 ns       1.891 ns       0.849 ns       2.0 ns
+decision memory                    0.009 mV       0.375 mV       0.009 mV
+threshold at code +31 / -31,       +118.7 /       +94.0 /        +135.9 /
+threshold 0 pair, from ideal       -136.1 mV      -115.4 mV      -152.9 mV
 ================================== ============== ============== ============== ========
+
+The layout before the output stage and SR latch were changed gave 1.084,
+1.808 and 0.796 ns, a memory of 0.320 mV at ss_cold, and code 31 thresholds
+of +119.5 / -137.6, +94.6 / -117.1 and +136.5 / -154.3 mV. The wider
+output PMOS adds a little gate capacitance to N1 and N2, so code 31 now
+reaches 0.5 to 1.7 mV less.
 
 ======================================= ==============================================
 Figure                                  Value
 ======================================= ==============================================
-area                                    5135 um2 (51.62 x 99.48 um)
+area                                    5119 um2 (51.62 x 99.16 um)
 DRC, KLayout deck and Magic full rules  no errors
 LVS (Magic and netgen)                  match, 148 devices a side after merging
-extracted devices                       197 MOS (one for each finger and half)
-extracted capacitance (slice.wiring_fF) 650.6 fF
-N1, N2                                  20.06 fF, 20.04 fF
-q, q_b                                  10.35 fF, 7.93 fF
-set, reset                              7.98 fF, 8.05 fF
+extracted devices                       204 MOS (one for each finger and half)
+extracted capacitance, Magic's netlist  657.2 fF
+the folded netlist (slice.wiring_fF)    806.0 fF
+N1, N2                                  20.15 fF, 20.12 fF
+q, q_b                                  13.23 fF, 10.00 fF
+set, reset                              8.03 fF, 8.64 fF
 x1, x2 (input drains and wells)         24.18 fF, 24.49 fF
-s1, s2 (latch sources)                  16.05 fF, 16.06 fF
+s1, s2 (latch sources)                  16.04 fF, 16.04 fF
 In+, In-, Ref+, Ref-                    18.59, 18.58, 18.50, 18.57 fF
 ======================================= ==============================================
 
 The capacitance of a net is the sum of the extracted capacitors on it in
 ``build/extracted/slice.spice``. That of x1 and x2 includes about 5.5 fF
-from each p-well to the deep n-well. The trim figures of the extracted slice
-are in doc/slice.rst.
+from each p-well to the deep n-well. slice.wiring_fF sums the folded
+netlist, in which a capacitor between a held net and another signal net
+stands once on each of them. The longer SR latch row put 2.9 fF more on q
+and 2.1 fF more on q_b. The trim figures of the extracted slice are in
+doc/slice.rst.
 
 Building and checking
 ---------------------

@@ -143,24 +143,54 @@ Power-down
 ----------
 
 In power-down clk is held low, so the latch stays in precharge and only
-leakage flows. Every static gate whose output is low has its PMOS off with
-the full supply across it, and pfet_01v8 at L 0.15 um leaks about 57 nA per
-um at ff_hot. The gates that only switch between decisions (control
-inverters and plate drivers) therefore use
-pfet_01v8_hvt, which leaks about 0.1 nA per um there. It gives 64 % of the
-drive of pfet_01v8 at ss_cold, so the control inverters (1.26 um) and the
-plate drivers (1.32 um) are made wide enough to match 0.84 um of pfet_01v8.
-The precharge and latch PMOS are either on or have no voltage across them
-while clk is low, and keep pfet_01v8.
+leakage flows. N1 and N2 sit at avdd and set and reset at 0, and every
+static gate whose output is low has its PMOS off with the full supply
+across it. At ff_hot such a PMOS leaks, per um of width:
+
+======================= ========= ================= ===========================
+Device                  L (um)    Leakage (nA/um)   Drive at ss_cold (uA/um)
+======================= ========= ================= ===========================
+pfet_01v8               0.15      43.9              80.0
+pfet_01v8               0.18      2.56              62.7
+pfet_01v8               0.2       0.20              54.8
+pfet_01v8               0.25      0.007             43.3
+pfet_01v8_hvt           0.15      0.087             54.0
+======================= ========= ================= ===========================
+
+The figures come from single devices 0.84 um wide in ngspice: leakage with
+the gate at the source and 1.98 V across the device at 85 C, drive with
+1.62 V on the gate and 0.81 V across the device at -40 C. Narrow fingers of
+pfet_01v8 leak less (8.8 nA/um at 0.42/0.15 um, 0.58 nA/um at 0.42/0.2 um).
+
+The output inverters and the gates that only switch between decisions
+(control inverters and plate drivers) therefore use pfet_01v8_hvt, made
+1.26 to 1.32 um wide to match 0.84 um of pfet_01v8 at ss_cold. The hvt
+output PMOS starts to pull set or reset up later in the fall of N1 or N2,
+which costs about 55 ps of decision time at ss_cold. A pfet_01v8 of the
+same drive at L 0.2 um (1.22 um) was no faster and puts more gate area on
+the latch node. The precharge and latch PMOS are either on or have no
+voltage across them while clk is low, and keep pfet_01v8.
 
 The SR latch must keep pfet_01v8. With pfet_01v8_hvt the NOR gates have
 almost no gain near mid-supply at ss_cold, so a latch that starts there
 stays there, and the trim testbench read q at 0.72 V after its first
-decision. The PMOS whose gate is fed back from the other output is instead
-made of 0.42 um fingers, which leak about 9 nA per um at ff_hot in the kit's
-model against about 50 nA per um for one wide device, and keep 86 % of its
-drive at ss_cold. The output inverters are 0.42 um wide already and leak 3.7
-nA each.
+decision. The PMOS whose gate is fed back from the other output (MPQB and
+MPQBB) is instead made of 0.42 um fingers with a 0.2 um channel. Those give
+77 % of the drive of 0.15 um fingers, so MPQB has nine fingers and MPQBB
+six, and MPQA, in series with MPQB where q rises, is 3 um wide. Started at
+its mid-supply balance point with set and reset at 0, a lone SR latch with
+10 fF on q and 8 fF on q_b resolved in 11.9 ns at ss_cold, against 7.2 ns
+with the 0.15 um fingers.
+
+In a transient of one extracted slice at ff_hot (clk held at 0 V, inputs
+at 1.0 V, every tap pin at 0.8 V, cal and nbr at 0, the plate enables at
+avdd, q loaded by a buf_1, the mean of the avdd current over 100 ns) the
+slice draws 9.5 nA with q at 1 and 10.3 nA with q at 0, against 96.5 and
+100.2 nA with the 0.84 um pfet_01v8 output PMOS and the 0.15 um fed-back
+fingers. The largest remaining leaks are those of the clocked switches
+(1.4 nA each), MPQBB (1.5 nA with q at 1) or MPQB (2.1 nA with q at 0),
+and the plate driver NMOS of bit 4 (1.0 nA for each array). The clocked
+switches keep L 0.15 um, since a longer switch would add clock load.
 
 Ports
 -----
@@ -229,14 +259,16 @@ TG NMOS / PMOS      nfet_01v8 1.0 / 0.15,     PMOS carries the gate nodes at ss_
                     pfet_01v8_lvt 8.0 / 0.35  In settles within a cycle at 0.77 V, and
                                               every PMOS is as wide, so In and Ref see
                                               the same path for kickback
-MNOUT MPOUT         2.0 and 0.84 / 0.15       trips late in the common dip of N1 and N2,
-                                              drives set and reset through their wiring
+MNOUT MPOUT         nfet_01v8 2.0 / 0.15,     trips late in the common dip of N1 and N2,
+                    pfet_01v8_hvt 1.32 / 0.15 drives set and reset through their wiring;
+                                              PMOS off in power-down, drive of 0.84 um
+                                              pfet_01v8 at ss_cold
 NOR latch           NMOS 1.0 (MNQBA), 0.42    q drives one buf_1 input; MNQBA pulls q_b
-                    (MNQBB) and 0.65,         down fast, so q rises in time
-                    PMOS at set and reset
-                    1.68 and 2.0 / 0.15
-MPQBB MPQB          pfet_01v8 4 and 5 x       fed-back PMOS, off in power-down,
-                    0.42 / 0.15 (m)           narrow fingers leak less
+                    (MNQBB) and 0.65,         down fast, and MPQA is wide, so q rises in
+                    PMOS at set and reset     time through the long MPQB
+                    1.68 and 3.0 / 0.15
+MPQBB MPQB          pfet_01v8 6 and 9 x       fed-back PMOS, off in power-down; narrow
+                    0.42 / 0.2 (m)            fingers with a longer channel leak little
 =================== ========================= =============================================
 
 Every MOS carries junction areas and perimeters. The figures on this page
@@ -372,7 +404,7 @@ to 0.315 um, every selector PMOS from 2 to 8 um, the output inverters from
 the way are in doc/failures.rst.
 
 The decision figures come from ``signoff run signoff/slice.toml`` on the
-extraction of the present layout. The trim figures come from ``signoff sim``
+extraction of the layout of that time. The trim figures come from ``signoff sim``
 runs of the trim testbench at each corner with a scratch configuration that
 gives the slice its layout, extracted with capacitance only. Every figure in
 this section is from the extracted slice.
@@ -426,6 +458,43 @@ ss_cold (code 31 reaching 77.2 mV on the threshold 7 pair) and 5.4 mV at ff_hot
 the ff_hot figure moves between the threshold 0 and 14 pairs from run to run,
 since a bisected threshold scatters by up to 0.8 mV with the path of the time
 steps.
+
+Low-leakage output stage
+------------------------
+
+The output inverter PMOS then became pfet_01v8_hvt 1.32 um, and the fed-back
+SR latch PMOS nine and six fingers of 0.42/0.2 um with a 3 um MPQA (see
+Power-down). The decision figures below come from ``signoff run
+signoff/slice.toml``, the others from ``signoff sim`` runs of
+signoff/flash.toml, one bench and corner at a time, on the redrawn slice's
+extraction. The previous layout was run with the same trim testbench on the
+same day for comparison.
+
+=================================== ========== ========== ========== ==========
+Figure                              tt         ss_cold    ff_hot     Before
+=================================== ========== ========== ========== ==========
+decision time (ns)                  1.172      1.891      0.849      1.084,
+                                                                     1.808,
+                                                                     0.796
+decision memory (mV)                0.009      0.375      0.009      0.320 at
+                                                                     ss_cold
+fastest decision, 400 mV beyond     0.455      0.640      0.376
+(ns)
+residual_offset (mV)                not run    4.6        5.6        4.4, 5.4
+pd_current (uA)                                           1.388      2.80
+avdd and dvdd current in                                  0.262      1.67
+power-down (uA)
+clock_edge (ps)                                98.1                  98.2
+=================================== ========== ========== ========== ==========
+
+The fastest decisions are those of the ``signoff sim`` runs. pd_current
+adds 1.127 uA of library leakage for the logic without its sequencer to the
+transistor current. Own decks account for about 0.20 uA of the 0.262 uA:
+0.16 uA in the sixteen slices, about 0.03 uA while the ladder's taps are
+still falling towards refn, and 7 nA in clkdrv. The residual moved within
+the scatter of a bisected threshold (doc/failures.rst). The trim testbench
+took 411 CPU-s at ss_cold and 325 CPU-s at ff_hot, and the power-down
+bench 217 CPU-s at ff_hot, so no bench became dearer.
 
 Noise
 -----
