@@ -291,7 +291,10 @@ Output stage and SR latch leaking in power-down
       0.375 mV.
 
    MNOUT stays 2.0 um, because a narrower one takes capacitance off N1 and N2 and widens the trim
-   step at ff_hot. The power-down bench at ff_hot then gave 0.260 uA from avdd and 0.001 uA from
+   step at ff_hot. The 0.2 um channel had been set aside earlier because a latch started at
+   mid-supply resolved slowly (SR latch held at mid-supply with hvt PMOS). The trim and decision
+   testbenches, which start the latch from the operating point, met their checks with it at
+   ss_cold (no wrong-way trim code). The power-down bench at ff_hot then gave 0.260 uA from avdd and 0.001 uA from
    dvdd, 0.262 uA of transistor current.
 
 Residual moved within the bisection's scatter (open)
