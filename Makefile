@@ -100,7 +100,7 @@ ramp-mismatch: venv all
 # mismatch sample at tt, outside CI
 rotation: venv all
 	@mkdir -p build
-	signoff sim --out build/rotation benches/rotation.toml rotation --corner tt --samples 2 | tee build/rotation.log
+	signoff sim -j 2 --out build/rotation benches/rotation.toml rotation --corner tt --samples 2 | tee build/rotation.log
 
 # block benches at corners that cross process, supply, temperature and passives, outside CI
 crossed: venv all

@@ -4,8 +4,9 @@ Design review
 The plan of flash4 was reviewed before design work by readers who had no part in it and saw only the
 requirements and the plan. Each finding below came with a failing case and changed the plan as shown.
 Cases S1 and S2 came from a second reading of the plan after the first cut had started. Cases C1 to
-C10 came from a reading of the first cut, its netlists and its re-measured figures, and P1 to P5 from
-a reading of the revised plan.
+C10 came from a reading of the first cut, its netlists and its re-measured figures, P1 to P5 from
+a reading of the revised plan, D1 to D5 from a reading of the drawn slice with its power and
+power-down figures split, and V1 to V5 from a reading of the plan revised after it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,9 @@ a reading of the revised plan.
        different mismatch draws.
      - serious
      - Both searches run on flash4_analog, expanded first in both decks.
-     - not yet: the co-simulation bench comes with the sequencer
+     - ramp bench (its trims searched on flash4_analog, the first instance of its deck as flash4 is
+       of the ramp's) and ``make rotation`` (doc/cosim.rst); the cosim bench replays the decisions
+       of one deck instead, after V3
    * - R4
      - The CPU plan summed to about 26,000 CPU-s, and one co-simulation run reached the run limit.
      - serious
@@ -83,7 +86,7 @@ a reading of the revised plan.
      - Leakage from the synthesised netlist misses the flow's port buffers, clock tree and hold cells.
      - serious
      - Leakage comes from the routed netlist once the flow exists, built with DONT_BUFFER_PORTS = 1.
-     - pd bench uses the synthesised netlist until the flow exists (listed in signoff/pending)
+     - pd and power benches, with the routed netlist of ``make logic-routed`` and its parasitics
    * - S1
      - The search keeps a bit while the decision still equals the first one, so the residual takes the
        sign of the untrimmed offset. A comparator at +44.9 mV is left at +4.9 mV and one at -44.9 mV at
@@ -93,7 +96,9 @@ a reading of the revised plan.
      - A search that started from q = 1 (threshold below its taps, sign 1) ends by adding one to the
        magnitude, saturating at 31. Every threshold is then left at or just above its taps, within one
        step.
-     - tests/test_search.py; transitions bench. The SystemVerilog sequencer must do the same.
+     - tests/test_search.py; transitions bench; the sequencer's finish is checked against the
+       Python search by logic_bench (every search it runs) and the cosim bench (replayed trials and a
+       whole rotation on the model)
    * - S2
      - No timing constraint covers the cal, nbr and trim outputs, so selects that reach the slices late
        at the slow corner pass every row while the comparator returning to service evaluates on moving
@@ -102,7 +107,8 @@ a reading of the revised plan.
      - Constrain cal, nbr and trim with an output delay to the next rising edge equal to the slice's
        input inverter and selector settling time at that corner, and set the co-simulation's bridge
        delays from the routed path.
-     - not yet: the logic flow (listed in signoff/pending)
+     - logic_flow bench (logic/flash_logic.sdc): cal and nbr on a multicycle path after
+       make-before-break, the plate enables on a half-cycle path (V1)
    * - C1
      - The trim bench saw only the threshold 7 pair. At the threshold 0 and 14 pairs the first cut
        left up to 6.6 mV (ff_hot), with steps to 9.4 mV and reach of -160.9 / +108.6 mV at ss_cold,
@@ -146,21 +152,23 @@ a reading of the revised plan.
        rows include.
      - moderate
      - The README states what the figures leave out until the logic is complete.
-     - not yet: power and pd benches with the routed logic
+     - power and pd benches with the routed logic, the sequencer running in the co-simulation
    * - C6
      - cal and nbr were decoded from the pointer register, so they could glitch at the wrap, and the
        bridges drove the slices with no kit cell or wire.
      - serious
      - Selects and trims straight from flops, each through a transistor-level kit buffer and a wire
        estimate.
-     - not yet: comes with the sequencer and the co-simulation bench
+     - cal and nbr from flops and the trims decoded after their latches (doc/logic.rst); a buf_1
+       and 20 fF on every logic output in flash4 (doc/cosim.rst); logic_bench, cosim bench and
+       the ramp across the walk at the wrap
    * - C7
      - The edge that captures decision n also starts decision n+1, and the fastest ff_hot decision may
        change q soon after it.
      - serious
      - The fastest decision is measured for the hold constraint of the logic flow.
-     - decision bench (t_fastest_ns, 400 mV beyond the threshold), recorded in doc/slice.rst; the hold
-       constraint comes with the logic flow
+     - decision bench (t_fastest_ns, 400 mV beyond the threshold), recorded in doc/slice.rst; q's
+       minimum input delay in logic/flash_logic.sdc and logic_hold_slack
    * - C8
      - No noise estimate existed for a search that takes one decision a trial.
      - moderate
@@ -206,7 +214,8 @@ a reading of the revised plan.
      - serious
      - code_mismatches also counts a whole rotation of the SystemVerilog sequencer against the Python
        search on the model.
-     - not yet: comes with the sequencer and the model
+     - cosim bench (benches/rotation_tb.sv); tests/test_cosim_bench.py shows a write select with two
+       pointer bits exchanged giving mismatches
    * - P5
      - The INL budget sums to 9.5 of 10 mV, so 0.9 to 1.4 mV of decision memory passes the limit.
      - serious
@@ -215,3 +224,72 @@ a reading of the revised plan.
        0.49 mV on the schematic with the extracted wire loads, once the selector PMOS were widened to
        8 um; 0.311 mV at the crossed corner ss_rc_low with the extracted slice (doc/crossed.rst), where
        the schematic with wire estimates gave 0.504 mV
+   * - D1
+     - The search stops up to one step short of zero, so the residual is the widest step, and on the
+       extraction the widest ff_hot step is 1/14.3 of the ss_cold reach where 1/15 is needed (4.9 /
+       4.4 / 5.4 mV at tt / ss_cold / ff_hot).
+     - serious
+     - Half-step finish: a half unit on each array, off during the trials and switched in with the
+       sign once the search ends.
+     - not yet: the half unit comes with the slice's next revision; residual_offset stays in
+       signoff/pending
+   * - D2
+     - power is 4.74 mW at tt against 3.0, because the 24 um clocked switches doubled the clock load
+       and clkdrv grew to match.
+     - serious
+     - Narrower clocked switches, less switched capacitance in the slice and clkdrv resized once the
+       half-step window allows it.
+     - not yet: comes with the half-step finish; power stays in signoff/pending
+   * - D3
+     - pd_current would pass 5 uA once the sequencer lands: the slices' 32 output-stage pfet_01v8
+       0.84/0.15 um leak 37 nA each at ff_hot, and trims stored as decoded enables in flops add
+       about 3.5 uA.
+     - serious
+     - Low-leakage output stage; trims as 6-bit words in latches, decoded after them.
+     - pd bench with the routed logic, every corner: pfet_01v8_hvt output stage and 0.2 um SR latch
+       PMOS (doc/slice.rst) bring the transistors to 0.26 uA at ff_hot; dlrtp_1 trim latches
+       (doc/logic.rst)
+   * - D4
+     - A cal change left the In node 0.46 mV from its final value at the next rising edge at ss_cold,
+       and nothing kept that first decision out of the code.
+     - moderate
+     - Make-before-break handover, and the walk across the wrap.
+     - logic_bench (no first decision after a select change is encoded); cosim bench
+   * - D5
+     - The ramp's trims were searched on flash_array and applied to flash4, two decks with different
+       mismatch draws, and two mismatch samples at ss_cold each missed a code.
+     - moderate
+     - The trims are searched on the ramp's own draw.
+     - ramp bench (search on flash4_analog expanded first); ``make ramp-mismatch``, recorded in
+       doc/cosim.rst
+   * - V1
+     - An output delay on cal and nbr equal to the selector's settling, to the next rising edge,
+       leaves negative setup slack whatever the logic does.
+     - serious
+     - cal and nbr on a multicycle path to the rising edge 1.5 cycles after launch; the plate enables
+       on a half-cycle path.
+     - logic/flash_logic.sdc; logic_setup_slack and logic_hold_slack of the logic_flow bench
+   * - V2
+     - clkdrv draws 1.87 mW per pF, so 0.8 mW needs about 22 fF of clock load a slice.
+     - serious
+     - The budget states clkdrv's mW per pF.
+     - not yet: the lighter clock comes with the half-step finish
+   * - V3
+     - Two searches on different decks differ by numerical scatter alone, so comparing the sequencer
+       on flash4 with a Python search on flash4_analog would fail in about 71 % of runs.
+     - serious
+     - The Python search replays the co-simulated comparators' decisions; the independent search on
+       flash4_analog moves to a make target.
+     - cosim bench (sorrel/replay.py); ``make rotation``, recorded in doc/cosim.rst
+   * - V4
+     - An asynchronous pd flag rising in the setup window of the last falling edge could update
+       some flops and not others.
+     - moderate
+     - No flop's next state depends on the asynchronous flag; the sequencer sees power-down through a
+       synchronizer and restarts its search after the ladder settles.
+     - logic_bench (power-down at several clock phases, in and out of a search); wakeup bench
+   * - V5
+     - The logic's power-down budget of 3.0 uA cannot close with the sequencer's registers.
+     - moderate
+     - Logic budget 3.7 uA with trims in latches, transistors 0.5 uA.
+     - pd bench with the routed logic's leakage, every corner
