@@ -29,26 +29,50 @@ module flash_logic (
     logic        pd_flag;
     logic        pd_seen;
     logic        pd_seen_late;
+    logic        awake;
+    logic        awake_late;
     logic [1:0]  run_sync;
     logic        run;
     logic [4:0]  settle;
+    logic        settling;
+    logic        holding;
+    logic        running;
     logic        hold;
+    logic        search_clock;
+    logic        select_clock;
 
     logic [3:0]  pointer;
+    logic [3:0]  pointer_n;
     logic [3:0]  step;
+    logic [3:0]  step_reg;
+    logic [3:0]  step_next;
+    logic        restart;
     logic [5:0]  trial;
     logic [15:1] nbr_reg;
     logic        decision;
+    logic        sign;
+    logic [4:0]  magnitude;
     logic [4:0]  tested;
-    logic [4:0]  survivors;
     logic [4:0]  kept;
+    logic [4:0]  dropped;
+    logic [4:0]  finish_kept;
+    logic [4:0]  finish_dropped;
+    logic [5:0]  trial_if_high;
+    logic [5:0]  trial_if_low;
+    logic        trying;
+    logic [5:0]  trial_low;
+    logic [5:0]  trial_high;
+    logic [5:0]  trial_next;
 
     logic [3:0]  pointer_eval;
+    logic [3:0]  pointer_eval_n;
     logic        decision_cap;
     logic [3:0]  code_cap;
     logic [14:0] thermometer;
     logic [16:0] padded;
     logic [14:0] corrected;
+    logic [16:0] bounded;
+    logic [15:0] edges;
     logic [3:0]  code;
 
     assign clk_n = ~clk;
@@ -63,15 +87,19 @@ module flash_logic (
         if (pd_set) pd_flag <= 1'b1;
         else        pd_flag <= 1'b0;
 
-    // reset sets both so that no sequencer flop leaves reset on a clock edge with a new state
+    // Reset sets both so that no sequencer flop leaves reset on a clock edge with a new state.
+    // They are held inverted, as the flops that reset to 0 are faster than those that set.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            pd_seen      <= 1'b1;
-            pd_seen_late <= 1'b1;
+            awake      <= 1'b0;
+            awake_late <= 1'b0;
         end else begin
-            pd_seen      <= pd_flag;
-            pd_seen_late <= pd_seen;
+            awake      <= ~pd_flag;
+            awake_late <= awake;
         end
+
+    assign pd_seen = ~awake;
+    assign pd_seen_late = ~awake_late;
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) run_sync <= 2'b00;
@@ -81,22 +109,71 @@ module flash_logic (
 
     // ladder settling after a power-down, not after a reset
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)                                      settle <= '0;
-        else if (pd_seen && (!pd_seen_late || settle != 0)) settle <= SETTLE_CYCLES;
-        else if (settle != 0)                            settle <= settle - 5'd1;
+        if (!rst_n) begin
+            settle   <= '0;
+            settling <= 1'b0;
+        end else if (pd_seen && (!pd_seen_late || settling)) begin
+            settle   <= SETTLE_CYCLES;
+            settling <= 1'b1;
+        end else if (settling) begin
+            settle   <= settle - 5'd1;
+            settling <= settle != 5'd1;
+        end
 
-    assign hold = pd_seen | (settle != 0) | ~run;
+    // The hold of each falling edge is registered on the rising edge before it, from pd_flag
+    // as pd_seen takes it and from settle and run, which only change on falling edges. It stops
+    // the sequencer's clock through a clock gate, whose enable then has half a cycle.
+    assign holding = pd_flag | settling | ~run;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) running <= 1'b0;
+        else        running <= ~holding;
+
+    assign hold = ~running;
+
+    // one gate for the step, pointer and trial registers, and one for the selects, so that the
+    // pointer, which the rising edge takes into pointer_eval, sees a light clock net
+    clock_gate #(.DRIVE(4)) search_gate (
+        .clk    (clk_n),
+        .enable (running),
+        .gated  (search_clock)
+    );
+
+    clock_gate #(.DRIVE(4)) select_gate (
+        .clk    (clk_n),
+        .enable (running),
+        .gated  (select_clock)
+    );
 
     // search of comparator c
+    // Both possible next trials are formed from the trial and step registers a cycle ahead, so
+    // the decision, captured half a cycle before the falling edge, only selects between them.
     assign decision = decision_cap;
-    assign tested = trial[4:0] & -trial[4:0];
+    assign sign = trial[5];
+    assign magnitude = trial[4:0];
+    assign tested = magnitude & -magnitude;
 
-    assign survivors = (decision == trial[5]) ? trial[4:0] : trial[4:0] & ~tested;
+    assign kept = magnitude | tested >> 1;
+    assign dropped = (magnitude & ~tested) | tested >> 1;
 
     // the one-sided finish: a search that began with q = 1 ends one step further up
-    assign kept = (step != LAST_TRIAL)               ? survivors | tested >> 1
-                : (trial[5] && survivors != 5'd31) ? survivors + 5'd1
-                :                                    survivors;
+    assign finish_kept = (sign && magnitude != 5'd31) ? magnitude + 5'd1 : magnitude;
+    assign finish_dropped = sign ? (magnitude & ~tested) + 5'd1 : magnitude & ~tested;
+
+    always_comb
+        if (step == FIRST_TRIAL) begin
+            trial_if_high = '0;
+            trial_if_low  = '0;
+        end else if (step == SIGN_TRIAL) begin
+            trial_if_high = 6'b110000;
+            trial_if_low  = 6'b010000;
+        end else if (step == LAST_TRIAL) begin
+            trial_if_high = {sign, sign ? finish_kept : finish_dropped};
+            trial_if_low  = {sign, sign ? finish_dropped : finish_kept};
+        end else begin
+            trial_if_high = {sign, sign ? kept : dropped};
+            trial_if_low  = {sign, sign ? dropped : kept};
+        end
 
     // sequencer
     // cal[c] rises on step 0 and the first trial is applied one edge later, so the first
@@ -104,43 +181,65 @@ module flash_logic (
     // step 13 and the next comparator leaves service on step 14, so comparator c+1 covers
     // threshold c for one more cycle. From 15 the walk moves the serving comparators to their
     // neighbour thresholds one at a time before comparator 0 calibrates.
+    always_comb
+        if (step <= LAST_TRIAL)                         step_next = step + 4'd1;
+        else if (step == RETURN)                        step_next = HANDOVER;
+        else if (step == HANDOVER && pointer != 4'd15)  step_next = FIRST_TRIAL;
+        else if (pointer == 4'd1)                       step_next = FIRST_TRIAL;
+        else                                            step_next = WALK;
+
+    // A hold in mid-search restarts the search. The step register stops with the gated clock,
+    // and restart stands for step 0 until the first falling edge that is not held.
     always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) restart <= 1'b0;
+        else        restart <= hold && step <= LAST_TRIAL;
+
+    assign step = restart ? FIRST_TRIAL : step_reg;
+
+    // A kit multiplexer keeps the decision at the last gate before the register, where synthesis
+    // would otherwise fold it into the finish's increment.
+    assign trying = !step[0] && step <= LAST_TRIAL;
+    assign trial_low = trying ? trial_if_low : trial;
+    assign trial_high = trying ? trial_if_high : trial;
+
+    for (genvar b = 0; b < 6; b++) begin : choose
+        select late (
+            .low    (trial_low[b]),
+            .high   (trial_high[b]),
+            .choice (decision),
+            .chosen (trial_next[b])
+        );
+    end
+
+    // pointer held inverted, so that its flops reset to 0
+    always_ff @(posedge search_clock or negedge rst_n)
         if (!rst_n) begin
-            pointer <= 4'd15;
-            step    <= FIRST_TRIAL;
-            trial   <= '0;
+            step_reg  <= FIRST_TRIAL;
+            pointer_n <= '0;
+            trial     <= '0;
+        end else begin
+            step_reg <= step_next;
+            trial    <= trial_next;
+            if (step == HANDOVER && pointer != 4'd15) pointer_n <= pointer_n - 4'd1;
+            else if (step >= HANDOVER)                pointer_n <= pointer_n + 4'd1;
+        end
+
+    always_ff @(posedge select_clock or negedge rst_n)
+        if (!rst_n) begin
             cal     <= 16'h8000;
             nbr_reg <= '0;
-        end else if (hold) begin
-            if (step <= LAST_TRIAL) step <= FIRST_TRIAL;
-        end else if (step == FIRST_TRIAL) begin
-            trial <= '0;
-            step  <= step + 4'd1;
-        end else if (step == SIGN_TRIAL) begin
-            trial <= {decision, 5'b10000};
-            step  <= step + 4'd1;
-        end else if (step < RETURN) begin
-            if (!step[0]) trial[4:0] <= kept;
-            step <= step + 4'd1;
         end else if (step == RETURN) begin
             cal         <= '0;
             nbr_reg[15] <= 1'b1;
-            step        <= HANDOVER;
         end else if (step == HANDOVER && pointer != 4'd15) begin
-            pointer <= pointer + 4'd1;
             cal     <= {nbr_reg & ~{nbr_reg[14:1], 1'b0}, 1'b0};
             nbr_reg <= nbr_reg & {nbr_reg[14:1], 1'b0};
-            step    <= FIRST_TRIAL;
-        end else begin
-            pointer       <= pointer - 4'd1;
+        end else if (step >= HANDOVER) begin
             nbr_reg[14:1] <= nbr_reg[14:1] | nbr_reg[15:2];
-            if (pointer == 4'd1) begin
-                cal[0] <= 1'b1;
-                step   <= FIRST_TRIAL;
-            end else begin
-                step   <= WALK;
-            end
+            if (pointer == 4'd1) cal[0] <= 1'b1;
         end
+
+    assign pointer = ~pointer_n;
 
     assign nbr = {nbr_reg, 1'b0};
 
@@ -160,8 +259,10 @@ module flash_logic (
     // resolution until decision n+1 forms, and captured on rising edge n+1 with the pointer
     // that was in force during evaluation n.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) pointer_eval <= 4'd15;
-        else        pointer_eval <= pointer;
+        if (!rst_n) pointer_eval_n <= '0;
+        else        pointer_eval_n <= pointer_n;
+
+    assign pointer_eval = ~pointer_eval_n;
 
     // drop the excluded comparator
     always_comb
@@ -176,12 +277,19 @@ module flash_logic (
             corrected[j] = (padded[j] & padded[j + 1]) | (padded[j + 1] & padded[j + 2])
                          | (padded[j] & padded[j + 2]);
 
-    // ones count
-    always_comb begin
-        code = '0;
-        for (int j = 0; j < 15; j++)
-            code = code + 4'(corrected[j]);
-    end
+    // encoder
+    // Each step from 1 to 0 going up the corrected thermometer marks a code, and every code bit
+    // is an OR over the marks. A single bubble leaves one mark after the majority. With several
+    // marks left the code is the OR of their codes.
+    assign bounded = {1'b0, corrected, 1'b1};
+    assign edges = bounded[15:0] & ~bounded[16:1];
+
+    always_comb
+        for (int b = 0; b < 4; b++) begin
+            code[b] = 1'b0;
+            for (int k = 0; k < 16; k++)
+                if (k[b]) code[b] = code[b] | edges[k];
+        end
 
     always_ff @(posedge clk) begin
         code_cap     <= code;
@@ -238,18 +346,28 @@ module trim_word (
 
 endmodule
 
-module clock_gate (
+module clock_gate #(
+    parameter int DRIVE = 1
+) (
     input  logic clk,
     input  logic enable,
     output logic gated
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 icg (
-        .CLK  (clk),
-        .GATE (enable),
-        .GCLK (gated)
-    );
+    if (DRIVE == 4) begin : wide
+        sky130_fd_sc_hd__dlclkp_4 icg (
+            .CLK  (clk),
+            .GATE (enable),
+            .GCLK (gated)
+        );
+    end else begin : narrow
+        sky130_fd_sc_hd__dlclkp_1 icg (
+            .CLK  (clk),
+            .GATE (enable),
+            .GCLK (gated)
+        );
+    end
 `else
     logic enabled;
 
@@ -257,6 +375,26 @@ module clock_gate (
         if (!clk) enabled <= enable;
 
     assign gated = clk & enabled;
+`endif
+
+endmodule
+
+module select (
+    input  logic low,
+    input  logic high,
+    input  logic choice,
+    output logic chosen
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__mux2_1 mux (
+        .A0 (low),
+        .A1 (high),
+        .S  (choice),
+        .X  (chosen)
+    );
+`else
+    assign chosen = choice ? high : low;
 `endif
 
 endmodule

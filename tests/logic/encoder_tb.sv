@@ -56,11 +56,13 @@ module encoder_tb;
     endfunction
 
     // reference encoder
+    // The code is the OR of the positions where the corrected thermometer steps from 1 to 0,
+    // counted from 0 below the lowest threshold. A single bubble leaves one such step.
     function automatic int reference_code(input logic [15:0] decisions, input int excluded);
         int thermometer[-1:15];
+        int corrected[-1:15];
         int k;
-        int votes;
-        int ones;
+        int code;
 
         k = 0;
         for (int i = 0; i < 16; i++)
@@ -71,12 +73,15 @@ module encoder_tb;
         thermometer[-1] = 1;
         thermometer[15] = 0;
 
-        ones = 0;
-        for (int j = 0; j < 15; j++) begin
-            votes = thermometer[j - 1] + thermometer[j] + thermometer[j + 1];
-            if (votes >= 2) ones++;
-        end
-        return ones;
+        corrected[-1] = 1;
+        corrected[15] = 0;
+        for (int j = 0; j < 15; j++)
+            corrected[j] = (thermometer[j - 1] + thermometer[j] + thermometer[j + 1] >= 2);
+
+        code = 0;
+        for (int j = 0; j < 16; j++)
+            if (corrected[j - 1] == 1 && corrected[j] == 0) code |= j;
+        return code;
     endfunction
 
     // decisions of an input above `code` thresholds, with the selects in force
@@ -234,6 +239,24 @@ module encoder_tb;
         q = decisions;
     endtask
 
+    // one evaluation whose thermometer, without the excluded comparator, is given
+    task automatic step_thermometer(input logic [14:0] thermometer, input int code);
+        logic [15:0] decisions;
+        int k;
+        @(posedge clk);
+        #DECIDE;
+        k = 0;
+        for (int i = 0; i < 16; i++)
+            if (i == eval_excluded) begin
+                decisions[i] = 1'($urandom_range(1));
+            end else begin
+                decisions[i] = thermometer[k];
+                k++;
+            end
+        q = decisions;
+        eval_intended = code;
+    endtask
+
     task automatic power_down(input real rise_phase, input real fall_phase, input int cycles,
                               input bit stop_clock);
         @(posedge clk);
@@ -295,6 +318,13 @@ module encoder_tb;
         for (int code = 0; code < 16; code++)
             for (int bubble = 0; bubble < 15; bubble++)
                 if (removable(code, bubble)) step(code, bubble);
+
+        // several bubbles: the OR of the steps that the majority leaves, 4 | 12 and 2 | 4 | .. | 14
+        step_thermometer(15'b000111100001111, 12);
+        step_thermometer(15'b101010101010101, 14);
+        step(5);
+        step_thermometer(15'b101010101010101, 14);
+        step_thermometer(15'b000111100001111, 12);
 
         // power-down entry and release at several phases
         foreach (phases[k]) begin
