@@ -19,8 +19,18 @@ export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 
 export CORE_UTILIZATION = 25
+# Timing-driven placement buffered the nets of the search against the plate enables' path, which
+# no buffer reaches (doc/failures.rst), and the buffers leaked.
+export GPL_TIMING_DRIVEN = 0
 export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 0.05
+
+# The tree is built on clk alone: each trim clock gate drives its six latches directly, and
+# no delay is added to match the gated branches, since the falling-edge outputs have half a
+# cycle less the tree to reach their pins.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+    -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
+    -buf_list {sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16}
 
 # Timing is repaired after the tree with the SDC read again, as the flow's own repair would
 # time the ports against the ideal clock.

@@ -15,7 +15,30 @@ foreach corner {slow fast} {
     report_checks -path_delay max -corner $corner -group_path_count 3
     report_checks -path_delay min -corner $corner -group_path_count 3
 }
+
+# worst setup slack to the plate enables, to dout and to the flops
+# The trim latches' inputs are left out of the last: a latch that borrows time ends its path
+# with a slack of 0, and the time it borrows is charged to the plate enables.
+proc worst {corner pattern} {
+    set worst ""
+    foreach path_end [find_timing_paths -path_delay max -corner $corner -group_path_count 1000 -endpoint_path_count 1] {
+        set name [get_full_name [$path_end pin]]
+        set match [string match $pattern $name]
+        if {$pattern eq "flops"} {
+            set match [expr {![string match {trim_b*} $name] && ![string match {dout*} $name] && ![string match {trims*latch/D} $name]}]
+        }
+        if {!$match} { continue }
+        set slack [$path_end slack]
+        if {$worst eq "" || $slack < $worst} { set worst $slack }
+    }
+    if {$worst eq ""} { error "no timed path to $pattern at the $corner corner" }
+    return [expr {$worst * 1e9}]
+}
+
 foreach corner {slow fast} {
     puts [format "setup_slack_ns %s = %.4f" $corner [sta::worst_slack -max -corner $corner]]
     puts [format "hold_slack_ns %s = %.4f" $corner [sta::worst_slack -min -corner $corner]]
+    puts [format "setup to trim_b, ns, %s = %.4f" $corner [worst $corner {trim_b*}]]
+    puts [format "setup to dout, ns, %s = %.4f" $corner [worst $corner {dout*}]]
+    puts [format "setup to the flops, ns, %s = %.4f" $corner [worst $corner flops]]
 }
