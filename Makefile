@@ -58,7 +58,7 @@ LOGIC_FLOW_RESULTS := build/logic/flow/results/sky130hd/flash_logic/base
 
 logic-routed: build/logic/flash_logic_routed.v
 
-build/logic/flash_logic_routed.v: rtl/flash_logic.sv logic/flash_logic.sdc logic/config.mk logic/post_cts.tcl logic/flow.sh logic/report.tcl
+build/logic/flash_logic_routed.v: rtl/flash_logic.sv logic/synth.tcl logic/flash_logic.sdc logic/config.mk logic/post_cts.tcl logic/flow.sh logic/report.tcl
 	rm -rf build/logic/flow
 	sh logic/flow.sh build/logic/flow
 	cp $(LOGIC_FLOW_RESULTS)/6_final.spef build/logic/flash_logic_routed.spef

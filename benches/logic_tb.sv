@@ -318,7 +318,7 @@ module logic_tb;
                     ref_step = 15;
                 end
             end
-            foreach (open[k]) if (open[k]) ref_word[k] = ref_trial;
+            foreach (open[k]) if (open[k] || ref_cal[k]) ref_word[k] = ref_trial;
         end
 
         #SETTLE;

@@ -7,6 +7,13 @@ read_liberty -corner fast $liberty/sky130_fd_sc_hd__ff_100C_1v95.lib
 read_db $::env(LOGIC_ODB)
 read_sdc $root/logic/flash_logic.sdc
 set_propagated_clock [all_clocks]
+
+# The trim latches' enables are the cal flops, not a clock, and a latch on no clock passes no
+# path. They are timed open, as comparator c's is through its search, so that the plate
+# enables are timed from the trial register through the latch and the decode.
+set latches [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlrtp_*"]
+if {[llength $latches] != 96} { error "found [llength $latches] trim latches, expected 96" }
+set_case_analysis 1 [get_pins -of_objects $latches -filter "name == GATE"]
 foreach corner {slow fast} {
     read_spef -corner $corner $::env(LOGIC_SPEF)
 }

@@ -3,13 +3,18 @@ yosys -import
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set liberty $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set output $root/build/logic/flash_logic.v
+set output [expr {[info exists ::env(LOGIC_SYNTH_NETLIST)] ? $::env(LOGIC_SYNTH_NETLIST) : "$root/build/logic/flash_logic.v"}]
 file mkdir [file dirname $output]
 
 # cells kept out of the netlist
 # Power-gating and probe cells need supply and layout handling that a plain netlist
 # does not give them, and delay cells are left to hold fixing in the flow.
 set excluded {*lpflow* *probe* *clkdly* *dlygate* *dlymetal*}
+
+# Four devices in series, and three behind an inverter (maj3, or3, or4, and4, nor4), took 0.8 to
+# 1 ns each at ss_n40C_1v60 on the encoder's path, so the mapping leaves them out.
+lappend excluded *__maj3_* *__or3_* *__or3b_* *__or4_* *__or4b_* *__or4bb_* *__and4_* *__and4b_* *__and4bb_*
+lappend excluded *__nor4_* *__nor4b_* *__nor4bb_*
 set dont_use {}
 foreach pattern $excluded { lappend dont_use -dont_use $pattern }
 
@@ -31,5 +36,5 @@ insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
 check -assert
-tee -o $root/build/logic/flash_logic.stat stat -liberty $liberty
+tee -o [file rootname $output].stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $output

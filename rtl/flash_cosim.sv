@@ -46,7 +46,8 @@ module flash_cosim (
     // simulation-only trim load
     // +trims stores the words of flash_trims.hex, comparator 0 first, in the trim latches once
     // reset is released, as if a rotation had searched them. The sequencer then overwrites each
-    // word when its comparator calibrates.
+    // word when its comparator calibrates. The latch of the comparator that calibrates from
+    // reset is open and follows the trial register, so its word is not loaded.
     logic [5:0] loaded [16];
 
     initial
@@ -60,7 +61,7 @@ module flash_cosim (
         initial
             if ($test$plusargs("trims")) begin
                 @(posedge din[18]);
-                #1 core.trims[k].word.word = loaded[k];
+                #1 if (!core.cal[k]) core.trims[k].word.word = loaded[k];
             end
     end
 

@@ -246,7 +246,6 @@ module flash_logic (
     // trim words
     for (genvar k = 0; k < 16; k++) begin : trims
         trim_word word (
-            .clk_n   (clk_n),
             .rst_n   (rst_n),
             .enable  (cal[k]),
             .trial   (trial),
@@ -306,39 +305,32 @@ module flash_logic (
 
 endmodule
 
-// The latch follows the trial register through every low clock phase while enable is high,
-// and one phase after it falls, and holds its word otherwise. The plate enables are decoded
-// after the latch, since a word changes only while its comparator calibrates.
+// The latch is open while the comparator calibrates and follows the trial register, which only
+// changes on falling edges, and holds its word otherwise. Its enable is the comparator's cal
+// flop, which rises and falls on falling edges while the trial register holds still. The plate
+// enables are decoded after the latch, since a word changes only while its comparator calibrates.
 module trim_word (
-    input  logic       clk_n,
     input  logic       rst_n,
     input  logic       enable,
     input  logic [5:0] trial,
     output logic [9:0] plate_b
 );
 
-    logic       write;
     logic [5:0] word;
-
-    clock_gate gate (
-        .clk    (clk_n),
-        .enable (enable),
-        .gated  (write)
-    );
 
 `ifdef SYNTHESIS
     for (genvar b = 0; b < 6; b++) begin : bits
         sky130_fd_sc_hd__dlrtp_1 latch (
             .D       (trial[b]),
-            .GATE    (write),
+            .GATE    (enable),
             .RESET_B (rst_n),
             .Q       (word[b])
         );
     end
 `else
     always_latch
-        if (!rst_n)     word <= '0;
-        else if (write) word <= trial;
+        if (!rst_n)      word <= '0;
+        else if (enable) word <= trial;
 `endif
 
     // up array for sign 1, down array for sign 0, active low
