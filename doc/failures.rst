@@ -325,7 +325,8 @@ Fourteen first decisions at the wrap
 Trim latches with the reset in the data path
    Yosys read the trim latch with its asynchronous reset as a plain latch enabled by the gate or
    the reset, and added 100 gates in front of the 96 latches. The latches and their clock gates
-   are now instantiated as dlrtp_1 and dlclkp_1 under SYNTHESIS.
+   are now instantiated as dlrtp_1 and dlclkp_1 under SYNTHESIS. The clock gates have since
+   gone (Routed leakage over the budget with the flow's own synthesis).
 
 Logic leakage at the budget before routing
    The first cut with the sequencer, 79 flops, 96 latches and 16 clock gates, leaked 3.63 uA at
@@ -333,28 +334,109 @@ Logic leakage at the budget before routing
    capture flops of q went: the code is formed from the decisions the SR latches hold and
    captured as 4 bits, which gave 3.39 uA.
 
-Encoder and search too slow at the slow corner (open)
+Encoder and search too slow at the slow corner
    At ss_n40C_1v60 the ones count of 15 bits, mapped to a ripple of fa_1 cells (1.1 to 1.4 ns
    each), took 9.5 ns from the pointer register to the code on the synthesised netlist, against
    5 ns, and the search's next trial took 4.4 ns against its half cycle of 2.5 ns. Capturing the
    code instead of q gave the encoder a whole cycle less the decision time, which is not enough.
-   A transition-based encoder or a carry-save tree, and a search that chooses between two
-   precomputed trials with the late decision, remain to be tried.
+   The code is now the OR of the marks where the corrected thermometer steps from 1 to 0, three
+   gate levels, which met with 0.39 ns to spare on the synthesised netlist with an ideal clock.
+   Both next trials are formed a cycle ahead, and the decision selects between them.
 
-Hold at the capture against the clock tree (open)
+Hold at the capture against the clock tree
    The fastest decision (0.24 ns after the edge at the clk_dig pin) arrives before the capture
    flops' clock, which the tree delays by more at the slow corner. The flow's hold repair could
-   not insert enough delay without breaking setup, which already fails on the same paths.
+   not insert enough delay without breaking setup, which already fails on the same paths. With
+   the encoder's three gate levels in the path and a tree of two levels, the capture meets hold
+   with no added delay.
 
 Global routing overflow at 40 % utilization
    The first flow run placed the 216 ports and 1000 cells in a core of 124 um square and global
    routing kept overflowing after 20 extra iterations, so it was stopped. At 25 % utilization
    routing completed with no violation.
 
-Routed leakage twice the synthesised figure (open)
-   The routed netlist leaks 6.87 uA at ff_100C_1v95 against 3.39 uA synthesised and a budget of
+Routed leakage twice the synthesised figure
+   The routed netlist leaked 6.87 uA at ff_100C_1v95 against 3.39 uA synthesised and a budget of
    3.7 uA. The clock tree of clk and the sixteen gated clocks took 84 clkbuf_16 (1.56 uA), and the
-   repair of the setup misses above upsized the plate decode and added buffers.
+   repair of the setup misses above upsized the plate decode and added buffers. The tree is now
+   built on clk alone, and the repair no longer chases the plate enables (below).
+
+Routed leakage over the budget with the flow's own synthesis
+   With the tree fixed, the routed netlist still leaked 4.53 uA at ff_100C_1v95, and 4.41 uA with
+   placement that is not timing-driven, which had added 5 % of area in buffers. The flow's
+   synthesis mapped the logic to nand2 and inverters (4.45 against 3.94 uA of cell leakage for
+   logic/synth.tcl), and the sixteen trim clock gates with their cloned inverters took 0.27 uA.
+   The flow now starts from logic/synth.tcl's netlist, and each trim latch is enabled by its cal
+   flop with no clock gate. The routed netlist leaks 3.65 uA.
+
+Plate enables untimed behind latches on the cal flops
+   With the trim latches enabled by the cal flops, OpenSTA found no clock on the latches and
+   timed no path to the plate enables, and the flow's report gave a setup slack of +0.14 ns at
+   ss_n40C_1v60 with the plate enables 3.45 ns late. logic/report.tcl now sets the latch enables
+   to 1 by case analysis, so the plate enables are timed from the trial register through the
+   open latch.
+
+Encoder through four-device stacks
+   logic/synth.tcl mapped the mask of the excluded comparator and the code's OR trees to maj3,
+   or3, nor4 and mux2i, 0.8 to 1 ns each at ss_n40C_1v60, and the path from pointer_eval to the
+   code missed by 0.06 ns after global routing. Those cells are left out of the mapping, and the
+   path meets with 0.16 ns.
+
+Clock tree matched to the gated latches
+   With CTS_BUF_LIST of clkbuf_2 and clkbuf_4 and clusters of 30, the tree builder gave each trim
+   clock gate its own two-buffer tree and delayed every flop by a chain of five buffers to match
+   those branches, about 1.3 ns at ss_n40C_1v60. dout then missed by 2.12 ns and the plate
+   enables by 4.29 ns after the repair that followed the tree. The tree is now built on clk alone
+   (CTS_ARGS with -clk_nets clk and -no_insertion_delay), so each clock gate drives its loads
+   directly.
+
+Setup repair upsized the design for the plate enables
+   After the tree the repair spent 900 passes on the plate enables and upsized 262 cells, 15 %
+   more area, without reaching them, and did so again for 88 s after global routing. The plate
+   enables are left out of the repair (logic/post_cts.tcl) and timed by logic/report.tcl with the
+   SDC as written.
+
+Trial register on the rising edge
+   Taking the next trial on the rising edge that captures the decision, straight from q, lets the
+   trim latch of comparator c open on the falling edge with its input settled. The plate enables
+   still missed by 1.87 ns at ss_n40C_1v60, and the latch inputs, which change as the latches
+   close, took 21 hold buffers. The trial register stays on the falling edge.
+
+dout flops on the clock pin's net
+   Clocking the four dout flops from the clock pin's own net put dout 0.15 ns inside its limit,
+   but the buf_1 that drives the pin in flash4 then saw 40 fF and a 1.05 ns edge at ss_n40C_1v60,
+   and every other flop's clock came 0.8 ns later. The dout flops now take the root buffer's
+   output instead.
+
+Root buffer in the middle of the core
+   The tree builder placed its root buffer in the middle of the core, and the buf_1 at the clock
+   pin took 0.76 ns at ss_n40C_1v60 to charge the wire to it. The root buffer is now moved beside
+   the pin after the tree is built (logic/post_cts.tcl), which brought the pin's delay to about
+   0.2 ns.
+
+Hold register into forty loads
+   The hold of each falling edge, registered on the rising edge in a flop that set on reset,
+   took 1.63 ns from its clock at ss_n40C_1v60 and passed five gates to the enables of forty
+   sequencer flops, 1.44 ns short of the half cycle. Two clock gates enabled by it (running) now
+   stop the sequencer's registers, and the registers that set on reset are held inverted in
+   flops that reset, about 0.6 ns faster. One gate for all 41 flops gave a 0.91 ns clock with a
+   0.84 ns edge, and the pointer missed its capture into pointer_eval by 0.30 ns, so the step,
+   pointer and trial registers have a gate of their own.
+
+Decision folded into the finish's increment
+   Synthesis merged the captured decision into the half adder of the one-sided finish, six gate
+   levels before the trial register, and the search's half-cycle path missed by 0.85 ns at
+   ss_n40C_1v60. The decision now selects the trial through a kit mux2 in each bit.
+
+Plate enables' half-cycle path (open)
+   A trial is applied on a falling edge and the plate enables must be settled 1.0 ns (the SDC's
+   estimate of the plate drivers) before the next rising edge. The path from the falling edge runs
+   through the clock tree and the search's clock gate (about 1.4 ns at ss_n40C_1v60), the trial
+   register, the buffers to its sixteen latches, the open latch (about 1.3 ns) and the decode,
+   and takes 4.6 ns against 1.5 ns: -3.15 ns of slack at ss_n40C_1v60 and +0.08 ns at
+   ff_100C_1v95. No sizing reaches it, and even one storage cell and the decode after the tree
+   take about 2 ns at ss_n40C_1v60. It needs a measured figure for the plate drivers, or the
+   trial applied half a cycle earlier, in the evaluation whose decision is not used.
 
 Benches and measurement
 -----------------------

@@ -37,22 +37,32 @@ Registers
 ============ ===== ========== ======= ============================================================
 Register     Width Edge       Reset   Contents
 ============ ===== ========== ======= ============================================================
-pointer      4     falling    15      comparator c under calibration, or the comparator whose
+pointer      4     gated      15      comparator c under calibration, or the comparator whose
                                       selects changed last while none calibrates
-step         4     falling    0       sequencer step (table below)
+step         4     gated      0       sequencer step (table below)
+restart      1     falling    0       a held search restarts: step reads 0 until the next edge
+                                      that is not held
 trial        6     falling    +0      trim word under trial, then the final word of the search
-cal          16    falling    bit 15  selects, straight to the outputs
-nbr          15    falling    0       selects of comparators 15 to 1, straight to the outputs
+cal          16    gated      bit 15  selects, straight to the outputs
+nbr          15    gated      0       selects of comparators 15 to 1, straight to the outputs
 run_sync     2     falling    0       cal_en synchronizer
 settle       5     falling    0       falling edges left of the hold after a power-down
+settling     1     falling    0       settle is not 0
 pd_flag      1     rising     set     power-down flag, set asynchronously by pd or reset
 pd_seen      2     rising     set     pd_flag synchronized, and one cycle later
+running      1     rising     0       the next falling edge is not held; enables the clock gate
 pointer_eval 4     rising     15      pointer in force during the evaluation now ending
 code_cap     4     rising     none    code of the evaluation now ending
 decision_cap 1     rising     none    decision of comparator c in that evaluation
 dout         4     falling    0       registered code, cleared asynchronously by pd and reset
-word         6x16  latch      +0      trim words, sign in bit 5 and magnitude below
+word         6x16  latch      +0      trim words, sign in bit 5 and magnitude below; open
+                                      while cal[k] is high
 ============ ===== ========== ======= ============================================================
+
+Gated registers take the falling edges that the sequencer's clock gate (dlclkp_4 on the
+inverted clock, enabled by running) lets through, which are the edges on which the sequencer
+is not held. pointer, pointer_eval and pd_seen are stored inverted, in flops that reset to 0,
+because the flops that set are about 0.6 ns slower at ss_n40C_1v60.
 
 Conversion
 ----------
@@ -66,9 +76,18 @@ that is removed. dout takes the code on the falling edge after the capture, so i
 
 The encoder forms a 15-bit thermometer code t without the excluded comparator e, where t[j] is
 q[j] for j < e and q[j+1] otherwise. Each bit is replaced by the majority of itself and its two
-neighbours, with a 1 assumed below t[0] and a 0 above t[14]. The code is the number of ones after
-the majority. An isolated wrong bit two or more positions from the transition is removed; one
-next to the transition, or one position away from it, moves the code by one.
+neighbours, with a 1 assumed below t[0] and a 0 above t[14], which gives the corrected code m.
+Every position k from 0 to 15 where m steps from 1 (at k-1, or below m[0]) to 0 (at k, or
+above m[14]) marks code k, and each bit of the code is the OR of the marks whose code has that
+bit set. An isolated wrong bit two or more positions from the transition is removed; one next
+to the transition, or one position away from it, moves the code by one.
+
+After a single bubble the majority leaves one step, and the code equals the number of ones in
+m. Several bubbles can leave more than one step, and the code is then the OR of their codes:
+steps at 4 and 12 give 12 where m holds 8 ones, and the alternating t = 1010...1 gives 14. The
+ones count took 9.5 ns through a ripple of full adders at ss_n40C_1v60, and the marks and OR
+trees take three gate levels (doc/failures.rst). A code from several bubbles is wrong in either
+form, and such bubbles need two comparators far from the transition to fail at once.
 
 Sequencer
 ---------
@@ -104,6 +123,12 @@ edge and captured on the rising edge after that, so a trial takes two cycles and
 enables have half a cycle to settle. A search therefore takes 13 falling edges from the rise of
 cal, a comparator 15 edges in all, and a rotation 16 x 15 + 14 = 254 cycles (1.27 us).
 
+The decision is captured on a rising edge and used on the falling edge after it. Both trials
+that can follow, one for each decision, are formed from the trial and step registers during the
+cycle before, so the captured decision only selects between them on its half-cycle path. In
+the same way the hold of each falling edge is decided on the rising edge before it (running),
+and only reaches the clock gate of the sequencer and the trial register.
+
 The walk exists because the wrap from 15 to 0 moves every comparator from 1 to 14 to its
 neighbour threshold. Done at once, fourteen first decisions after a select change would reach
 the code. The walk moves one comparator a cycle, from 14 down to 1, while its lower neighbour
@@ -115,18 +140,19 @@ comparator 15's, and the wrap to comparator 0 follows it.
 Trim words
 ----------
 
-Each trim word is six dlrtp_1 latches (reset to +0 by rst_n) behind a dlclkp_1 clock gate on
-the inverted clock, whose enable is the slice's cal flop. The latch is transparent in every low
-clock phase that follows a falling edge with cal[k] high, so it follows the trial register while
-comparator k calibrates and for one phase after cal[k] falls, which the final word, written one
-edge before, has settled for. The words of the other fifteen comparators are never written.
-Each word is decoded after its latch: sign 1 switches in the up array (raises the threshold),
-sign 0 the down array, every enable of a unit that is in is low, and the other array's enables
-are all high.
+Each trim word is six dlrtp_1 latches (reset to +0 by rst_n) whose enable is the slice's cal
+flop. The latch is open while cal[k] is high, so it follows the trial register while comparator
+k calibrates. cal[k] falls on step 13, one edge after the final word was written, and the trial
+register holds that word until step 0 of the next search, so the latch closes on a settled
+input. The words of the other fifteen comparators are never written. Each word is decoded after
+its latch: sign 1 switches in the up array (raises the threshold), sign 0 the down array, every
+enable of a unit that is in is low, and the other array's enables are all high.
 
-Note that while a search is held (cal_en low, or the hold after a power-down), the latch of
-comparator c keeps following the trial register, which then holds still. Between the rise of
-cal[c] and step 0 it shows the final word of the comparator searched before.
+Because cal[c] rises on the handover, one falling edge before step 0, the latch of comparator c
+shows the final word of the comparator searched before from the rise of cal[c] until step 0
+applies +0. No decision of comparator c is used in that time. While a search is held (cal_en
+low, or the hold after a power-down), the latch of comparator c keeps following the trial
+register, which then holds still.
 
 cal_en
 ------
@@ -217,44 +243,76 @@ doc/slice.rst, Selector settling, with 2 um selector PMOS.
 Flow
 ----
 
-``logic/flow.sh FOLDER`` runs the stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform sky130hd)
-with ``logic/config.mk``: Yosys with the slang front end and ``-D SYNTHESIS`` (so the trim latches
-and clock gates are kit cells), area-oriented ABC, 25 % core utilization, no port buffers
-(DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4), the slow
-(ss_n40C_1v60) and fast (ff_100C_1v95) corners repaired together with a hold margin of 50 ps,
-and timing repaired once more after the clock tree with the SDC read again
-(``logic/post_cts.tcl``). ``logic/report.tcl`` then times the routed design with its extracted
-parasitics at both corners and prints the worst setup and hold slack. ``make logic-routed`` (part
-of ``make all``) runs the flow in build/logic/flow and copies the routed netlist and its
-parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and power benches read
-through ``logic/power.tcl``.
+``logic/flow.sh FOLDER`` synthesises the RTL with ``logic/synth.tcl`` (Yosys with the slang front
+end and ``-D SYNTHESIS``, so the trim latches, the clock gates and the trial's multiplexers are
+kit cells) and runs the stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform sky130hd) on that
+netlist with ``logic/config.mk``. The flow's own synthesis mapped the same RTL to 4.45 uA of cell
+leakage at ff_100C_1v95 against 3.94 uA for ``logic/synth.tcl``, which also leaves out the slow
+stacked gates (maj3, or3, or4, and4, nor4). The core is at 25 % utilization, with no port buffers
+(DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4) and placement that is not
+timing-driven. The slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners are repaired together
+with a hold margin of 50 ps.
 
-The flow was run once on this version of the RTL (logic/flow.sh on the worktree's build folder,
-OpenROAD 26Q2, about 15 minutes on two cores and 1041 CPU-s). The routed design has no
-violation, and misses its timing at both corners:
+The clock tree is built on clk alone, from clkbuf_8 and clkbuf_16 in clusters of up to 30 sinks,
+with no delay added to match the clock gates' branches and no dummy loads. ``logic/post_cts.tcl``
+then moves the root buffer beside the clock pin, moves the four dout flops onto the root
+buffer's output, one level ahead of the leaves, reads the SDC again and repairs timing. The
+repair leaves the plate enables out, as no sizing reaches them (below). ``logic/report.tcl``
+times the routed design with its extracted parasitics at both corners and prints the worst setup
+and hold slack, and the worst setup slack to the plate enables, to dout and to the flops. It
+times the trim latches as open, because their enables are the cal flops and not a clock.
+
+``make logic-routed`` (part of ``make all``) runs the flow in build/logic/flow and copies the
+routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and
+power benches read through ``logic/power.tcl``.
+
+The flow was run on this version of the RTL (logic/flow.sh in a scratch folder, OpenROAD 26Q2,
+7.6 minutes of wall time on two cores and 610 CPU-s, of which pin access in global and detailed
+routing took about 240 CPU-s). The routed design has no violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
 ============================================ ============= =============
 detailed-route violations                    0
-worst setup slack                            -6.84 ns      -0.44 ns
-worst hold slack                             -0.93 ns      -0.20 ns
+worst setup slack                            -3.15 ns       0.08 ns
+  to trim_b                                  -3.15 ns       0.08 ns
+  to dout                                    0.16 ns        1.06 ns
+  to the flops                               0.16 ns        1.82 ns
+worst hold slack                             0.47 ns        0.19 ns
 ============================================ ============= =============
 
-The setup misses are the code (the ones count of 15 bits through fa_1 cells) and the search's
-next trial on its half-cycle path. The hold misses are the capture of the code and of comparator
-c's decision, which the fastest decision reaches before the clock tree has delivered the edge.
-The first run at 40 % utilization overflowed in global routing and was stopped.
+Every path but the plate enables meets at both corners. The plate enables' half-cycle path runs
+from the falling edge through the clock tree, the trial register, the buffers to its sixteen
+latches, the open latch and the decode, 4.6 ns at ss_n40C_1v60, against the 1.5 ns that the
+SDC's 1.0 ns estimate for the plate drivers leaves. It is listed in ``signoff/pending``, and needs
+a measured figure for the plate drivers or a trial applied half a cycle earlier, in the
+evaluation whose decision is not used (doc/failures.rst).
 
-Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
-its parasitics, q at 0.1 toggles a cycle) is 6.87 uA at ff_100C_1v95, 0.0034 uA at tt_025C_1v80
-and 0.0009 uA at ss_n40C_1v60, with 3.45, 2.80 and 2.14 mW. Of the 6.87 uA, 84 clkbuf_16 of the
-clock tree take 1.56 uA, and the buffers and upsized gates of the setup repair most of the rest.
-The figure is over the budget of 3.7 uA (about twice the 3.39 uA of the synthesised netlist)
-until timing closes without that repair and the tree is built from smaller buffers.
+Library leakage of the routed netlist (logic/power.tcl on the flow's 6_final.v with its
+parasitics, q at 0.1 toggles a cycle) is 3.65 uA at ff_100C_1v95, within the budget of 3.7 uA,
+0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.60, 0.49 and 0.38 mW. The 96 trim
+latches take about 1.1 uA of it, the 71 flops about 1.2 uA and the 160 decode gates
+with their inverters about 0.4 uA.
 
-The routed paths that the co-simulation's bridges stand for were not reported, because the
-timing is not closed.
+The co-simulation's bridges stand for these routed delays, from OpenSTA on the same netlist and
+parasitics without the derate (the outputs from the falling edge at the clock pin, q from the
+pin to the capture flops' inputs):
+
+=========================================== ============= ============= =============
+Path                                        tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
+=========================================== ============= ============= =============
+clock to dout                               0.54-0.61 ns  1.13-1.28 ns  0.37-0.42 ns
+clock to cal and nbr                        1.27-1.49 ns  2.58-3.31 ns  0.87-0.98 ns
+clock to trim_b, slowest                    2.04 ns       4.43 ns       1.35 ns
+q to the capture flops                      0.46-1.29 ns  0.97-2.86 ns  0.27-0.80 ns
+clock tree to the flops on clk              0.20-0.38 ns  0.38-0.74 ns  0.14-0.25 ns
+clock to the flops behind the clock gates   0.65-0.77 ns  1.29-1.53 ns  0.46-0.54 ns
+=========================================== ============= ============= =============
+
+spice/flash4.spice keeps its 100 ps input bridge and 10 ps through the logic. One delay per
+bridge serves every output and every corner, and the rows above span a factor of three, so the
+deck was left as it is for the benches that run on it; the figures are listed in
+``signoff/pending``.
 
 Verification
 ------------
@@ -266,9 +324,10 @@ tests/logic/encoder_tb.sv (pytest)     dout after every edge against a reference
                                        with the excluded comparator taken from the select
                                        changes seen on the outputs; at most one comparator's
                                        selects change on an edge; cal_en low; the wrap; every
-                                       code at every state; removable bubbles; power-down at
-                                       six phases with the clock running and stopped; 3000
-                                       cycles of random decisions; reset at six phases
+                                       code at every state; removable bubbles; two patterns
+                                       of several bubbles with their codes given; power-down
+                                       at six phases with the clock running and stopped;
+                                       3000 cycles of random decisions; reset at six phases
 benches/logic_tb.sv (signoff row       flash_logic around flash_model with
 logic_bench)                           tests/cases/model_typical.txt; every output after every
                                        edge against a reference of the sequencer; the first
@@ -294,22 +353,22 @@ version of the RTL. CPU times are those of one run.
 ========================================================== ============================ ======
 Run                                                        Result                       CPU
 ========================================================== ============================ ======
-encoder testbench on the RTL                               92506 checks passed          4 s
-encoder testbench on the synthesised netlist, kit models   92506 checks passed          4 s
-logic_tb (signoff sim, RTL around the model)               0 failures in 101320 checks, 9 s
+encoder testbench on the RTL                               92605 checks passed          5 s
+encoder testbench on the synthesised netlist, kit models   92605 checks passed          3 s
+logic_tb (signoff sim, RTL around the model)               0 failures in 101320 checks, 10 s
                                                            139 searches
-logic_tb on the synthesised netlist, kit models            0 failures                   (not a
-                                                                                        row)
+logic_tb on the synthesised netlist, kit models            0 failures in 101320 checks  8 s
 logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits        2 s
-logic_tb with tests/faults/encoder_pointer.patch           655 failures                 8 s
-synthesis (logic/synth.tcl)                                641 cells: 68 flops, 96      2 s
-                                                           latches, 16 clock gates
+logic_tb with tests/faults/encoder_pointer.patch           655 failures                 10 s
+synthesis (logic/synth.tcl)                                634 cells: 71 flops, 96      2 s
+                                                           latches, 2 clock gates
+logic_flow (signoff sim)                                   LOGICFLOW
 ========================================================== ============================ ======
 
 Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and
-LOGIC_SPEF=none, q at 0.1 toggles a cycle): 3.39 uA at ff_100C_1v95, 0.0013 uA at tt_025C_1v80
-and 0.0002 uA at ss_n40C_1v60, with 1.13, 0.94 and 0.73 mW. The routed figure, which the budget
-of 3.7 uA at ff_100C_1v95 binds, adds the clock tree and the hold buffers.
+LOGIC_SPEF=none, q at 0.1 toggles a cycle): 3.13 uA at ff_100C_1v95, 0.0012 uA at tt_025C_1v80
+and 0.0002 uA at ss_n40C_1v60, with 0.34, 0.28 and 0.22 mW. Routing adds the clock tree, the
+buffers of rst_n and of the trial register's sixteen loads, and the repair's upsizing.
 
 Build
 -----
