@@ -42,7 +42,7 @@ pointer      4     gated      15      comparator c under calibration, or the com
 step         4     gated      0       sequencer step (table below)
 restart      1     falling    0       a held search restarts: step reads 0 until the next edge
                                       that is not held
-trial        6     falling    +0      trim word under trial, then the final word of the search
+trial        6     gated      +0      trim word under trial, then the final word of the search
 cal          16    gated      bit 15  selects, straight to the outputs
 nbr          15    gated      0       selects of comparators 15 to 1, straight to the outputs
 run_sync     2     falling    0       cal_en synchronizer
@@ -59,9 +59,10 @@ word         6x16  latch      +0      trim words, sign in bit 5 and magnitude be
                                       while cal[k] is high
 ============ ===== ========== ======= ============================================================
 
-Gated registers take the falling edges that the sequencer's clock gate (dlclkp_4 on the
-inverted clock, enabled by running) lets through, which are the edges on which the sequencer
-is not held. pointer, pointer_eval and pd_seen are stored inverted, in flops that reset to 0,
+Gated registers take the falling edges that the sequencer's two clock gates (dlclkp_4 on the
+inverted clock, enabled by running) let through, which are the edges on which the sequencer is
+not held. One gate clocks step, pointer and trial, the other cal and nbr, so that the pointer,
+which pointer_eval takes half a cycle later, has a light clock net. pointer, pointer_eval and pd_seen are stored inverted, in flops that reset to 0,
 because the flops that set are about 0.6 ns slower at ss_n40C_1v60.
 
 Conversion
@@ -125,9 +126,11 @@ cal, a comparator 15 edges in all, and a rotation 16 x 15 + 14 = 254 cycles (1.2
 
 The decision is captured on a rising edge and used on the falling edge after it. Both trials
 that can follow, one for each decision, are formed from the trial and step registers during the
-cycle before, so the captured decision only selects between them on its half-cycle path. In
-the same way the hold of each falling edge is decided on the rising edge before it (running),
-and only reaches the clock gate of the sequencer and the trial register.
+cycle before, so the captured decision only selects between them, through a kit multiplexer,
+on its half-cycle path. In the same way the hold of each falling edge is decided on the rising
+edge before it (running), and only reaches the two clock gates and the restart flop. A hold in
+mid-search stops the step register and sets restart, and step reads 0 until the first edge that
+is not held.
 
 The walk exists because the wrap from 15 to 0 moves every comparator from 1 to 14 to its
 neighbour threshold. Done at once, fourteen first decisions after a select change would reach
@@ -246,9 +249,9 @@ Flow
 ``logic/flow.sh FOLDER`` synthesises the RTL with ``logic/synth.tcl`` (Yosys with the slang front
 end and ``-D SYNTHESIS``, so the trim latches, the clock gates and the trial's multiplexers are
 kit cells) and runs the stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform sky130hd) on that
-netlist with ``logic/config.mk``. The flow's own synthesis mapped the same RTL to 4.45 uA of cell
-leakage at ff_100C_1v95 against 3.94 uA for ``logic/synth.tcl``, which also leaves out the slow
-stacked gates (maj3, or3, or4, and4, nor4). The core is at 25 % utilization, with no port buffers
+netlist with ``logic/config.mk``. On one version of the RTL the flow's own synthesis gave cells
+whose Liberty leakage at ff_100C_1v95 summed to 4.45 uA, against 3.94 uA for ``logic/synth.tcl``,
+which also leaves out the slow stacked gates (maj3, or3, or4, and4, nor4). The core is at 25 % utilization, with no port buffers
 (DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4) and placement that is not
 timing-driven. The slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners are repaired together
 with a hold margin of 50 ps.
@@ -266,9 +269,10 @@ times the trim latches as open, because their enables are the cal flops and not 
 routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and
 power benches read through ``logic/power.tcl``.
 
-The flow was run on this version of the RTL (logic/flow.sh in a scratch folder, OpenROAD 26Q2,
-7.6 minutes of wall time on two cores and 610 CPU-s, of which pin access in global and detailed
-routing took about 240 CPU-s). The routed design has no violation:
+The flow was run on this version of the RTL by ``make logic-routed`` and by the logic_flow bench
+(OpenROAD 26Q2, about 7.5 minutes of wall time on two cores and 604 CPU-s, of which pin access
+in global and detailed routing took about 240 CPU-s), with the same result. The routed design
+has no violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
@@ -282,17 +286,17 @@ worst hold slack                             0.47 ns        0.19 ns
 ============================================ ============= =============
 
 Every path but the plate enables meets at both corners. The plate enables' half-cycle path runs
-from the falling edge through the clock tree, the trial register, the buffers to its sixteen
-latches, the open latch and the decode, 4.6 ns at ss_n40C_1v60, against the 1.5 ns that the
+from the falling edge through the clock tree, the search's clock gate, the trial register, the
+buffers to its sixteen latches, the open latch and the decode, 4.6 ns at ss_n40C_1v60, against the 1.5 ns that the
 SDC's 1.0 ns estimate for the plate drivers leaves. It is listed in ``signoff/pending``, and needs
 a measured figure for the plate drivers or a trial applied half a cycle earlier, in the
 evaluation whose decision is not used (doc/failures.rst).
 
-Library leakage of the routed netlist (logic/power.tcl on the flow's 6_final.v with its
-parasitics, q at 0.1 toggles a cycle) is 3.65 uA at ff_100C_1v95, within the budget of 3.7 uA,
-0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.60, 0.49 and 0.38 mW. The 96 trim
-latches take about 1.1 uA of it, the 71 flops about 1.2 uA and the 160 decode gates
-with their inverters about 0.4 uA.
+Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
+its parasitics, q at 0.1 toggles a cycle) is 3.65 uA at ff_100C_1v95, within the budget of 3.7 uA,
+0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.60, 0.49 and 0.38 mW. By the
+cells' Liberty leakage, the 96 trim latches account for about 1.1 uA, the 71 flops for about
+1.2 uA and the decode for about 0.4 uA.
 
 The co-simulation's bridges stand for these routed delays, from OpenSTA on the same netlist and
 parasitics without the derate (the outputs from the falling edge at the clock pin, q from the
@@ -362,7 +366,9 @@ logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits
 logic_tb with tests/faults/encoder_pointer.patch           655 failures                 10 s
 synthesis (logic/synth.tcl)                                634 cells: 71 flops, 96      2 s
                                                            latches, 2 clock gates
-logic_flow (signoff sim)                                   LOGICFLOW
+logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    604 s
+                                                           -3.15 ns (trim_b), hold
+                                                           0.19 ns
 ========================================================== ============================ ======
 
 Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and

@@ -3,7 +3,7 @@ export DESIGN_NICKNAME = flash_logic
 export PLATFORM = sky130hd
 
 # logic/synth.tcl's netlist, which maps to fewer and less leaky cells than the flow's own
-# synthesis (3.94 against 4.45 uA of library leakage at ff_100C_1v95)
+# synthesis (3.94 against 4.45 uA of the cells' Liberty leakage at ff_100C_1v95)
 export VERILOG_FILES = $(LOGIC_HOME)/rtl/flash_logic.sv
 export SYNTH_NETLIST_FILES = $(LOGIC_SYNTH_NETLIST)
 export SDC_FILE = $(LOGIC_HOME)/logic/flash_logic.sdc
