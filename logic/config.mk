@@ -2,9 +2,10 @@ export DESIGN_NAME = flash_logic
 export DESIGN_NICKNAME = flash_logic
 export PLATFORM = sky130hd
 
+# logic/synth.tcl's netlist, which maps to fewer and less leaky cells than the flow's own
+# synthesis (3.94 against 4.45 uA of the cells' Liberty leakage at ff_100C_1v95)
 export VERILOG_FILES = $(LOGIC_HOME)/rtl/flash_logic.sv
-export SYNTH_HDL_FRONTEND = slang
-export VERILOG_DEFINES = -D SYNTHESIS
+export SYNTH_NETLIST_FILES = $(LOGIC_SYNTH_NETLIST)
 export SDC_FILE = $(LOGIC_HOME)/logic/flash_logic.sdc
 
 # slow and fast corners, each repaired
@@ -19,8 +20,18 @@ export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 
 export CORE_UTILIZATION = 25
+# Timing-driven placement buffered the nets of the search against the plate enables' path, which
+# no buffer reaches (doc/failures.rst), and the buffers leaked.
+export GPL_TIMING_DRIVEN = 0
 export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 0.05
+
+# The tree is built on clk alone: each trim clock gate drives its six latches directly, and
+# no delay is added to match the gated branches, since the falling-edge outputs have half a
+# cycle less the tree to reach their pins.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+    -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
+    -buf_list {sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16}
 
 # Timing is repaired after the tree with the SDC read again, as the flow's own repair would
 # time the ports against the ideal clock.
