@@ -62,6 +62,24 @@ def transitions(levels, codes):
     return np.array(found)
 
 
+def ramp_transitions(codes, start, stop):
+    """Transition levels 1..15 from the code histogram of a linear ramp from start to stop.
+
+    Sample n of N lies at start + (stop - start) n / (N - 1), so transition k lies where the count of
+    samples below code k runs out, half a sample step before the first sample at code k or above on
+    average. Noise and a code that moves back and forth between samples are averaged that way.
+    """
+    codes = _codes(codes)
+    if not stop > start or codes.size < 2 * LEVELS:
+        raise MeasurementError("a rising ramp of at least 32 samples is needed")
+    counts = np.bincount(codes, minlength=LEVELS)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the ramp does not reach both end codes")
+    step = (stop - start) / (codes.size - 1)
+    below = np.cumsum(counts)[:-1]
+    return start + (below - 0.5) * step
+
+
 def worst(errors):
     """The error of largest magnitude, with its sign, and its index."""
     errors = np.asarray(errors, dtype=float)

@@ -19,12 +19,17 @@ PAIR_TAPS = {
 }
 
 
-def pair_deck(corner, pairs, stop_cycles):
-    """One slice for each threshold pair, each on a ladder of its own, serving its own threshold."""
+def pair_deck(corner, pairs, stop_cycles, supply=None):
+    """One slice for each threshold pair, each on a ladder of its own, serving its own threshold.
+
+    supply, where given, is the avdd of the deck in place of the corner's.
+    """
     kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
     lines = [f"* slice pairs {' '.join(map(str, pairs))} at {corner.name}"] + bench.includes(corner, [kit])
-    lines += ["vavdd avdd 0 {vdd}", "vvss vss 0 0", f"vrefp refp_src 0 {REFP}", f"vrefn refn_src 0 {REFN}", "vpd pd 0 0"]
-    lines.append(f"vclk clk_src 0 pulse(0 {{vdd}} {bench.FIRST_RISE:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+    level = "{vdd}" if supply is None else f"{supply:g}"
+    high = corner.vdd if supply is None else supply
+    lines += [f"vavdd avdd 0 {level}", "vvss vss 0 0", f"vrefp refp_src 0 {REFP}", f"vrefn refn_src 0 {REFN}", "vpd pd 0 0"]
+    lines.append(f"vclk clk_src 0 pulse(0 {level} {bench.FIRST_RISE:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
                  f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
     taps = " ".join(f"tap{k}_{{p}}" for k in range(1, 16))
     for pair in pairs:
@@ -35,7 +40,7 @@ def pair_deck(corner, pairs, stop_cycles):
         lines += bench.driven(f"inp{pair}", f"inp_{pair}", COMMON, 50) + bench.driven(f"inn{pair}", f"inn_{pair}", COMMON, 50)
         for node in CONTROLS:
             # trim +0 until the bench sets a code: every plate enable high
-            lines += bench.driven(f"{node}{pair}", f"{node}_{pair}", corner.vdd if node in ENABLE_PINS else 0, 200)
+            lines += bench.driven(f"{node}{pair}", f"{node}_{pair}", high if node in ENABLE_PINS else 0, 200)
         lines.append(f"xslice{pair} avdd vss clk_{pair} inp_{pair} inn_{pair} {own_p} {own_n} {nbr_p} {nbr_n} "
                      + " ".join(f"{node}_{pair}" for node in CONTROLS) + f" q_{pair} slice")
         lines.append(f"xload{pair} q_{pair} vss vss avdd avdd qload_{pair} sky130_fd_sc_hd__buf_1")
@@ -59,10 +64,11 @@ class PairBench:
     Levels are given against the ideal threshold of each pair, in volts.
     """
 
-    def __init__(self, corner, pairs, stop_cycles, name="pairs"):
+    def __init__(self, corner, pairs, stop_cycles, name="pairs", supply=None):
         self.corner = corner
         self.pairs = list(pairs)
-        deck = pair_deck(corner, self.pairs, stop_cycles)
+        self.vdd = corner.vdd if supply is None else supply
+        deck = pair_deck(corner, self.pairs, stop_cycles, supply)
         (Path(corner.folder) / f"{name}.sp").write_text(deck)
         self.session = Session(deck, log=Path(corner.folder) / f"{name}.log")
         self.cycle = -1
@@ -77,11 +83,11 @@ class PairBench:
 
     def set_trim(self, pair, code):
         for node, level in zip(ENABLE_PINS, enables(code)):
-            self.set(f"{node}{pair}", self.corner.vdd * level)
+            self.set(f"{node}{pair}", self.vdd * level)
 
     def set_select(self, pair, cal, nbr):
-        self.set(f"cal{pair}", self.corner.vdd * cal)
-        self.set(f"nbr{pair}", self.corner.vdd * nbr)
+        self.set(f"cal{pair}", self.vdd * cal)
+        self.set(f"nbr{pair}", self.vdd * nbr)
 
     def decide(self, levels):
         """Decisions of the next evaluation, one for each pair, with the inputs at the given levels.
@@ -108,10 +114,10 @@ class PairBench:
         for pair, level in zip(self.pairs, outputs):
             if not self.rail(level):
                 print(f"# pair {pair} still resolving at cycle {self.cycle}: q = {level:.3f} V", file=sys.stderr)
-        return [int(level > self.corner.vdd / 2) for level in outputs]
+        return [int(level > self.vdd / 2) for level in outputs]
 
     def rail(self, level):
-        return abs(level - self.corner.vdd / 2) > 0.3 * self.corner.vdd
+        return abs(level - self.vdd / 2) > 0.3 * self.vdd
 
     def close(self):
         self.session.close()

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sorrel.measure import (MeasurementError, bisect, code_errors, code_table, decisions_of, inl_dnl, lockstep,
+from sorrel.measure import (MeasurementError, bisect, ramp_transitions, code_errors, code_table, decisions_of, inl_dnl, lockstep,
                             reached_codes, searched, spectrum_sfdr, sweep, threshold_search, transitions, trim_steps,
                             window_average, worst, worst_residual)
 from sorrel.search import signed, word
@@ -68,6 +68,51 @@ def test_transitions_fail_on_bad_records():
     garbled[10] = np.nan
     with pytest.raises(MeasurementError):
         transitions(garbled, codes)
+
+
+def quantize(levels, thresholds):
+    return np.searchsorted(np.asarray(thresholds), levels, side="right")
+
+
+BOWED = (np.arange(15) - 7) * 0.05 + 0.004 * np.sin(np.arange(15) * 0.7)
+
+
+def test_ramp_transitions_known_levels():
+    levels = np.linspace(-0.45, 0.45, 16384)
+    found = ramp_transitions(quantize(levels, BOWED), -0.45, 0.45)
+    step = 0.9 / 16383
+    assert np.max(np.abs(found - BOWED)) <= step
+    inl = inl_dnl(found)[0]
+    assert np.max(np.abs(inl - inl_dnl(BOWED)[0])) < 0.002
+
+
+def test_ramp_transitions_average_noise():
+    generator = np.random.default_rng(3)
+    levels = np.linspace(-0.45, 0.45, 16384)
+    codes = quantize(levels + generator.normal(0, 0.003, levels.size), BOWED)
+    found = ramp_transitions(codes, -0.45, 0.45)
+    assert np.max(np.abs(found - BOWED)) < 1.5e-3
+
+
+def test_ramp_transitions_follow_the_ramp_direction_and_span():
+    levels = np.linspace(-0.45, 0.45, 16384)
+    codes = quantize(levels, BOWED)
+    # the same record read as a ramp of twice the span, or the wrong way round, gives other levels
+    assert np.max(np.abs(ramp_transitions(codes, -0.9, 0.9) - BOWED)) > 0.1
+    with pytest.raises(MeasurementError):
+        ramp_transitions(codes, 0.45, -0.45)
+
+
+def test_ramp_transitions_reject_bad_records():
+    levels = np.linspace(-0.3, 0.45, 16384)
+    with pytest.raises(MeasurementError):
+        ramp_transitions(quantize(levels, BOWED), -0.3, 0.45)
+    with pytest.raises(MeasurementError):
+        ramp_transitions([0, 1, 2, 16] * 100, -0.45, 0.45)
+    with pytest.raises(MeasurementError):
+        ramp_transitions([], -0.45, 0.45)
+    with pytest.raises(MeasurementError):
+        ramp_transitions([0.5] * 100, -0.45, 0.45)
 
 
 def test_worst_keeps_sign_in_both_orders():

@@ -1,0 +1,68 @@
+import json
+import multiprocessing
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sorrel import bench
+from sorrel.measure import MeasurementError, inl_dnl, ramp_transitions, spectrum_sfdr, worst
+from sorrel.model import SUPPLIES, compile_model, noise_run, record, row_run, slice_run, write_parameters
+from sorrel.spice import SimulationError
+
+LOGIC = bench.ROOT / "rtl" / "flash_logic.sv"
+
+# A slow ramp past both ends of full scale finds every transition from the code histogram, noise
+# and rotation included, with about 900 samples a code. The sine sits near Nyquist at 98.7 MHz
+# (8089 cycles, prime, in 16384 samples, so the record is coherent and its harmonics fold away
+# from the carrier), 0.3 dB under full scale.
+RAMP = (-0.45, 0.45)
+SINE_CYCLES = 8089
+SINE_AMPLITUDE = 0.385
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    try:
+        seed = int(corner.seed or 1)
+    except ValueError:
+        raise bench.BenchError(f"mismatch seed {corner.seed!r} is not a number") from None
+
+    # libngspice holds one circuit a process, so every run has a process of its own; two at a time
+    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+        slice_jobs = [pool.submit(slice_run, corner, supply) for supply in SUPPLIES]
+        row_job = pool.submit(row_run, corner)
+        noise_jobs = [pool.submit(noise_run, corner, supply) for supply in SUPPLIES]
+        slices = [job.result() for job in slice_jobs]
+        rows = row_job.result()
+        noises = [job.result() for job in noise_jobs]
+
+    for run in slices:
+        print(f"# slices at {run['supply']:g} V: {run['cycles']} cycles, {run['cpu']:.0f} CPU-s", file=sys.stderr)
+    print(f"# row of sixteen at both ends: {rows['cycles']} cycles, {rows['cpu']:.0f} CPU-s", file=sys.stderr)
+    for run in noises:
+        print(f"# noise at {run['supply']:g} V: {run['density'] * 1e9:.1f} nV/rtHz over 1/(2 x {run['integration'] * 1e12:.0f} ps), "
+              f"{run['sigma'] * 1e3:.2f} mV rms, {run['cpu']:.0f} CPU-s", file=sys.stderr)
+    parameters = corner.folder / "model_parameters.txt"
+    write_parameters(parameters, slices, rows["supplies"], [run["sigma"] for run in noises])
+    (corner.folder / "model_runs.json").write_text(json.dumps({"slices": slices, "rows": rows, "noise": noises}, indent=1))
+
+    image = compile_model(corner.folder, parameters, seed, LOGIC)
+    ramp = record(corner.folder, image, "ramp", ["+ramp", f"+start={RAMP[0]}", f"+stop={RAMP[1]}"])
+    sine = record(corner.folder, image, "sine", [f"+cycles={SINE_CYCLES}", f"+amplitude={SINE_AMPLITUDE}"])
+
+    levels = ramp_transitions(ramp, *RAMP)
+    inl, dnl = inl_dnl(levels)
+    for k, (level, error) in enumerate(zip(levels, inl), start=1):
+        print(f"# transition {k:2d}: {level * 1e3:+8.2f} mV, INL {error:+.3f} LSB", file=sys.stderr)
+    bench.figure("inl_lsb", abs(worst(inl)[0]))
+    bench.figure("dnl_lsb", abs(worst(dnl)[0]))
+    bench.figure("sfdr_db", spectrum_sfdr(sine, cycles=SINE_CYCLES))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, bench.BenchError) as error:
+        bench.fail(str(error))
