@@ -13,12 +13,15 @@ from sorrel.spice import SimulationError
 
 LOGIC = bench.ROOT / "rtl" / "flash_logic.sv"
 
-# A slow ramp past both ends of full scale finds every transition from the code histogram, noise
-# and rotation included, with about 900 samples a code. The sine sits near Nyquist at 98.7 MHz
-# (8089 cycles, prime, in 16384 samples, so the record is coherent and its harmonics fold away
-# from the carrier), 0.3 dB under full scale.
+# A slow ramp past both ends of full scale over 16384 samples finds every transition from the code
+# histogram, noise and rotation included, with about 900 samples a code. The sine sits near
+# Nyquist at 98.5 MHz (2017 cycles, prime, in 4096 samples, so the record is coherent and its
+# harmonics fold at least 62 bins from the carrier), 0.3 dB under full scale. The supply ramps
+# from 1.98 to 1.62 V over each record.
 RAMP = (-0.45, 0.45)
-SINE_CYCLES = 8089
+RAMP_SAMPLES = 16384
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2017
 SINE_AMPLITUDE = 0.385
 
 
@@ -49,8 +52,8 @@ def main():
     (corner.folder / "model_runs.json").write_text(json.dumps({"slices": slices, "rows": rows, "noise": noises}, indent=1))
 
     image = compile_model(corner.folder, parameters, seed, LOGIC)
-    ramp = record(corner.folder, image, "ramp", ["+ramp", f"+start={RAMP[0]}", f"+stop={RAMP[1]}"])
-    sine = record(corner.folder, image, "sine", [f"+cycles={SINE_CYCLES}", f"+amplitude={SINE_AMPLITUDE}"])
+    ramp = record(corner.folder, image, "ramp", RAMP_SAMPLES, ["+ramp", f"+start={RAMP[0]}", f"+stop={RAMP[1]}"])
+    sine = record(corner.folder, image, "sine", SINE_SAMPLES, [f"+cycles={SINE_CYCLES}", f"+amplitude={SINE_AMPLITUDE}"])
 
     levels = ramp_transitions(ramp, *RAMP)
     inl, dnl = inl_dnl(levels)

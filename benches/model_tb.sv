@@ -12,7 +12,6 @@ module model_tb;
 
     localparam real PERIOD = 5.0;
     localparam int WARMUP = 600;
-    localparam int RECORD = 16384;
     localparam real SUPPLY_START = 1.98;
     localparam real SUPPLY_END = 1.62;
 
@@ -42,13 +41,14 @@ module model_tb;
     // stimulus: the input of sample n is applied at the falling edge before its rising edge
     real start, stop, amplitude;
     int cycles;
+    int samples;
     int file;
     string path;
     bit ramp;
 
     function automatic real level(input int n);
-        if (ramp) return start + (stop - start) * n / (RECORD - 1);
-        return amplitude * $sin(2.0 * 3.14159265358979 * cycles * n / RECORD + 0.3);
+        if (ramp) return start + (stop - start) * n / (samples - 1);
+        return amplitude * $sin(2.0 * 3.14159265358979 * cycles * n / samples + 0.3);
     endfunction
 
     initial begin
@@ -56,7 +56,8 @@ module model_tb;
         if (!$value$plusargs("start=%f", start)) start = -0.45;
         if (!$value$plusargs("stop=%f", stop)) stop = 0.45;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.385;
-        if (!$value$plusargs("cycles=%d", cycles)) cycles = 8089;
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 2017;
+        if (!$value$plusargs("samples=%d", samples)) samples = 16384;
         if (!$value$plusargs("out=%s", path)) path = "dout.txt";
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "model_tb: cannot write %s", path);
@@ -71,9 +72,9 @@ module model_tb;
     always @(negedge clk) begin
         int n;
         n = edge_count - WARMUP;
-        if (n >= 0 && n < RECORD) begin
+        if (n >= 0 && n < samples) begin
             vin = level(n);
-            vdd = SUPPLY_START + (SUPPLY_END - SUPPLY_START) * n / (RECORD - 1);
+            vdd = SUPPLY_START + (SUPPLY_END - SUPPLY_START) * n / (samples - 1);
         end else if (n < 0)
             vin = level(0);
         edge_count++;
@@ -85,10 +86,10 @@ module model_tb;
     always @(posedge clk) begin
         int n;
         n = rise_count - WARMUP - 3;
-        if (n >= 0 && n < RECORD) $fdisplay(file, "%b", dout);
-        if (n == RECORD) begin
+        if (n >= 0 && n < samples) $fdisplay(file, "%b", dout);
+        if (n == samples) begin
             $fclose(file);
-            $display("model_tb: %0d samples written to %s", RECORD, path);
+            $display("model_tb: %0d samples written to %s", samples, path);
             $finish;
         end
         rise_count++;

@@ -30,10 +30,10 @@ OVERDRIVES = (1e-3, 100e-3)
 PRESET = 50e-3
 
 
-def weight_search():
+def weight_search(finest=RESOLUTION):
     """Threshold of code +0, then the shift of each single bit of the up and the down array, as a
     generator of (code, level) trials."""
-    zero = yield from coded(word(0, 0), threshold_search(-ZERO_BRACKET, ZERO_BRACKET, RESOLUTION))
+    zero = yield from coded(word(0, 0), threshold_search(-ZERO_BRACKET, ZERO_BRACKET, finest))
     weights = {}
     for side, sign in (("up", 1), ("down", -1)):
         shifts = []
@@ -42,7 +42,7 @@ def weight_search():
                 low, high = FIRST_BIT
             else:
                 low, high = 2 * shifts[-1] * (1 - SPREAD), 2 * shifts[-1] * (1 + SPREAD)
-            resolution = max(RESOLUTION, 0.01 * low)
+            resolution = max(finest, 0.01 * low)
             code = word(int(sign > 0), 1 << bit)
             bracket = (zero + low, zero + high) if sign > 0 else (zero - high, zero - low)
             level = yield from coded(code, threshold_search(*bracket, resolution))
@@ -77,15 +77,15 @@ def crossing(time, values, level, after):
     return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
 
 
-def slice_run(corner, supply):
-    """Trim weights at the threshold 0, 7 and 14 pairs and the decision time, at one supply end."""
+def slice_run(corner, supply, reltol=None, resolution=RESOLUTION):
+    """Trim weights at the threshold 0, 7 and 14 pairs and the decision time, at one supply."""
     started = bench.cpu_seconds()
     name = f"slices_{supply:g}"
-    slice_bench = PairBench(corner, PAIRS, stop_cycles=200, name=name, supply=supply)
+    slice_bench = PairBench(corner, PAIRS, stop_cycles=200, name=name, supply=supply, reltol=reltol)
     try:
         for pair in PAIRS:
             slice_bench.set_select(pair, 0, 0)
-        found = lockstep([decisions_of(weight_search()) for _ in PAIRS], CodedTrials(slice_bench), (word(0, 0), 0.0))
+        found = lockstep([decisions_of(weight_search(resolution)) for _ in PAIRS], CodedTrials(slice_bench), (word(0, 0), 0.0))
         for pair in PAIRS:
             slice_bench.set_trim(pair, word(0, 0))
 
@@ -147,11 +147,13 @@ def row_deck(corner, stop_cycles, reltol):
     return "\n".join(lines) + "\n"
 
 
-# The offsets only set where each comparator's search ends within its step, so 1 mV will do, and
-# the time step of the transitions bench (3e-4) keeps levels to that.
+# Each offset only sets where its comparator's search ends within a trim step, and the offset's
+# change over a rotation (about 5 mV of supply) is a small part of a step, so offsets to a few mV
+# will do: the row runs at reltol = 1e-3, which moved flash_array's thresholds by up to 4.3 mV, at
+# half the CPU of 3e-4.
 ROW_RESOLUTION = 1e-3
 ROW_BRACKET = 0.064
-ROW_RELTOL = 3e-4
+ROW_RELTOL = 1e-3
 ROW_SETTLING = 2
 
 
@@ -323,7 +325,6 @@ def noise_run(corner, supply):
 
 
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
-RECORD = 16384
 
 
 def compile_model(folder, parameters, seed, logic):
@@ -337,16 +338,16 @@ def compile_model(folder, parameters, seed, logic):
     return image
 
 
-def record(folder, image, name, arguments):
+def record(folder, image, name, samples, arguments):
     """dout of one record of the model testbench, one code a sample."""
     path = Path(folder) / f"{name}.txt"
     path.unlink(missing_ok=True)
-    run = subprocess.run(["vvp", "-n", str(image), f"+out={path}", *arguments], cwd=folder,
+    run = subprocess.run(["vvp", "-n", str(image), f"+out={path}", f"+samples={samples}", *arguments], cwd=folder,
                          capture_output=True, text=True, timeout=1200)
     (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or f"{RECORD} samples written" not in run.stdout:
+    if run.returncode != 0 or f"{samples} samples written" not in run.stdout:
         raise SimulationError(f"the model testbench failed on the {name} record; see {name}.log")
     lines = path.read_text().split()
-    if len(lines) != RECORD or not all(re.fullmatch(r"[01]{4}", line) for line in lines):
+    if len(lines) != samples or not all(re.fullmatch(r"[01]{4}", line) for line in lines):
         raise SimulationError(f"the {name} record holds {len(lines)} samples or unknown codes")
     return np.array([int(line, 2) for line in lines])

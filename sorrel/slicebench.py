@@ -19,13 +19,13 @@ PAIR_TAPS = {
 }
 
 
-def pair_deck(corner, pairs, stop_cycles, supply=None):
+def pair_deck(corner, pairs, stop_cycles, supply=None, reltol=None):
     """One slice for each threshold pair, each on a ladder of its own, serving its own threshold.
 
     supply, where given, is the avdd of the deck in place of the corner's.
     """
     kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
-    lines = [f"* slice pairs {' '.join(map(str, pairs))} at {corner.name}"] + bench.includes(corner, [kit])
+    lines = [f"* slice pairs {' '.join(map(str, pairs))} at {corner.name}"] + bench.includes(corner, [kit], reltol)
     level = "{vdd}" if supply is None else f"{supply:g}"
     high = corner.vdd if supply is None else supply
     lines += [f"vavdd avdd 0 {level}", "vvss vss 0 0", f"vrefp refp_src 0 {REFP}", f"vrefn refn_src 0 {REFN}", "vpd pd 0 0"]
@@ -64,11 +64,11 @@ class PairBench:
     Levels are given against the ideal threshold of each pair, in volts.
     """
 
-    def __init__(self, corner, pairs, stop_cycles, name="pairs", supply=None):
+    def __init__(self, corner, pairs, stop_cycles, name="pairs", supply=None, reltol=None):
         self.corner = corner
         self.pairs = list(pairs)
         self.vdd = corner.vdd if supply is None else supply
-        deck = pair_deck(corner, self.pairs, stop_cycles, supply)
+        deck = pair_deck(corner, self.pairs, stop_cycles, supply, reltol)
         (Path(corner.folder) / f"{name}.sp").write_text(deck)
         self.session = Session(deck, log=Path(corner.folder) / f"{name}.log")
         self.cycle = -1
