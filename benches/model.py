@@ -33,11 +33,12 @@ def main():
         raise bench.BenchError(f"mismatch seed {corner.seed!r} is not a number") from None
 
     # libngspice holds one circuit a process, so every run has a process of its own; two at a time
+    # The slice runs come first, so that a slice without a usable trim ends the bench after its
+    # first weights.
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        slice_jobs = [pool.submit(slice_run, corner, supply) for supply in SUPPLIES]
+        slices = [job.result() for job in [pool.submit(slice_run, corner, supply) for supply in SUPPLIES]]
         row_job = pool.submit(row_run, corner)
         noise_jobs = [pool.submit(noise_run, corner, supply) for supply in SUPPLIES]
-        slices = [job.result() for job in slice_jobs]
         rows = row_job.result()
         noises = [job.result() for job in noise_jobs]
 

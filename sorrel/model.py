@@ -23,6 +23,9 @@ MODEL = ROOT / "model" / "flash_model.sv"
 # bit's spans a unit of 1.5 to 7.5 mV; a bracket that misses is widened.
 RESOLUTION = 2e-4
 ZERO_BRACKET = 0.032
+# a bisected threshold scatters by up to 0.8 mV with the path of the time steps, so a shift under
+# 1 mV is no weight to build the model on
+SMALLEST_SHIFT = 1e-3
 FIRST_BIT = (1.5e-3, 7.5e-3)
 SPREAD = 0.06
 # overdrives of the two timed decisions
@@ -47,6 +50,9 @@ def weight_search(finest=RESOLUTION):
             bracket = (zero + low, zero + high) if sign > 0 else (zero - high, zero - low)
             level = yield from coded(code, threshold_search(*bracket, resolution))
             shifts.append(sign * (level - zero))
+            if shifts[-1] < SMALLEST_SHIFT:
+                raise MeasurementError(f"bit {bit} of the {side} array moves the threshold by {shifts[-1] * 1e3:+.2f} mV, "
+                                       f"under the {SMALLEST_SHIFT * 1e3:g} mV that a bisection can tell from scatter")
         weights[side] = shifts
     return zero, weights
 
