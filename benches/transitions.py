@@ -1,12 +1,15 @@
 import json
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench
-from sorrel.array import ArrayBench, parallel_bisect, parallel_search
+from sorrel.array import ArrayBench, bisect_brackets, parallel_bisect, parallel_search
 from sorrel.measure import MeasurementError, inl_dnl, worst
+from sorrel.model import model_levels, slice_run, trim_shift, write_match_parameters
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
@@ -16,14 +19,31 @@ from sorrel.spice import SimulationError
 RESOLUTION = 1e-3
 BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 
+# The model's weights come from a slice run at the array's time step, to 0.5 mV. Each comparator's
+# code +0 threshold is then bisected in the array from a bracket that its search code predicts: the
+# search left it at most a step above its taps, so its offset lies within a step of minus its trim.
+WEIGHT_RESOLUTION = 5e-4
+OFFSET_BRACKET = (-4e-3, 8e-3)
+
 
 def main():
     corner = bench.Corner.from_environment()
+
+    # the slice run ends before the array loads, so that the two never hold memory at once
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        weights_run = pool.submit(slice_run, corner, corner.vdd, bench.RELTOL_LEVELS, WEIGHT_RESOLUTION).result()
+    print(f"# slice weights: {weights_run['cycles']} cycles, {weights_run['cpu']:.0f} CPU-s", file=sys.stderr)
+
     array = ArrayBench(corner, stop_cycles=100, reltol=bench.RELTOL_LEVELS)
     try:
         codes = parallel_search(array)
         array.set_trims(codes)
         found = {pointer: parallel_bisect(array, pointer, *BRACKETS[pointer], RESOLUTION) for pointer in (15, 0)}
+        array.set_trims([0] * bench.COMPARATORS)
+        predicted = {k: -trim_shift(weights_run["weights"], bench.own_threshold(k), code) for k, code in enumerate(codes)}
+        brackets = {k: (bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[0],
+                        bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[1]) for k, offset in predicted.items()}
+        zeros = bisect_brackets(array, [0] * bench.COMPARATORS, [0] * bench.COMPARATORS, brackets, RESOLUTION)
     finally:
         array.close()
 
@@ -47,6 +67,22 @@ def main():
         ordered = [level for _, level in sorted((bench.served_threshold(k, pointer), level) for k, level in levels.items())]
         inl += list(inl_dnl(ordered)[0])
     bench.figure("inl_lsb", abs(worst(inl)[0]))
+
+    # the model at the same trim codes, from this run's offsets and slice weights
+    offsets = [zeros[k] - bench.ideal_threshold(bench.own_threshold(k)) for k in range(bench.COMPARATORS)]
+    parameters = corner.folder / "model_match_parameters.txt"
+    write_match_parameters(parameters, weights_run, offsets)
+    cases = [(row["pointer"], row["comparator"], codes[row["comparator"]]) for row in rows]
+    modelled = model_levels(corner.folder, parameters, corner.vdd, cases)
+    differences = []
+    for row in rows:
+        level = modelled[(row["pointer"], row["comparator"])]
+        row["model_mv"] = level * 1e3
+        differences.append(row["model_mv"] - row["level_mv"])
+        print(f"# c={row['pointer']:2d} comparator {row['comparator']:2d} model {row['model_mv']:+8.2f} mV, "
+              f"transistors {row['level_mv']:+8.2f} mV, difference {differences[-1]:+.2f} mV", file=sys.stderr)
+    (corner.folder / "transitions.json").write_text(json.dumps(rows, indent=1))
+    bench.figure("model_error_mv", abs(worst(differences)[0]))
 
 
 if __name__ == "__main__":

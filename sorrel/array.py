@@ -153,13 +153,20 @@ def parallel_bisect(array, pointer, below, above, resolution, widenings=2):
     transition}.
     """
     cal, nbr = bench.selects(pointer)
-    array.set_selects(cal, nbr)
     serving = {k: bench.served_threshold(k, pointer) for k in range(COMPARATORS) if bench.served_threshold(k, pointer) is not None}
-    width = below + above
-    if not width > 0 or resolution <= 0:
+    brackets = {k: (bench.ideal_threshold(j) - below, bench.ideal_threshold(j) + above) for k, j in serving.items()}
+    return bisect_brackets(array, cal, nbr, brackets, resolution, widenings)
+
+
+def bisect_brackets(array, cal, nbr, brackets, resolution, widenings=2):
+    """Transitions of the comparators in brackets {comparator: (low, high)}, all bisected at once
+    with the selects given, after one settling cycle."""
+    array.set_selects(cal, nbr)
+    widths = {k: high - low for k, (low, high) in brackets.items()}
+    if not all(width > 0 for width in widths.values()) or resolution <= 0:
         raise SimulationError("bad bisection bracket")
-    steps = max(1, math.ceil(math.log2(width / resolution)))
-    brackets = {k: Bracket(bench.ideal_threshold(j) - below, bench.ideal_threshold(j) + above) for k, j in serving.items()}
+    steps = max(1, math.ceil(math.log2(max(widths.values()) / resolution) - 1e-9))
+    brackets = {k: Bracket(low, high) for k, (low, high) in brackets.items()}
     array.settle()
 
     def decide(levels):
@@ -168,7 +175,7 @@ def parallel_bisect(array, pointer, below, above, resolution, widenings=2):
         decided = array.step()
         return {k: decided[k] for k in levels}
 
-    pending = set(serving)
+    pending = set(brackets)
     for _ in range(widenings + 1):
         for _ in range(steps):
             middles = {k: brackets[k].middle for k in pending}
@@ -180,10 +187,10 @@ def parallel_bisect(array, pointer, below, above, resolution, widenings=2):
             for k, decision in decide(ends).items():
                 if brackets[k].check_end(decision):
                     continue
-                brackets[k].widen(width)
+                brackets[k].widen(widths[k])
                 pending.add(k)
         if not pending:
-            return {k: brackets[k].middle for k in serving}
+            return {k: brackets[k].middle for k in brackets}
     far = ", ".join(f"{k} ({brackets[k].low * 1e3:+.1f} to {brackets[k].high * 1e3:+.1f} mV)" for k in sorted(pending))
     raise SimulationError(f"transitions of comparators {far} not found within {widenings} widenings of the bracket")
 

@@ -9,7 +9,7 @@ import numpy as np
 from . import bench
 from .bench import COMMON, COMPARATORS, PERIOD, REFN, REFP, ROOT
 from .measure import MeasurementError, coded, decisions_of, lockstep, threshold_search
-from .search import ENABLE_PINS, MAGNITUDE_BITS, enables, word
+from .search import ENABLE_PINS, MAGNITUDE_BITS, bits, word
 from .slicebench import CLOCK_EDGE, PairBench
 from .spice import Session, SimulationError
 
@@ -55,6 +55,20 @@ def weight_search(finest=RESOLUTION):
                                        f"under the {SMALLEST_SHIFT * 1e3:g} mV that a bisection can tell from scatter")
         weights[side] = shifts
     return zero, weights
+
+
+def trim_shift(weights, pair, code):
+    """Threshold shift of a six-bit trim word at a pair, as the model has it: each bit's weight is
+    the parabola through its weights at pairs 0, 7 and 14."""
+    sign, *magnitude = bits(code)
+    side = "up" if sign else "down"
+    x = pair - 7
+    total = 0.0
+    for bit, on in zip(range(MAGNITUDE_BITS - 1, -1, -1), magnitude):
+        if on:
+            w0, w7, w14 = (weights[p][side][bit] for p in PAIRS)
+            total += w7 + (w14 - w0) / 14 * x + (w0 + w14 - 2 * w7) / 98 * x * x
+    return total if sign else -total
 
 
 class CodedTrials:
@@ -236,7 +250,7 @@ def row_run(corner):
     return {"supplies": results, "cycles": cycles, "cpu": bench.cpu_seconds() - started}
 
 
-def write_parameters(path, slices, rows, noise):
+def write_parameters(path, slices, rows, noise, source="this run's slice, row and noise runs"):
     """The model's parameter file from the slice and row runs at the two supply ends (low first)."""
     low, high = slices
     row_low, row_high = rows
@@ -244,7 +258,7 @@ def write_parameters(path, slices, rows, noise):
         raise MeasurementError("need a noise figure at each supply end")
     if not (low["supply"] == row_low["supply"] < high["supply"] == row_high["supply"]):
         raise MeasurementError("the runs do not pair up at two supply ends")
-    lines = ["# flash_model parameters, written by sorrel/model.py from this run's slice, row and noise runs",
+    lines = [f"# flash_model parameters, written by sorrel/model.py from {source}",
              f"supply_v {low['supply']:g} {high['supply']:g}"]
     lines += [f"tap_v {k} {row_low['taps'][k]:.6f} {row_high['taps'][k]:.6f}" for k in range(1, 16)]
     lines += [f"offset_mv {k} {row_low['offsets'][k] * 1e3:+.3f} {row_high['offsets'][k] * 1e3:+.3f}" for k in range(COMPARATORS)]
@@ -357,3 +371,40 @@ def record(folder, image, name, samples, arguments):
     if len(lines) != samples or not all(re.fullmatch(r"[01]{4}", line) for line in lines):
         raise SimulationError(f"the {name} record holds {len(lines)} samples or unknown codes")
     return np.array([int(line, 2) for line in lines])
+
+
+LEVELS_TESTBENCH = ROOT / "benches" / "model_levels_tb.sv"
+
+
+def write_match_parameters(path, weights_run, offsets):
+    """Parameters for comparing the model with one flash_array run at the corner's supply.
+
+    Offsets are the array's code +0 thresholds against the ideal ones, so the taps are ideal and the
+    ladder's error at each own pair sits in the offset. Everything is measured at one supply, so both
+    ends of the file carry the same values. The transistor runs are noiseless, and so is the model here.
+    """
+    supply = weights_run["supply"]
+    both = {"supply": supply, "weights": weights_run["weights"], "delays": weights_run["delays"]}
+    taps = {k: REFN + (REFP - REFN) * k / 16 for k in range(1, 16)}
+    rows = [{"supply": supply, "offsets": offsets, "taps": taps}] * 2
+    write_parameters(path, [both, dict(both, supply=supply + 0.1)], [rows[0], dict(rows[1], supply=supply + 0.1)], [0.0, 0.0],
+                     "this run's slice weights and the array's code +0 thresholds, at one supply")
+
+
+def model_levels(folder, parameters, vdd, cases):
+    """The model's transition for each (pointer, comparator, trim word), bisected in Icarus."""
+    folder = Path(folder)
+    image = folder / "model_levels.vvp"
+    build = subprocess.run(["iverilog", "-g2012", f'-DMODEL_PARAMETERS="{parameters}"', "-o", str(image), str(MODEL),
+                            str(LEVELS_TESTBENCH)], capture_output=True, text=True, timeout=300)
+    if build.returncode != 0:
+        raise SimulationError("iverilog failed on the model: " + " | ".join((build.stdout + build.stderr).split("\n")[:5]))
+    listing = folder / "model_cases.txt"
+    listing.write_text("".join(f"{pointer} {comparator} {code}\n" for pointer, comparator, code in cases))
+    run = subprocess.run(["vvp", "-n", str(image), f"+cases={listing}", f"+vdd={vdd}"], cwd=folder,
+                         capture_output=True, text=True, timeout=600)
+    (folder / "model_levels.log").write_text(run.stdout + run.stderr)
+    found = {(int(p), int(c)): float(mv) * 1e-3 for p, c, mv in re.findall(r"(?m)^level (\d+) (\d+) ([-+0-9.eE]+)$", run.stdout)}
+    if run.returncode != 0 or f"model_levels_tb: {len(cases)} levels" not in run.stdout or len(found) != len(cases):
+        raise SimulationError("the model's levels were not all found; see model_levels.log")
+    return found
