@@ -19,11 +19,13 @@ from sorrel.spice import SimulationError
 RESOLUTION = 1e-3
 BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 
-# The model's weights come from a slice run at the array's time step, to 0.5 mV. Each comparator's
-# code +0 threshold is then bisected in the array from a bracket that its search code predicts: the
-# search left it at most a step above its taps, so its offset lies within a step of minus its trim.
+# The model's weights come from a slice run at the slice benches' time step (at the array's, a
+# threshold moves by 1.2 mV on average), each bit to 0.5 mV. Each comparator's code +0 threshold
+# is then bisected in the array to 0.5 mV from a bracket that its search code predicts: the search
+# left it at most a step above its taps, so its offset lies within a step of minus its trim.
 WEIGHT_RESOLUTION = 5e-4
 OFFSET_BRACKET = (-4e-3, 8e-3)
+OFFSET_RESOLUTION = 5e-4
 
 
 def main():
@@ -31,7 +33,7 @@ def main():
 
     # the slice run ends before the array loads, so that the two never hold memory at once
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        weights_run = pool.submit(slice_run, corner, corner.vdd, bench.RELTOL_LEVELS, WEIGHT_RESOLUTION).result()
+        weights_run = pool.submit(slice_run, corner, corner.vdd, None, WEIGHT_RESOLUTION).result()
     print(f"# slice weights: {weights_run['cycles']} cycles, {weights_run['cpu']:.0f} CPU-s", file=sys.stderr)
 
     array = ArrayBench(corner, stop_cycles=100, reltol=bench.RELTOL_LEVELS)
@@ -43,7 +45,7 @@ def main():
         predicted = {k: -trim_shift(weights_run["weights"], bench.own_threshold(k), code) for k, code in enumerate(codes)}
         brackets = {k: (bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[0],
                         bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[1]) for k, offset in predicted.items()}
-        zeros = bisect_brackets(array, [0] * bench.COMPARATORS, [0] * bench.COMPARATORS, brackets, RESOLUTION)
+        zeros = bisect_brackets(array, [0] * bench.COMPARATORS, [0] * bench.COMPARATORS, brackets, OFFSET_RESOLUTION)
     finally:
         array.close()
 

@@ -35,8 +35,9 @@ PRESET = 50e-3
 
 def weight_search(finest=RESOLUTION):
     """Threshold of code +0, then the shift of each single bit of the up and the down array, as a
-    generator of (code, level) trials."""
-    zero = yield from coded(word(0, 0), threshold_search(-ZERO_BRACKET, ZERO_BRACKET, finest))
+    generator of (code, level) trials. Code +0 is found to RESOLUTION, since every shift is taken
+    from it, and each bit to finest or 1 % of its shift."""
+    zero = yield from coded(word(0, 0), threshold_search(-ZERO_BRACKET, ZERO_BRACKET, RESOLUTION))
     weights = {}
     for side, sign in (("up", 1), ("down", -1)):
         shifts = []
