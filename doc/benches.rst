@@ -92,7 +92,18 @@ Bench list
        step moved it, and a transition found outside moves the bracket by its width, at most twice,
        before the bench fails. About 20 cycles in all.
      - error_lsb: worst distance from ideal; inl_lsb: end-point INL of each rotation state. The
-       level of each transition is known to 0.5 mV (0.01 LSB).
+       level of each transition is known to 0.5 mV (0.01 LSB). model_error_mv: the model's
+       transition at the same trim code against the transistors', worst of the thirty, with the
+       model's offsets from a code +0 bisection in the same array and its trim weights from a slice
+       run at the corner before the array loads (doc/model.rst)
+   * - model
+     - three slices on ladders of their own, sixteen slices on one ladder, one slice held for
+       .noise, then the model and flash_logic in Icarus
+     - trim weights, decision time, offsets, taps and noise at 1.62 V and 1.98 V, then a ramp of
+       16384 samples and a sine of 4096 samples at 200 MS/s while the logic calibrates from reset
+       and the supply ramps from 1.98 to 1.62 V over each record (doc/model.rst)
+     - inl_lsb: end-point INL of the fifteen transitions from the ramp's code histogram; dnl_lsb;
+       sfdr_db near Nyquist. The parameter file is written to the run folder.
    * - ramp
      - flash_array for the search, then flash4 with the logic co-simulated
      - trim codes from the parallel search; a ramp from -400 to +400 mV at 20 mV a cycle (2.5

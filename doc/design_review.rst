@@ -78,7 +78,8 @@ a reading of the revised plan.
      - The supply ramp of the model's INL row visits supply and process pairs that no bench simulated.
      - serious
      - The model takes offsets, trim weights and supply sensitivity at 1.62 V and 1.98 V at each corner.
-     - not yet: the model bench
+     - model bench (model_inl), every corner: offsets, taps, trim weights, decision time and noise
+       from runs at both supply ends with the corner's process and temperature (doc/model.rst)
    * - R11
      - Leakage from the synthesised netlist misses the flow's port buffers, clock tree and hold cells.
      - serious
@@ -165,8 +166,8 @@ a reading of the revised plan.
      - No noise estimate existed for a search that takes one decision a trial.
      - moderate
      - Input-referred noise estimated from .noise, labelled as an estimate, entered in the budgets.
-     - noise estimate in doc/slice.rst (.noise with N1 and N2 held below avdd); not yet entered in a
-       model
+     - noise estimate in doc/slice.rst (.noise with N1 and N2 held below avdd), made again by the
+       model bench at both supply ends of every corner and drawn as the model's decision noise
    * - C9
      - The pd bench averaged while the taps still discharged through refn.
      - moderate

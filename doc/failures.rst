@@ -430,3 +430,36 @@ Loose reltol moved the calibration
    trim searches one code away from those at 3e-4, and the end-point INL went from 0.095 to 0.197
    LSB, against 0.2. The transitions bench runs at 3e-4. At 3e-4 the trim bench's thresholds moved
    by up to 3.4 mV from those at 1e-4, so the slice benches keep 1e-4.
+
+Model
+-----
+
+String parameter not passed on in Icarus
+   A testbench that handed its own string parameter to the model's PARAMETERS stopped elaboration
+   with "Unable to bind variable" in Icarus 13, typed or not, and so did a localparam. A string
+   literal is passed on, so the testbenches take the parameter file as a macro
+   (``-DMODEL_PARAMETERS``) and write it into the instance.
+
+$isunknown wrong on a part-select
+   The model first marked a decision unknown with ``$isunknown`` of its selects and plate enables.
+   Icarus returned 1 for ``$isunknown`` of an indexed part-select (``trim_b[10 * i +: 10]``) that
+   held only ones, and every q came out unknown. The model tests the reduction XOR of those bits
+   against ``1'bx`` instead.
+
+Model bench over its CPU share
+   The first model bench took 390 CPU-s a run at tt, against about 250. The row of sixteen slices ran
+   in a session for each supply end at reltol = 3e-4 (67 CPU-s an end). The row now runs
+   both ends in one session at 1e-3, since an offset only needs to be known to a few mV. Under the
+   planted trim unit fault the bench still took 173 CPU-s: one slice run failed first and its worker
+   started the row before the other failed. The slice runs now finish before anything else starts,
+   and the faulted bench takes 66 CPU-s.
+
+Model match over 3 mV
+   The first model_match took the slice weights at the array's reltol of 3e-4, each bit to 0.5 mV,
+   and each code +0 threshold in the array to 1 mV. At tt it gave 2.63 and 3.13 mV over two samples;
+   comparator 11 of sample 2, at code -4, sat 3.1 mV under its transistor level. At 3e-4 a bisected
+   threshold moves by 1.2 mV on average, and every bit's weight is taken against the code +0
+   threshold. With the weights at 1e-4 (code +0 to 0.2 mV) and the code +0 thresholds to 0.5 mV the
+   same runs gave 2.44 and 2.56 mV, for 92 CPU-s of slice run and about 70 CPU-s of array cycles a
+   run.
+

@@ -148,8 +148,8 @@ After the parameter file, the bench compiles the model with ``rtl/flash_logic.sv
 ``benches/model_tb.sv`` and runs two records at 200 MS/s. flash_logic comes out of reset with every
 trim at +0 and its pointer at 15 and calibrates in the background, cal_en high, through the whole
 run. The supply stays at 1.98 V for 600 cycles, which covers the first rotation (about 240 cycles),
-and then ramps linearly to 1.62 V over the record. dout of sample n is read on the third rising
-edge after the edge that sampled it.
+and then ramps linearly to 1.62 V over the record. dout of sample n is read on the second rising
+edge after the edge that sampled it, the logic's latency of 1.5 cycles.
 
 ============ ========================================================================== =========
 Record       Input                                                                      Figure

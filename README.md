@@ -127,6 +127,7 @@ Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Y
 | `layout/` | the Magic script that draws the slice (doc/layout.rst), the script of its picture and the configuration with which `signoff extract` writes Magic's netlist of it |
 | `spice/` | hand-written levels: `flash_array`, `flash_core`, `flash4_analog`, `flash4` |
 | `rtl/` | `flash_logic` and its co-simulation wrapper |
+| `model/` | `flash_model`, the real-number SystemVerilog model of the ladder and the sixteen slices (doc/model.rst) |
 | `logic/` | Yosys synthesis and OpenSTA power scripts |
 | `benches/` | the sign-off benches (ngspice decks and Python command benches) |
 | `sorrel/` | Python package: ngspice session driver, trim search, measurements, and the folding of the slice's extraction |
