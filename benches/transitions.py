@@ -22,10 +22,13 @@ BRACKETS = {15: (6e-3, 10e-3), 0: (16e-3, 16e-3)}
 # The model's weights come from a slice run at the slice benches' time step (at the array's, a
 # threshold moves by 1.2 mV on average), each bit to 0.5 mV. Each comparator's code +0 threshold
 # is then bisected in the array to 0.5 mV from a bracket that its search code predicts: the search
-# left it at most a step above its taps, so its offset lies within a step of minus its trim.
+# left it at most a step above its taps, so its offset lies within a step of minus its trim. The
+# offset at the neighbour pair follows, since it moves by several mV at ss_cold.
 WEIGHT_RESOLUTION = 5e-4
 OFFSET_BRACKET = (-4e-3, 8e-3)
 OFFSET_RESOLUTION = 5e-4
+# the offset at the neighbour pair, from a bracket around the one at the own pair
+NEIGHBOUR_BRACKET = 4e-3
 
 
 def main():
@@ -46,6 +49,12 @@ def main():
         brackets = {k: (bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[0],
                         bench.ideal_threshold(bench.own_threshold(k)) + offset + OFFSET_BRACKET[1]) for k, offset in predicted.items()}
         zeros = bisect_brackets(array, [0] * bench.COMPARATORS, [0] * bench.COMPARATORS, brackets, OFFSET_RESOLUTION)
+        offsets = [zeros[k] - bench.ideal_threshold(bench.own_threshold(k)) for k in range(bench.COMPARATORS)]
+        neighbours = [max(k - 1, 0) for k in range(bench.COMPARATORS)]
+        brackets = {k: (bench.ideal_threshold(j) + offsets[k] - NEIGHBOUR_BRACKET, bench.ideal_threshold(j) + offsets[k] + NEIGHBOUR_BRACKET)
+                    for k, j in enumerate(neighbours)}
+        levels = bisect_brackets(array, [0] * bench.COMPARATORS, [1] * bench.COMPARATORS, brackets, OFFSET_RESOLUTION)
+        neighbour_offsets = [levels[k] - bench.ideal_threshold(j) for k, j in enumerate(neighbours)]
     finally:
         array.close()
 
@@ -71,9 +80,8 @@ def main():
     bench.figure("inl_lsb", abs(worst(inl)[0]))
 
     # the model at the same trim codes, from this run's offsets and slice weights
-    offsets = [zeros[k] - bench.ideal_threshold(bench.own_threshold(k)) for k in range(bench.COMPARATORS)]
     parameters = corner.folder / "model_match_parameters.txt"
-    write_match_parameters(parameters, weights_run, offsets)
+    write_match_parameters(parameters, weights_run, offsets, neighbour_offsets)
     cases = [(row["pointer"], row["comparator"], codes[row["comparator"]]) for row in rows]
     modelled = model_levels(corner.folder, parameters, corner.vdd, cases)
     differences = []

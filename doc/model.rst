@@ -20,10 +20,11 @@ are
        = vin                   otherwise
    j   = max(i - 1, 0)         if nbr_i = 1
        = min(i, 14)            otherwise (own_i)
-   T_i = Vref(j) + offset_i + sum_k up_k(j) U_ik - sum_k down_k(j) D_ik
+   T_i = Vref(j) + offset_i(j) + sum_k up_k(j) U_ik - sum_k down_k(j) D_ik
    q_i = 1 when u_i + n_i > T_i
 
-where Vref(j) = tap(j + 1) - tap(15 - j) is the differential reference of threshold j, U_ik and D_ik
+where Vref(j) = tap(j + 1) - tap(15 - j) is the differential reference of threshold j, offset_i(j)
+is the comparator's offset at its own or at its neighbour pair, U_ik and D_ik
 are 1 while plate enable up_bk or down_bk of slice i is low, and n_i is a normal draw of standard
 deviation sigma for each decision (``$dist_normal`` on one seed, from the SEED parameter). While a
 comparator calibrates, its input pair sits on its own taps, so q = 1 says that its threshold lies
@@ -91,6 +92,8 @@ Line                                Meaning
 ``supply_v LOW HIGH``               the two supply ends, V
 ``tap_v K LOW HIGH``                ladder tap K (1 to 15), V, at each end
 ``offset_mv I LOW HIGH``            offset of comparator I at its own pair, code +0, mV
+``neighbour_offset_mv I LOW HIGH``  offset of comparator I at its neighbour pair, max(I - 1,
+                                    0), code +0, mV
 ``weight_mv P SIDE K LOW HIGH``     shift of bit K of array SIDE (up or down) alone at pair
                                     P (0, 7 or 14), mV, positive
 ``decision_ns 1 LOW HIGH``          decision time at 1 mV overdrive, ns
@@ -121,11 +124,13 @@ decision time                    the same slices at code +0, 1 mV and 100 mV bey
                                  thresholds after a decision the other way, clock source at 50 %
                                  to q at 50 %, the slowest of three pairs and two directions
 offsets and taps                 sixteen slices on one ladder, wired to the taps as in
-                                 flash_array, every one at code +0 on its own pair. Each threshold
-                                 is bisected to 1 mV at reltol = 1e-3 at 1.62 V, the supply is then
-                                 moved to 1.98 V in the same session, and bisected again. Each
-                                 tap is its mean over the cycle after. The offset is the
-                                 threshold less the reference of the measured taps.
+                                 flash_array, every one at code +0. At 1.62 V each threshold is
+                                 bisected on its own pair to 1 mV at reltol = 1e-3, each tap is
+                                 taken as its mean over the next cycle, and each threshold is
+                                 bisected again on its neighbour pair within 8 mV of the first. The
+                                 supply is then moved to 1.98 V in the same session and the same is
+                                 done again. An offset is the threshold less the reference of the
+                                 measured taps.
 noise                            the .noise estimate of doc/slice.rst at each end: the slice at the
                                  threshold 7 pair with N1 and N2 held at avdd - 0.3 V, the white
                                  input-referred density from 100 MHz to 1 GHz integrated over
@@ -137,9 +142,8 @@ the bench stops when a bit moves the threshold by under 1 mV: such a shift is no
 model on. The offsets need less accuracy than the weights, since an offset only sets where its
 comparator's search ends within a trim step.
 
-The offset is taken at the comparator's own pair in both select states. The change of an offset
-between neighbouring pairs and the kickback of one comparator on the taps of another are not in the
-model, and neither is the settling of a selector after a change of state.
+The kickback of one comparator on the taps of another is in the model only as far as it moved the
+measured offsets, and the settling of a selector after a change of state is not in it.
 
 Model bench
 -----------
@@ -196,9 +200,38 @@ The model with the weights of the tt sample 1 run divided by ten, run on its own
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/flash.toml model`` at each corner with its two
+mismatch samples, on commit COMMIT_MODEL, with the drawn slice's folded extraction and the ladder as a
+schematic. They are figures of the model, with parameters from those transistor runs.
+
+========================================== ================= ================= =================
+Figure                                     tt                ss_cold           ff_hot
+========================================== ================= ================= =================
+inl_lsb, samples 1 and 2                   0.078, 0.091      0.053, 0.077      0.105, 0.076
+dnl_lsb, samples 1 and 2                   0.075, 0.091      0.057, 0.081      0.098, 0.093
+sfdr_db, samples 1 and 2                   36.06, 36.34      35.61, 36.01      36.41, 37.00
+noise, 1.62 / 1.98 V, sample 1 (mV rms)    1.45 / 1.20       0.94 / 1.06       2.10 / 1.39
+integration time T, 1.62 / 1.98 V          111 / 74 ps       131 / 86 ps       96 / 63 ps
+CPU a run                                  347, 336 s        357, 356 s        258, 250 s
+========================================== ================= ================= =================
+
+model_inl (0.2 LSB) and model_sfdr (30 dB, stretch) are met at every corner. The noise estimate at
+1.8 V in doc/slice.rst (2.0, 1.6 and 2.1 mV) was made on the schematic of that time. The model bench
+makes it again on the extracted slice at each supply end, where T is longer at 1.62 V and the
+density lower at ss_cold.
+
+The transitions bench at tt gave model_error_mv of 2.44 and 2.56 mV over its two samples
+(``signoff sim`` with two samples), against a limit of 3 mV. MATCH_RESULTS
 
 Cost
 ----
 
-COST
+A model bench run took 250 to 357 CPU-s in the runs above: the two slice runs 67 to 110 s each
+(57 to 67 cycles), the row of sixteen 70 to 102 s (20 to 22 cycles), the noise decks about 5 s
+each and the two Icarus records about 35 s. The six runs of the sign-off come to about 32
+CPU-minutes, and each planted-fault run to about 66 CPU-s (tt, two samples).
+
+model_match adds to each transitions run a slice run of about 92 CPU-s at tt (52 to 54 cycles at
+reltol = 1e-4) and about five cycles of flash_array (about 70 CPU-s) for the code +0 thresholds; the
+model's bisections in Icarus take under a second. A transitions run went from about 270 to about
+420 CPU-s at tt.

@@ -18,7 +18,7 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
     // parameters at the low [0] and high [1] supply end
     real supply [2];
     real tap [1:15][2];
-    real offset [COMPARATORS][2];
+    real offset [COMPARATORS][2][2];   // own pair, neighbour pair
     real weight [3][2][BITS][2];       // pair 0, 7, 14; up, down; bit
     real overdrive_small, overdrive_large;
     real decision_small [2];
@@ -45,7 +45,7 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
         real low, high, value;
         bit seen_supply, seen_noise;
         bit seen_tap [1:15];
-        bit seen_offset [COMPARATORS];
+        bit seen_offset [COMPARATORS][2];
         bit seen_weight [3][2][BITS];
         bit seen_decision [2];
 
@@ -55,7 +55,7 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
         seen_decision[0] = 0;
         seen_decision[1] = 0;
         foreach (seen_tap[k]) seen_tap[k] = 0;
-        foreach (seen_offset[k]) seen_offset[k] = 0;
+        foreach (seen_offset[k, n]) seen_offset[k][n] = 0;
         foreach (seen_weight[a, b, c]) seen_weight[a][b][c] = 0;
 
         file = $fopen(PARAMETERS, "r");
@@ -75,12 +75,13 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
                 tap[index][0] = low;
                 tap[index][1] = high;
                 seen_tap[index] = 1;
-            end else if (key == "offset_mv") begin
+            end else if (key == "offset_mv" || key == "neighbour_offset_mv") begin
                 count = $sscanf(line, "%s %d %f %f", key, index, low, high);
                 if (count != 4 || index < 0 || index >= COMPARATORS) $fatal(1, "flash_model: bad line: %0s", line);
-                offset[index][0] = low * 1e-3;
-                offset[index][1] = high * 1e-3;
-                seen_offset[index] = 1;
+                pair = key == "offset_mv" ? 0 : 1;
+                offset[index][pair][0] = low * 1e-3;
+                offset[index][pair][1] = high * 1e-3;
+                seen_offset[index][pair] = 1;
             end else if (key == "weight_mv") begin
                 count = $sscanf(line, "%s %d %s %d %f %f", key, index, side, bit_index, low, high);
                 pair = index == 0 ? 0 : index == 7 ? 1 : index == 14 ? 2 : -1;
@@ -118,10 +119,10 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
 
         filled = seen_supply + seen_noise + seen_decision[0] + seen_decision[1];
         foreach (seen_tap[k]) filled += seen_tap[k];
-        foreach (seen_offset[k]) filled += seen_offset[k];
+        foreach (seen_offset[k, n]) filled += seen_offset[k][n];
         foreach (seen_weight[a, b, c]) filled += seen_weight[a][b][c];
-        if (filled != 4 + 15 + COMPARATORS + 3 * 2 * BITS)
-            $fatal(1, "flash_model: %s lacks %0d parameters", PARAMETERS, 4 + 15 + COMPARATORS + 3 * 2 * BITS - filled);
+        if (filled != 4 + 15 + 2 * COMPARATORS + 3 * 2 * BITS)
+            $fatal(1, "flash_model: %s lacks %0d parameters", PARAMETERS, 4 + 15 + 2 * COMPARATORS + 3 * 2 * BITS - filled);
         if (!(overdrive_large > overdrive_small))
             $fatal(1, "flash_model: the second decision_ns line must be at the larger overdrive");
     end
@@ -145,9 +146,9 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
         return w7 + (w14 - w0) / 14.0 * x + (w0 + w14 - 2.0 * w7) / 98.0 * x * x;
     endfunction
 
-    function automatic real threshold(input int i, input int j);
+    function automatic real threshold(input int i, input int j, input int neighbour);
         real level;
-        level = reference(j) + at_supply(offset[i][0], offset[i][1]);
+        level = reference(j) + at_supply(offset[i][neighbour][0], offset[i][neighbour][1]);
         for (int b = 0; b < BITS; b++) begin
             if (!trim_b[10 * i + 5 + b]) level += bit_weight(j, UP, b);
             if (!trim_b[10 * i + b]) level -= bit_weight(j, DOWN, b);
@@ -172,9 +173,10 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
 
     // Comparator i decides on the rising edge of clk:
     //   u_i = cal_i ? Vref(own_i) : vin
-    //   T_i = Vref(j) + offset_i + sum_k up_k(j) upon_ik - sum_k down_k(j) downon_ik
+    //   T_i = Vref(j) + offset_i(j) + sum_k up_k(j) upon_ik - sum_k down_k(j) downon_ik
     //   q_i = u_i + n_i > T_i,  n_i ~ N(0, sigma)
-    // where j = nbr_i ? max(i - 1, 0) : min(i, 14) and Vref(j) = tap(j + 1) - tap(15 - j). Every
+    // where j = nbr_i ? max(i - 1, 0) : min(i, 14), Vref(j) = tap(j + 1) - tap(15 - j), and offset_i(j)
+    // is the comparator's offset at its own or its neighbour pair. Every
     // parameter follows vdd linearly between the two supply ends, and a bit's weight at pair j is
     // the parabola through its weights at pairs 0, 7 and 14. q moves t(|u_i + n_i - T_i|) after the
     // edge, and a decision still unresolved at the falling edge is lost, so q keeps its last value
@@ -187,7 +189,7 @@ module flash_model #(parameter string PARAMETERS = "model_parameters.txt", param
             own = i < 15 ? i : 14;
             j = nbr[i] ? (i > 0 ? i - 1 : 0) : own;
             input_level = cal[i] ? reference(own) : vin;
-            overdrive = input_level - threshold(i, j)
+            overdrive = input_level - threshold(i, j, nbr[i])
                         + at_supply(sigma[0], sigma[1]) * real'($dist_normal(seed, 0, 1000000)) * 1e-6;
             if ((^{cal[i], nbr[i], trim_b[10 * i +: 10]}) === 1'bx)
                 resolved[i] <= {evaluation, 1'bx};

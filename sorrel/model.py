@@ -136,8 +136,8 @@ def slice_run(corner, supply, reltol=None, resolution=RESOLUTION):
 def row_deck(corner, stop_cycles, reltol):
     """Sixteen slices on one ladder, wired to its taps as in flash_array, each input on a source of its own.
 
-    Every slice is at code +0, serving its own threshold. The clock follows avdd, so that the supply
-    can move within the run.
+    Every slice is at code +0 and serves its own threshold, or its neighbour's while the shared nbr
+    source is high. The clock and nbr follow avdd, so that the supply can move within the run.
     """
     kit = bench.kit_cells(["sky130_fd_sc_hd__buf_1"], corner.folder)
     lines = [f"* sixteen slices on one ladder at {corner.name}"]
@@ -146,7 +146,8 @@ def row_deck(corner, stop_cycles, reltol):
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
     lines += [f"vphase phase 0 pulse(0 1 {bench.FIRST_RISE:.4e} {bench.EDGE:.3e} {bench.EDGE:.3e} "
               f"{PERIOD / 2 - bench.EDGE:.4e} {PERIOD:.4e})",
-              "bclk clk_src 0 v = v(avdd) * v(phase)", "rclk clk_src clk 50"]
+              "bclk clk_src 0 v = v(avdd) * v(phase)", "rclk clk_src clk 50",
+              "vneighbour neighbour 0 0", "bnbr nbr_src 0 v = v(avdd) * v(neighbour)"]
     taps = " ".join(f"tap{k}" for k in range(1, 16))
     lines.append(f"xladder avdd vss refp refn pd {taps} ladder")
     for k in range(COMPARATORS):
@@ -155,7 +156,7 @@ def row_deck(corner, stop_cycles, reltol):
         own_taps = f"tap{own + 1} tap{15 - own}"
         neighbour_taps = f"tap{neighbour + 1} tap{15 - neighbour}"
         lines += bench.driven(f"inp{k}", f"inp{k}", COMMON, 50) + bench.driven(f"inn{k}", f"inn{k}", COMMON, 50)
-        lines += [f"rcal{k} cal{k} vss 200", f"rnbr{k} nbr{k} vss 200"]
+        lines += [f"rcal{k} cal{k} vss 200", f"rnbr{k} nbr{k} nbr_src 200"]
         enable_nodes = [f"{pin}_{k}" for pin in ENABLE_PINS]
         lines += [f"r{node} {node} avdd 200" for node in enable_nodes]
         lines.append(f"xslice{k} avdd vss clk inp{k} inn{k} {own_taps} {neighbour_taps} cal{k} nbr{k} "
@@ -174,6 +175,7 @@ def row_deck(corner, stop_cycles, reltol):
 # half the CPU of 3e-4.
 ROW_RESOLUTION = 1e-3
 ROW_BRACKET = 0.064
+NEIGHBOUR_BRACKET = 0.008
 ROW_RELTOL = 1e-3
 ROW_SETTLING = 2
 
@@ -186,6 +188,7 @@ class RowBench:
         (Path(corner.folder) / "row.sp").write_text(deck)
         self.session = Session(deck, log=Path(corner.folder) / "row.log")
         self.supply = SUPPLIES[0]
+        self.neighbour = 0
         self.cycle = -1
         self.stop_cycles = stop_cycles
 
@@ -193,6 +196,14 @@ class RowBench:
         self.session.alter("vavdd", supply)
         self.supply = supply
         self.cycle += settling
+
+    def set_neighbour(self, neighbour, settling=1):
+        self.session.alter("vneighbour", neighbour)
+        self.neighbour = neighbour
+        self.cycle += settling
+
+    def threshold(self, k):
+        return max(k - 1, 0) if self.neighbour else min(k, 14)
 
     def decide(self, levels):
         """Decisions at the given levels against each comparator's ideal threshold.
@@ -204,7 +215,7 @@ class RowBench:
         if self.cycle + 1 >= self.stop_cycles:
             raise SimulationError(f"the row bench ran out of its {self.stop_cycles} cycles")
         for k, level in enumerate(levels):
-            differential = bench.ideal_threshold(min(k, 14)) + level
+            differential = bench.ideal_threshold(self.threshold(k)) + level
             self.session.alter(f"vinp{k}", COMMON + differential / 2)
             self.session.alter(f"vinn{k}", COMMON - differential / 2)
         start = bench.FIRST_RISE + self.cycle * PERIOD
@@ -230,21 +241,26 @@ class RowBench:
 
 
 def row_run(corner):
-    """Offset of every comparator at its own pair and code +0, and the ladder's taps, at both supply ends."""
+    """Offset of every comparator at code +0 at its own pair and at its neighbour's, and the ladder's
+    taps, at both supply ends. The neighbour pair is bracketed around the own pair's offset."""
     started = bench.cpu_seconds()
-    row = RowBench(corner, stop_cycles=40)
+    row = RowBench(corner, stop_cycles=70)
     results = []
     try:
         for supply in SUPPLIES:
             row.set_supply(supply)
-            found = lockstep([threshold_search(-ROW_BRACKET, ROW_BRACKET, ROW_RESOLUTION) for _ in range(COMPARATORS)],
-                             row.decide)
+            row.set_neighbour(0)
+            own = lockstep([threshold_search(-ROW_BRACKET, ROW_BRACKET, ROW_RESOLUTION) for _ in range(COMPARATORS)],
+                           row.decide)
             taps = row.taps()
-            offsets = []
-            for k, level in enumerate(found):
-                j = min(k, 14)
-                offsets.append(bench.ideal_threshold(j) + level - (taps[j + 1] - taps[15 - j]))
-            results.append({"supply": supply, "offsets": offsets, "taps": taps})
+            row.set_neighbour(1)
+            neighbour = lockstep([threshold_search(level - NEIGHBOUR_BRACKET, level + NEIGHBOUR_BRACKET, ROW_RESOLUTION)
+                                  for level in own], row.decide)
+            offsets = {}
+            for name, pairs, found in (("offsets", [min(k, 14) for k in range(COMPARATORS)], own),
+                                       ("neighbour_offsets", [max(k - 1, 0) for k in range(COMPARATORS)], neighbour)):
+                offsets[name] = [bench.ideal_threshold(j) + level - (taps[j + 1] - taps[15 - j]) for j, level in zip(pairs, found)]
+            results.append({"supply": supply, "taps": taps, **offsets})
         cycles = row.cycle + 1
     finally:
         row.close()
@@ -263,6 +279,8 @@ def write_parameters(path, slices, rows, noise, source="this run's slice, row an
              f"supply_v {low['supply']:g} {high['supply']:g}"]
     lines += [f"tap_v {k} {row_low['taps'][k]:.6f} {row_high['taps'][k]:.6f}" for k in range(1, 16)]
     lines += [f"offset_mv {k} {row_low['offsets'][k] * 1e3:+.3f} {row_high['offsets'][k] * 1e3:+.3f}" for k in range(COMPARATORS)]
+    lines += [f"neighbour_offset_mv {k} {row_low['neighbour_offsets'][k] * 1e3:+.3f} {row_high['neighbour_offsets'][k] * 1e3:+.3f}"
+              for k in range(COMPARATORS)]
     for pair in PAIRS:
         for side in SIDES:
             for bit in range(MAGNITUDE_BITS):
@@ -377,17 +395,17 @@ def record(folder, image, name, samples, arguments):
 LEVELS_TESTBENCH = ROOT / "benches" / "model_levels_tb.sv"
 
 
-def write_match_parameters(path, weights_run, offsets):
+def write_match_parameters(path, weights_run, offsets, neighbour_offsets):
     """Parameters for comparing the model with one flash_array run at the corner's supply.
 
-    Offsets are the array's code +0 thresholds against the ideal ones, so the taps are ideal and the
-    ladder's error at each own pair sits in the offset. Everything is measured at one supply, so both
+    Offsets are the array's code +0 thresholds against the ideal ones at the own and the neighbour
+    pair, so the taps are ideal and the ladder's error at each pair sits in the offset. Everything is measured at one supply, so both
     ends of the file carry the same values. The transistor runs are noiseless, and so is the model here.
     """
     supply = weights_run["supply"]
     both = {"supply": supply, "weights": weights_run["weights"], "delays": weights_run["delays"]}
     taps = {k: REFN + (REFP - REFN) * k / 16 for k in range(1, 16)}
-    rows = [{"supply": supply, "offsets": offsets, "taps": taps}] * 2
+    rows = [{"supply": supply, "offsets": offsets, "neighbour_offsets": neighbour_offsets, "taps": taps}] * 2
     write_parameters(path, [both, dict(both, supply=supply + 0.1)], [rows[0], dict(rows[1], supply=supply + 0.1)], [0.0, 0.0],
                      "this run's slice weights and the array's code +0 thresholds, at one supply")
 

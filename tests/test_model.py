@@ -33,7 +33,8 @@ def answers(tmp_path_factory):
 
 
 # model_check.txt: supply ends 1.6 and 2.0 V, so 1.8 V is halfway; comparator i has an offset of
-# 0.5 i - 3 mV at 1.6 V and 2 mV more at 2.0 V; tap 4 sits 2 mV high
+# 0.5 i - 3 mV at 1.6 V and 2 mV more at 2.0 V at its own pair, and 1 mV more at its neighbour
+# pair; tap 4 sits 2 mV high
 THRESHOLDS = {
     "code0_c7_mv": 1.5,
     "up3_c7_mv": 1.5 + 8 * 2.5,
@@ -42,8 +43,8 @@ THRESHOLDS = {
     # pair 3: reference 902 - 1100 mV; bit 2 up at pairs 0, 7, 14 weighs 16, 10 and 8 mV
     "up2_c3_mv": -198 - 0.5 + 10 + (8 - 16) / 14 * -4 + (16 + 8 - 20) / 98 * 16,
     # comparator 5 standing in for threshold 4, comparator 15 for threshold 14
-    "nbr_c5_mv": -150 + 0.5,
-    "nbr_c15_mv": 350 + 5.5,
+    "nbr_c5_mv": -150 + 0.5 + 1,
+    "nbr_c15_mv": 350 + 5.5 + 1,
     "up3_c7_low_supply_mv": 0.5 + 8 * 2,
 }
 
@@ -91,6 +92,7 @@ def test_typical_parameters_load(tmp_path):
     ("weight_mv 14 down 4 80 80\n", ""),
     ("tap_v 9 1.025 1.025", "tap_v 9 1.025"),
     ("offset_mv 3 -1.5 0.5", "offset_mv 3 -1.5 x"),
+    ("neighbour_offset_mv 12 4 6\n", ""),
     ("supply_v 1.6 2.0", "supply_v 2.0 1.6"),
     ("noise_mv 0 0", "noise_mv 0 0\nnoise_volts 0 0"),
 ])

@@ -34,7 +34,8 @@ def slice_result(supply, scale):
 
 def row_result(supply):
     offsets = [(k - 8) * 2e-3 + (supply - 1.6) * 1e-2 for k in range(16)]
-    return {"supply": supply, "offsets": offsets, "taps": {k: 0.8 + 0.025 * k for k in range(1, 16)}}
+    return {"supply": supply, "offsets": offsets, "neighbour_offsets": [offset + 1e-3 for offset in offsets],
+            "taps": {k: 0.8 + 0.025 * k for k in range(1, 16)}}
 
 
 def test_parameters_written_are_read_by_the_model(tmp_path):
@@ -42,7 +43,8 @@ def test_parameters_written_are_read_by_the_model(tmp_path):
     write_parameters(path, [slice_result(1.6, 1.0), slice_result(2.0, 1.2)], [row_result(1.6), row_result(2.0)], [0.0, 2e-3])
     text = path.read_text()
     assert "weight_mv 7 up 3 24.000 28.800" in text
-    assert "offset_mv 7 -2.000 +2.000" in text
+    assert "\noffset_mv 7 -2.000 +2.000" in text
+    assert "neighbour_offset_mv 7 -1.000 +3.000" in text
     assert "noise_mv 0.000 2.000" in text
     # the bisections of the known-answer testbench want a noiseless model
     path.write_text(text.replace("noise_mv 0.000 2.000", "noise_mv 0 0"))
@@ -68,14 +70,14 @@ def test_parameters_refuse_bad_runs(tmp_path):
 
 def test_model_levels_known_answers(tmp_path):
     # model_check.txt at 1.8 V: comparator 7 sits at 1.5 mV and up weighs 2.5 mV a unit at pair 7;
-    # comparator 5 stands in for threshold 4 at -149.5 mV; comparator 9 serves threshold 9 at +102.5 mV
+    # comparator 5 stands in for threshold 4 at -148.5 mV; comparator 9 serves threshold 9 at +102.5 mV
     cases = [(15, 7, word(1, 13)), (0, 5, word(0, 0)), (0, 9, word(0, 2)), (15, 9, word(0, 0))]
     found = model_levels(tmp_path, CHECK, 1.8, cases)
     assert found[(15, 7)] == pytest.approx((1.5 + 13 * 2.5) * 1e-3, abs=1e-6)
-    assert found[(0, 5)] == pytest.approx(-149.5e-3, abs=1e-6)
+    assert found[(0, 5)] == pytest.approx(-148.5e-3, abs=1e-6)
     assert found[(15, 9)] == pytest.approx(102.5e-3, abs=1e-6)
     # comparator 9 under pointer 0 serves threshold 8, where down bit 1 weighs about 2 x 1.37 mV
-    assert found[(0, 9)] < 52.5e-3 - 2e-3
+    assert found[(0, 9)] < 53.5e-3 - 2e-3
 
 
 def test_model_levels_fail_on_a_bad_parameter_file(tmp_path):
