@@ -452,14 +452,26 @@ Model bench over its CPU share
    both ends in one session at 1e-3, since an offset only needs to be known to a few mV. Under the
    planted trim unit fault the bench still took 173 CPU-s: one slice run failed first and its worker
    started the row before the other failed. The slice runs now finish before anything else starts,
-   and the faulted bench takes 66 CPU-s.
+   and the faulted bench takes 66 CPU-s. With the offsets at the neighbour pair added to the row,
+   a run takes 371 to 415 CPU-s, still over its share.
 
-Model match over 3 mV
-   The first model_match took the slice weights at the array's reltol of 3e-4, each bit to 0.5 mV,
-   and each code +0 threshold in the array to 1 mV. At tt it gave 2.63 and 3.13 mV over two samples;
-   comparator 11 of sample 2, at code -4, sat 3.1 mV under its transistor level. At 3e-4 a bisected
-   threshold moves by 1.2 mV on average, and every bit's weight is taken against the code +0
-   threshold. With the weights at 1e-4 (code +0 to 0.2 mV) and the code +0 thresholds to 0.5 mV the
-   same runs gave 2.44 and 2.56 mV, for 92 CPU-s of slice run and about 70 CPU-s of array cycles a
-   run.
+Model match over 3 mV (open)
+   Three attempts, each run at tt, ss_cold or ff_hot with two samples (``signoff sim``):
 
+   1. Slice weights at the array's reltol of 3e-4, each bit to 0.5 mV, and each code +0 threshold
+      in the array to 1 mV: 2.63 and 3.13 mV at tt. Comparator 11 of sample 2, at code -4, sat
+      3.1 mV under its transistor level. At 3e-4 a bisected threshold moves by 1.2 mV on average,
+      and every weight is taken against the code +0 threshold.
+   2. Weights at 1e-4 (code +0 to 0.2 mV) and code +0 thresholds to 0.5 mV: 2.44 and 2.56 mV at
+      tt, 3.72 and 4.11 mV at ss_cold, 3.12 and 3.31 mV at ff_hot. At ss_cold the worst were at the
+      neighbour pair (comparator 9 at code +11, 4.1 mV), where the model took the offset of the own
+      pair.
+   3. The offset at the neighbour pair bisected as well: 2.94 and 2.60 mV at ss_cold, 3.06 and
+      3.31 mV at ff_hot.
+
+   At ff_hot the model's trim shift falls short of the transistors' by about a tenth of the
+   comparator's offset, at the own pair as at the neighbour pair: comparator 1 of sample 1, at
+   -32.8 mV and code +8, sat 3.1 mV under, and comparator 10, at +20.6 mV and code -4, 2.9 mV
+   over. The weights come from three other slices near their own small offsets. A slice run with a
+   100 ps clock edge in place of 150 ps (about the edge of clkdrv into the array) gave weights 2 to
+   3 % larger at ff_hot, so the edge explains a small part. The row stays in ``signoff/pending``.

@@ -201,18 +201,18 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/flash.toml model`` at each corner with its two
-mismatch samples, on commit COMMIT_MODEL, with the drawn slice's folded extraction and the ladder as a
+mismatch samples, on commit 5fba0b1, with the drawn slice's folded extraction and the ladder as a
 schematic. They are figures of the model, with parameters from those transistor runs.
 
 ========================================== ================= ================= =================
 Figure                                     tt                ss_cold           ff_hot
 ========================================== ================= ================= =================
-inl_lsb, samples 1 and 2                   0.078, 0.091      0.053, 0.077      0.105, 0.076
-dnl_lsb, samples 1 and 2                   0.075, 0.091      0.057, 0.081      0.098, 0.093
-sfdr_db, samples 1 and 2                   36.06, 36.34      35.61, 36.01      36.41, 37.00
+inl_lsb, samples 1 and 2                   0.097, 0.082      0.051, 0.086      0.102, 0.078
+dnl_lsb, samples 1 and 2                   0.097, 0.095      0.062, 0.086      0.098, 0.097
+sfdr_db, samples 1 and 2                   36.07, 36.72      36.17, 36.54      36.36, 37.03
 noise, 1.62 / 1.98 V, sample 1 (mV rms)    1.45 / 1.20       0.94 / 1.06       2.10 / 1.39
 integration time T, 1.62 / 1.98 V          111 / 74 ps       131 / 86 ps       96 / 63 ps
-CPU a run                                  347, 336 s        357, 356 s        258, 250 s
+CPU a run                                  371, 372 s        415, 405 s        383, 372 s
 ========================================== ================= ================= =================
 
 model_inl (0.2 LSB) and model_sfdr (30 dB, stretch) are met at every corner. The noise estimate at
@@ -220,18 +220,27 @@ model_inl (0.2 LSB) and model_sfdr (30 dB, stretch) are met at every corner. The
 makes it again on the extracted slice at each supply end, where T is longer at 1.62 V and the
 density lower at ss_cold.
 
-The transitions bench at tt gave model_error_mv of 2.44 and 2.56 mV over its two samples
-(``signoff sim`` with two samples), against a limit of 3 mV. MATCH_RESULTS
+model_match comes from ``signoff sim signoff/flash.toml transitions`` with two samples at each
+corner, on the same commit:
+
+========================================== ================= ================= =================
+Figure                                     tt                ss_cold           ff_hot
+========================================== ================= ================= =================
+model_error_mv, samples 1 and 2            MATCH_TT          2.94, 2.60        MATCH_FF
+CPU a transitions run                      CPU_TT            532, 506 s        CPU_FF
+========================================== ================= ================= =================
+
+MATCH_TEXT
 
 Cost
 ----
 
-A model bench run took 250 to 357 CPU-s in the runs above: the two slice runs 67 to 110 s each
-(57 to 67 cycles), the row of sixteen 70 to 102 s (20 to 22 cycles), the noise decks about 5 s
-each and the two Icarus records about 35 s. The six runs of the sign-off come to about 32
-CPU-minutes, and each planted-fault run to about 66 CPU-s (tt, two samples).
+A model bench run took 371 to 415 CPU-s in the runs above: the two slice runs 89 to 110 s each (57
+to 67 cycles), the row of sixteen 137 to 150 s (32 to 34 cycles), the noise decks about 5 s each and
+the two Icarus records about 35 s. The six runs of the sign-off come to about 39 CPU-minutes. A run
+under the planted fault took 66 CPU-s at tt, about 7 CPU-minutes for its six runs.
 
-model_match adds to each transitions run a slice run of about 92 CPU-s at tt (52 to 54 cycles at
-reltol = 1e-4) and about five cycles of flash_array (about 70 CPU-s) for the code +0 thresholds; the
-model's bisections in Icarus take under a second. A transitions run went from about 270 to about
-420 CPU-s at tt.
+model_match adds to each transitions run a slice run of 86 to 92 CPU-s (52 to 57 cycles at
+reltol = 1e-4) and about twelve cycles of flash_array for the code +0 thresholds at both pairs
+(about 160 CPU-s). The model's bisections in Icarus take under a second. A transitions run went
+from 4.2 to 5.1 CPU-minutes in the CI run of commit 23371db to 8.4 to 8.9 at ss_cold here.
