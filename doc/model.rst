@@ -181,9 +181,10 @@ trim weights at the threshold 0, 7 and 14 pairs (code +0 to 0.2 mV, each bit to 
 reltol = 1e-4) and the decision time. After the transitions at pointer 15 and 0 are found, every
 trim is set to +0, every comparator is put on its own pair, and its code +0 threshold is bisected
 in the array to 0.5 mV, from a bracket of 4 mV below to 8 mV above minus the trim shift of its
-search code. The model is then given those offsets (the ladder's error at each own pair included),
-ideal taps, the slice's weights and no noise, and ``benches/model_levels_tb.sv`` bisects each
-serving comparator's transition at the trim code the transistors were given. model_error_mv is the
+search code, and then on its neighbour pair within 4 mV of that. The model is then given those
+offsets (the ladder's error at each pair included), ideal taps, the slice's weights and no noise,
+and ``benches/model_levels_tb.sv`` bisects each serving comparator's transition at the trim code
+the transistors were given. model_error_mv is the
 largest difference from the transistor levels, which are known to 0.5 mV.
 
 Planted fault
@@ -226,11 +227,13 @@ corner, on the same commit:
 ========================================== ================= ================= =================
 Figure                                     tt                ss_cold           ff_hot
 ========================================== ================= ================= =================
-model_error_mv, samples 1 and 2            MATCH_TT          2.94, 2.60        MATCH_FF
-CPU a transitions run                      CPU_TT            532, 506 s        CPU_FF
+model_error_mv, samples 1 and 2            2.44, 2.56        2.94, 2.60        3.06, 3.31
+CPU a transitions run                      462, 461 s        532, 506 s        474, 480 s
 ========================================== ================= ================= =================
 
-MATCH_TEXT
+model_match (3 mV) is met at tt and ss_cold and missed at ff_hot, where the model's trim shift falls
+short of the transistors' by about a tenth of the comparator's offset (doc/failures.rst). The row
+is in ``signoff/pending``.
 
 Cost
 ----
@@ -238,9 +241,11 @@ Cost
 A model bench run took 371 to 415 CPU-s in the runs above: the two slice runs 89 to 110 s each (57
 to 67 cycles), the row of sixteen 137 to 150 s (32 to 34 cycles), the noise decks about 5 s each and
 the two Icarus records about 35 s. The six runs of the sign-off come to about 39 CPU-minutes. A run
-under the planted fault took 66 CPU-s at tt, about 7 CPU-minutes for its six runs.
+under the planted fault took 66 CPU-s at tt (the bench of commit 7056ce0, the patch applied and ``make
+extraction``), about 7 CPU-minutes for its six runs.
 
 model_match adds to each transitions run a slice run of 86 to 92 CPU-s (52 to 57 cycles at
 reltol = 1e-4) and about twelve cycles of flash_array for the code +0 thresholds at both pairs
 (about 160 CPU-s). The model's bisections in Icarus take under a second. A transitions run went
-from 4.2 to 5.1 CPU-minutes in the CI run of commit 23371db to 8.4 to 8.9 at ss_cold here.
+from 4.2 to 5.1 CPU-minutes in the CI run of commit 23371db to 7.7 to 8.9 in the runs above, about
+30 CPU-minutes more over its nine runs.
