@@ -1,7 +1,6 @@
 import math
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
