@@ -27,7 +27,7 @@ OFFSET_SIGMA_MV = 12.0
 def transistors(corner):
     """Mismatches of the co-simulated sequencer against the Python search replaying its decisions, the
     stored words, and the average avdd current over the searches."""
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], ["i(vavdd)"], title="sequencer from reset", plusargs=["+trials"])
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], ["i(vavdd)"], title="sequencer from reset", options=["trials"])
     vectors = top.run_flash4(corner, deck, "cosim", minutes=29)
     current = -window_average(vectors["time"], top.waveform(vectors, "i(vavdd)"), bench.rise_time(4), bench.rise_time(CYCLES - 1))
     log = corner.folder / "flash_trials.log"
@@ -97,7 +97,7 @@ def model_rotation(folder, seed):
                            capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
         raise SimulationError("iverilog failed on the rotation bench: " + (build.stdout + build.stderr)[-2000:])
-    run = subprocess.run(["vvp", "-n", str(image), "+trials", f"+cycles={ROTATION_CYCLES}"], cwd=folder,
+    run = subprocess.run(["vvp", "-n", str(image), f"+cycles={ROTATION_CYCLES}"], cwd=folder,
                          capture_output=True, text=True, timeout=600)
     (folder / "rotation.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?im)^(error|fatal)", run.stdout + run.stderr):

@@ -21,7 +21,7 @@ RESOLUTION = 0.2e-3
 
 def sequencer_rotation(corner):
     """The stored word of every comparator and its trials, from one rotation of the co-simulated sequencer."""
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], title="one rotation from reset", plusargs=["+trials"])
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], title="one rotation from reset", options=["trials"])
     top.run_flash4(corner, deck, "rotation", minutes=90)
     events = read_events((corner.folder / "flash_trials.log").read_text())
     completed, mismatches = replay(events)

@@ -37,6 +37,7 @@ module rotation_tb;
 
     flash_trial_log log (
         .clk      (clk),
+        .enabled  (1'b1),
         .pointer  (logic_core.pointer),
         .starting (!logic_core.hold && logic_core.step == logic_core.FIRST_TRIAL),
         .deciding (!logic_core.hold && (logic_core.step == logic_core.SIGN_TRIAL

@@ -26,14 +26,32 @@ module flash_cosim (
         .trim_b ({trims4, trims3, trims2, trims1, trims0})
     );
 
+    // simulation-only options
+    // Each option is a plus argument or a word of flash_cosim.args in the working folder. The
+    // benches use the file, because ngspice 45 can crash while it reads a d_cosim sim_args list
+    // of more than one string.
+    function automatic bit option(input string name);
+        int file;
+        string word;
+        if ($test$plusargs(name)) return 1;
+        file = $fopen("flash_cosim.args", "r");
+        if (file == 0) return 0;
+        while ($fscanf(file, "%s", word) == 1)
+            if (word == name) begin
+                $fclose(file);
+                return 1;
+            end
+        $fclose(file);
+        return 0;
+    endfunction
+
     // switching activity dump
-    // +vcd among the simulator arguments writes flash_logic.vcd in the working folder, and
-    // +vcd=FILE names the file. ngspice takes "=" in a .model line for an expression, so the
-    // deck can only pass the plain form. Building with -DFLASH_VCD dumps without an argument.
+    // The option vcd writes flash_logic.vcd in the working folder, and +vcd=FILE names the file.
+    // Building with -DFLASH_VCD dumps without an option.
     initial begin
         string path;
         path = "flash_logic.vcd";
-        if ($value$plusargs("vcd=%s", path) || $test$plusargs("vcd")
+        if ($value$plusargs("vcd=%s", path) || option("vcd")
 `ifdef FLASH_VCD
             || 1'b1
 `endif
@@ -44,14 +62,14 @@ module flash_cosim (
     end
 
     // simulation-only trim load
-    // +trims stores the words of flash_trims.hex, comparator 0 first, in the trim latches once
+    // The option trims stores the words of flash_trims.hex, comparator 0 first, in the trim latches once
     // reset is released, as if a rotation had searched them. The sequencer then overwrites each
     // word when its comparator calibrates. The latch of the comparator that calibrates from
     // reset is open and follows the trial register, so its word is not loaded.
     logic [5:0] loaded [16];
 
     initial
-        if ($test$plusargs("trims")) begin
+        if (option("trims")) begin
             $readmemh("flash_trims.hex", loaded);
             for (int k = 0; k < 16; k++)
                 if ($isunknown(loaded[k])) $fatal(1, "flash_trims.hex holds no word for comparator %0d", k);
@@ -59,17 +77,22 @@ module flash_cosim (
 
     for (genvar k = 0; k < 16; k++) begin : load
         initial
-            if ($test$plusargs("trims")) begin
+            if (option("trims")) begin
                 @(posedge din[18]);
                 #1 if (!core.cal[k]) core.trims[k].word.word = loaded[k];
             end
     end
 
     // simulation-only trial log
-    // +trials writes flash_trials.log: each search's start, every trial with the word on the
+    // The option trials writes flash_trials.log: each search's start, every trial with the word on the
     // calibrating slice's plate enables and the decision the sequencer takes, and the stored word.
+    bit log_trials;
+
+    initial log_trials = option("trials");
+
     flash_trial_log log (
         .clk      (din[19]),
+        .enabled  (log_trials),
         .pointer  (core.pointer),
         .starting (!core.hold && core.step == core.FIRST_TRIAL),
         .deciding (!core.hold && (core.step == core.SIGN_TRIAL
@@ -83,6 +106,7 @@ endmodule
 
 module flash_trial_log (
     input logic         clk,
+    input logic         enabled,
     input logic [3:0]   pointer,
     input logic         starting,
     input logic         deciding,
@@ -92,12 +116,8 @@ module flash_trial_log (
 );
 
     int file;
-    bit enabled;
 
-    initial begin
-        file = 0;
-        enabled = $test$plusargs("trials");
-    end
+    initial file = 0;
 
     function automatic int word_on(input logic [9:0] plate_b);
         logic [4:0] up, down;

@@ -12,14 +12,16 @@ LEVELS_SPICE = ["spice/flash_array.spice", "spice/flash_core.spice", "spice/flas
 KIT = ["sky130_fd_sc_hd__buf_1"]
 IMAGE = ROOT / "build/logic/flash_cosim.vvp"
 TRIM_FILE = "flash_trims.hex"
+ARGS_FILE = "flash_cosim.args"
+OPTIONS = {"trims", "trials", "vcd"}
 
 
-def flash4_levels(folder, plusargs=()):
+def flash4_levels(folder, options=()):
     """The hand-written levels, with the Icarus image linked into the run folder.
 
     ngspice lowers the case of a path given to d_cosim, so the image is reached by a short relative link.
-    Each plus argument goes to the logic's simulator without a value, because ngspice reads "=" in a
-    .model line as an expression.
+    The wrapper's simulation-only options go into flash_cosim.args in the run folder, because ngspice
+    45 can crash while it reads a d_cosim sim_args list of more than one string.
     """
     if not IMAGE.exists():
         raise SimulationError(f"{IMAGE} is missing: run make first")
@@ -30,9 +32,10 @@ def flash4_levels(folder, plusargs=()):
     text = re.sub(r"\$\{?ROOT\}?/build/logic/flash_cosim\.vvp", "./flash_cosim.vvp", text)
     if '"./flash_cosim.vvp"' not in text:
         raise SimulationError("spice/flash4.spice does not name $ROOT/build/logic/flash_cosim.vvp")
-    if any(not re.fullmatch(r"\+[a-z_]+", argument) for argument in plusargs):
-        raise SimulationError(f"plus arguments must be bare words: {list(plusargs)}")
-    text = text.replace('"./flash_cosim.vvp"', " ".join(['"./flash_cosim.vvp"'] + [f'"{argument}"' for argument in plusargs]))
+    unknown = set(options) - OPTIONS
+    if unknown:
+        raise SimulationError(f"the co-simulation wrapper has no option {sorted(unknown)}")
+    (Path(folder) / ARGS_FILE).write_text("".join(f"{option}\n" for option in options))
     path = Path(folder) / "flash4.spice"
     path.write_text(text)
     return [ROOT / level for level in LEVELS_SPICE] + [path]
@@ -61,7 +64,7 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 bench", vcd=False, xtrtol=7, pd_initial=0,
-                sine=None, reltol=bench.RELTOL_CODES, trims=None, plusargs=(), cal_en=1):
+                sine=None, reltol=bench.RELTOL_CODES, trims=None, options=(), cal_en=1):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
@@ -69,12 +72,12 @@ def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 b
     stores in the logic's trim registers after reset.
     """
     vdd, dvdd = corner.vdd, corner.dvdd
-    plusargs = list(plusargs) + (["+vcd"] if vcd else [])
+    options = list(options) + (["vcd"] if vcd else [])
     if trims is not None:
         write_trims(corner.folder, trims)
-        plusargs.append("+trims")
+        options.append("trims")
     kit = bench.kit_cells(KIT, corner.folder)
-    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, plusargs), reltol)
+    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, options), reltol)
     # flash4 comes first, so that its devices draw the mismatch that analog_deck gives them
     lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]

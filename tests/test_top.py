@@ -91,13 +91,16 @@ def test_trims_reach_the_wrapper_as_a_file_and_flash4_comes_first(tmp_path):
     trims = [word(1, 0b00101)] + [word(0, 0)] * 14 + [word(0, 31)]
     deck = top.flash4_deck(corner, 4, [(0.0, 0.0)], trims=trims, vcd=True)
     assert (tmp_path / top.TRIM_FILE).read_text().split() == ["25"] + ["00"] * 14 + ["1f"]
-    assert '"./flash_cosim.vvp" "+vcd" "+trims"' in (tmp_path / "flash4.spice").read_text()
+    assert (tmp_path / "flash_cosim.args").read_text().split() == ["vcd", "trims"]
+    assert 'sim_args=["./flash_cosim.vvp"]' in (tmp_path / "flash4.spice").read_text()
     lines = deck.splitlines()
     assert lines.index(".option reltol=0.001") > lines.index(f'.include "{corner.header}"')
     instances = [line for line in lines if line[:1].lower() == "x"]
     assert instances[0].startswith("xtop ") and instances[0].endswith(" flash4")
-    without = top.flash4_deck(corner, 4, [(0.0, 0.0)])
-    assert "+trims" not in (tmp_path / "flash4.spice").read_text() and "+trims" not in without
+    top.flash4_deck(corner, 4, [(0.0, 0.0)])
+    assert (tmp_path / "flash_cosim.args").read_text() == ""
+    with pytest.raises(SimulationError):
+        top.flash4_deck(corner, 4, [(0.0, 0.0)], options=["trim"])
 
 
 @pytest.mark.parametrize("words", [[0] * 15, [0] * 16 + [1], [64] + [0] * 15, [-1] + [0] * 15])
