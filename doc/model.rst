@@ -138,8 +138,9 @@ noise                            the .noise estimate of doc/slice.rst at each en
 ================================ ================================================================
 
 A bisected threshold scatters by up to 0.8 mV with the path of the time steps (doc/layout.rst), so
-the bench stops when a bit moves the threshold by under 1 mV: such a shift is no weight to build a
-model on. The offsets need less accuracy than the weights, since an offset only sets where its
+a bit that moves the threshold by under 1 mV is flagged in the log. It is kept in the model as
+measured, or as zero where it came out the wrong way, so that a trim too weak to calibrate shows in
+the model's INL, and the next bit's bracket starts again from that of bit 0. The offsets need less accuracy than the weights, since an offset only sets where its
 comparator's search ends within a trim step.
 
 The kickback of one comparator on the taps of another is in the model only as far as it moved the
@@ -193,10 +194,11 @@ Planted fault
 ``tests/faults/trim_unit_size.patch`` enters the trim unit as 0.0315 um instead of 0.315 um in the
 A and C devices of both arrays. Every bit then moves the threshold by about a tenth of its design
 value, and code 31 reaches about 11 mV at tt, where the offsets of the sixteen comparators reach
-40 mV. The model bench stops after the first bit of its slice runs (bit 0 of the up array moved
-the threshold by 0.47 and 0.66 mV at tt in the two samples, 66 CPU-s a run), so model_inl fails.
-The model with the weights of the tt sample 1 run divided by ten, run on its own, gave an INL of
-0.57 LSB against 0.075 LSB with the weights as measured.
+40 mV. Bit 0 of the up array moved the threshold by 0.47 to 0.84 mV in the faulted slice runs of
+the six model bench runs. The model with the weights of the tt sample 1 run divided by ten, run on
+its own, gave an INL of 0.57 LSB against 0.075 LSB with the weights as measured, so model_inl
+fails. The faulted bench runs whole, about 6.5 CPU-minutes a run, because it must print the INL of
+the weak trim rather than stop.
 
 Results
 -------

@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -41,7 +42,7 @@ def weight_search(finest=RESOLUTION):
     for side, sign in (("up", 1), ("down", -1)):
         shifts = []
         for bit in range(MAGNITUDE_BITS):
-            if bit == 0:
+            if bit == 0 or shifts[-1] < SMALLEST_SHIFT:
                 low, high = FIRST_BIT
             else:
                 low, high = 2 * shifts[-1] * (1 - SPREAD), 2 * shifts[-1] * (1 + SPREAD)
@@ -50,9 +51,12 @@ def weight_search(finest=RESOLUTION):
             bracket = (zero + low, zero + high) if sign > 0 else (zero - high, zero - low)
             level = yield from coded(code, threshold_search(*bracket, resolution))
             shifts.append(sign * (level - zero))
+            # Such a bit is kept in the model as measured, or as zero where it came out the wrong
+            # way, so that a trim too weak to calibrate shows in the model's figures.
             if shifts[-1] < SMALLEST_SHIFT:
-                raise MeasurementError(f"bit {bit} of the {side} array moves the threshold by {shifts[-1] * 1e3:+.2f} mV, "
-                                       f"under the {SMALLEST_SHIFT * 1e3:g} mV that a bisection can tell from scatter")
+                print(f"# bit {bit} of the {side} array moves the threshold by {shifts[-1] * 1e3:+.2f} mV, under the "
+                      f"{SMALLEST_SHIFT * 1e3:g} mV that a bisection can tell from scatter", file=sys.stderr, flush=True)
+                shifts[-1] = max(shifts[-1], 0.0)
         weights[side] = shifts
     return zero, weights
 
@@ -284,7 +288,7 @@ def write_parameters(path, slices, rows, noise, source="this run's slice, row an
         for side in SIDES:
             for bit in range(MAGNITUDE_BITS):
                 a, b = low["weights"][pair][side][bit], high["weights"][pair][side][bit]
-                if not (a > 0 and b > 0):
+                if a < 0 or b < 0:
                     raise MeasurementError(f"bit {bit} of the {side} array moves the threshold {pair} pair the wrong way")
                 lines.append(f"weight_mv {pair} {side} {bit} {a * 1e3:.3f} {b * 1e3:.3f}")
     for overdrive in OVERDRIVES:
