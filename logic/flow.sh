@@ -1,6 +1,4 @@
 #!/bin/sh
-# Runs the stock OpenROAD flow on flash_logic in the given folder (default build/logic/flow),
-# then times the routed design at the slow and fast corners with the SDC.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/logic/flow}" && cd "${1:-$root/build/logic/flow}" && pwd)
