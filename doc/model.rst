@@ -194,11 +194,11 @@ Planted fault
 ``tests/faults/trim_unit_size.patch`` enters the trim unit as 0.0315 um instead of 0.315 um in the
 A and C devices of both arrays. Every bit then moves the threshold by about a tenth of its design
 value, and code 31 reaches about 11 mV at tt, where the offsets of the sixteen comparators reach
-40 mV. Bit 0 of the up array moved the threshold by 0.47 to 0.84 mV in the faulted slice runs of
-the six model bench runs. The model with the weights of the tt sample 1 run divided by ten, run on
-its own, gave an INL of 0.57 LSB against 0.075 LSB with the weights as measured, so model_inl
-fails. The faulted bench runs whole, about 6.5 CPU-minutes a run, because it must print the INL of
-the weak trim rather than stop.
+40 mV. Bit 0 of the up array moved the threshold by 0.47 to 0.84 mV in the faulted slice runs. The
+model bench on the faulted slice at tt (``signoff sim`` on commit 682ba10 with the patch applied)
+gave an INL of 0.33 and 0.57 LSB in its two samples, so model_inl fails by its figure. The faulted
+bench runs whole, 421 and 450 CPU-s at tt, because it must print the INL of the weak trim rather
+than stop.
 
 Results
 -------
