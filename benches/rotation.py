@@ -27,20 +27,43 @@ def sequencer_rotation(corner):
     completed, mismatches = replay(events)
     if set(completed) != set(range(16)):
         raise MeasurementError(f"the rotation did not search every comparator: {completed}")
-    stored, trials = {}, {}
-    for event in events:
-        if event[0] == "start":
-            trials[event[1]] = []
-        elif event[0] == "trial":
-            trials[event[1]].append((event[2], event[3]))
-        elif event[1] not in stored:
-            stored[event[1]] = event[2]
+    stored, trials = first_searches(events)
     return stored, trials, mismatches
 
 
-def python_search(corner, differing_after):
+def first_searches(events):
+    """The stored word and the (code, decision) trials of each comparator's first whole search."""
+    stored, trials = {}, {}
+    for event in events:
+        comparator = event[1]
+        if comparator in stored:
+            continue
+        if event[0] == "start":
+            trials[comparator] = []
+        elif event[0] == "trial":
+            trials[comparator].append((event[2], event[3]))
+        else:
+            stored[comparator] = event[2]
+    return stored, trials
+
+
+def parting_codes(codes, decided, stored, trials):
+    """For each comparator whose words differ, the code of the first trial whose decisions differ."""
+    parting = {}
+    for k in range(16):
+        if codes[k] == stored[k]:
+            continue
+        for (code, ours), (_, theirs) in zip(decided[k], trials[k]):
+            if ours != theirs:
+                parting[k] = code
+                break
+    return parting
+
+
+def python_search(corner, stored, trials):
     """The Python search of every comparator on flash4_analog, the same draw; then, for each comparator
-    whose word differs, its threshold bisected at the code where the two searches parted."""
+    whose word differs from the sequencer's, its threshold bisected at the code where the two searches
+    parted."""
     array = ArrayBench(corner, stop_cycles=200, reltol=bench.RELTOL_LEVELS, analog=True)
     try:
         array.set_selects([1] * 16, [0] * 16)
@@ -54,7 +77,7 @@ def python_search(corner, differing_after):
                     decided[k].append((state.code, decision))
                     state.feed(decision)
         codes = [state.code for state in states]
-        parting = differing_after(codes, decided)
+        parting = parting_codes(codes, decided, stored, trials)
         levels = {}
         if parting:
             trims = list(codes)
@@ -65,29 +88,14 @@ def python_search(corner, differing_after):
                 if group:
                     found = parallel_bisect(array, pointer, 20e-3, 20e-3, RESOLUTION)
                     levels.update({k: found[k] for k in group})
-        return codes, decided, parting, levels
+        return codes, parting, levels
     finally:
         array.close()
 
 
-def main():
-    corner = bench.Corner.from_environment()
-    stored, trials, replayed = sequencer_rotation(corner)
-
-    def differing_after(codes, decided):
-        """For each comparator whose words differ, the code of the first trial whose decisions differ."""
-        parting = {}
-        for k in range(16):
-            if codes[k] == stored[k]:
-                continue
-            for (code, ours), (_, theirs) in zip(decided[k], trials[k]):
-                if ours != theirs:
-                    parting[k] = code
-                    break
-        return parting
-
+def record(corner, stored, trials, replayed):
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        codes, decided, parting, levels = pool.submit(python_search, corner, differing_after).result()
+        codes, parting, levels = pool.submit(python_search, corner, stored, trials).result()
     rows = []
     for k in range(16):
         row = {"comparator": k, "sequencer": signed(stored[k]), "python": signed(codes[k])}
@@ -101,6 +109,12 @@ def main():
     (corner.folder / "rotation.json").write_text(json.dumps({"rows": rows, "replay_mismatches": replayed}, indent=1))
     bench.figure("replay_mismatches", len(replayed))
     bench.figure("differing_codes", sum(1 for row in rows if row["sequencer"] != row["python"]))
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    stored, trials, replayed = sequencer_rotation(corner)
+    record(corner, stored, trials, replayed)
 
 
 if __name__ == "__main__":
