@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorrel import bench, top
-from sorrel.array import ArrayBench, parallel_bisect
-from sorrel.measure import MeasurementError
+from sorrel.array import ArrayBench
+from sorrel.measure import MeasurementError, threshold_search
 from sorrel.replay import ReplayError, read_events, replay
 from sorrel.search import TrimSearch, signed
 from sorrel.spice import SimulationError
@@ -17,6 +17,7 @@ from sorrel.spice import SimulationError
 CYCLES = 275
 INPUT = 0.125
 RESOLUTION = 0.2e-3
+BRACKET = 20e-3
 
 
 def sequencer_rotation(corner):
@@ -84,13 +85,28 @@ def python_search(corner, stored, trials):
             for k, code in parting.items():
                 trims[k] = code
             array.set_trims(trims)
-            for pointer, group in ((15, [k for k in parting if k < 15]), (0, [k for k in parting if k == 15])):
-                if group:
-                    found = parallel_bisect(array, pointer, 20e-3, 20e-3, RESOLUTION)
-                    levels.update({k: found[k] for k in group})
+            # the slices share one input, so each parted comparator is bisected on its own, serving
+            # its own threshold (comparator 15 serves threshold 14 under pointer 0)
+            for k in sorted(parting):
+                pointer = 15 if k < 15 else 0
+                array.set_selects(*bench.selects(pointer))
+                array.settle()
+                ideal = bench.ideal_threshold(bench.served_threshold(k, pointer))
+                levels[k] = shared_bisect(array, k, ideal - BRACKET, ideal + BRACKET)
         return codes, parting, levels
     finally:
         array.close()
+
+
+def shared_bisect(array, comparator, low, high):
+    search = threshold_search(low, high, RESOLUTION)
+    level = next(search)
+    while True:
+        array.set_shared_input(level)
+        try:
+            level = search.send(array.step()[comparator])
+        except StopIteration as stop:
+            return stop.value
 
 
 def record(corner, stored, trials, replayed):

@@ -119,6 +119,12 @@ class ArrayBench:
             self.set_logic(f"cal{k}", cal[k])
             self.set_logic(f"nbr{k}", nbr[k])
 
+    def set_shared_input(self, differential):
+        if not self.analog:
+            raise SimulationError("every slice of flash_array has an input of its own")
+        self.set("inp", COMMON + differential / 2)
+        self.set("inn", COMMON - differential / 2)
+
     def set_input(self, k, differential):
         if self.analog:
             raise SimulationError("the slices of flash4_analog share one input")
