@@ -81,13 +81,15 @@ SR latch held at mid-supply with hvt PMOS
    left q at 0.72 V past the late read. Those two PMOS stay pfet_01v8, in narrow fingers. A longer
    channel (0.2 um) leaked as little but resolved in 10 ns instead of 5.5 ns.
 
-Selector settling after a cal change (open)
+Selector settling after a cal change
    When cal changes, the In gate node of the slice moves by about 0.4 V, and its charge kicks the tap,
    which recovers through the ladder's Thevenin resistance and 1 pF (about 1.5 ns). With the first
    slice the gate node was still 1.5 to 2.0 mV from its final value at the next rising edge at
-   ss_cold, and with the present slice 0.46 mV on the threshold 0 and 14 pairs at full-scale input,
-   against 0.1 mV. The first decision of a comparator returning to service has to be kept out of the
-   code by the logic.
+   ss_cold, and with the 2 um selector PMOS 0.46 mV on the threshold 0 and 14 pairs at full-scale
+   input, against 0.1 mV. The logic now keeps every first decision after a select change out of the
+   code: a make-before-break handover, and the walk across the wrap (doc/logic.rst). logic_bench
+   checks that no such decision is encoded. The settling itself was not measured again with the 8 um
+   selector PMOS.
 
 Trim step set by the input devices at the outer pairs
    The trim bench at the threshold 0, 7 and 14 pairs on real ladders left 5.77 mV at ss_cold with the
@@ -476,6 +478,23 @@ Plate enables' half-cycle path (open)
    ff_100C_1v95. No sizing reaches it, and even one storage cell and the decode after the tree
    take about 2 ns at ss_n40C_1v60. It needs a measured figure for the plate drivers, or the
    trial applied half a cycle earlier, in the evaluation whose decision is not used.
+
+ngspice crash on two sim_args strings
+   The ramp bench at ss_cold crashed with a general protection fault in ngspice within seconds of
+   the start of its flash4 run, three runs out of three in one run folder, twice, while the same
+   deck ran in another folder. The crash followed the d_cosim model line: with sim_args holding the
+   image alone the deck ran, and with any second string (``+trims``, ``+trials`` or a made-up word)
+   it crashed, so the fault depends on the heap's layout and not on the option. The wrapper's
+   simulation-only options now come from a words file, flash_cosim.args, in the run folder, and the
+   model line names the image alone.
+
+Rotation target's comparison lost after its rotation
+   The first run of ``make rotation`` simulated its 275 flash4 cycles (42 CPU-minutes a sample) and
+   then failed, because the comparison was a local function that the process pool could not send to
+   its worker, and its first fix failed again because flash4_analog's slices share one input, which
+   a parallel bisection cannot drive. The comparison is now a module function, the parted
+   comparators are bisected one at a time on the shared input, and the record was finished from the
+   saved trial logs.
 
 Benches and measurement
 -----------------------
