@@ -40,9 +40,7 @@ module rotation_tb;
         .enabled  (1'b1),
         .pointer  (logic_core.pointer),
         .starting (!logic_core.hold && logic_core.step == logic_core.FIRST_TRIAL),
-        .deciding (!logic_core.hold && (logic_core.step == logic_core.SIGN_TRIAL
-                                        || (logic_core.step > logic_core.SIGN_TRIAL && logic_core.step <= logic_core.LAST_TRIAL
-                                            && !logic_core.step[0]))),
+        .deciding (!logic_core.hold && logic_core.deciding),
         .storing  (!logic_core.hold && logic_core.step == logic_core.RETURN),
         .decision (logic_core.decision),
         .trim_b   (trim_b)

@@ -30,9 +30,12 @@ set_output_delay -clock clk -max 2.9 [get_ports {cal[*] nbr[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {cal[*] nbr[*]}]
 
 # plate enables
-# A trial launches on a falling edge and is decided from the next rising edge, half a cycle. The
-# plate driver is two inverters into the trim plates, and N1 and N2 recover through the precharge
-# devices; 1.0 ns is an estimate at ss_cold, not a measured figure.
+# A trial launches on a falling edge and the evaluation half a cycle later is discarded, so the
+# plate enables need only settle by the rising edge 1.5 cycles later, whose evaluation the search
+# decides. The plate driver is two inverters into the trim plates, and N1 and N2 recover through
+# the precharge devices; 1.0 ns is an estimate at ss_cold, not a measured figure.
+set_multicycle_path -setup 2 -from [get_clocks clk] -to [get_ports {trim_b[*]}]
+set_multicycle_path -hold 1 -from [get_clocks clk] -to [get_ports {trim_b[*]}]
 set_output_delay -clock clk -max 1.0 [get_ports {trim_b[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {trim_b[*]}]
 

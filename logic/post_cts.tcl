@@ -37,10 +37,5 @@ if {$moved != 4} { error "$moved dout flops moved to the root buffer's output, e
 detailed_placement
 estimate_parasitics -placement
 
-# The plate enables' half-cycle path runs through the clock tree, a clock gate, a latch and the
-# decode, about 3.3 ns at ss_n40C_1v60 against 1.5 ns, and no sizing reaches it. Repair leaves
-# it out, as chasing it upsized some 260 cells and doubled the leakage; logic/report.tcl times it
-# with the SDC as written.
-set_false_path -setup -to [get_ports {trim_b[*]}]
 repair_timing_helper
 detailed_placement

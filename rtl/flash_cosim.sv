@@ -95,8 +95,7 @@ module flash_cosim (
         .enabled  (log_trials),
         .pointer  (core.pointer),
         .starting (!core.hold && core.step == core.FIRST_TRIAL),
-        .deciding (!core.hold && (core.step == core.SIGN_TRIAL
-                                  || (core.step > core.SIGN_TRIAL && core.step <= core.LAST_TRIAL && !core.step[0]))),
+        .deciding (!core.hold && core.deciding),
         .storing  (!core.hold && core.step == core.RETURN),
         .decision (core.decision),
         .trim_b   ({trims4, trims3, trims2, trims1, trims0})
