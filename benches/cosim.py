@@ -15,9 +15,9 @@ from sorrel.search import MAGNITUDE_BITS, signed
 from sorrel.spice import SimulationError
 
 # reset, the search of comparator 15, the walk to pointer 0, and the searches of 0 and 1
-CYCLES = 64
+CYCLES = 82
 INPUT = 0.125
-ROTATION_CYCLES = 290
+ROTATION_CYCLES = 386
 TYPICAL = bench.ROOT / "tests/cases/model_typical.txt"
 ROTATION_SOURCES = ["rtl/flash_logic.sv", "rtl/flash_cosim.sv", "model/flash_model.sv", "benches/rotation_tb.sv"]
 # the spread of the model's offsets for the rotation, near the untrimmed sigma of the offset bench

@@ -278,7 +278,7 @@ module logic_tb;
             ref_run = {ref_run[0], cal_en};
 
             if (hold) begin
-                if (ref_step <= 12) begin
+                if (ref_step <= 18) begin
                     if (ref_step != 0) restarts++;
                     ref_step = 0;
                 end
@@ -286,10 +286,10 @@ module logic_tb;
                 search_start();
                 ref_trial = search_code();
                 ref_step = 1;
-            end else if (ref_step <= 12 && ref_step % 2 == 0) begin
+            end else if (ref_step <= 18 && ref_step % 3 == 0) begin
                 search_feed(captured[ref_pointer]);
                 ref_trial = search_code();
-                check(search_done == (ref_step == 12), "search length");
+                check(search_done == (ref_step == 18), "search length");
                 if (search_done) begin
                     $display("search %0d decisions %0d %0d %0d %0d %0d %0d word %0d", ref_pointer,
                              search_decisions[0], search_decisions[1], search_decisions[2],
@@ -297,13 +297,13 @@ module logic_tb;
                     searches_done++;
                 end
                 ref_step++;
-            end else if (ref_step < 13) begin
+            end else if (ref_step < 19) begin
                 ref_step++;
-            end else if (ref_step == 13) begin
+            end else if (ref_step == 19) begin
                 ref_cal = '0;
                 ref_nbr[15] = 1'b1;
-                ref_step = 14;
-            end else if (ref_step == 14 && ref_pointer != 15) begin
+                ref_step = 20;
+            end else if (ref_step == 20 && ref_pointer != 15) begin
                 ref_pointer++;
                 ref_cal[ref_pointer] = 1'b1;
                 ref_nbr[ref_pointer] = 1'b0;
@@ -315,7 +315,7 @@ module logic_tb;
                     ref_step = 0;
                 end else begin
                     ref_nbr[ref_pointer] = 1'b1;
-                    ref_step = 15;
+                    ref_step = 21;
                 end
             end
             foreach (open[k]) if (open[k] || ref_cal[k]) ref_word[k] = ref_trial;
@@ -404,7 +404,7 @@ module logic_tb;
         // held with cal_en low, then two whole rotations through the wrap
         cycles(40);
         cal_en = 1'b1;
-        cycles(560);
+        cycles(700);
 
         // cal_en low at several steps of a search, in a handover and in the walk
         for (int k = 0; k < 12; k++) begin

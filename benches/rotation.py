@@ -14,7 +14,7 @@ from sorrel.search import TrimSearch, signed
 from sorrel.spice import SimulationError
 
 # reset, sixteen searches and the walk at the wrap
-CYCLES = 275
+CYCLES = 371
 INPUT = 0.125
 RESOLUTION = 0.2e-3
 

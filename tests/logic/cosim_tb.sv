@@ -34,7 +34,7 @@ module cosim_tb;
         #5;
         for (int k = 0; k < 16; k++)
             $display("word %0d %b", k, trim_b[10 * k +: 10]);
-        #400;
+        #490;
         $finish;
     end
 
