@@ -76,7 +76,7 @@ One comparator at a time is calibrated while the others serve. With comparator c
 calibration, comparator i serves threshold i when i < c and threshold i-1 when i > c, and
 comparator 15 always serves threshold 14. The calibrating comparator sees its own tap pair on
 both inputs, so its decision gives the sign of its offset. Its trim word (a sign and a 5-bit
-magnitude, binary weighted) is found by successive approximation in six trials of two cycles
+magnitude, binary weighted) is found by successive approximation in six trials of three cycles
 each:
 
 1. Apply +0 and take the decision d0.
@@ -85,11 +85,11 @@ each:
 4. A search whose first decision was 1 adds one to the magnitude, saturating at 31, so every
    threshold is left at or just above its taps.
 
-A comparator takes 15 cycles, including a make-before-break handover: the comparator returning
+A comparator takes 21 cycles, including a make-before-break handover: the comparator returning
 from calibration serves beside its neighbour for one cycle, and neither its first decision after
 a select change nor that of the next comparator to calibrate reaches the code. After comparator
 15, the serving comparators move to their neighbour thresholds one a cycle before comparator 0
-calibrates. A whole rotation takes 254 cycles (1.27 us).
+calibrates. A whole rotation takes 350 cycles (1.75 us).
 
 =========== ========================================================================================
 Mode        Behaviour

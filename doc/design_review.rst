@@ -109,7 +109,7 @@ power-down figures split, and V1 to V5 from a reading of the plan revised after 
        input inverter and selector settling time at that corner, and set the co-simulation's bridge
        delays from the routed path.
      - logic_flow bench (logic/flash_logic.sdc): cal and nbr on a multicycle path after
-       make-before-break, the plate enables on a half-cycle path (V1)
+       make-before-break, and the plate enables on the same path with trials of three cycles (V1)
    * - C1
      - The trim bench saw only the threshold 7 pair. At the threshold 0 and 14 pairs the first cut
        left up to 6.6 mV (ff_hot), with steps to 9.4 mV and reach of -160.9 / +108.6 mV at ss_cold,
@@ -267,8 +267,9 @@ power-down figures split, and V1 to V5 from a reading of the plan revised after 
      - An output delay on cal and nbr equal to the selector's settling, to the next rising edge,
        leaves negative setup slack whatever the logic does.
      - serious
-     - cal and nbr on a multicycle path to the rising edge 1.5 cycles after launch; the plate enables
-       on a half-cycle path.
+     - cal and nbr on a multicycle path to the rising edge 1.5 cycles after launch. The plate enables
+       had a half-cycle path, which missed by 3.15 ns at ss_n40C_1v60, and now take the same
+       multicycle path because each trial takes three cycles and its first evaluation is discarded.
      - logic/flash_logic.sdc; logic_setup_slack and logic_hold_slack of the logic_flow bench
    * - V2
      - clkdrv draws 1.87 mW per pF, so 0.8 mW needs about 22 fF of clock load a slice.

@@ -39,7 +39,7 @@ Register     Width Edge       Reset   Contents
 ============ ===== ========== ======= ============================================================
 pointer      4     gated      15      comparator c under calibration, or the comparator whose
                                       selects changed last while none calibrates
-step         4     gated      0       sequencer step (table below)
+step         5     gated      0       sequencer step (table below)
 restart      1     falling    0       a held search restarts: step reads 0 until the next edge
                                       that is not held
 trial        6     gated      +0      trim word under trial, then the final word of the search
@@ -104,25 +104,28 @@ change reaches the code, and cal and nbr have 1.5 cycles to settle.
 Step  Action on the falling edge that leaves the step
 ===== ===================================================================================
 0     trial = +0; cal[c] rose on the edge before, so that first decision is never used
-1     none; the +0 trial is decided in the evaluation that follows
-2     sign = decision of the +0 trial, magnitude bit 4 set
-3     none
-4-10  even steps keep the bit under trial if the decision still equals the sign, and set
-      the next lower bit; odd steps wait for the decision
-12    bit 0 kept or dropped; a search whose sign is 1 adds one to the magnitude, saturating
+1-2   none; the evaluation while clk is high in step 1 is discarded, and the +0 trial is
+      decided in the one in step 2
+3     sign = decision of the +0 trial, magnitude bit 4 set
+4-17  steps 6, 9, 12 and 15 keep the bit under trial if the decision still equals the sign,
+      and set the next lower bit; the other steps wait for the decision
+18    bit 0 kept or dropped; a search whose sign is 1 adds one to the magnitude, saturating
       at 31 (one-sided finish); trial now holds the final word
-13    cal[c] falls; comparator c serves threshold c beside comparator c+1, and the encoder
+19    cal[c] falls; comparator c serves threshold c beside comparator c+1, and the encoder
       still removes c; nbr[15] rises (a change in name only, comparator 15 has the same taps)
-14    for c < 15: pointer c+1, cal[c+1] rises and nbr[c+1] falls, step 0
-14    for c = 15: the walk begins: pointer 14, nbr[14] rises, step 15
-15    walk: pointer p-1 and nbr[p-1] rises, until pointer 1 is left for pointer 0 with cal[0]
+20    for c < 15: pointer c+1, cal[c+1] rises and nbr[c+1] falls, step 0
+20    for c = 15: the walk begins: pointer 14, nbr[14] rises, step 21
+21    walk: pointer p-1 and nbr[p-1] rises, until pointer 1 is left for pointer 0 with cal[0]
       rising, step 0
 ===== ===================================================================================
 
-A trial code is applied on a falling edge, decided while clk is high after the next rising
-edge and captured on the rising edge after that, so a trial takes two cycles and the plate
-enables have half a cycle to settle. A search therefore takes 13 falling edges from the rise of
-cal, a comparator 15 edges in all, and a rotation 16 x 15 + 14 = 254 cycles (1.27 us).
+A trial code is applied on a falling edge, and the plate enables change only then, in
+precharge. The evaluation after the next rising edge can see them still settling and is
+discarded. The evaluation after the rising edge one cycle later is the one that decides the
+trial, and its decision is captured on the rising edge after it and used on the falling edge
+that follows, three cycles after the trial was applied. The plate enables therefore have 1.5
+cycles to settle. A search takes 19 falling edges from the rise of cal, a comparator 21 edges in
+all, and a rotation 16 x 21 + 14 = 350 cycles (1.75 us).
 
 The decision is captured on a rising edge and used on the falling edge after it. Both trials
 that can follow, one for each decision, are formed from the trial and step registers during the
@@ -145,7 +148,7 @@ Trim words
 
 Each trim word is six dlrtp_1 latches (reset to +0 by rst_n) whose enable is the slice's cal
 flop. The latch is open while cal[k] is high, so it follows the trial register while comparator
-k calibrates. cal[k] falls on step 13, one edge after the final word was written, and the trial
+k calibrates. cal[k] falls on step 19, one edge after the final word was written, and the trial
 register holds that word until step 0 of the next search, so the latch closes on a settled
 input. The words of the other fifteen comparators are never written. Each word is decoded after
 its latch: sign 1 switches in the up array (raises the threshold), sign 0 the down array, every
@@ -162,9 +165,9 @@ cal_en
 
 cal_en passes two falling-edge flops. While their output is low the sequencer holds in its step,
 and every trim holds: the fifteen serving comparators' latches are closed, and comparator c's
-follows a trial register that does not move. A hold that finds a search under way (steps 0 to 12)
+follows a trial register that does not move. A hold that finds a search under way (steps 0 to 18)
 sets the step to 0, so that the search of comparator c restarts from +0 on the second falling
-edge after the synchronized cal_en returns. A hold at step 13, 14 or 15 resumes where it stopped.
+edge after the synchronized cal_en returns. A hold at step 19, 20 or 21 resumes where it stopped.
 Comparator c stays out of the code throughout, covered by its neighbour.
 
 Power-down and reset
@@ -231,8 +234,10 @@ q            input delay max 1.81 ns, min       slowest decision 1.808 ns (ss_co
 cal, nbr     multicycle 2 (setup), 1 (hold);    no first decision after a select change is used;
              output delay max 2.9 ns            the In node settled to 0.46 mV 2.35 ns after a
                                                 select change at ss_cold, 0.1 mV needs 2.9 ns
-trim_b       output delay max 1.0 ns, half a    plate drivers into the trim plates, an estimate
-             cycle from the falling edge        at ss_cold, not a measured figure
+trim_b       multicycle 2 (setup), 1 (hold);    the evaluation half a cycle after a trial is
+             output delay max 1.0 ns            discarded; 1.0 ns for the plate drivers into the
+                                                trim plates is an estimate at ss_cold, not a
+                                                measured figure
 dout         output delay max 1.0 ns to the     the loop takes the code on the rising edge
              next rising edge
 rst_n, pd,   max delay 5 ns, no hold check      asynchronous sets and clears, pd changes with
@@ -259,9 +264,8 @@ with a hold margin of 50 ps.
 The clock tree is built on clk alone, from clkbuf_8 and clkbuf_16 in clusters of up to 30 sinks,
 with no delay added to match the clock gates' branches and no dummy loads. ``logic/post_cts.tcl``
 then moves the root buffer beside the clock pin, moves the four dout flops onto the root
-buffer's output, one level ahead of the leaves, reads the SDC again and repairs timing. The
-repair leaves the plate enables out, as no sizing reaches them (below). ``logic/report.tcl``
-times the routed design with its extracted parasitics at both corners and prints the worst setup
+buffer's output, one level ahead of the leaves, reads the SDC again and repairs timing.
+``logic/report.tcl`` times the routed design with its extracted parasitics at both corners and prints the worst setup
 and hold slack, and the worst setup slack to the plate enables, to dout and to the flops. It
 times the trim latches as open, because their enables are the cal flops and not a clock.
 

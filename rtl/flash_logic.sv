@@ -12,18 +12,13 @@ module flash_logic (
     output logic [159:0] trim_b
 );
 
-    // sequencer steps, counted in falling edges since cal rose
-    localparam logic [4:0] FIRST_TRIAL = 5'd0;
-    localparam logic [4:0] SIGN_TRIAL  = 5'd3;
-    localparam logic [4:0] LAST_TRIAL  = 5'd18;
-    localparam logic [4:0] RETURN      = 5'd19;
-    localparam logic [4:0] HANDOVER    = 5'd20;
-    localparam logic [4:0] WALK        = 5'd21;
-
-    // A trial takes three cycles. It is applied on a falling edge, the evaluation half a cycle
-    // later is discarded because the plate enables may still be settling, and the decision of
-    // the evaluation after the next rising edge is taken three falling edges after the trial.
-    localparam int TRIAL_CYCLES = 3;
+    // sequencer steps; the odd steps of a search last two falling edges
+    localparam logic [3:0] FIRST_TRIAL = 4'd0;
+    localparam logic [3:0] SIGN_TRIAL  = 4'd2;
+    localparam logic [3:0] LAST_TRIAL  = 4'd12;
+    localparam logic [3:0] RETURN      = 4'd13;
+    localparam logic [3:0] HANDOVER    = 4'd14;
+    localparam logic [3:0] WALK        = 4'd15;
 
     // falling edges the sequencer holds after a power-down: the slowest ladder mode, about 15 ns
     // at ss_cold, takes a 375 mV tap step to under 10 uV in 160 ns
@@ -48,9 +43,11 @@ module flash_logic (
 
     logic [3:0]  pointer;
     logic [3:0]  pointer_n;
-    logic [4:0]  step;
-    logic [4:0]  step_reg;
-    logic [4:0]  step_next;
+    logic [3:0]  step;
+    logic [3:0]  step_reg;
+    logic [3:0]  step_next;
+    logic        waited;
+    logic        pausing;
     logic        restart;
     logic [5:0]  trial;
     logic [15:1] nbr_reg;
@@ -183,12 +180,18 @@ module flash_logic (
 
     // sequencer
     // cal[c] rises on step 0 and the first trial is applied one edge later, so the first
-    // decision after cal rises is never used. The word is final on step 18, cal[c] falls on
-    // step 19 and the next comparator leaves service on step 20, so comparator c+1 covers
-    // threshold c for one more cycle. From 21 the walk moves the serving comparators to their
+    // decision after cal rises is never used. The word is final on step 12, cal[c] falls on
+    // step 13 and the next comparator leaves service on step 14, so comparator c+1 covers
+    // threshold c for one more cycle. From 15 the walk moves the serving comparators to their
     // neighbour thresholds one at a time before comparator 0 calibrates.
+    // Each trial takes three cycles: the odd step after it lasts two edges, so the evaluation
+    // half a cycle after the trial, which may see the plate enables still settling, is
+    // discarded, and the one a cycle later is decided.
+    assign pausing = step[0] && step <= LAST_TRIAL && !waited;
+
     always_comb
-        if (step <= LAST_TRIAL)                         step_next = step + 5'd1;
+        if (pausing)                                    step_next = step;
+        else if (step <= LAST_TRIAL)                    step_next = step + 4'd1;
         else if (step == RETURN)                        step_next = HANDOVER;
         else if (step == HANDOVER && pointer != 4'd15)  step_next = FIRST_TRIAL;
         else if (pointer == 4'd1)                       step_next = FIRST_TRIAL;
@@ -204,7 +207,7 @@ module flash_logic (
 
     // A kit multiplexer keeps the decision at the last gate before the register, where synthesis
     // would otherwise fold it into the finish's increment.
-    assign trying = step % TRIAL_CYCLES == 0 && step <= LAST_TRIAL;
+    assign trying = !step[0] && step <= LAST_TRIAL;
     assign deciding = trying && step != FIRST_TRIAL;
     assign trial_low = trying ? trial_if_low : trial;
     assign trial_high = trying ? trial_if_high : trial;
@@ -222,10 +225,12 @@ module flash_logic (
     always_ff @(posedge search_clock or negedge rst_n)
         if (!rst_n) begin
             step_reg  <= FIRST_TRIAL;
+            waited    <= 1'b0;
             pointer_n <= '0;
             trial     <= '0;
         end else begin
             step_reg <= step_next;
+            waited   <= pausing;
             trial    <= trial_next;
             if (step == HANDOVER && pointer != 4'd15) pointer_n <= pointer_n - 4'd1;
             else if (step >= HANDOVER)                pointer_n <= pointer_n + 4'd1;
