@@ -467,15 +467,27 @@ Decision folded into the finish's increment
    levels before the trial register, and the search's half-cycle path missed by 0.85 ns at
    ss_n40C_1v60. The decision now selects the trial through a kit mux2 in each bit.
 
-Plate enables' half-cycle path (open)
+Plate enables' half-cycle path
    A trial is applied on a falling edge and the plate enables must be settled 1.0 ns (the SDC's
    estimate of the plate drivers) before the next rising edge. The path from the falling edge runs
    through the clock tree and the search's clock gate (about 1.4 ns at ss_n40C_1v60), the trial
    register, the buffers to its sixteen latches, the open latch (about 1.3 ns) and the decode,
    and takes 4.6 ns against 1.5 ns: -3.15 ns of slack at ss_n40C_1v60 and +0.08 ns at
    ff_100C_1v95. No sizing reaches it, and even one storage cell and the decode after the tree
-   take about 2 ns at ss_n40C_1v60. It needs a measured figure for the plate drivers, or the
-   trial applied half a cycle earlier, in the evaluation whose decision is not used.
+   take about 2 ns at ss_n40C_1v60. Each trial now takes three cycles: the evaluation half a cycle
+   after the trial is discarded and the one after the following rising edge is decided, so the
+   plate enables have a multicycle path to the rising edge 1.5 cycles after launch, like cal and
+   nbr. A rotation takes 350 cycles instead of 254.
+
+Five-bit step counter for the three-cycle trial
+   Counting the three-cycle trials in a step register of 5 bits (trial steps 0, 3, 6 up to 18)
+   put a decode of the step modulo 3 ahead of the trial multiplexers. After the tree the trial
+   register missed by 1.25 ns at ss_n40C_1v60, and the repairs after the tree and after global
+   routing inserted 60 buffers and upsized 74 cells without closing it. The routed design (logic_flow) still missed by 0.05 ns to the trial
+   register and by 0.10 ns to the code capture, with 1.76 ns to the plate enables, and the
+   routed leakage at ff_100C_1v95 was 3.99 uA against the budget of 3.7 uA. The step register
+   keeps 4 bits, and each odd search step lasts two edges, counted by one flop (waited), so the
+   trial path decodes the step as before.
 
 Benches and measurement
 -----------------------

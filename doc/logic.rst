@@ -39,7 +39,8 @@ Register     Width Edge       Reset   Contents
 ============ ===== ========== ======= ============================================================
 pointer      4     gated      15      comparator c under calibration, or the comparator whose
                                       selects changed last while none calibrates
-step         5     gated      0       sequencer step (table below)
+step         4     gated      0       sequencer step (table below)
+waited       1     gated      0       the first edge of an odd search step has passed
 restart      1     falling    0       a held search restarts: step reads 0 until the next edge
                                       that is not held
 trial        6     gated      +0      trim word under trial, then the final word of the search
@@ -61,7 +62,7 @@ word         6x16  latch      +0      trim words, sign in bit 5 and magnitude be
 
 Gated registers take the falling edges that the sequencer's two clock gates (dlclkp_4 on the
 inverted clock, enabled by running) let through, which are the edges on which the sequencer is
-not held. One gate clocks step, pointer and trial, the other cal and nbr, so that the pointer,
+not held. One gate clocks step, waited, pointer and trial, the other cal and nbr, so that the pointer,
 which pointer_eval takes half a cycle later, has a light clock net. pointer, pointer_eval and pd_seen are stored inverted, in flops that reset to 0,
 because the flops that set are about 0.6 ns slower at ss_n40C_1v60.
 
@@ -95,7 +96,7 @@ Sequencer
 
 With comparator c under calibration, comparator i serves threshold i for i < c and threshold
 i-1 for i > c (nbr[i] = 1), and comparator 15 always serves threshold 14. The sequencer moves on
-falling edges only, one step per edge, and changes the selects of at most one comparator on an
+falling edges only, at most one step per edge, and changes the selects of at most one comparator on an
 edge. Every select change is made before break: the comparator whose selects changed is the one
 that the encoder removes during the evaluation that follows, so no first decision after a select
 change reaches the code, and cal and nbr have 1.5 cycles to settle.
@@ -104,28 +105,28 @@ change reaches the code, and cal and nbr have 1.5 cycles to settle.
 Step  Action on the falling edge that leaves the step
 ===== ===================================================================================
 0     trial = +0; cal[c] rose on the edge before, so that first decision is never used
-1-2   none; the evaluation while clk is high in step 1 is discarded, and the +0 trial is
-      decided in the one in step 2
-3     sign = decision of the +0 trial, magnitude bit 4 set
-4-17  steps 6, 9, 12 and 15 keep the bit under trial if the decision still equals the sign,
-      and set the next lower bit; the other steps wait for the decision
-18    bit 0 kept or dropped; a search whose sign is 1 adds one to the magnitude, saturating
+1     none; the step lasts two edges, and the +0 trial is decided in the evaluation after
+      its second rising edge
+2     sign = decision of the +0 trial, magnitude bit 4 set
+3-11  odd steps last two edges and wait for the decision; even steps keep the bit under
+      trial if the decision still equals the sign, and set the next lower bit
+12    bit 0 kept or dropped; a search whose sign is 1 adds one to the magnitude, saturating
       at 31 (one-sided finish); trial now holds the final word
-19    cal[c] falls; comparator c serves threshold c beside comparator c+1, and the encoder
+13    cal[c] falls; comparator c serves threshold c beside comparator c+1, and the encoder
       still removes c; nbr[15] rises (a change in name only, comparator 15 has the same taps)
-20    for c < 15: pointer c+1, cal[c+1] rises and nbr[c+1] falls, step 0
-20    for c = 15: the walk begins: pointer 14, nbr[14] rises, step 21
-21    walk: pointer p-1 and nbr[p-1] rises, until pointer 1 is left for pointer 0 with cal[0]
+14    for c < 15: pointer c+1, cal[c+1] rises and nbr[c+1] falls, step 0
+14    for c = 15: the walk begins: pointer 14, nbr[14] rises, step 15
+15    walk: pointer p-1 and nbr[p-1] rises, until pointer 1 is left for pointer 0 with cal[0]
       rising, step 0
 ===== ===================================================================================
 
 A trial code is applied on a falling edge, and the plate enables change only then, in
-precharge. The evaluation after the next rising edge can see them still settling and is
-discarded. The evaluation after the rising edge one cycle later is the one that decides the
-trial, and its decision is captured on the rising edge after it and used on the falling edge
-that follows, three cycles after the trial was applied. The plate enables therefore have 1.5
-cycles to settle. A search takes 19 falling edges from the rise of cal, a comparator 21 edges in
-all, and a rotation 16 x 21 + 14 = 350 cycles (1.75 us).
+precharge. The step after a trial lasts two falling edges, counted by waited. The evaluation
+after the first rising edge can see the plate enables still settling and is discarded. The
+evaluation after the second decides the trial, and its decision is captured on the rising edge
+after it and used on the falling edge that follows, three cycles after the trial was applied.
+The plate enables therefore have 1.5 cycles to settle. A search takes 19 falling edges from the
+rise of cal, a comparator 21 edges in all, and a rotation 16 x 21 + 14 = 350 cycles (1.75 us).
 
 The decision is captured on a rising edge and used on the falling edge after it. Both trials
 that can follow, one for each decision, are formed from the trial and step registers during the
@@ -148,7 +149,7 @@ Trim words
 
 Each trim word is six dlrtp_1 latches (reset to +0 by rst_n) whose enable is the slice's cal
 flop. The latch is open while cal[k] is high, so it follows the trial register while comparator
-k calibrates. cal[k] falls on step 19, one edge after the final word was written, and the trial
+k calibrates. cal[k] falls on step 13, one edge after the final word was written, and the trial
 register holds that word until step 0 of the next search, so the latch closes on a settled
 input. The words of the other fifteen comparators are never written. Each word is decoded after
 its latch: sign 1 switches in the up array (raises the threshold), sign 0 the down array, every
@@ -165,9 +166,9 @@ cal_en
 
 cal_en passes two falling-edge flops. While their output is low the sequencer holds in its step,
 and every trim holds: the fifteen serving comparators' latches are closed, and comparator c's
-follows a trial register that does not move. A hold that finds a search under way (steps 0 to 18)
+follows a trial register that does not move. A hold that finds a search under way (steps 0 to 12)
 sets the step to 0, so that the search of comparator c restarts from +0 on the second falling
-edge after the synchronized cal_en returns. A hold at step 19, 20 or 21 resumes where it stopped.
+edge after the synchronized cal_en returns. A hold at step 13, 14 or 15 resumes where it stopped.
 Comparator c stays out of the code throughout, covered by its neighbour.
 
 Power-down and reset

@@ -190,8 +190,7 @@ module flash_logic (
     assign pausing = step[0] && step <= LAST_TRIAL && !waited;
 
     always_comb
-        if (pausing)                                    step_next = step;
-        else if (step <= LAST_TRIAL)                    step_next = step + 4'd1;
+        if (step <= LAST_TRIAL)                         step_next = step + {3'd0, !pausing};
         else if (step == RETURN)                        step_next = HANDOVER;
         else if (step == HANDOVER && pointer != 4'd15)  step_next = FIRST_TRIAL;
         else if (pointer == 4'd1)                       step_next = FIRST_TRIAL;
