@@ -354,7 +354,7 @@ logic_reset)                           with unknown inputs, reset with the clock
 ====================================== ====================================================
 
 The planted fault tests/faults/encoder_pointer.patch makes the encoder remove the comparator of
-the present pointer instead of pointer_eval. The logic bench then fails (655 failures).
+the present pointer instead of pointer_eval. The logic bench then fails (523 failures).
 
 The results below were obtained with Icarus Verilog 13.0, Yosys 0.69 and OpenSTA on this
 version of the RTL. CPU times are those of one run.
@@ -362,14 +362,14 @@ version of the RTL. CPU times are those of one run.
 ========================================================== ============================ ======
 Run                                                        Result                       CPU
 ========================================================== ============================ ======
-encoder testbench on the RTL                               92605 checks passed          5 s
-encoder testbench on the synthesised netlist, kit models   92605 checks passed          3 s
-logic_tb (signoff sim, RTL around the model)               0 failures in 101320 checks, 10 s
-                                                           139 searches
-logic_tb on the synthesised netlist, kit models            0 failures in 101320 checks  8 s
+encoder testbench on the RTL                               96028 checks passed          2 s
+encoder testbench on the synthesised netlist, kit models   96028 checks passed          3 s
+logic_tb (signoff sim, RTL around the model)               0 failures in 108135 checks, 9 s
+                                                           104 searches
+logic_tb on the synthesised netlist, kit models            0 failures in 108135 checks  6 s
 logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits        2 s
-logic_tb with tests/faults/encoder_pointer.patch           655 failures                 10 s
-synthesis (logic/synth.tcl)                                634 cells: 71 flops, 96      2 s
+logic_tb with tests/faults/encoder_pointer.patch           523 failures                 6 s
+synthesis (logic/synth.tcl)                                640 cells: 72 flops, 96      2 s
                                                            latches, 2 clock gates
 logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    604 s
                                                            -3.15 ns (trim_b), hold
