@@ -489,6 +489,20 @@ Five-bit step counter for the three-cycle trial
    keeps 4 bits, and each odd search step lasts two edges, counted by one flop (waited), so the
    trial path decodes the step as before.
 
+Routed leakage over its budget after the three-cycle trial (open)
+   With the pause written as a branch of the step's next state, synthesis gave 652 cells and
+   3.24 uA of library leakage at ff_100C_1v95, and the routed design missed setup by 0.02 ns at
+   ss_n40C_1v60 (pd_seen to the settling counter) and leaked 3.88 uA. Written as the carry into
+   the step's increment it gave 640 cells and 3.13 uA, as much as commit 2ab9e27 with trials of
+   two cycles. Routed, it meets timing at both corners (logic_flow, +0.013 ns) but leaks 3.97 uA
+   against the budget of 3.7 uA, where commit 2ab9e27 gave 3.65 uA with the same flow on the
+   same day. The long-net buffering before the tree inserted 51 buffers on 10 nets against 22 on
+   8, the repair after the tree found 48 endpoints short (worst -4.79 ns at a cal flop) against
+   14, and the repairs after the tree and after global routing inserted 61 buffers against 33.
+   The worst routed path to the selects runs from the step register through wire buffers, on a
+   placement that is not timing-driven. Leaving the plate enables out of the repair after the
+   tree, as before, gave the same repair.
+
 Benches and measurement
 -----------------------
 

@@ -275,37 +275,37 @@ routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef,
 power benches read through ``logic/power.tcl``.
 
 The flow was run on this version of the RTL by ``make logic-routed`` and by the logic_flow bench
-(OpenROAD 26Q2, about 7.5 minutes of wall time on two cores and 604 CPU-s, of which pin access
-in global and detailed routing took about 240 CPU-s), with the same result. The routed design
-has no violation:
+(``signoff sim signoff/flash.toml logic_flow``, OpenROAD 26Q2, about 5.5 minutes of wall time on
+two cores and 450 CPU-s), with the same netlist. The routed design has no violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
 ============================================ ============= =============
 detailed-route violations                    0
-worst setup slack                            -3.15 ns       0.08 ns
-  to trim_b                                  -3.15 ns       0.08 ns
-  to dout                                    0.16 ns        1.06 ns
-  to the flops                               0.16 ns        1.82 ns
-worst hold slack                             0.47 ns        0.19 ns
+worst setup slack                            0.013 ns       1.05 ns
+  to trim_b                                  1.13 ns        4.91 ns
+  to dout                                    0.13 ns        1.05 ns
+  to the flops                               0.013 ns       1.80 ns
+worst hold slack                             0.28 ns        0.19 ns
 ============================================ ============= =============
 
-Every path but the plate enables meets at both corners. The plate enables' half-cycle path runs
-from the falling edge through the clock tree, the search's clock gate, the trial register, the
-buffers to its sixteen latches, the open latch and the decode, 4.6 ns at ss_n40C_1v60, against the 1.5 ns that the
-SDC's 1.0 ns estimate for the plate drivers leaves. It is listed in ``signoff/pending``, and needs
-a measured figure for the plate drivers or a trial applied half a cycle earlier, in the
-evaluation whose decision is not used (doc/failures.rst).
+The plate enables' path runs from the falling edge through the clock tree, the search's clock
+gate, the trial register, the buffers to its sixteen latches, the open latch and the decode, and
+has 1.5 cycles less the SDC's 1.0 ns for the plate drivers. The least margin is on the code
+capture (0.013 ns) and on dout (0.13 ns).
 
 Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
-its parasitics, q at 0.1 toggles a cycle) is 3.65 uA at ff_100C_1v95, within the budget of 3.7 uA,
-0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.60, 0.49 and 0.38 mW. By the
-cells' Liberty leakage, the 96 trim latches account for about 1.1 uA, the 71 flops for about
-1.2 uA and the decode for about 0.4 uA.
+its parasitics, q at 0.1 toggles a cycle) is 3.97 uA at ff_100C_1v95, over the budget of 3.7 uA,
+0.0015 uA at tt_025C_1v80 and 0.0004 uA at ss_n40C_1v60, with 0.59, 0.49 and 0.37 mW. By the
+cells' Liberty leakage, the 96 trim latches account for about 0.9 uA, the 72 flops for about
+1.3 uA and the 72 buf_4 that the repair and the buffering of long nets inserted for about
+0.5 uA. The RTL of commit 2ab9e27, with trials of two cycles, routed by the same flow on the same
+day, leaked 3.65 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
 
-The co-simulation's bridges stand for these routed delays, from OpenSTA on the same netlist and
-parasitics without the derate (the outputs from the falling edge at the clock pin, q from the
-pin to the capture flops' inputs):
+The co-simulation's bridges stand for these routed delays, from OpenSTA without the derate on
+the routed netlist and parasitics of commit 2ab9e27, whose trials took two cycles (the outputs
+from the falling edge at the clock pin, q from the pin to the capture flops' inputs). They were
+not measured again on the present netlist:
 
 =========================================== ============= ============= =============
 Path                                        tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
@@ -371,9 +371,8 @@ logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits
 logic_tb with tests/faults/encoder_pointer.patch           523 failures                 6 s
 synthesis (logic/synth.tcl)                                640 cells: 72 flops, 96      2 s
                                                            latches, 2 clock gates
-logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    604 s
-                                                           -3.15 ns (trim_b), hold
-                                                           0.19 ns
+logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    450 s
+                                                           0.013 ns, hold 0.19 ns
 ========================================================== ============================ ======
 
 Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and
