@@ -276,7 +276,8 @@ power benches read through ``logic/power.tcl``.
 
 The flow was run on this version of the RTL by ``make logic-routed`` and by the logic_flow bench
 (``signoff sim signoff/flash.toml logic_flow``, OpenROAD 26Q2, about 5.5 minutes of wall time on
-two cores and 450 CPU-s), with the same netlist. The routed design has no violation:
+two cores and 450 to 574 CPU-s in two runs), with the same netlist. The routed design has no
+violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
@@ -371,7 +372,7 @@ logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits
 logic_tb with tests/faults/encoder_pointer.patch           523 failures                 6 s
 synthesis (logic/synth.tcl)                                640 cells: 72 flops, 96      2 s
                                                            latches, 2 clock gates
-logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    450 s
+logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    574 s
                                                            0.013 ns, hold 0.19 ns
 ========================================================== ============================ ======
 
