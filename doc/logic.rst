@@ -40,6 +40,7 @@ Register     Width Edge       Reset   Contents
 pointer      4     gated      15      comparator c under calibration, or the comparator whose
                                       selects changed last while none calibrates
 step         4     gated      0       sequencer step (table below)
+waited       1     gated      0       the first edge of an odd search step has passed
 restart      1     falling    0       a held search restarts: step reads 0 until the next edge
                                       that is not held
 trial        6     gated      +0      trim word under trial, then the final word of the search
@@ -61,7 +62,7 @@ word         6x16  latch      +0      trim words, sign in bit 5 and magnitude be
 
 Gated registers take the falling edges that the sequencer's two clock gates (dlclkp_4 on the
 inverted clock, enabled by running) let through, which are the edges on which the sequencer is
-not held. One gate clocks step, pointer and trial, the other cal and nbr, so that the pointer,
+not held. One gate clocks step, waited, pointer and trial, the other cal and nbr, so that the pointer,
 which pointer_eval takes half a cycle later, has a light clock net. pointer, pointer_eval and pd_seen are stored inverted, in flops that reset to 0,
 because the flops that set are about 0.6 ns slower at ss_n40C_1v60.
 
@@ -95,7 +96,7 @@ Sequencer
 
 With comparator c under calibration, comparator i serves threshold i for i < c and threshold
 i-1 for i > c (nbr[i] = 1), and comparator 15 always serves threshold 14. The sequencer moves on
-falling edges only, one step per edge, and changes the selects of at most one comparator on an
+falling edges only, at most one step per edge, and changes the selects of at most one comparator on an
 edge. Every select change is made before break: the comparator whose selects changed is the one
 that the encoder removes during the evaluation that follows, so no first decision after a select
 change reaches the code, and cal and nbr have 1.5 cycles to settle.
@@ -104,11 +105,11 @@ change reaches the code, and cal and nbr have 1.5 cycles to settle.
 Step  Action on the falling edge that leaves the step
 ===== ===================================================================================
 0     trial = +0; cal[c] rose on the edge before, so that first decision is never used
-1     none; the +0 trial is decided in the evaluation that follows
+1     none; the step lasts two edges, and the +0 trial is decided in the evaluation after
+      its second rising edge
 2     sign = decision of the +0 trial, magnitude bit 4 set
-3     none
-4-10  even steps keep the bit under trial if the decision still equals the sign, and set
-      the next lower bit; odd steps wait for the decision
+3-11  odd steps last two edges and wait for the decision; even steps keep the bit under
+      trial if the decision still equals the sign, and set the next lower bit
 12    bit 0 kept or dropped; a search whose sign is 1 adds one to the magnitude, saturating
       at 31 (one-sided finish); trial now holds the final word
 13    cal[c] falls; comparator c serves threshold c beside comparator c+1, and the encoder
@@ -119,10 +120,13 @@ Step  Action on the falling edge that leaves the step
       rising, step 0
 ===== ===================================================================================
 
-A trial code is applied on a falling edge, decided while clk is high after the next rising
-edge and captured on the rising edge after that, so a trial takes two cycles and the plate
-enables have half a cycle to settle. A search therefore takes 13 falling edges from the rise of
-cal, a comparator 15 edges in all, and a rotation 16 x 15 + 14 = 254 cycles (1.27 us).
+A trial code is applied on a falling edge, and the plate enables change only then, in
+precharge. The step after a trial lasts two falling edges, counted by waited. The evaluation
+after the first rising edge can see the plate enables still settling and is discarded. The
+evaluation after the second decides the trial, and its decision is captured on the rising edge
+after it and used on the falling edge that follows, three cycles after the trial was applied.
+The plate enables therefore have 1.5 cycles to settle. A search takes 19 falling edges from the
+rise of cal, a comparator 21 edges in all, and a rotation 16 x 21 + 14 = 350 cycles (1.75 us).
 
 The decision is captured on a rising edge and used on the falling edge after it. Both trials
 that can follow, one for each decision, are formed from the trial and step registers during the
@@ -231,8 +235,10 @@ q            input delay max 1.81 ns, min       slowest decision 1.808 ns (ss_co
 cal, nbr     multicycle 2 (setup), 1 (hold);    no first decision after a select change is used;
              output delay max 2.9 ns            the In node settled to 0.46 mV 2.35 ns after a
                                                 select change at ss_cold, 0.1 mV needs 2.9 ns
-trim_b       output delay max 1.0 ns, half a    plate drivers into the trim plates, an estimate
-             cycle from the falling edge        at ss_cold, not a measured figure
+trim_b       multicycle 2 (setup), 1 (hold);    the evaluation half a cycle after a trial is
+             output delay max 1.0 ns            discarded; 1.0 ns for the plate drivers into the
+                                                trim plates is an estimate at ss_cold, not a
+                                                measured figure
 dout         output delay max 1.0 ns to the     the loop takes the code on the rising edge
              next rising edge
 rst_n, pd,   max delay 5 ns, no hold check      asynchronous sets and clears, pd changes with
@@ -259,9 +265,8 @@ with a hold margin of 50 ps.
 The clock tree is built on clk alone, from clkbuf_8 and clkbuf_16 in clusters of up to 30 sinks,
 with no delay added to match the clock gates' branches and no dummy loads. ``logic/post_cts.tcl``
 then moves the root buffer beside the clock pin, moves the four dout flops onto the root
-buffer's output, one level ahead of the leaves, reads the SDC again and repairs timing. The
-repair leaves the plate enables out, as no sizing reaches them (below). ``logic/report.tcl``
-times the routed design with its extracted parasitics at both corners and prints the worst setup
+buffer's output, one level ahead of the leaves, reads the SDC again and repairs timing.
+``logic/report.tcl`` times the routed design with its extracted parasitics at both corners and prints the worst setup
 and hold slack, and the worst setup slack to the plate enables, to dout and to the flops. It
 times the trim latches as open, because their enables are the cal flops and not a clock.
 
@@ -270,37 +275,38 @@ routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef,
 power benches read through ``logic/power.tcl``.
 
 The flow was run on this version of the RTL by ``make logic-routed`` and by the logic_flow bench
-(OpenROAD 26Q2, about 7.5 minutes of wall time on two cores and 604 CPU-s, of which pin access
-in global and detailed routing took about 240 CPU-s), with the same result. The routed design
-has no violation:
+(``signoff sim signoff/flash.toml logic_flow``, OpenROAD 26Q2, about 5.5 minutes of wall time on
+two cores and 450 to 574 CPU-s in two runs), with the same netlist. The routed design has no
+violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
 ============================================ ============= =============
 detailed-route violations                    0
-worst setup slack                            -3.15 ns       0.08 ns
-  to trim_b                                  -3.15 ns       0.08 ns
-  to dout                                    0.16 ns        1.06 ns
-  to the flops                               0.16 ns        1.82 ns
-worst hold slack                             0.47 ns        0.19 ns
+worst setup slack                            0.013 ns       1.05 ns
+  to trim_b                                  1.13 ns        4.91 ns
+  to dout                                    0.13 ns        1.05 ns
+  to the flops                               0.013 ns       1.80 ns
+worst hold slack                             0.28 ns        0.19 ns
 ============================================ ============= =============
 
-Every path but the plate enables meets at both corners. The plate enables' half-cycle path runs
-from the falling edge through the clock tree, the search's clock gate, the trial register, the
-buffers to its sixteen latches, the open latch and the decode, 4.6 ns at ss_n40C_1v60, against the 1.5 ns that the
-SDC's 1.0 ns estimate for the plate drivers leaves. It is listed in ``signoff/pending``, and needs
-a measured figure for the plate drivers or a trial applied half a cycle earlier, in the
-evaluation whose decision is not used (doc/failures.rst).
+The plate enables' path runs from the falling edge through the clock tree, the search's clock
+gate, the trial register, the buffers to its sixteen latches, the open latch and the decode, and
+has 1.5 cycles less the SDC's 1.0 ns for the plate drivers. The least margin is on the code
+capture (0.013 ns) and on dout (0.13 ns).
 
 Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
-its parasitics, q at 0.1 toggles a cycle) is 3.65 uA at ff_100C_1v95, within the budget of 3.7 uA,
-0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.60, 0.49 and 0.38 mW. By the
-cells' Liberty leakage, the 96 trim latches account for about 1.1 uA, the 71 flops for about
-1.2 uA and the decode for about 0.4 uA.
+its parasitics, q at 0.1 toggles a cycle) is 3.97 uA at ff_100C_1v95, over the budget of 3.7 uA,
+0.0015 uA at tt_025C_1v80 and 0.0004 uA at ss_n40C_1v60, with 0.59, 0.49 and 0.37 mW. By the
+cells' Liberty leakage, the 96 trim latches account for about 0.9 uA, the 72 flops for about
+1.3 uA and the 72 buf_4 that the repair and the buffering of long nets inserted for about
+0.5 uA. The RTL of commit 2ab9e27, with trials of two cycles, routed by the same flow on the same
+day, leaked 3.65 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
 
-The co-simulation's bridges stand for these routed delays, from OpenSTA on the same netlist and
-parasitics without the derate (the outputs from the falling edge at the clock pin, q from the
-pin to the capture flops' inputs):
+The co-simulation's bridges stand for these routed delays, from OpenSTA without the derate on
+the routed netlist and parasitics of commit 2ab9e27, whose trials took two cycles (the outputs
+from the falling edge at the clock pin, q from the pin to the capture flops' inputs). They were
+not measured again on the present netlist:
 
 =========================================== ============= ============= =============
 Path                                        tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
@@ -349,7 +355,7 @@ logic_reset)                           with unknown inputs, reset with the clock
 ====================================== ====================================================
 
 The planted fault tests/faults/encoder_pointer.patch makes the encoder remove the comparator of
-the present pointer instead of pointer_eval. The logic bench then fails (655 failures).
+the present pointer instead of pointer_eval. The logic bench then fails (523 failures).
 
 The results below were obtained with Icarus Verilog 13.0, Yosys 0.69 and OpenSTA on this
 version of the RTL. CPU times are those of one run.
@@ -357,18 +363,17 @@ version of the RTL. CPU times are those of one run.
 ========================================================== ============================ ======
 Run                                                        Result                       CPU
 ========================================================== ============================ ======
-encoder testbench on the RTL                               92605 checks passed          5 s
-encoder testbench on the synthesised netlist, kit models   92605 checks passed          3 s
-logic_tb (signoff sim, RTL around the model)               0 failures in 101320 checks, 10 s
-                                                           139 searches
-logic_tb on the synthesised netlist, kit models            0 failures in 101320 checks  8 s
+encoder testbench on the RTL                               96028 checks passed          2 s
+encoder testbench on the synthesised netlist, kit models   96028 checks passed          3 s
+logic_tb (signoff sim, RTL around the model)               0 failures in 108135 checks, 9 s
+                                                           104 searches
+logic_tb on the synthesised netlist, kit models            0 failures in 108135 checks  6 s
 logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits        2 s
-logic_tb with tests/faults/encoder_pointer.patch           655 failures                 10 s
-synthesis (logic/synth.tcl)                                634 cells: 71 flops, 96      2 s
+logic_tb with tests/faults/encoder_pointer.patch           523 failures                 6 s
+synthesis (logic/synth.tcl)                                640 cells: 72 flops, 96      2 s
                                                            latches, 2 clock gates
-logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    604 s
-                                                           -3.15 ns (trim_b), hold
-                                                           0.19 ns
+logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    574 s
+                                                           0.013 ns, hold 0.19 ns
 ========================================================== ============================ ======
 
 Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and

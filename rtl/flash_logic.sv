@@ -12,7 +12,7 @@ module flash_logic (
     output logic [159:0] trim_b
 );
 
-    // sequencer steps, counted in falling edges since cal rose
+    // sequencer steps; the odd steps of a search last two falling edges
     localparam logic [3:0] FIRST_TRIAL = 4'd0;
     localparam logic [3:0] SIGN_TRIAL  = 4'd2;
     localparam logic [3:0] LAST_TRIAL  = 4'd12;
@@ -46,6 +46,8 @@ module flash_logic (
     logic [3:0]  step;
     logic [3:0]  step_reg;
     logic [3:0]  step_next;
+    logic        waited;
+    logic        pausing;
     logic        restart;
     logic [5:0]  trial;
     logic [15:1] nbr_reg;
@@ -60,6 +62,7 @@ module flash_logic (
     logic [5:0]  trial_if_high;
     logic [5:0]  trial_if_low;
     logic        trying;
+    logic        deciding;
     logic [5:0]  trial_low;
     logic [5:0]  trial_high;
     logic [5:0]  trial_next;
@@ -181,8 +184,13 @@ module flash_logic (
     // step 13 and the next comparator leaves service on step 14, so comparator c+1 covers
     // threshold c for one more cycle. From 15 the walk moves the serving comparators to their
     // neighbour thresholds one at a time before comparator 0 calibrates.
+    // Each trial takes three cycles: the odd step after it lasts two edges, so the evaluation
+    // half a cycle after the trial, which may see the plate enables still settling, is
+    // discarded, and the one a cycle later is decided.
+    assign pausing = step[0] && step <= LAST_TRIAL && !waited;
+
     always_comb
-        if (step <= LAST_TRIAL)                         step_next = step + 4'd1;
+        if (step <= LAST_TRIAL)                         step_next = step + {3'd0, !pausing};
         else if (step == RETURN)                        step_next = HANDOVER;
         else if (step == HANDOVER && pointer != 4'd15)  step_next = FIRST_TRIAL;
         else if (pointer == 4'd1)                       step_next = FIRST_TRIAL;
@@ -199,6 +207,7 @@ module flash_logic (
     // A kit multiplexer keeps the decision at the last gate before the register, where synthesis
     // would otherwise fold it into the finish's increment.
     assign trying = !step[0] && step <= LAST_TRIAL;
+    assign deciding = trying && step != FIRST_TRIAL;
     assign trial_low = trying ? trial_if_low : trial;
     assign trial_high = trying ? trial_if_high : trial;
 
@@ -215,10 +224,12 @@ module flash_logic (
     always_ff @(posedge search_clock or negedge rst_n)
         if (!rst_n) begin
             step_reg  <= FIRST_TRIAL;
+            waited    <= 1'b0;
             pointer_n <= '0;
             trial     <= '0;
         end else begin
             step_reg <= step_next;
+            waited   <= pausing;
             trial    <= trial_next;
             if (step == HANDOVER && pointer != 4'd15) pointer_n <= pointer_n - 4'd1;
             else if (step >= HANDOVER)                pointer_n <= pointer_n + 4'd1;
