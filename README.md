@@ -11,7 +11,7 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
  inp, inn ──────────────────────────┬───────────── ... ─────────┐
  refp ──┐                           │                           │
         ladder ── taps 1..15 ── slice 0 ── slice 1 ... slice 15 ── q[15:0] ──► flash_logic ──► dout[3:0]
- refn ──┘   ▲                           ▲  10 trim enables, cal, nbr per slice ◄───┤
+ refn ──┘   ▲                           ▲  10 plate enables, cal, nbr per slice ◄──┤
  clk ──► clkdrv ──── clk to slices ─────┘                                          │
             └──────── clk_dig ─────────────────────────────────────────────────────┘
  pd ───► ladder switch, clkdrv gate, flash_logic
@@ -24,7 +24,8 @@ differential around 1.0 V (1 LSB = 50 mV), and the supply is 1.62 to 1.98 V.
 | slice | xschem, 126 MOS | Magic script `layout/slice.tcl` | clean in KLayout and Magic | match | capacitance only | extraction, its fingers folded (`make extraction`) |
 | ladder | xschem | not drawn | | | | schematic |
 | clkdrv | xschem | not drawn | | | | schematic |
-| flash_logic | SystemVerilog, synthesised to sky130_fd_sc_hd | no flow yet | | | | co-simulated RTL |
+| flash_logic | SystemVerilog: capture, encoder, sequencer with the search, trim latches and their decode | routed by the stock OpenROAD flow (`logic/flow.sh`, sky130hd) | | | SPEF | co-simulated RTL, with the routed netlist's power and leakage |
+| model | real-number SystemVerilog `flash_model` (doc/model.rst) | | | | | the model bench, with its parameters from slice runs of the same run |
 
 Every bench of `signoff/flash.toml` and `signoff/slice.toml` simulates the drawn slice's
 capacitance-only extraction. `make extraction` takes Magic's netlist and writes each group of
@@ -103,21 +104,25 @@ Two commands set up everything on a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make ramp` | the main job: builds the netlists and the logic, searches the trim codes on flash_array, runs a slow full-scale ramp through flash4 with the logic co-simulated at the typical corner, prints the code table and writes the transfer curve to `build/ramp/transfer.png` |
-| `make test` | builds everything and passes the unit tests (measurement code, trim search, ngspice session driver, the encoder testbench in Icarus) |
+| `make ramp` | the main job: builds the netlists, the logic and its routed netlist, searches the trim codes on flash4_analog, runs a slow full-scale ramp through flash4 with the sequencer co-simulated at the typical corner, prints the code table and writes the transfer curve to `build/ramp/transfer.png` |
+| `make test` | builds everything and passes the unit tests (measurement code, trim search, replay of the sequencer's trials, ngspice session driver, the model and the encoder testbench in Icarus) |
 
 `make layout` draws the slice (part of `make all`), `make layout-png` renews its picture in `doc/`,
 `make extraction` writes the netlist of the drawn slice that the benches simulate (part of `make all`),
-`make crossed` runs the block benches at the crossed corners, `make signoff` runs the whole sign-off,
-and `.ci/run` does what CI does: it installs the Python
+`make logic-routed` runs the OpenROAD flow on flash_logic (part of `make all`), `make levels` writes
+`spice/flash4.spice` and `spice/flash4_analog.spice` from `sorrel/levels.py`, `make crossed` runs the
+block benches at the crossed corners, `make ramp-mismatch` the ramp with two mismatch samples at
+ss_cold, `make rotation` a whole rotation of the sequencer on the transistors against the Python
+search (doc/cosim.rst), `make signoff` the whole sign-off, `make datasheet-plots` renews the
+datasheet's plots from the last sign-off run, and `.ci/run` does what CI does: it installs the Python
 packages into `.venv`, builds, runs the tests, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.
 
 The project needs the `signoff` command, which judges every row of the specification at every corner.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints. The other tools are ngspice (with libngspice and its
-Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenSTA, with the sky130A PDK under
-`$PDK_ROOT`.
+Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenSTA and
+OpenROAD with its flow scripts under `$FLOW_HOME`, with the sky130A PDK under `$PDK_ROOT`.
 
 ## Layout
 
@@ -125,12 +130,12 @@ Icarus co-simulation library), xschem, Magic, Netgen, KLayout, Icarus Verilog, Y
 |---|---|
 | `cells/` | xschem leaf cells: `slice`, `ladder`, `clkdrv` |
 | `layout/` | the Magic script that draws the slice (doc/layout.rst), the script of its picture and the configuration with which `signoff extract` writes Magic's netlist of it |
-| `spice/` | hand-written levels: `flash_array`, `flash_core`, `flash4_analog`, `flash4` |
-| `rtl/` | `flash_logic` and its co-simulation wrapper |
+| `spice/` | the levels above the cells: `flash_array` and `flash_core` hand-written, `flash4_analog` and `flash4` generated by `sorrel/levels.py` |
+| `rtl/` | `flash_logic` and its co-simulation wrapper with its simulation-only trim load and trial log |
 | `model/` | `flash_model`, the real-number SystemVerilog model of the ladder and the sixteen slices (doc/model.rst) |
-| `logic/` | Yosys synthesis and OpenSTA power scripts |
+| `logic/` | Yosys synthesis, the OpenROAD flow's script, configuration and SDC, and the OpenSTA timing and power scripts |
 | `benches/` | the sign-off benches (ngspice decks and Python command benches) |
 | `sorrel/` | Python package: ngspice session driver, trim search, measurements, and the folding of the slice's extraction |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
-| `doc/` | block pages, the design review table and the failure notes |
+| `doc/` | the datasheet, block pages, the model, co-simulation and bench pages, the design review table and the failure notes |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
