@@ -113,7 +113,33 @@ settled code for a DC input follows within the wake-up time below.
 Plots
 -----
 
-PLOTS
+Each plot is drawn by ``make datasheet-plots`` (``sorrel/plots.py``) from the spec folder of the sign-off
+run named under Runs, except the layout, which ``make layout-png`` draws from the slice's GDS.
+
+.. figure:: transfer_tt.png
+
+   dout against the differential input at each sampling edge, ramp bench at tt: extracted slices,
+   the logic co-simulated with the sequencer searching in the background.
+
+.. figure:: linearity.png
+
+   End-point INL and DNL of the fifteen served transitions in both rotation states (comparator 15
+   and comparator 0 under calibration), transitions bench, mismatch sample 1 at each corner: flash_array
+   with the extracted slices after the Python search.
+
+.. figure:: trim_curves.png
+
+   Threshold shift against the signed trim code at the threshold 0, 7 and 14 pairs, trim bench at
+   the three corners, extracted slice.
+
+.. figure:: spectrum_tt.png
+
+   Spectrum of a coherent sine near Nyquist (98.5 MHz, 0.3 dB under full scale), model bench at tt,
+   mismatch sample 1: the model with the sequencer calibrating while the supply ramps.
+
+.. figure:: slice_layout.png
+
+   The drawn comparator slice (``layout/slice.tcl``).
 
 Runs
 ----

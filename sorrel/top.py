@@ -17,7 +17,7 @@ OPTIONS = {"trims", "trials", "vcd"}
 
 
 def flash4_levels(folder, options=()):
-    """The hand-written levels, with the Icarus image linked into the run folder.
+    """The levels above the cells, with the Icarus image linked into the run folder.
 
     ngspice lowers the case of a path given to d_cosim, so the image is reached by a short relative link.
     The wrapper's simulation-only options go into flash_cosim.args in the run folder, because ngspice
@@ -64,7 +64,7 @@ def logic_steps(changes, vdd, initial):
 
 
 def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 bench", vcd=False, xtrtol=7, pd_initial=0,
-                sine=None, reltol=bench.RELTOL_CODES, trims=None, options=(), cal_en=1):
+                sine=None, reltol=bench.RELTOL_CODES, trims=None, options=()):
     """flash4 with co-simulated logic.
 
     inputs is a list of (time, differential) points; sine, where given, is (differential amplitude,
@@ -84,7 +84,7 @@ def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 b
     lines += bench.driven("refp", "refp", REFP, 10) + bench.driven("refn", "refn", REFN, 10)
     lines += bench.clock_source("vclk", "clk", dvdd)
     lines += [f"vrst rst_n_src 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, dvdd)])}", "rrst rst_n_src rst_n 50"]
-    lines += bench.driven("calen", "cal_en", dvdd * cal_en, 50)
+    lines += bench.driven("calen", "cal_en", dvdd, 50)
     lines += [f"vpd pd_src 0 {pwl(logic_steps(pd_changes, dvdd, pd_initial))}", "rpd pd_src pd 50"]
     if sine:
         # a sine source sets no breakpoints, where a fine PWL would force time points every few hundred ps
