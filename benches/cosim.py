@@ -27,7 +27,7 @@ OFFSET_SIGMA_MV = 12.0
 def transistors(corner):
     """Mismatches of the co-simulated sequencer against the Python search replaying its decisions, the
     stored words, and the average avdd current over the searches."""
-    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], ["i(vavdd)"], title="sequencer from reset", options=["trials"])
+    deck = top.flash4_deck(corner, CYCLES, [(0.0, INPUT)], saves=["i(vavdd)"], title="sequencer from reset", options=["trials"])
     vectors = top.run_flash4(corner, deck, "cosim", minutes=29)
     current = -window_average(vectors["time"], top.waveform(vectors, "i(vavdd)"), bench.rise_time(4), bench.rise_time(CYCLES - 1))
     log = corner.folder / "flash_trials.log"

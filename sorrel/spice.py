@@ -168,6 +168,12 @@ class Session:
                 self.log.close()
 
 
+# ngspice 45 can stop with a protection fault while it sets up a flash4 deck, depending on the
+# heap's layout and not on the circuit: a deck that crashed in one folder ran under another path. A
+# run killed by a signal is therefore tried again under another file name, at most this many times.
+CRASH_RETRIES = 2
+
+
 def run_batch(deck, folder, log_name="run.log", minutes=30):
     """Run a deck with the ngspice binary in batch mode; a nonzero exit or an error line fails."""
     folder = Path(folder)
@@ -175,11 +181,20 @@ def run_batch(deck, folder, log_name="run.log", minutes=30):
     if not isinstance(deck, Path):
         path.write_text(deck)
     log = folder / log_name
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past its {minutes} minutes on {path.name}") from None
+    for attempt in range(CRASH_RETRIES + 1):
+        run = path if attempt == 0 else path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
+        if attempt:
+            run.write_text(path.read_text())
+            print(f"# ngspice exited {done.returncode} on {path.name} before writing a line; running it again as {run.name}",
+                  file=sys.stderr, flush=True)
+        with open(log, "w") as out:
+            try:
+                done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                      timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                raise SimulationError(f"ngspice ran past its {minutes} minutes on {run.name}") from None
+        if done.returncode >= 0 or log.stat().st_size > 0:
+            break
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if ERROR.search(line) and "warning" not in line.lower()]
     bad, reversals = split_reversals(bad)

@@ -1,9 +1,12 @@
 import math
+import os
 import subprocess
 import sys
 import textwrap
 
 import pytest
+
+from sorrel.spice import SimulationError, run_batch
 
 SCRIPT = textwrap.dedent('''
     import sys
@@ -97,3 +100,35 @@ def test_small_time_reversals_are_counted_and_large_ones_stay():
     assert [round(size * 1e12, 2) for size in sizes] == [3.05, 2.2]
     assert kept == lines[2:]
     assert split_reversals([]) == ([], [])
+
+
+def fake_ngspice(tmp_path, monkeypatch, crashes):
+    """An ngspice on PATH that kills itself with SIGSEGV, writing nothing, on its first crashes calls."""
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(f"""#!/bin/sh
+count=$(cat {tmp_path}/calls 2>/dev/null || echo 0)
+echo $((count + 1)) > {tmp_path}/calls
+if [ "$count" -lt {crashes} ]; then kill -SEGV $$; fi
+echo "ran $2"
+""")
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:" + os.environ["PATH"])
+
+
+def test_a_deck_that_crashes_before_a_line_runs_again_under_another_name(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, crashes=1)
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* title\n.end\n")
+    text = run_batch(deck, tmp_path, "ramp.log")
+    assert "ramp_retry1.sp" in text
+    assert (tmp_path / "calls").read_text().strip() == "2"
+
+
+def test_a_deck_that_keeps_crashing_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, crashes=5)
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* title\n.end\n")
+    with pytest.raises(SimulationError, match="exited -11"):
+        run_batch(deck, tmp_path, "ramp.log")
+    assert (tmp_path / "calls").read_text().strip() == "3"

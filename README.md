@@ -38,54 +38,25 @@ match of that netlist and the planted layout fault.
 ## Results
 
 Each figure below comes from the CI run named under the CI heading, with the worst sample where a
-row has samples. Every figure is simulated with the drawn slice's capacitance-only extraction
-(its fingers folded, doc/layout.rst) and the ladder, clock driver and kit cells as schematics under
-the hand-written levels, with the logic co-simulated in Icarus where the circuit is flash4. signoff
-prints these rows as "on the schematic" because the ladder and the clock driver have no layout.
+row has samples. Every transistor figure is simulated with the drawn slice's capacitance-only
+extraction (its fingers folded, doc/layout.rst) and the ladder, clock driver and kit cells as
+schematics under the levels above them, with the logic co-simulated in Icarus where the circuit is
+flash4. signoff prints these rows as "on the schematic" because the ladder and the clock driver
+have no layout. Model rows come from the real-number model with its parameters from slice runs of
+the same bench run; logic rows from the RTL in Icarus and the routed netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function: codes missing or out of order on a slow ramp | 0 | 0 | 0 | 0 | met |
-| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 4.9 | 4.4 | 5.4 | missed at ff_hot: trim step |
-| decision_time: 1 mV overdrive, full trim array (signoff/flash.toml) | 2.0 ns | 1.08 | 1.81 | 0.79 | met |
-| decision_time, the drawn slice alone (signoff/slice.toml) | 2.0 ns | 1.08 | 1.81 | 0.80 | met |
-| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.13 | 0.11 | 0.13 | met |
-| wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | met |
-| pd_current: transistors plus the logic's library leakage | 5 uA | 0.125 | 0.176 | 2.80 | met |
-| power at 200 MS/s | 3.0 mW | 4.74 | | | missed |
-| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 11.8 | | | met |
-| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.133 | 0.095 | 0.095 | met |
-| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 74.7 | 98.2 | 81.1 | met |
-| trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | met |
-| model_match, model_inl, model_sfdr (stretch), cosim_codes, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | parts not built |
+RESULTS_TABLE
 
-The residual is set by the reach of code 31 at ss_cold and by the widest step at ff_hot, and the
-trim unit trades one against the other: at ss_cold code 31 reaches 77.2 mV on the threshold 7 pair,
-where 80 mV is asked, and at ff_hot the widest step among the codes that reach +-80 mV is 5.4 mV on
-the threshold 0 pair. No unit meets both with this circuit (four recorded attempts on the unit and
-two on the latch, in doc/failures.rst), and the row is listed in `signoff/pending`. A bisected
-threshold itself scatters by up to 0.8 mV with the path of the time steps (doc/layout.rst), which
-the widest step takes in. The power row misses because the 24 um clocked switches that even the trim
-step over the pairs double the clock load, and the drawn wiring adds to every switched node. The
-clock edge at ss_cold, 98.2 ps against 100, has the least margin of the met rows; the extraction
-carries more clock load than the wire estimates that the schematic held before. Decision memory at
-the threshold 0 pair at ss_cold is 0.31 mV. The untrimmed offset sigma of 20 samples went from 15.4
-to 11.8 mV when the benches moved from the schematic to the folded extraction, whose instances draw
-their mismatch in another order; 20 samples estimate a sigma to about 16 %.
-
-Crossed corners (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C, and passives
-against transistors) are in doc/crossed.rst. Decision, clock and ladder benches work at all six with
-the extracted slice, and every figure is inside its limit (decision memory 0.311 mV and clock edge
-98 ps at ss_rc_low, the closest).
+RESULTS_NOTES
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
 The transfer curve above was drawn by the ramp bench (benches/ramp.py) at tt in the CI run named
-below: the extracted slice, the logic co-simulated, dout against the input at each sampling edge.
-
-Power and power-down current do not yet include the calibration sequencer and the trim registers,
-which come with the logic. Until then the trim codes, as the ten plate enables of each slice, and
-the pointer are pins of flash4.
+below: the extracted slices, the logic co-simulated with the sequencer searching in the background,
+dout against the input at each sampling edge. doc/datasheet.rst gathers the figures with their
+minimum, typical and maximum over the corners.
 
 ## CI
 
