@@ -37,8 +37,9 @@ match of that netlist and the planted layout fault.
 
 ## Results
 
-Each figure below comes from the CI run named under the CI heading, with the worst sample where a
-row has samples. Every transistor figure is simulated with the drawn slice's capacitance-only
+Each figure below comes from the `.ci/run` of commit 2ed2300 on a clean clone, with the worst sample
+where a row has samples, unless its row names another run; that run was stopped after its spec
+check, before the planted faults. Every transistor figure is simulated with the drawn slice's capacitance-only
 extraction (its fingers folded, doc/layout.rst) and the ladder, clock driver and kit cells as
 schematics under the levels above them, with the logic co-simulated in Icarus where the circuit is
 flash4. signoff prints these rows as "on the schematic" because the ladder and the clock driver
@@ -47,9 +48,36 @@ the same bench run; logic rows from the RTL in Icarus and the routed netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| function_tt, function: codes missing or out of order on a slow ramp, the sequencer running | 0 | 0 | 0 | no value (ngspice crash) | met at tt and ss_cold |
+| residual_offset: offset left after trim for offsets within +-80 mV, threshold 0, 7 and 14 pairs | 5 mV | 5.2 | 4.6 | 5.6 | missed: trim step |
+| decision_time: 1 mV overdrive, full trim array | 2.0 ns | 1.17 | 1.89 | 0.85 | met |
+| transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.09 | 0.11 | 0.11 | met |
+| model_match: model transitions at the transistors' trim codes, 3 samples | 3 mV | 2.69 | 5.11 | 2.87 | missed at ss_cold |
+| wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | met |
+| pd_current: transistors plus the routed logic's library leakage | 5 uA | 0.12 | no value (ngspice crash) | 4.25 | met at tt and ff_hot |
+| power at 200 MS/s, the sequencer running | 3.0 mW | 4.66 | | | missed: clock load |
+| model_inl: model, supply ramping 1.98 to 1.62 V, 2 samples | 0.2 LSB | 0.092 | 0.050 | 0.091 | met |
+| model_sfdr (stretch): model, 98.5 MHz sine, 2 samples | 30 dB | 36.0 | 35.7 | 36.4 | met |
+| cosim_codes: sequencer against the Python search on its decisions, and a rotation on the model, 2 samples | 0 | 0 | | | met in `signoff sim` of commit e35f656, two cycles a trial |
+| untrimmed_offset_sigma (stretch), 20 samples | 20 mV | 17.8 | | | met |
+| transition_inl (project row): end-point INL of each rotation state, 3 samples | 0.2 LSB | 0.067 | 0.083 | 0.095 | met |
+| clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 74.7 | 98.1 | 81.0 | met |
+| trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | met |
+| logic_bench, logic_reset: failures of the logic's testbench around the model; unknown outputs after reset | 0 | 0, 0 | | | met |
+| logic_route, logic_setup_slack, logic_hold_slack: routed flash_logic, slow and fast corners, 5 % derate | 0, 0 ns, 0 ns | 0, +0.013, +0.19 | | | met |
 
-RESULTS_NOTES
+The residual is set by the reach of code 31 at ss_cold and by the widest step at ff_hot, and the
+trim unit trades one against the other. No unit meets both with the one-sided finish (four recorded
+attempts on the unit and two on the latch, doc/failures.rst); the half-step finish of the next
+revision is to remove it. The power row misses because the 24 um clocked switches that even the
+trim step over the pairs double the clock load; clkdrv and the slices take 4.12 mW of avdd and the
+routed logic 0.50 mW. model_match missed at ss_cold (5.11 mV in sample 1) after it had met there in
+the model's own runs, which preceded the slice's low-leakage output stage (doc/model.rst). In that run
+two flash4 runs, the ramp at ff_hot and the pd bench at ss_cold, stopped with an ngspice protection
+fault before writing a line, and cosim stopped on a bench error since mended; ngspice is now run
+again under another deck name after such a crash (doc/failures.rst). The power-down current at
+ff_hot is 0.26 uA of transistors (the low-leakage output stage, doc/slice.rst) and 3.97 uA of the
+routed logic's library leakage.
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
@@ -60,14 +88,13 @@ minimum, typical and maximum over the corners.
 
 ## CI
 
-`.ci/run` passed on a clean clone of commit 23371db with 8 cores and 23 GB, an empty HOME and a copy
-of shared/ beside it, in 23 minutes (1378 s). `signoff run` of `signoff/flash.toml` ended SIGNOFF
-OPEN, with every failing row in `signoff/pending`, and took 124.3 CPU-minutes (7455 CPU-s) in 21
-minutes of wall time with seven jobs at once. `signoff/slice.toml` ended SIGNOFF PASS in 3.8
-CPU-minutes (228 CPU-s). The total of 128.1 CPU-minutes is inside the budget of 150, and the longest
-run (the trim bench at ss_cold) took 7.5 of the 20 CPU-minutes a run may take. doc/benches.rst gives
-the cost of each bench. Every transistor run of the array holds about 2.3 GB, so `.ci/run` gives
-signoff one job for each 3 GB of memory.
+`.ci/run` was run on a clean clone of commit 2ed2300 with 8 cores and 23 GB, an empty HOME and a copy
+of shared/ beside it. The build, the 205 tests and the lock check passed, and its spec check of
+`signoff/flash.toml` took 2177 s of wall time with seven jobs at once; it was stopped there, because
+the cosim bench had stopped on a bench error and two flash4 runs on an ngspice crash, which the next
+commit mends. `.ci/run` was then started again on a clean clone of commit 052d5b6; doc/benches.rst
+says what it gave. doc/benches.rst gives the cost of each bench. Every transistor run of the array
+holds about 2.3 GB, so `.ci/run` gives signoff one job for each 3 GB of memory.
 
 ## Use
 
