@@ -57,7 +57,37 @@ refp, refn                  1.2 V, 0.8 V          through 10 ohm in the benches
 Characteristics
 ---------------
 
-FIGURES
+The figures come from the ``.ci/run`` of commit 2ed2300 on a clean clone (``signoff run`` of
+``signoff/flash.toml``) unless a row names another run. Transistor figures are simulated with the
+drawn slice's capacitance-only extraction and the ladder and clock driver as schematics; model
+figures come from the real-number model with its parameters from slice runs of the same bench run.
+Typical is tt (1.8 V, 27 C); the corners are ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V,
+85 C). Where a row has mismatch samples, each corner's figure is its worst sample.
+
+================================== ========== ======= ======= ======= ============ ============
+Figure                             Limit      Min     Typ     Max     Unit         Netlist
+================================== ========== ======= ======= ======= ============ ============
+codes missing or out of order      0          0       0       0       codes        extracted
+transition error after calibration 0.3        0.09    0.09    0.11    LSB          extracted
+end-point INL of a rotation state  0.2        0.067   0.067   0.095   LSB          extracted
+offset left after trim             5          4.6     5.2     5.6     mV           extracted
+decision time, 1 mV overdrive      2.0        0.85    1.17    1.89    ns           extracted
+untrimmed offset sigma (tt)        20                 17.8            mV           extracted
+wake-up                            100        4       5       6       cycles       extracted
+power-down current                 5          0.12    0.12    4.25    uA           extracted
+power at 200 MS/s (tt)             3.0                4.66            mW           extracted
+clock edge into the slices         100        74.7    74.7    98.1    ps           schematic
+INL, supply ramping                0.2        0.050   0.092   0.092   LSB          model
+SFDR near Nyquist                  30 (min)   35.7    36.0    36.4    dB           model
+model against transistors          3          2.69    2.69    5.11    mV           model
+================================== ========== ======= ======= ======= ============ ============
+
+The codes row misses its ff_hot figure and the power-down row its ss_cold figure in that run,
+because ngspice stopped with a protection fault before writing a line in those two runs. The offset
+left after trim, the power and the model's agreement at ss_cold miss their limits and stay open in
+``signoff/pending``. The logic's own checks: its testbench around the model and its reset test
+found no failure and no unknown output, and the routed netlist has no route violation and a worst
+slack of +0.013 ns (setup) and +0.19 ns (hold) at the slow and fast corners with a 5 % derate.
 
 Conversion and timing
 ---------------------
@@ -144,4 +174,16 @@ run named under Runs, except the layout, which ``make layout-png`` draws from th
 Runs
 ----
 
-RUNS
+============================ ======================================================================
+Run                          What it gives
+============================ ======================================================================
+``.ci/run``, commit 2ed2300  the characteristics above, the transfer, linearity, trim and spectrum
+                             plots
+``signoff sim``, e35f656     the sequencer against the Python search (cosim bench): no mismatch in
+                             either sample, with two cycles a trial
+``make ramp-mismatch``       all codes in order with two mismatch samples at ss_cold (doc/cosim.rst)
+``make rotation``            a whole rotation on the transistors against the Python search on the
+                             same draw (doc/cosim.rst)
+``make crossed``             decision, clock and ladder at six crossed corners (doc/crossed.rst),
+                             run on the slice before its low-leakage output stage
+============================ ======================================================================
