@@ -168,10 +168,12 @@ class Session:
                 self.log.close()
 
 
-# ngspice 45 can stop with a protection fault while it sets up a flash4 deck, depending on the
-# heap's layout and not on the circuit: a deck that crashed in one folder ran under another path. A
-# run killed by a signal is therefore tried again under another file name, at most this many times.
-CRASH_RETRIES = 2
+# ngspice 45 can stop with a protection fault while it sets up a flash4 deck. Whether it does
+# follows the lengths of strings it holds, not the circuit: the same deck crashed or ran with the
+# run folder's path, the d_cosim sim_args and the length of HOME, which it only reads for its
+# history file. A run killed by a signal before it wrote a line is therefore tried again with HOME
+# of other lengths.
+RETRY_HOMES = ("/tmp", "/tmp/ngspice-home", "/tmp/ngspice-home-of-another-length")
 
 
 def run_batch(deck, folder, log_name="run.log", minutes=30):
@@ -181,18 +183,18 @@ def run_batch(deck, folder, log_name="run.log", minutes=30):
     if not isinstance(deck, Path):
         path.write_text(deck)
     log = folder / log_name
-    for attempt in range(CRASH_RETRIES + 1):
-        run = path if attempt == 0 else path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
-        if attempt:
-            run.write_text(path.read_text())
-            print(f"# ngspice exited {done.returncode} on {path.name} before writing a line; running it again as {run.name}",
+    for home in (None,) + RETRY_HOMES:
+        environment = None
+        if home:
+            print(f"# ngspice exited {done.returncode} on {path.name} before writing a line; running it again with HOME={home}",
                   file=sys.stderr, flush=True)
+            environment = os.environ | {"HOME": home}
         with open(log, "w") as out:
             try:
-                done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                      timeout=minutes * 60)
+                done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                      timeout=minutes * 60, env=environment)
             except subprocess.TimeoutExpired:
-                raise SimulationError(f"ngspice ran past its {minutes} minutes on {run.name}") from None
+                raise SimulationError(f"ngspice ran past its {minutes} minutes on {path.name}") from None
         if done.returncode >= 0 or log.stat().st_size > 0:
             break
     text = log.read_text(errors="replace")

@@ -110,19 +110,19 @@ def fake_ngspice(tmp_path, monkeypatch, crashes):
 count=$(cat {tmp_path}/calls 2>/dev/null || echo 0)
 echo $((count + 1)) > {tmp_path}/calls
 if [ "$count" -lt {crashes} ]; then kill -SEGV $$; fi
-echo "ran $2"
+echo "ran $2 with HOME=$HOME"
 """)
     (tool / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tool}:" + os.environ["PATH"])
 
 
-def test_a_deck_that_crashes_before_a_line_runs_again_under_another_name(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, crashes=1)
+def test_a_deck_that_crashes_before_a_line_runs_again_with_another_home(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, crashes=2)
     deck = tmp_path / "ramp.sp"
     deck.write_text("* title\n.end\n")
     text = run_batch(deck, tmp_path, "ramp.log")
-    assert "ramp_retry1.sp" in text
-    assert (tmp_path / "calls").read_text().strip() == "2"
+    assert f"ran {deck} with HOME=/tmp/ngspice-home\n" in text
+    assert (tmp_path / "calls").read_text().strip() == "3"
 
 
 def test_a_deck_that_keeps_crashing_fails(tmp_path, monkeypatch):
@@ -131,4 +131,4 @@ def test_a_deck_that_keeps_crashing_fails(tmp_path, monkeypatch):
     deck.write_text("* title\n.end\n")
     with pytest.raises(SimulationError, match="exited -11"):
         run_batch(deck, tmp_path, "ramp.log")
-    assert (tmp_path / "calls").read_text().strip() == "3"
+    assert (tmp_path / "calls").read_text().strip() == "4"
