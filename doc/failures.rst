@@ -505,14 +505,18 @@ Routed leakage over its budget after the three-cycle trial (open)
    placement that is not timing-driven. Leaving the plate enables out of the repair after the
    tree, as before, gave the same repair.
 
-ngspice crash on two sim_args strings
+ngspice crash on two sim_args strings, then on the length of HOME
    The ramp bench at ss_cold crashed with a general protection fault in ngspice within seconds of
    the start of its flash4 run, three runs out of three in one run folder, twice, while the same
-   deck ran in another folder. The crash followed the d_cosim model line: with sim_args holding the
-   image alone the deck ran, and with any second string (``+trims``, ``+trials`` or a made-up word)
-   it crashed, so the fault depends on the heap's layout and not on the option. The wrapper's
-   simulation-only options now come from a words file, flash_cosim.args, in the run folder, and the
-   model line names the image alone.
+   deck ran in another folder. With sim_args holding the image alone the deck ran, and with any
+   second string it crashed, so the wrapper's simulation-only options now come from a words file,
+   flash_cosim.args, and the model line names the image alone. In the CI runs the ramp at ff_hot
+   and the pd bench at ss_cold still crashed the same way. By hand, the ramp deck at ff_hot crashed
+   with HOME at 13 characters or more (and with HOME unset) and ran with 4 to 9, and in a folder of
+   another path it ran with either, so the fault follows the lengths of strings ngspice holds, not
+   the circuit. Renaming the deck did not help. A flash4 run that ngspice ends with a signal before
+   it writes a line is now run again with HOME of three other lengths (``sorrel/spice.py``); the
+   crashed ramp deck at ff_hot then ran with HOME=/tmp.
 
 Rotation target's comparison lost after its rotation
    The first run of ``make rotation`` simulated its 275 flash4 cycles (42 CPU-minutes a sample) and

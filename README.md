@@ -90,11 +90,14 @@ minimum, typical and maximum over the corners.
 
 `.ci/run` was run on a clean clone of commit 2ed2300 with 8 cores and 23 GB, an empty HOME and a copy
 of shared/ beside it. The build, the 205 tests and the lock check passed, and its spec check of
-`signoff/flash.toml` took 2177 s of wall time with seven jobs at once; it was stopped there, because
-the cosim bench had stopped on a bench error and two flash4 runs on an ngspice crash, which the next
-commit mends. `.ci/run` was then started again on a clean clone of commit 052d5b6; doc/benches.rst
-says what it gave. doc/benches.rst gives the cost of each bench. Every transistor run of the array
-holds about 2.3 GB, so `.ci/run` gives signoff one job for each 3 GB of memory.
+`signoff/flash.toml` took 2177 s of wall time with seven jobs at once. It was stopped there: the cosim
+bench had stopped on a bench error, and the ramp at ff_hot and the pd bench at ss_cold on an ngspice
+protection fault. A second run on a clean clone of commit 052d5b6, which mends the cosim bench,
+passed its build and 207 tests and gave the same figures as the first where both finished, and its
+ramp at ff_hot crashed again. The crash follows the length of HOME (doc/failures.rst), and flash4
+decks are now run again with HOME of other lengths after such a crash. That run had not ended when
+these figures were written. doc/benches.rst gives the cost of each bench. Every transistor run of
+the array holds about 2.3 GB, so `.ci/run` gives signoff one job for each 3 GB of memory.
 
 ## Use
 
