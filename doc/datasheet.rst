@@ -143,8 +143,9 @@ settled code for a DC input follows within the wake-up time below.
 Plots
 -----
 
-Each plot is drawn by ``make datasheet-plots`` (``sorrel/plots.py``) from the spec folder of the sign-off
-run named under Runs, except the layout, which ``make layout-png`` draws from the slice's GDS.
+Each plot is drawn by ``make datasheet-plots`` (``sorrel/plots.py``) from the spec folder of a sign-off
+run, here the ``.ci/run`` of commit 052d5b6, whose figures equal those of the 2ed2300 run where both
+finished, except the layout, which ``make layout-png`` draws from the slice's GDS.
 
 .. figure:: transfer_tt.png
 
@@ -177,8 +178,8 @@ Runs
 ============================ ======================================================================
 Run                          What it gives
 ============================ ======================================================================
-``.ci/run``, commit 2ed2300  the characteristics above, the transfer, linearity, trim and spectrum
-                             plots
+``.ci/run``, commit 2ed2300  the characteristics above
+``.ci/run``, commit 052d5b6  the transfer, linearity and trim plots, and the same figures
 ``signoff sim``, e35f656     the sequencer against the Python search (cosim bench): no mismatch in
                              either sample, with two cycles a trial
 ``make ramp-mismatch``       all codes in order with two mismatch samples at ss_cold (doc/cosim.rst)
