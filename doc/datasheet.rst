@@ -144,7 +144,7 @@ Plots
 -----
 
 Each plot is drawn by ``make datasheet-plots`` (``sorrel/plots.py``) from the spec folder of a sign-off
-run, here the ``.ci/run`` of commit 052d5b6, whose figures equal those of the 2ed2300 run where both
+run, here the ``.ci/run`` of commit 052d5b6 (the spectrum from its model run at tt, sample 1), whose figures equal those of the 2ed2300 run where both
 finished, except the layout, which ``make layout-png`` draws from the slice's GDS.
 
 .. figure:: transfer_tt.png
@@ -179,7 +179,7 @@ Runs
 Run                          What it gives
 ============================ ======================================================================
 ``.ci/run``, commit 2ed2300  the characteristics above
-``.ci/run``, commit 052d5b6  the transfer, linearity and trim plots, and the same figures
+``.ci/run``, commit 052d5b6  the transfer, linearity, trim and spectrum plots, and the same figures
 ``signoff sim``, e35f656     the sequencer against the Python search (cosim bench): no mismatch in
                              either sample, with two cycles a trial
 ``make ramp-mismatch``       all codes in order with two mismatch samples at ss_cold (doc/cosim.rst)
