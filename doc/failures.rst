@@ -514,9 +514,10 @@ ngspice crash on two sim_args strings, then on the length of HOME
    and the pd bench at ss_cold still crashed the same way. By hand, the ramp deck at ff_hot crashed
    with HOME at 13 characters or more (and with HOME unset) and ran with 4 to 9, and in a folder of
    another path it ran with either, so the fault follows the lengths of strings ngspice holds, not
-   the circuit. Renaming the deck did not help. A flash4 run that ngspice ends with a signal before
-   it writes a line is now run again with HOME of three other lengths (``sorrel/spice.py``); the
-   crashed ramp deck at ff_hot then ran with HOME=/tmp.
+   the circuit. Renaming the deck alone did not help that deck, though it did help the pd deck at
+   ss_cold in the second CI run (0.179 uA on the retry). A flash4 run that ngspice ends with a signal
+   before it writes a line is now run again under another deck name with HOME of three other lengths
+   (``sorrel/spice.py``); the crashed ramp deck at ff_hot ran with HOME=/tmp.
 
 Rotation target's comparison lost after its rotation
    The first run of ``make rotation`` simulated its 275 flash4 cycles (42 CPU-minutes a sample) and

@@ -171,8 +171,8 @@ class Session:
 # ngspice 45 can stop with a protection fault while it sets up a flash4 deck. Whether it does
 # follows the lengths of strings it holds, not the circuit: the same deck crashed or ran with the
 # run folder's path, the d_cosim sim_args and the length of HOME, which it only reads for its
-# history file. A run killed by a signal before it wrote a line is therefore tried again with HOME
-# of other lengths.
+# history file. A run killed by a signal before it wrote a line is therefore tried again under
+# another deck name and with HOME of other lengths.
 RETRY_HOMES = ("/tmp", "/tmp/ngspice-home", "/tmp/ngspice-home-of-another-length")
 
 
@@ -183,18 +183,20 @@ def run_batch(deck, folder, log_name="run.log", minutes=30):
     if not isinstance(deck, Path):
         path.write_text(deck)
     log = folder / log_name
-    for home in (None,) + RETRY_HOMES:
-        environment = None
+    for attempt, home in enumerate((None,) + RETRY_HOMES):
+        run, environment = path, None
         if home:
-            print(f"# ngspice exited {done.returncode} on {path.name} before writing a line; running it again with HOME={home}",
-                  file=sys.stderr, flush=True)
+            run = path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
+            run.write_text(path.read_text())
+            print(f"# ngspice exited {done.returncode} on {path.name} before writing a line; running it again as {run.name} "
+                  f"with HOME={home}", file=sys.stderr, flush=True)
             environment = os.environ | {"HOME": home}
         with open(log, "w") as out:
             try:
-                done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                       timeout=minutes * 60, env=environment)
             except subprocess.TimeoutExpired:
-                raise SimulationError(f"ngspice ran past its {minutes} minutes on {path.name}") from None
+                raise SimulationError(f"ngspice ran past its {minutes} minutes on {run.name}") from None
         if done.returncode >= 0 or log.stat().st_size > 0:
             break
     text = log.read_text(errors="replace")

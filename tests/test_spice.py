@@ -121,7 +121,7 @@ def test_a_deck_that_crashes_before_a_line_runs_again_with_another_home(tmp_path
     deck = tmp_path / "ramp.sp"
     deck.write_text("* title\n.end\n")
     text = run_batch(deck, tmp_path, "ramp.log")
-    assert f"ran {deck} with HOME=/tmp/ngspice-home\n" in text
+    assert f"ran {deck.with_name('ramp_retry2.sp')} with HOME=/tmp/ngspice-home\n" in text
     assert (tmp_path / "calls").read_text().strip() == "3"
 
 
