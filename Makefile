@@ -56,7 +56,16 @@ build/logic/flash_logic.v: rtl/flash_logic.sv logic/synth.tcl
 # the routed logic, whose netlist and parasitics the pd and power benches read (logic/flow.sh, two cores)
 LOGIC_FLOW_RESULTS := build/logic/flow/results/sky130hd/flash_logic/base
 
-logic-routed: build/logic/flash_logic_routed.v
+LOGIC_CORNERS := tt ss_cold ff_hot
+BRIDGE_DELAYS := $(LOGIC_CORNERS:%=build/logic/bridge_delays_%.txt)
+
+logic-routed: build/logic/flash_logic_routed.v $(BRIDGE_DELAYS)
+
+# the co-simulation's bridge delays at each corner, from the routed netlist (logic/delays.tcl)
+build/logic/bridge_delays_%.txt: build/logic/flash_logic_routed.v logic/delays.tcl
+	env LOGIC_CORNER=$* LOGIC_DELAYS=$@ LOGIC_NETLIST=build/logic/flash_logic_routed.v LOGIC_SPEF=build/logic/flash_logic_routed.spef \
+	  sta -no_init -no_splash -exit logic/delays.tcl > build/logic/bridge_delays_$*.log 2>&1 || { tail -3 build/logic/bridge_delays_$*.log; rm -f $@; exit 1; }
+	@tail -1 build/logic/bridge_delays_$*.log
 
 build/logic/flash_logic_routed.v: rtl/flash_logic.sv logic/synth.tcl logic/flash_logic.sdc logic/config.mk logic/post_cts.tcl logic/flow.sh logic/report.tcl
 	rm -rf build/logic/flow

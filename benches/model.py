@@ -1,7 +1,9 @@
 import json
 import multiprocessing
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -9,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sorrel import bench
 from sorrel.measure import MeasurementError, inl_dnl, ramp_transitions, spectrum_sfdr, worst
 from sorrel.model import SUPPLIES, compile_model, noise_run, record, row_run, slice_run, write_parameters
-from sorrel.spice import SimulationError
+from sorrel.spice import RETRY_HOMES, SimulationError
 
 LOGIC = bench.ROOT / "rtl" / "flash_logic.sv"
 
@@ -25,6 +27,29 @@ SINE_CYCLES = 2017
 SINE_AMPLITUDE = 0.385
 
 
+def run_jobs(corner, jobs):
+    """Each job (function, *arguments) called with the corner in a process of its own, two at a time.
+
+    A process that ngspice ends with a signal breaks the pool; its jobs and those not yet done run
+    once more in a new pool, with HOME of another length (sorrel/spice.py, RETRY_HOMES).
+    """
+    results = [None] * len(jobs)
+    pending = list(range(len(jobs)))
+    for home in (None, RETRY_HOMES[0]):
+        if home:
+            print(f"# a simulation process died; jobs {pending} run again with HOME={home}", file=sys.stderr, flush=True)
+            os.environ["HOME"] = home
+        try:
+            with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+                futures = {index: pool.submit(jobs[index][0], corner, *jobs[index][1:]) for index in pending}
+                for index, future in futures.items():
+                    results[index] = future.result()
+            return results
+        except BrokenProcessPool:
+            pending = [index for index in pending if results[index] is None]
+    raise SimulationError(f"a simulation process died twice; jobs {pending} gave no result")
+
+
 def main():
     corner = bench.Corner.from_environment()
     try:
@@ -33,15 +58,9 @@ def main():
         raise bench.BenchError(f"mismatch seed {corner.seed!r} is not a number") from None
 
     # libngspice holds one circuit a process, so every run has a process of its own; two at a time
-    # The slice runs come first, so that a slice without a usable trim ends the bench after its
-    # first weights.
-    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        slices = [job.result() for job in [pool.submit(slice_run, corner, supply) for supply in SUPPLIES]]
-        row_job = pool.submit(row_run, corner)
-        noise_jobs = [pool.submit(noise_run, corner, supply) for supply in SUPPLIES]
-        rows = row_job.result()
-        noises = [job.result() for job in noise_jobs]
-
+    jobs = [(slice_run, supply) for supply in SUPPLIES] + [(row_run,)] + [(noise_run, supply) for supply in SUPPLIES]
+    slice_low, slice_high, rows, *noises = run_jobs(corner, jobs)
+    slices = [slice_low, slice_high]
     for run in slices:
         print(f"# slices at {run['supply']:g} V: {run['cycles']} cycles, {run['cpu']:.0f} CPU-s", file=sys.stderr)
     print(f"# row of sixteen at both ends: {rows['cycles']} cycles, {rows['cpu']:.0f} CPU-s", file=sys.stderr)

@@ -22,16 +22,18 @@ Results
 
 The slice figures come from the decision bench, the clock figures from the clock bench (clkdrv
 into the sixteen slices) and the ladder figures from the ladder bench, all with the drawn slice's
-extraction, its fingers folded (doc/layout.rst), from a run of ``make crossed`` on commit 5fa0169.
+extraction, its fingers folded (doc/layout.rst), from a run of ``make crossed`` on the slice with
+its low-leakage output stage (the slice of commit 5045d5a). The run of commit 5fa0169, before that
+stage, gave decision times 0.04 to 0.16 ns shorter and a decision memory of 0.311 mV at ss_rc_low.
 Decision memory is the threshold found after a 0 less the one found after a 1, at the threshold 0
 pair.
 
 ============================== ========== ========= ========= ========== ========== =========
 Figure                         ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ff_rc_high ss_rc_low
 ============================== ========== ========= ========= ========== ========== =========
-decision time, 1 mV (ns)       1.02       1.66      1.15      0.73       0.79       1.81
-fastest decision (ns)          0.42       0.60      0.44      0.31       0.34       0.59
-decision memory (mV)           0.018      0.046     0.009     0          0          0.311
+decision time, 1 mV (ns)       1.07       1.82      1.29      0.78       0.85       1.88
+fastest decision (ns)          0.44       0.66      0.49      0.33       0.38       0.64
+decision memory (mV)           0.018      0.128     0.018     0          0.009      0.403
 clks edge, slower (ps)         66         96        95        65         81         98
 clks delay (ps)                285        406       339       237        259        434
 threshold 0 error (mV)         1.21       1.17      1.42      1.42       1.08       1.56
@@ -40,7 +42,7 @@ ladder avdd in power-down (nA) 0.010      0.018     0.135     0.011      0.193  
 ============================== ========== ========= ========= ========== ========== =========
 
 Every block works at every crossing and every figure is inside its limit. The decision time stays
-under 2.0 ns, the clock edge under 100 ps (98 ps at ss_rc_low, the closest of all) and the ladder
+under 2.0 ns (1.88 ns at ss_rc_low), the clock edge under 100 ps (98 ps at ss_rc_low) and the ladder
 settles well inside the 20 cycles that the wake-up budget gives it. The slowest clock edges come
 with low supply, and the slowest decision with slow devices at low supply and -40 C. The trim
 bench, whose run is far longer, was not run at these corners.

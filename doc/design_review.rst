@@ -109,7 +109,8 @@ power-down figures split, and V1 to V5 from a reading of the plan revised after 
        input inverter and selector settling time at that corner, and set the co-simulation's bridge
        delays from the routed path.
      - logic_flow bench (logic/flash_logic.sdc): cal and nbr on a multicycle path after
-       make-before-break, and the plate enables on the same path with trials of three cycles (V1)
+       make-before-break, and the plate enables on the same path with trials of three cycles (V1);
+       every flash4 bench with the routed delays of its corner in the bridges (logic/delays.tcl)
    * - C1
      - The trim bench saw only the threshold 7 pair. At the threshold 0 and 14 pairs the first cut
        left up to 6.6 mV (ff_hot), with steps to 9.4 mV and reach of -160.9 / +108.6 mV at ss_cold,

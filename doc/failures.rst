@@ -577,6 +577,16 @@ Co-simulation time reversals
    logic's input bridge, counts them in the log and fails on a larger one, and every flash4 deck
    runs with xtrtol=7.
 
+Time reversals from a delayed clock event
+   With the bridge delays of the routed logic (logic/delays.tcl), a first version handed the logic
+   clk_dig 0.48 ns after its crossing at ss_cold, the routed clock tree's latency. A 16-cycle flash4
+   deck of stepped inputs at ss_cold then gave five time reversals, of 55 to 116 ps, each about
+   1.1 ns after a falling edge: the logic ran at an instant where the analog steps had grown long
+   again, and the step that ended there was rejected. The same deck with the clock's delay at 1 ps
+   gave none. The clock now reaches the logic 2 ps after its crossing, and every other delay is
+   counted from the clock edge at the clk port, which keeps the order of each input against the
+   capturing edge and of each output against its launching edge (doc/cosim.rst).
+
 Wake-up run past its time limit
    The first shortened wake-up bench, with 20 awake cycles a release and trtol = 1, ran past its
    25-minute limit and ended in a traceback. The batch runner now raises a simulation error at its
@@ -599,6 +609,17 @@ Power-down current below zero
    flash4 deck is now tied through 50 ohm to vss or to one source at the dvdd level, whose current is
    counted with the logic's, since the trim registers will drive these pins. The bench then gave
    0.008 uA.
+
+Planted trim-unit fault gave no figure in CI
+   In the landing's CI run of commit 5045d5a the faulted model bench exited with 1 at tt sample 1
+   and at one other run, after 238 CPU-s of its 550, so model_inl had no figure under the fault and
+   the fault was not counted as caught. The same six faulted runs on this machine all gave a figure
+   (0.27 to 0.69 LSB). The CI's log was not at hand, so the cause was not seen; the two ways a run
+   ends there at that point were both mended. A bit whose shift lies far from twice the one before,
+   as the fault's weak bits do, could run its bisection out of widened brackets; such a bit is now
+   searched again from a bracket of +-64 mV around code +0 (tests/test_weight_search.py). A worker
+   process that ngspice ends with a signal broke the bench's process pool; its jobs now run again
+   once in a new pool with another HOME (tests/test_model_bench.py).
 
 Trim bisection lost its threshold
    With the slice sized for its drawn wiring, the trim bench on the schematic stopped at ss_cold

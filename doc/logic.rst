@@ -303,26 +303,20 @@ cells' Liberty leakage, the 96 trim latches account for about 0.9 uA, the 72 flo
 0.5 uA. The RTL of commit 2ab9e27, with trials of two cycles, routed by the same flow on the same
 day, leaked 3.65 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
 
-The co-simulation's bridges stand for these routed delays, from OpenSTA without the derate on
-the routed netlist and parasitics of commit 2ab9e27, whose trials took two cycles (the outputs
-from the falling edge at the clock pin, q from the pin to the capture flops' inputs). They were
-not measured again on the present netlist:
+The co-simulation's bridges carry the routed delays at each corner (doc/cosim.rst):
+``make logic-routed`` runs ``logic/delays.tcl`` on the routed netlist and its parasitics at
+tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, without the derate, and every flash4 deck takes the
+file of its corner. On the netlist of this RTL (make logic-routed on this machine):
 
 =========================================== ============= ============= =============
-Path                                        tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
+Path, from the clock edge at the clk pin    tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
 =========================================== ============= ============= =============
-clock to dout                               0.54-0.61 ns  1.13-1.28 ns  0.37-0.42 ns
-clock to cal and nbr                        1.27-1.49 ns  2.58-3.31 ns  0.87-0.98 ns
-clock to trim_b, slowest                    2.04 ns       4.43 ns       1.35 ns
-q to the capture flops                      0.46-1.29 ns  0.97-2.86 ns  0.27-0.80 ns
-clock tree to the flops on clk              0.20-0.38 ns  0.38-0.74 ns  0.14-0.25 ns
-clock to the flops behind the clock gates   0.65-0.77 ns  1.29-1.53 ns  0.46-0.54 ns
+falling edge to dout                        0.45-0.53 ns  0.99-1.14 ns  0.30-0.36 ns
+falling edge to cal and nbr, slowest        1.50 ns       3.35 ns       0.98 ns
+falling edge to trim_b, slowest             2.22 ns       4.94 ns       1.45 ns
+q to its register, less the clock latency   0.43-1.03 ns  1.14-2.51 ns  0.24-0.55 ns
+clock latency at the q registers            0.27 ns       0.48 ns       0.20 ns
 =========================================== ============= ============= =============
-
-spice/flash4.spice keeps its 100 ps input bridge and 10 ps through the logic. One delay per
-bridge serves every output and every corner, and the rows above span a factor of three, so the
-deck was left as it is for the benches that run on it; the figures are listed in
-``signoff/pending``.
 
 Verification
 ------------

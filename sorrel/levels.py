@@ -62,21 +62,51 @@ def logic_inputs():
     return ["clkd", "rst_n", "pd", "cal_en"] + [f"qd{k}" for k in range(COMPARATORS - 1, -1, -1)]
 
 
+def bridge_ports():
+    """flash_logic's port of each bridged node, inputs first, as logic/delays.tcl names them."""
+    ports = {"clkd": "clk", "rst_n": "rst_n", "pd": "pd", "cal_en": "cal_en"}
+    ports |= {f"qd{k}": f"q[{k}]" for k in range(COMPARATORS)}
+    ports |= {f"dout{b}": f"dout[{b}]" for b in range(4)}
+    ports |= {f"cal{k}": f"cal[{k}]" for k in range(COMPARATORS)} | {f"nbr{k}": f"nbr[{k}]" for k in range(COMPARATORS)}
+    trims = logic_outputs()[4 + 2 * COMPARATORS:]
+    ports |= {node: f"trim_b[{len(trims) - 1 - j}]" for j, node in enumerate(trims)}
+    return ports
+
+
+def delay_parameters(node):
+    """The rising and falling delay parameters of a bridged node, which sorrel/top.py sets per corner."""
+    return f"bd_{node}_r", f"bd_{node}_f"
+
+
+def delay_stage(node, source, target):
+    rise, fall = delay_parameters(node)
+    return [f"adelay_{node} {source} {target} delay_{node}",
+            f".model delay_{node} d_buffer(rise_delay={{{rise}}} fall_delay={{{fall}}})"]
+
+
 def flash4():
+    bridged = [f"logic_a_{node}" for node in logic_inputs()]
     inside = [f"logic_{node}" for node in logic_inputs()]
     outside = [f"logic_{node}" for node in logic_outputs()]
+    delayed = [f"logic_d_{node}" for node in logic_outputs()]
     lines = [MARK, folded([".subckt flash4"] + flash4_ports(), True), "", folded(["xanalog"] + analog_ports() + ["flash4_analog"], True), ""]
     lines.append("* logic inputs, most significant bit of din first")
-    lines.append(folded(["alogic_in", "[" + " ".join(logic_inputs()) + "]", "[" + " ".join(inside) + "]", "logic_in"], True))
+    lines.append(folded(["alogic_in", "[" + " ".join(logic_inputs()) + "]", "[" + " ".join(bridged) + "]", "logic_in"], True))
     lines += ["", "* flash_logic; its outputs are one vector {dout, cal, nbr, trim_b}, most significant bit first"]
     lines.append(folded(["alogic", "[" + " ".join(inside) + "]", "[" + " ".join(outside) + "]", "logic_rtl"], True))
     lines += ["", "* logic outputs"]
-    lines.append(folded(["alogic_out", "[" + " ".join(outside) + "]", "[" + " ".join(logic_outputs()) + "]", "logic_out"], True))
-    lines += ["", "* the logic sees every input 100 ps after its boundary cell switches, about a wire and a clock tree",
-              ".model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)",
+    lines.append(folded(["alogic_out", "[" + " ".join(delayed) + "]", "[" + " ".join(logic_outputs()) + "]", "logic_out"], True))
+    lines += ["", "* the bridges switch 1 ps after a crossing; the delays of the routed logic follow them",
+              ".model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)",
               '.model logic_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/flash_cosim.vvp"] delay=10p)',
-              ".model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)",
-              "", ".ends flash4"]
+              ".model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)"]
+    lines += ["", "* each input's delay into the logic and each output's delay out of it at the run's corner, from the",
+              "* routed netlist (logic/delays.tcl): bd_<node>_r and bd_<node>_f, set by sorrel/top.py"]
+    for node in logic_inputs():
+        lines += delay_stage(node, f"logic_a_{node}", f"logic_{node}")
+    for node in logic_outputs():
+        lines += delay_stage(node, f"logic_{node}", f"logic_d_{node}")
+    lines += ["", ".ends flash4"]
     return "\n".join(lines) + "\n"
 
 

@@ -6,9 +6,11 @@ import subprocess
 from pathlib import Path
 
 from .bench import ROOT, BenchError
+from .levels import bridge_ports
 from .search import TrimSearch
 
 NETLIST = ROOT / "build/logic/flash_logic_routed.v"
+DELAYS = ROOT / "build/logic/bridge_delays_{corner}.txt"
 PARASITICS = ROOT / "build/logic/flash_logic_routed.spef"
 ROUTE_VIOLATIONS = "detailedroute__route__drc_errors"
 
@@ -112,3 +114,40 @@ def flow_figures(report_text, route_metrics_text):
     return {"route_violations": violations,
             "setup_slack_ns": min(found["setup", corner] for corner in ("slow", "fast")),
             "hold_slack_ns": min(found["hold", corner] for corner in ("slow", "fast"))}
+
+
+def bridge_delays(text, ports):
+    """Rising and falling delays (ns) of each port named in ports from logic/delays.tcl's file.
+
+    Every port must be there once, with two finite delays of at least 1 ps; a line that is neither a
+    comment nor 'port rise fall' fails.
+    """
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"unparsed bridge delay line: {line}")
+        try:
+            rise, fall = float(words[1]), float(words[2])
+        except ValueError:
+            raise BenchError(f"unparsed bridge delay line: {line}") from None
+        if not (math.isfinite(rise) and math.isfinite(fall)) or min(rise, fall) < 0.001:
+            raise BenchError(f"a bridge delay under 1 ps or not finite: {line}")
+        if words[0] in found:
+            raise BenchError(f"repeated bridge delay: {line}")
+        found[words[0]] = (rise, fall)
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise BenchError(f"no bridge delay for {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
+    return {port: found[port] for port in ports}
+
+
+def corner_delays(corner_name):
+    """The bridge delays of the routed logic at a corner, from make logic-routed."""
+    path = Path(str(DELAYS).format(corner=corner_name))
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run make first")
+    return bridge_delays(path.read_text(), list(bridge_ports().values()))

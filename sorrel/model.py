@@ -49,7 +49,13 @@ def weight_search(finest=RESOLUTION):
             resolution = max(finest, 0.01 * low)
             code = word(int(sign > 0), 1 << bit)
             bracket = (zero + low, zero + high) if sign > 0 else (zero - high, zero - low)
-            level = yield from coded(code, threshold_search(*bracket, resolution))
+            try:
+                level = yield from coded(code, threshold_search(*bracket, resolution))
+            except MeasurementError as error:
+                # a bit far from twice the one before, as in a trim with a unit of the wrong size,
+                # is searched again from a bracket around code +0 as wide as the zero search's
+                print(f"# bit {bit} of the {side} array: {error}; searched again around code +0", file=sys.stderr, flush=True)
+                level = yield from coded(code, threshold_search(zero - 2 * ZERO_BRACKET, zero + 2 * ZERO_BRACKET, resolution))
             shifts.append(sign * (level - zero))
             # Such a bit is kept in the model as measured, or as zero where it came out the wrong
             # way, so that a trim too weak to calibrate shows in the model's figures.

@@ -4,7 +4,9 @@ from pathlib import Path
 
 from . import bench
 from .bench import COMPARATORS, PERIOD, REFN, REFP, ROOT
-from .levels import flash4_ports
+from . import levels
+from .levels import bridge_ports, flash4_ports
+from .logic import corner_delays
 from .measure import MeasurementError, window_average
 from .spice import SimulationError, read_raw, run_batch
 
@@ -16,8 +18,20 @@ ARGS_FILE = "flash_cosim.args"
 OPTIONS = {"trims", "trials", "vcd"}
 
 
-def flash4_levels(folder, options=()):
+def delay_parameters(delays):
+    """.param lines that give each bridged node of spice/flash4.spice its routed delays (ns by port)."""
+    lines = []
+    for node, port in bridge_ports().items():
+        rise, fall = delays[port]
+        names = levels.delay_parameters(node)
+        lines.append(f".param {names[0]}={rise:.4f}n {names[1]}={fall:.4f}n")
+    return lines
+
+
+def flash4_levels(folder, options=(), corner_name="tt"):
     """The levels above the cells, with the Icarus image linked into the run folder.
+
+    The bridge delays are those of the routed logic at the corner (logic/delays.tcl).
 
     ngspice lowers the case of a path given to d_cosim, so the image is reached by a short relative link.
     The wrapper's simulation-only options go into flash_cosim.args in the run folder, because ngspice
@@ -37,7 +51,8 @@ def flash4_levels(folder, options=()):
         raise SimulationError(f"the co-simulation wrapper has no option {sorted(unknown)}")
     (Path(folder) / ARGS_FILE).write_text("".join(f"{option}\n" for option in options))
     path = Path(folder) / "flash4.spice"
-    path.write_text(text)
+    parameters = delay_parameters(corner_delays(corner_name))
+    path.write_text(f"* bridge delays of the routed logic at {corner_name}\n" + "\n".join(parameters) + "\n\n" + text)
     return [ROOT / level for level in LEVELS_SPICE] + [path]
 
 
@@ -77,7 +92,7 @@ def flash4_deck(corner, cycles, inputs, pd_changes=(), saves=(), title="flash4 b
         write_trims(corner.folder, trims)
         options.append("trims")
     kit = bench.kit_cells(KIT, corner.folder)
-    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, options), reltol)
+    lines = [f"* {title} at {corner.name}"] + bench.includes(corner, [kit] + flash4_levels(corner.folder, options, corner.name), reltol)
     # flash4 comes first, so that its devices draw the mismatch that analog_deck gives them
     lines.append("xtop " + " ".join(flash4_ports()) + " flash4")
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vvss vss 0 0"]

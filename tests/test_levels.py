@@ -24,3 +24,27 @@ def test_every_control_reaches_its_slice_through_one_buffer_and_wire():
         assert f"\nxb{node} {node} vss vss dvdd dvdd {node}_s sky130_fd_sc_hd__buf_1\n" in text
         assert f"\ncw{node} {node}_s vss {levels.CONTROL_WIRE}\n" in text
     assert text.count("sky130_fd_sc_hd__buf_1") == 192 + 17
+
+
+def test_every_logic_input_and_output_passes_its_own_delay_stage():
+    text = levels.flash4()
+    for node in levels.logic_inputs():
+        assert f"\nadelay_{node} logic_a_{node} logic_{node} delay_{node}\n" in text
+    for node in levels.logic_outputs():
+        assert f"\nadelay_{node} logic_{node} logic_d_{node} delay_{node}\n" in text
+    assert text.count(" d_buffer(") == 20 + 196
+    assert "\n.model delay_up0_b4 d_buffer(rise_delay={bd_up0_b4_r} fall_delay={bd_up0_b4_f})\n" in text
+
+
+def test_delay_parameters_follow_the_ports_of_flash_logic():
+    from sorrel import top
+
+    ports = levels.bridge_ports()
+    assert len(set(ports.values())) == len(ports) == 216
+    assert ports["clkd"] == "clk" and ports["qd3"] == "q[3]" and ports["dout0"] == "dout[0]"
+    assert ports["up15_b4"] == "trim_b[159]" and ports["down0_b0"] == "trim_b[0]" and ports["up0_b4"] == "trim_b[9]"
+    delays = {port: (0.001 * (index + 1), 0.002 * (index + 1)) for index, port in enumerate(ports.values())}
+    lines = top.delay_parameters(delays)
+    assert len(lines) == 216
+    index = list(ports.values()).index("trim_b[9]") + 1
+    assert f".param bd_up0_b4_r={0.001 * index:.4f}n bd_up0_b4_f={0.002 * index:.4f}n" in lines

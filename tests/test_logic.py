@@ -111,3 +111,35 @@ def test_flow_figures_take_the_worst_corner():
 def test_flow_figures_garbled(report, metrics):
     with pytest.raises(BenchError):
         logic.flow_figures(report, metrics)
+
+
+BRIDGE_TEXT = """# bridge delays in ns at tt
+clk 0.2725 0.2725
+q[0] 0.7795 0.9115
+cal[3] 0.9455 0.9265
+"""
+
+
+def test_bridge_delays_read_every_port_with_its_rise_and_fall():
+    from sorrel.logic import bridge_delays
+
+    found = bridge_delays(BRIDGE_TEXT, ["q[0]", "clk", "cal[3]"])
+    assert found == {"q[0]": (0.7795, 0.9115), "clk": (0.2725, 0.2725), "cal[3]": (0.9455, 0.9265)}
+    assert list(found) == ["q[0]", "clk", "cal[3]"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (BRIDGE_TEXT.replace("cal[3] 0.9455 0.9265\n", ""), "no bridge delay for cal"),
+    (BRIDGE_TEXT + "q[0] 0.7 0.7\n", "repeated"),
+    (BRIDGE_TEXT.replace("0.9115", "0.91x5"), "unparsed"),
+    (BRIDGE_TEXT.replace(" 0.9115", ""), "unparsed"),
+    (BRIDGE_TEXT.replace("0.9115", "0.0000"), "under 1 ps"),
+    (BRIDGE_TEXT.replace("0.9115", "nan"), "not finite"),
+    ("", "no bridge delay"),
+])
+def test_bridge_delays_fail_on_a_missing_or_garbled_file(text, message):
+    from sorrel.bench import BenchError
+    from sorrel.logic import bridge_delays
+
+    with pytest.raises(BenchError, match=message):
+        bridge_delays(text, ["q[0]", "clk", "cal[3]"])

@@ -127,3 +127,54 @@ def test_bisect_brackets_fail_far_away():
         bisect_brackets(array, [0] * 16, [0] * 16, {k: (-6e-3, 6e-3) for k in range(16)}, 1e-3)
     with pytest.raises(SimulationError):
         bisect_brackets(array, [0] * 16, [0] * 16, {0: (1e-3, 1e-3)}, 1e-3)
+
+
+def _job(corner, value):
+    return (corner, value)
+
+
+def _dies_unless_home_changed(corner, value):
+    import os
+    import signal
+
+    from sorrel.spice import RETRY_HOMES
+
+    if os.environ.get("HOME") != RETRY_HOMES[0]:
+        os.kill(os.getpid(), signal.SIGKILL)
+    return (corner, value)
+
+
+def _always_dies(corner, value):
+    import os
+    import signal
+
+    os.kill(os.getpid(), signal.SIGKILL)
+
+
+def _model_bench():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model
+
+    return model
+
+
+def test_model_bench_jobs_keep_their_order(monkeypatch):
+    monkeypatch.setenv("HOME", "/nonexistent-home")
+    jobs = [(_job, 3), (_job, 1), (_job, 2)]
+    assert _model_bench().run_jobs("c", jobs) == [("c", 3), ("c", 1), ("c", 2)]
+
+
+def test_model_bench_runs_the_jobs_of_a_dead_process_again(monkeypatch, capsys):
+    monkeypatch.setenv("HOME", "/nonexistent-home")
+    jobs = [(_job, 1), (_dies_unless_home_changed, 2), (_job, 3)]
+    assert _model_bench().run_jobs("c", jobs) == [("c", 1), ("c", 2), ("c", 3)]
+    assert "run again with HOME=" in capsys.readouterr().err
+
+
+def test_model_bench_fails_when_a_process_dies_twice(monkeypatch):
+    monkeypatch.setenv("HOME", "/nonexistent-home")
+    with pytest.raises(SimulationError, match="died twice"):
+        _model_bench().run_jobs("c", [(_job, 1), (_always_dies, 2)])
