@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sorrel import bench, top
 from sorrel.array import ArrayBench, parallel_search
 from sorrel.measure import MeasurementError, code_errors, code_table
+from sorrel.plots import draw_transfer
 from sorrel.search import signed
 from sorrel.spice import SimulationError
 
@@ -20,19 +21,7 @@ CYCLES = RAMP_END + 2
 
 
 def plot(folder, levels, codes):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.step([level * 1e3 for level in levels], codes, where="post", color="tab:blue")
-    for j in range(bench.THRESHOLDS):
-        axes.axvline(bench.ideal_threshold(j) * 1e3, color="0.85", lw=0.6, zorder=0)
-    axes.set_xlabel("differential input at the sampling edge (mV)")
-    axes.set_ylabel("dout")
-    axes.set_yticks(range(0, 16, 3))
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "ramp.png")
+    draw_transfer(levels, codes, Path(folder) / "ramp.png")
 
 
 def search(corner):

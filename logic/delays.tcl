@@ -61,7 +61,7 @@ set inside 0.062
 read_liberty $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$view.lib
 read_verilog $netlist
 link_design flash_logic
-read_spef $spef
+if {$spef ne "none"} { read_spef $spef }
 create_clock -name clk -period $period [get_ports clk]
 set_propagated_clock [all_clocks]
 # rst_n and pd reach asynchronous clears and presets, timed by their recovery checks
@@ -127,7 +127,7 @@ foreach port [get_ports {q[*]}] {
         set latency [expr {max($latency, $target)}]
     }
 }
-if {$latency <= 0} { error "no clock latency" }
+if {$latency < 0} { error "a negative clock latency" }
 
 set lines [list "clk 0.0010 0.0010"]
 foreach port [names $inputs] {

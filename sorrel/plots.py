@@ -26,17 +26,22 @@ def read_json(path):
     return json.loads(path.read_text())
 
 
-def transfer(run, out):
-    record = read_json(run / "ramp/tt/ramp.json")
+def draw_transfer(levels, codes, path):
+    """dout against the differential input at each sampling edge, with the ideal thresholds."""
     plot, axes = figure()
-    axes.step([level * 1e3 for level in record["levels"]], record["codes"], where="post", color="tab:blue")
+    axes.step([level * 1e3 for level in levels], codes, where="post", color="tab:blue")
     for j in range(bench.THRESHOLDS):
         axes.axvline(bench.ideal_threshold(j) * 1e3, color="0.85", lw=0.6, zorder=0)
     axes.set_xlabel("differential input at the sampling edge (mV)")
     axes.set_ylabel("dout")
     axes.set_yticks(range(0, 16, 3))
     plot.tight_layout()
-    plot.savefig(out / "transfer_tt.png")
+    plot.savefig(path)
+
+
+def transfer(run, out):
+    record = read_json(run / "ramp/tt/ramp.json")
+    draw_transfer(record["levels"], record["codes"], out / "transfer_tt.png")
 
 
 def state_inl(rows):
