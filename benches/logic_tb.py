@@ -20,7 +20,7 @@ def main():
     image = folder / "logic_tb.vvp"
     sources = [str(bench.ROOT / source) for source in SOURCES]
     define = f'-DMODEL_PARAMETERS="{bench.ROOT / PARAMETERS}"'
-    build = subprocess.run(["iverilog", "-g2012", define, "-o", str(image), *sources],
+    build = subprocess.run(["iverilog", "-g2012", define, "-I", str(bench.ROOT / "benches"), "-o", str(image), *sources],
                            capture_output=True, text=True, timeout=120)
     if build.returncode != 0:
         raise bench.BenchError("iverilog failed: " + build.stderr[-2000:])

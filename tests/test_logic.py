@@ -14,7 +14,7 @@ SOURCES = [ROOT / "rtl" / "flash_logic.sv", ROOT / "tests" / "logic" / "encoder_
 def test_encoder_bench(tmp_path):
     image = tmp_path / "encoder_tb.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-o", str(image), *map(str, SOURCES)],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stdout + build.stderr
