@@ -20,10 +20,11 @@ export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 
 export CORE_UTILIZATION = 25
-# Timing-driven placement buffered the nets of the search against the plate enables' path, which
-# no buffer reaches (doc/failures.rst), and the buffers leaked.
-export GPL_TIMING_DRIVEN = 0
-export PLACE_DENSITY = 0.45
+# Timing-driven placement keeps the decode of the sequencer's next state beside the cal and nbr
+# flops. Placed for wire length alone, those nets were chained with buffers by the repair, which
+# leaked about 0.2 uA more at ff_100C_1v95 (doc/failures.rst).
+export GPL_TIMING_DRIVEN = 1
+export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.05
 
 # The tree is built on clk alone: each trim clock gate drives its six latches directly, and
