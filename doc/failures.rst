@@ -491,7 +491,7 @@ Five-bit step counter for the three-cycle trial
    keeps 4 bits, and each odd search step lasts two edges, counted by one flop (waited), so the
    trial path decodes the step as before.
 
-Routed leakage over its budget after the three-cycle trial (open)
+Routed leakage over its budget after the three-cycle trial
    With the pause written as a branch of the step's next state, synthesis gave 652 cells and
    3.24 uA of library leakage at ff_100C_1v95, and the routed design missed setup by 0.02 ns at
    ss_n40C_1v60 (pd_seen to the settling counter) and leaked 3.88 uA. Written as the carry into
@@ -504,6 +504,47 @@ Routed leakage over its budget after the three-cycle trial (open)
    The worst routed path to the selects runs from the step register through wire buffers, on a
    placement that is not timing-driven. Leaving the plate enables out of the repair after the
    tree, as before, gave the same repair.
+
+Buffer chain on the select decode
+   The net that advances the selects (an a2111oi_0 into 36 next-state gates of the cal and nbr
+   flops) was spread along the edges where those flops sit, and the long-net buffering chained 16
+   buf_1 and clkdlybuf4s18_1 along it. The path from the step register then missed by 4.79 ns after
+   the tree, and the repairs replaced the chain with 20 buffers, mostly buf_4. rst_n took another
+   19 buffers, 18 of them buf_4. Placement is now timing-driven (below).
+
+Repair kept to buffers below buf_4
+   With buf_4 to buf_16 and bufbuf_8 and bufbuf_16 added to DONT_USE_CELLS, the repair after the
+   tree inserted 58 buf_1 and buf_2 against 36 larger buffers and still left -0.58 ns at
+   ss_n40C_1v60, for a leakage of 3.73 against 3.77 uA at that stage. The flow was not run further.
+
+Denser core and placement
+   Run from global placement to the repair after the tree with placement estimates of the wiring
+   (3.81 uA and -0.09 ns for the configuration of the time), 30 % utilization gave 3.84 uA and
+   -0.11 ns, a placement density of 0.60 gave 3.82 uA and -0.54 ns, and both together 3.71 uA and
+   -0.02 ns. Timing-driven placement gave 3.71 uA and +0.02 ns at density 0.45, 3.63 uA and
+   -0.01 ns at 0.55, and 3.62 uA and -0.05 ns with 30 % utilization and 0.60.
+
+Timing-driven placement (open)
+   With timing-driven placement at a density of 0.55, the repair after the tree found 5 endpoints
+   short instead of 48, and the routed design leaks 3.74 uA at ff_100C_1v95 with 0 route
+   violations, +0.10 ns of setup slack at ss_n40C_1v60 and +0.20 ns of hold slack at
+   ff_100C_1v95. It holds 59 buf_4, 3 buf_6, 1 buf_8 and 8 clkbuf_4, most of them inserted one
+   to a net by the placer's own repair. This is the flow in use, 0.04 uA over the budget, and the
+   row stays in ``signoff/pending``.
+
+Power recovery after global routing
+   repair_timing -recover_power 100 on the design after global routing sized down 34 cells and
+   saved 0.034 uA with no loss of slack. Set through RECOVER_POWER, the flow's step stopped with
+   STA-0103, because it calls report_power without -scene on a design with two corners.
+
+One buffer on rst_n
+   A single clkbuf_16 inserted before global placement at the centre of the 163 loads of rst_n,
+   with the buffer and both nets marked dont_touch, gave a 1.24 ns edge at ss_n40C_1v60 and saved
+   0.094 uA against the repair's tree of 16 buffers on the same placement. In a full run with
+   timing-driven placement, the placer's repair put its buffers on other nets, and the design
+   leaked 3.74 uA (+0.11 ns setup, 0 route violations), so the buffer was not kept. Gain-based
+   buffering (repair_design -buffer_gain), which could have built such a tree, stops with
+   EST-0104 in this OpenROAD.
 
 ngspice crash on two sim_args strings, then on the length of HOME
    The ramp bench at ss_cold crashed with a general protection fault in ngspice within seconds of

@@ -258,8 +258,8 @@ kit cells) and runs the stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform s
 netlist with ``logic/config.mk``. On one version of the RTL the flow's own synthesis gave cells
 whose Liberty leakage at ff_100C_1v95 summed to 4.45 uA, against 3.94 uA for ``logic/synth.tcl``,
 which also leaves out the slow stacked gates (maj3, or3, or4, and4, nor4). The core is at 25 % utilization, with no port buffers
-(DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4) and placement that is not
-timing-driven. The slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners are repaired together
+(DONT_BUFFER_PORTS = 1, since every port meets a kit buffer in flash4) and timing-driven placement
+at a density of 0.55. The slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners are repaired together
 with a hold margin of 50 ps.
 
 The clock tree is built on clk alone, from clkbuf_8 and clkbuf_16 in clusters of up to 30 sinks,
@@ -274,34 +274,32 @@ times the trim latches as open, because their enables are the cal flops and not 
 routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and
 power benches read through ``logic/power.tcl``.
 
-The flow was run on this version of the RTL by ``make logic-routed`` and by the logic_flow bench
-(``signoff sim signoff/flash.toml logic_flow``, OpenROAD 26Q2, about 5.5 minutes of wall time on
-two cores and 450 to 574 CPU-s in two runs), with the same netlist. The routed design has no
-violation:
+The figures below come from ``make logic-routed`` on commit f0d493c (OpenROAD 26Q2, about
+6 minutes of wall time on two cores and 500 CPU-s). The routed design has no violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
 ============================================ ============= =============
 detailed-route violations                    0
-worst setup slack                            0.013 ns       1.05 ns
-  to trim_b                                  1.13 ns        4.91 ns
-  to dout                                    0.13 ns        1.05 ns
-  to the flops                               0.013 ns       1.80 ns
-worst hold slack                             0.28 ns        0.19 ns
+worst setup slack                            0.10 ns        1.06 ns
+  to trim_b                                  1.23 ns        4.94 ns
+  to dout                                    0.15 ns        1.06 ns
+  to the flops                               0.10 ns        1.80 ns
+worst hold slack                             0.43 ns        0.20 ns
 ============================================ ============= =============
 
 The plate enables' path runs from the falling edge through the clock tree, the search's clock
 gate, the trial register, the buffers to its sixteen latches, the open latch and the decode, and
 has 1.5 cycles less the SDC's 1.0 ns for the plate drivers. The least margin is on the code
-capture (0.013 ns) and on dout (0.13 ns).
+capture (0.10 ns) and on dout (0.15 ns).
 
 Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
-its parasitics, q at 0.1 toggles a cycle) is 3.97 uA at ff_100C_1v95, over the budget of 3.7 uA,
-0.0015 uA at tt_025C_1v80 and 0.0004 uA at ss_n40C_1v60, with 0.59, 0.49 and 0.37 mW. By the
+its parasitics, q at 0.1 toggles a cycle) is 3.74 uA at ff_100C_1v95, over the budget of 3.7 uA,
+0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.59, 0.48 and 0.37 mW. By the
 cells' Liberty leakage, the 96 trim latches account for about 0.9 uA, the 72 flops for about
-1.3 uA and the 72 buf_4 that the repair and the buffering of long nets inserted for about
-0.5 uA. The RTL of commit 2ab9e27, with trials of two cycles, routed by the same flow on the same
-day, leaked 3.65 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
+1.3 uA and the 59 buf_4 that the placer's repair and the repairs after the tree and after global
+routing inserted for about 0.4 uA. With placement that was not timing-driven the same RTL leaked
+3.97 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
 
 The co-simulation's bridges stand for these routed delays, from OpenSTA without the derate on
 the routed netlist and parasitics of commit 2ab9e27, whose trials took two cycles (the outputs
@@ -372,8 +370,8 @@ logic_reset (signoff sim, RTL and synthesised netlist)     0 unknown output bits
 logic_tb with tests/faults/encoder_pointer.patch           523 failures                 6 s
 synthesis (logic/synth.tcl)                                640 cells: 72 flops, 96      2 s
                                                            latches, 2 clock gates
-logic_flow (signoff sim, the flow in its own folder)       0 route violations; setup    574 s
-                                                           0.013 ns, hold 0.19 ns
+make logic-routed (logic/flow.sh, commit f0d493c)          0 route violations; setup    500 s
+                                                           0.10 ns, hold 0.20 ns
 ========================================================== ============================ ======
 
 Library leakage of the synthesised netlist (logic/power.tcl with LOGIC_NETLIST set to it and
