@@ -88,7 +88,8 @@ before writing a line; the power-down current at ss_cold, 0.18 uA, comes from th
 left after trim, the power and the model's agreement at ss_cold miss their limits and stay open in
 ``signoff/pending``. The logic's own checks: its testbench around the model and its reset test
 found no failure and no unknown output, and the routed netlist has no route violation and a worst
-slack of +0.013 ns (setup) and +0.19 ns (hold) at the slow and fast corners with a 5 % derate.
+slack of +0.09 ns (setup) and +0.19 ns (hold) at the slow and fast corners with a 5 % derate
+(``make logic-routed`` of this revision, doc/logic.rst).
 
 Conversion and timing
 ---------------------

@@ -524,13 +524,16 @@ Denser core and placement
    -0.02 ns. Timing-driven placement gave 3.71 uA and +0.02 ns at density 0.45, 3.63 uA and
    -0.01 ns at 0.55, and 3.62 uA and -0.05 ns with 30 % utilization and 0.60.
 
-Timing-driven placement (open)
+Timing-driven placement
    With timing-driven placement at a density of 0.55, the repair after the tree found 5 endpoints
    short instead of 48, and the routed design leaks 3.74 uA at ff_100C_1v95 with 0 route
    violations, +0.10 ns of setup slack at ss_n40C_1v60 and +0.20 ns of hold slack at
    ff_100C_1v95. It holds 59 buf_4, 3 buf_6, 1 buf_8 and 8 clkbuf_4, most of them inserted one
-   to a net by the placer's own repair. This is the flow in use, 0.04 uA over the budget, and the
-   row stays in ``signoff/pending``.
+   to a net by the placer's own repair, 0.04 uA over the budget. Power recovery
+   (repair_timing -recover_power 100) at the end of the script after the tree gave 3.75 uA and
+   +0.04 ns of setup slack, and was dropped. With 30 % utilization and a density of 0.60 the routed
+   design leaks 3.698 uA with 0 route violations, +0.09 ns of setup slack and +0.19 ns of hold
+   slack, which is the flow in use.
 
 Power recovery after global routing
    repair_timing -recover_power 100 on the design after global routing sized down 34 cells and
@@ -627,6 +630,14 @@ Time reversals from a delayed clock event
    gave none. The clock now reaches the logic 2 ps after its crossing, and every other delay is
    counted from the clock edge at the clk port, which keeps the order of each input against the
    capturing edge and of each output against its launching edge (doc/cosim.rst).
+
+Run time of per-port output delays
+   With each logic output at its own routed delay, the ramp bench at ss_cold took 4069 time points
+   and 636 s of transient analysis against 3419 points and 461 s with one 100 ps bridge, because
+   outputs switching a few hundred ps apart each start a stretch of small steps. A 16-cycle deck at
+   ss_cold took 1782 points and 165 s with per-port delays, 1231 points and 152 s with the 100 ps
+   bridge, and 1238 points and 148 s with every output of a group (dout, cal and nbr, the plate
+   enables) at the group's latest delay, which the decks now use (sorrel/top.py).
 
 Wake-up run past its time limit
    The first shortened wake-up bench, with 20 awake cycles a release and trtol = 1, ran past its

@@ -274,32 +274,35 @@ times the trim latches as open, because their enables are the cal flops and not 
 routed netlist and its parasitics to build/logic/flash_logic_routed.v and .spef, which the pd and
 power benches read through ``logic/power.tcl``.
 
-The figures below come from ``make logic-routed`` on commit f0d493c (OpenROAD 26Q2, about
-6 minutes of wall time on two cores and 500 CPU-s). The routed design has no violation:
+The figures below come from ``make logic-routed`` with the configuration of this revision (30 %
+utilization, timing-driven placement at a density of 0.60; OpenROAD 26Q2, about 6 minutes of wall
+time on two cores). The routed design has no violation:
 
 ============================================ ============= =============
 Figure                                       slow          fast
 ============================================ ============= =============
 detailed-route violations                    0
-worst setup slack                            0.10 ns        1.06 ns
-  to trim_b                                  1.23 ns        4.94 ns
+worst setup slack                            0.09 ns        1.06 ns
+  to trim_b                                  1.38 ns        4.98 ns
   to dout                                    0.15 ns        1.06 ns
-  to the flops                               0.10 ns        1.80 ns
-worst hold slack                             0.43 ns        0.20 ns
+  to the flops                               0.09 ns        1.81 ns
+worst hold slack                             0.22 ns        0.19 ns
 ============================================ ============= =============
 
 The plate enables' path runs from the falling edge through the clock tree, the search's clock
 gate, the trial register, the buffers to its sixteen latches, the open latch and the decode, and
 has 1.5 cycles less the SDC's 1.0 ns for the plate drivers. The least margin is on the code
-capture (0.10 ns) and on dout (0.15 ns).
+capture (0.09 ns) and on dout (0.15 ns).
 
 Library leakage of the routed netlist (logic/power.tcl on build/logic/flash_logic_routed.v with
-its parasitics, q at 0.1 toggles a cycle) is 3.74 uA at ff_100C_1v95, over the budget of 3.7 uA,
-0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.59, 0.48 and 0.37 mW. By the
+its parasitics, q at 0.1 toggles a cycle) is 3.70 uA (3.698) at ff_100C_1v95, inside the budget of
+3.7 uA, 0.0014 uA at tt_025C_1v80 and 0.0003 uA at ss_n40C_1v60, with 0.58, 0.48 and 0.37 mW. By the
 cells' Liberty leakage, the 96 trim latches account for about 0.9 uA, the 72 flops for about
-1.3 uA and the 59 buf_4 that the placer's repair and the repairs after the tree and after global
-routing inserted for about 0.4 uA. With placement that was not timing-driven the same RTL leaked
-3.97 uA. The excess is listed in ``signoff/pending`` (doc/failures.rst).
+1.3 uA and the 59 buf_4 and 2 buf_6 that the placer's repair and the repairs after the tree and
+after global routing inserted for about 0.4 uA. With placement that was not timing-driven the same
+RTL leaked 3.97 uA, and at 25 % utilization and a density of 0.55 it leaked 3.74 uA
+(doc/failures.rst). The margin to the budget is 2 nA, so a change of the RTL or the flow must be
+measured again.
 
 The co-simulation's bridges carry the routed delays at each corner (doc/cosim.rst):
 ``make logic-routed`` runs ``logic/delays.tcl`` on the routed netlist and its parasitics at

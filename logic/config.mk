@@ -19,12 +19,12 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 
-export CORE_UTILIZATION = 25
+export CORE_UTILIZATION = 30
 # Timing-driven placement keeps the decode of the sequencer's next state beside the cal and nbr
 # flops. Placed for wire length alone, those nets were chained with buffers by the repair, which
 # leaked about 0.2 uA more at ff_100C_1v95 (doc/failures.rst).
 export GPL_TIMING_DRIVEN = 1
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.05
 
 # The tree is built on clk alone: each trim clock gate drives its six latches directly, and

@@ -18,11 +18,38 @@ ARGS_FILE = "flash_cosim.args"
 OPTIONS = {"trims", "trials", "vcd"}
 
 
+# Outputs that switch a few hundred ps apart each need small analog steps of their own: with every
+# port at its own delay a ramp at ss_cold took 4069 time points and 636 s against 3419 and 461 s.
+OUTPUT_GROUPS = {"dout": ("dout",), "selects": ("cal", "nbr"), "plate enables": ("trim_b",)}
+
+
+def output_group(port):
+    """The group of a logic output port, by the name of its vector."""
+    vector = port.split("[")[0]
+    for group, vectors in OUTPUT_GROUPS.items():
+        if vector in vectors:
+            return group
+    return None
+
+
 def delay_parameters(delays):
-    """.param lines that give each bridged node of spice/flash4.spice its routed delays (ns by port)."""
+    """.param lines that give each bridged node of spice/flash4.spice its routed delays (ns by port).
+
+    Each input keeps its rising and falling delay. Every output of a group switches at the group's
+    latest delay of either edge, so the slices get no select or plate enable earlier than the routed
+    logic delivers it.
+    """
+    latest = {}
+    for port, (rise, fall) in delays.items():
+        group = output_group(port)
+        if group:
+            latest[group] = max(latest.get(group, 0.0), rise, fall)
     lines = []
     for node, port in bridge_ports().items():
         rise, fall = delays[port]
+        group = output_group(port)
+        if group:
+            rise = fall = latest[group]
         names = levels.delay_parameters(node)
         lines.append(f".param {names[0]}={rise:.4f}n {names[1]}={fall:.4f}n")
     return lines

@@ -46,5 +46,24 @@ def test_delay_parameters_follow_the_ports_of_flash_logic():
     delays = {port: (0.001 * (index + 1), 0.002 * (index + 1)) for index, port in enumerate(ports.values())}
     lines = top.delay_parameters(delays)
     assert len(lines) == 216
-    index = list(ports.values()).index("trim_b[9]") + 1
-    assert f".param bd_up0_b4_r={0.001 * index:.4f}n bd_up0_b4_f={0.002 * index:.4f}n" in lines
+    # inputs keep their own edges
+    index = list(ports.values()).index("q[3]") + 1
+    assert f".param bd_qd3_r={0.001 * index:.4f}n bd_qd3_f={0.002 * index:.4f}n" in lines
+
+
+def test_each_output_group_switches_at_its_latest_delay():
+    from sorrel import top
+
+    ports = levels.bridge_ports()
+    delays = {port: (0.5, 0.4) for port in ports.values()}
+    delays["dout[2]"] = (0.3, 0.9)
+    delays["nbr[7]"] = (2.1, 1.2)
+    delays["cal[1]"] = (1.7, 2.6)
+    delays["trim_b[9]"] = (3.9, 4.4)
+    delays["q[5]"] = (1.1, 1.3)
+    lines = set(top.delay_parameters(delays))
+    assert ".param bd_dout0_r=0.9000n bd_dout0_f=0.9000n" in lines
+    assert ".param bd_nbr0_r=2.6000n bd_nbr0_f=2.6000n" in lines and ".param bd_cal15_r=2.6000n bd_cal15_f=2.6000n" in lines
+    assert ".param bd_down15_b0_r=4.4000n bd_down15_b0_f=4.4000n" in lines
+    assert ".param bd_qd5_r=1.1000n bd_qd5_f=1.3000n" in lines and ".param bd_qd4_r=0.5000n bd_qd4_f=0.4000n" in lines
+    assert ".param bd_clkd_r=0.5000n bd_clkd_f=0.4000n" in lines

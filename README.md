@@ -64,7 +64,7 @@ the same bench run; logic rows from the RTL in Icarus and the routed netlist.
 | clock_edge (project row): slower clks edge into sixteen slices | 100 ps | 74.7 | 98.1 | 81.0 | met |
 | trim_monotonic (project row): trim codes that move the threshold the wrong way | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset: failures of the logic's testbench around the model; unknown outputs after reset | 0 | 0, 0 | | | met |
-| logic_route, logic_setup_slack, logic_hold_slack: routed flash_logic, slow and fast corners, 5 % derate | 0, 0 ns, 0 ns | 0, +0.013, +0.19 | | | met |
+| logic_route, logic_setup_slack, logic_hold_slack: routed flash_logic, slow and fast corners, 5 % derate | 0, 0 ns, 0 ns | 0, +0.09, +0.19 | | | met in `make logic-routed` of this revision |
 
 The residual is set by the reach of code 31 at ss_cold and by the widest step at ff_hot, and the
 trim unit trades one against the other. No unit meets both with the one-sided finish (four recorded
@@ -77,7 +77,8 @@ two flash4 runs, the ramp at ff_hot and the pd bench at ss_cold, stopped with an
 fault before writing a line, and cosim stopped on a bench error since mended; ngspice is now run
 again under another deck name after such a crash (doc/failures.rst). The power-down current at
 ff_hot is 0.26 uA of transistors (the low-leakage output stage, doc/slice.rst) and 3.97 uA of the
-routed logic's library leakage.
+routed logic's library leakage in that run. Timing-driven placement at 30 % utilization has since
+brought the routed logic to 3.70 uA (doc/logic.rst).
 
 ![transfer curve at tt](doc/transfer_tt.png)
 
