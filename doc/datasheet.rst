@@ -100,7 +100,7 @@ captures it on rising edge n+1, with the calibrating comparator removed and sing
 corrected by a three-input majority. dout is registered on the falling edge that follows, so the
 code of the sample taken at rising edge n is valid 1.5 clock cycles plus the register's
 clock-to-output after that edge. On the routed logic dout follows the falling edge at the logic's
-clock pin by 0.45 to 0.53 ns at tt, 0.99 to 1.14 ns at ss_cold and 0.30 to 0.36 ns at ff_hot
+clock pin by 0.45 to 0.52 ns at tt, 0.99 to 1.12 ns at ss_cold and 0.30 to 0.35 ns at ff_hot
 (OpenSTA without derate, doc/logic.rst), and the flash4 benches run with these delays.
 
 Calibration

@@ -312,10 +312,10 @@ file of its corner. On the netlist of this RTL (make logic-routed on this machin
 =========================================== ============= ============= =============
 Path, from the clock edge at the clk pin    tt_025C_1v80  ss_n40C_1v60  ff_100C_1v95
 =========================================== ============= ============= =============
-falling edge to dout                        0.45-0.53 ns  0.99-1.14 ns  0.30-0.36 ns
-falling edge to cal and nbr, slowest        1.50 ns       3.35 ns       0.98 ns
-falling edge to trim_b, slowest             2.22 ns       4.94 ns       1.45 ns
-q to its register, less the clock latency   0.43-1.03 ns  1.14-2.51 ns  0.24-0.55 ns
+falling edge to dout                        0.45-0.52 ns  0.99-1.12 ns  0.30-0.35 ns
+falling edge to cal and nbr, slowest        1.48 ns       3.31 ns       0.97 ns
+falling edge to trim_b, slowest             2.11 ns       4.70 ns       1.38 ns
+q to its register, less the clock latency   0.45-0.97 ns  1.19-2.40 ns  0.25-0.56 ns
 clock latency at the q registers            0.27 ns       0.48 ns       0.20 ns
 =========================================== ============= ============= =============
 
