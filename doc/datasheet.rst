@@ -84,7 +84,9 @@ model against transistors          3          2.69    2.69    5.11    mV        
 
 The codes row misses its ff_hot figure in that run, because ngspice stopped with a protection fault
 before writing a line; the power-down current at ss_cold, 0.18 uA, comes from the CI run of commit
-052d5b6, where the pd run at ss_cold passed on its retry. The offset
+052d5b6, where the pd run at ss_cold passed on its retry. The logic of this revision is placed
+timing-driven at 30 % utilization and leaks 3.70 uA at ff_hot, and the pd bench gave 3.97 uA
+there (``signoff sim``, extracted slices). The offset
 left after trim, the power and the model's agreement at ss_cold miss their limits and stay open in
 ``signoff/pending``. The logic's own checks: its testbench around the model and its reset test
 found no failure and no unknown output, and the routed netlist has no route violation and a worst

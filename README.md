@@ -54,7 +54,7 @@ the same bench run; logic rows from the RTL in Icarus and the routed netlist.
 | transitions: worst serving transition from ideal after calibration, 3 samples | 0.3 LSB | 0.09 | 0.11 | 0.11 | met |
 | model_match: model transitions at the transistors' trim codes, 3 samples | 3 mV | 2.69 | 5.11 | 2.87 | missed at ss_cold |
 | wakeup: power-down release to the settled code | 100 cycles | 5 | 6 | 4 | met |
-| pd_current: transistors plus the routed logic's library leakage | 5 uA | 0.12 | 0.18 (CI run of 052d5b6) | 4.25 | met |
+| pd_current: transistors plus the routed logic's library leakage | 5 uA | 0.12 | 0.18 (CI run of 052d5b6) | 4.25 (3.97 in `signoff sim` of this revision) | met |
 | power at 200 MS/s, the sequencer running | 3.0 mW | 4.66 | | | missed: clock load |
 | model_inl: model, supply ramping 1.98 to 1.62 V, 2 samples | 0.2 LSB | 0.092 | 0.050 | 0.091 | met |
 | model_sfdr (stretch): model, 98.5 MHz sine, 2 samples | 30 dB | 36.0 | 35.7 | 36.4 | met |
