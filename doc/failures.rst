@@ -760,3 +760,13 @@ Model match over 3 mV (open)
    over. The weights come from three other slices near their own small offsets. A slice run with a
    100 ps clock edge in place of 150 ps (about the edge of clkdrv into the array) gave weights 2 to
    3 % larger at ff_hot, so the edge explains a small part. The row stays in ``signoff/pending``.
+
+   At ss_cold the error has the other sign. In a transitions run of sample 1 at ss_cold on this
+   machine (commit 5045d5a, 4.5 and 5.1 mV at worst), the model's trim shift exceeded the
+   transistors' on 13 of the 16 comparators, by 4 to 18 % of the comparator's offset: comparator 2,
+   at +29.0 mV and code -11, sat 5.1 mV under its transistor level, and comparator 15, at -31.9 mV
+   and code +10, 4.5 mV over. The slices of the slice run lend the model a trim gain that the
+   array's comparators do not have, by a factor that depends on the corner. A gain of each
+   comparator's own array, from one bit bisected in the array beside its code +0 threshold, is the
+   next step; it was not built, because it adds about 1.3 CPU-minutes to every transitions run
+   against a budget already exceeded.
