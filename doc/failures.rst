@@ -763,7 +763,8 @@ Model match over 3 mV (open)
 
    At ss_cold the error has the other sign. In a transitions run of sample 1 at ss_cold on this
    machine (commit 5045d5a, 4.5 and 5.1 mV at worst), the model's trim shift exceeded the
-   transistors' on 13 of the 16 comparators, by 4 to 18 % of the comparator's offset: comparator 2,
+   transistors' on 13 of the 16 comparators, on those beyond 9 mV by 4 to 18 % of the comparator's
+   offset: comparator 2,
    at +29.0 mV and code -11, sat 5.1 mV under its transistor level, and comparator 15, at -31.9 mV
    and code +10, 4.5 mV over. The slices of the slice run lend the model a trim gain that the
    array's comparators do not have, by a factor that depends on the corner. A gain of each
