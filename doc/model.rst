@@ -200,6 +200,13 @@ gave an INL of 0.33 and 0.57 LSB in its two samples, so model_inl fails by its f
 bench runs whole, 421 and 450 CPU-s at tt, because it must print the INL of the weak trim rather
 than stop.
 
+In the landing's CI run of commit 5045d5a two of the six faulted runs exited with an error after
+about 4 CPU-minutes, so the fault was not counted as caught, while all six gave a failing figure on
+this machine (0.27 to 0.69 LSB, 450 to 590 CPU-s). A bit whose bisection runs out of widened
+brackets, as a weak bit far from twice the one before can, is now searched again from a bracket of
++-64 mV around code +0, and the jobs of a worker process that ngspice ends with a signal run once
+more in a new pool. The faulted run at tt sample 1 gave 0.285 LSB with these changes.
+
 Results
 -------
 
@@ -242,9 +249,9 @@ Cost
 
 A model bench run took 371 to 415 CPU-s in the runs above: the two slice runs 89 to 110 s each (57
 to 67 cycles), the row of sixteen 137 to 150 s (32 to 34 cycles), the noise decks about 5 s each and
-the two Icarus records about 35 s. The six runs of the sign-off come to about 39 CPU-minutes. A run
-under the planted fault took 66 CPU-s at tt (the bench of commit 7056ce0, the patch applied and ``make
-extraction``), about 7 CPU-minutes for its six runs.
+the two Icarus records about 35 s. The six runs of the sign-off come to about 39 CPU-minutes. Under
+the planted fault a run now takes 450 to 590 CPU-s, about 52 CPU-minutes for its six runs, because
+it runs whole (an earlier bench that stopped after the first weights took 66 CPU-s).
 
 model_match adds to each transitions run a slice run of 86 to 92 CPU-s (52 to 57 cycles at
 reltol = 1e-4) and about twelve cycles of flash_array for the code +0 thresholds at both pairs
