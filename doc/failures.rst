@@ -563,6 +563,15 @@ ngspice crash on two sim_args strings, then on the length of HOME
    before it writes a line is now run again under another deck name with HOME of three other lengths
    (``sorrel/spice.py``); the crashed ramp deck at ff_hot ran with HOME=/tmp.
 
+Rotation parted comparator 0 far from its threshold (open)
+   In ``make rotation`` on commit 1a962f0 (tt, sample 1), the co-simulated sequencer took a
+   decision of 1 for comparator 0 at code -4 (trials +0: 0, -16: 1, -8: 1, -4: 1, -2: 0, -3: 0,
+   stored -3), while on flash4_analog with the same draw its threshold at code -4 lies 5.39 mV above
+   the level of its pair. Every other parted search lay within 2.3 mV. The search of comparator 0
+   follows the wrap from 15, and the run kept only dout, so neither the plate enables nor q of the
+   slice can be read back. The next run is to save q0 and the plate enables of slice 0 over its
+   search, with the delays of the bridges at 1 ps for comparison.
+
 Rotation target's comparison lost after its rotation
    The first run of ``make rotation`` simulated its 275 flash4 cycles (42 CPU-minutes a sample) and
    then failed, because the comparison was a local function that the process pool could not send to
