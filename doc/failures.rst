@@ -564,7 +564,7 @@ ngspice crash on two sim_args strings, then on the length of HOME
    (``sorrel/spice.py``); the crashed ramp deck at ff_hot ran with HOME=/tmp.
 
 Rotation parted comparator 0 far from its threshold (open)
-   In ``make rotation`` on commit 1a962f0 (tt, sample 1), the co-simulated sequencer took a
+   In ``make rotation`` on commit 2d105c1 (tt, sample 1), the co-simulated sequencer took a
    decision of 1 for comparator 0 at code -4 (trials +0: 0, -16: 1, -8: 1, -4: 1, -2: 0, -3: 0,
    stored -3), while on flash4_analog with the same draw its threshold at code -4 lies 5.39 mV above
    the level of its pair. Every other parted search lay within 2.3 mV. The search of comparator 0
