@@ -675,8 +675,8 @@ Planted trim-unit fault gave no figure in CI
    In the landing's CI run of commit 5045d5a the faulted model bench exited with 1 at tt sample 1
    and at one other run, after 238 CPU-s of its 550, so model_inl had no figure under the fault and
    the fault was not counted as caught. The same six faulted runs on this machine all gave a figure
-   (0.27 to 0.69 LSB). The CI's log was not at hand, so the cause was not seen; the two ways a run
-   ends there at that point were both mended. A bit whose shift lies far from twice the one before,
+   (0.27 to 0.69 LSB). The CI's log was not at hand, so the cause was not seen. Two ways in which a
+   run could end there were mended. A bit whose shift lies far from twice the one before,
    as the fault's weak bits do, could run its bisection out of widened brackets; such a bit is now
    searched again from a bracket of +-64 mV around code +0 (tests/test_weight_search.py). A worker
    process that ngspice ends with a signal broke the bench's process pool; its jobs now run again
@@ -773,9 +773,8 @@ Model match over 3 mV (open)
    At ss_cold the error has the other sign. In a transitions run of sample 1 at ss_cold on this
    machine (commit 5045d5a, 4.5 and 5.1 mV at worst), the model's trim shift exceeded the
    transistors' on 13 of the 16 comparators, on those beyond 9 mV by 4 to 18 % of the comparator's
-   offset: comparator 2,
-   at +29.0 mV and code -11, sat 5.1 mV under its transistor level, and comparator 15, at -31.9 mV
-   and code +10, 4.5 mV over. The slices of the slice run lend the model a trim gain that the
+   offset. Comparator 2, at +29.0 mV and code -11, sat 5.1 mV under its transistor level, and
+   comparator 15, at -31.9 mV and code +10, 4.5 mV over. The slices of the slice run lend the model a trim gain that the
    array's comparators do not have, by a factor that depends on the corner. A gain of each
    comparator's own array, from one bit bisected in the array beside its code +0 threshold, is the
    next step; it was not built, because it adds about 1.3 CPU-minutes to every transitions run
