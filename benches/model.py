@@ -40,7 +40,9 @@ def run_jobs(corner, jobs):
             print(f"# a simulation process died; jobs {pending} run again with HOME={home}", file=sys.stderr, flush=True)
             os.environ["HOME"] = home
         try:
-            with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+            # A process that has held one circuit is not given another: libngspice reused that way
+            # aborted with a corrupted heap at ss_cold.
+            with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1) as pool:
                 futures = {index: pool.submit(jobs[index][0], corner, *jobs[index][1:]) for index in pending}
                 for index, future in futures.items():
                     results[index] = future.result()

@@ -682,6 +682,15 @@ Planted trim-unit fault gave no figure in CI
    process that ngspice ends with a signal broke the bench's process pool; its jobs now run again
    once in a new pool with another HOME (tests/test_model_bench.py).
 
+Model bench at ss_cold aborted on a reused process
+   After the model bench handed all five of its jobs to its pool of two processes at once, the
+   clean-clone CI run of commit 7c92ab9 stopped both model runs at ss_cold: a process aborted with
+   "corrupted double-linked list" in each attempt, its first and its rerun. With all jobs queued, a
+   worker that had finished one slice run could start the row run in the same libngspice while the
+   other slice run went on, where the earlier bench started the row only after both slice runs.
+   Every job now has a fresh process (max_tasks_per_child = 1), and both runs at ss_cold were run
+   again with it by hand on the CI run's netlists.
+
 Trim bisection lost its threshold
    With the slice sized for its drawn wiring, the trim bench on the schematic stopped at ss_cold
    (code -17 at 0.05 mV, code +6 at 0.2 mV) and at ff_hot (code -3 at 0.2 mV) with no threshold
